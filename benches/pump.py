@@ -1,0 +1,362 @@
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+CELLS = ("pump", "bias")
+SEEDS = range(1, 31)
+WINDOW = (0.25, 0.45)
+STEP = 0.005
+MARGIN_POINTS = (0.25, 0.39, 0.45)
+STACK = ("upleg0", "upcas", "upsw", "dnleg0", "dncas", "dnsw")
+OTA_INPUTS = re.compile(r"^nmota\w*in\d$")
+DRIVER = "INVx2_ASAP7_75t_R"
+PROCESSES = 2
+
+
+class PumpError(Exception):
+    pass
+
+
+# NETLIST AND MISMATCH
+
+def length_m(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise PumpError(f"cannot read length {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def devices(netlist, cells=CELLS):
+    found = []
+    cell = None
+    for index, line in enumerate(netlist.splitlines()):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1] if words[1] in cells else None
+        elif keyword == ".ends":
+            cell = None
+        elif cell and keyword.startswith("n"):
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "nfin" not in params or "l" not in params:
+                raise PumpError(f"device line without nfin or l: {line.strip()!r}")
+            found.append({
+                "cell": cell,
+                "name": keyword,
+                "line": index,
+                "nodes": [node.lower() for node in words[1:5]],
+                "model": words[5].lower(),
+                "nfin": int(params["nfin"]),
+                "l": length_m(params["l"]),
+            })
+    if not found:
+        raise PumpError(f"no devices of {', '.join(cells)} in the netlist")
+    return found
+
+
+def device_sigma(vt_sigma_fin, nfin, length):
+    return vt_sigma_fin / np.sqrt(nfin * length / 20e-9)
+
+
+def draw_offsets(found, seed, vt_sigma_fin):
+    sigmas = np.array([device_sigma(vt_sigma_fin, device["nfin"], device["l"]) for device in found])
+    return np.random.default_rng(seed).normal(0.0, sigmas)
+
+
+def with_mismatch(netlist, found, offsets):
+    lines = netlist.splitlines()
+    for device, offset in zip(found, offsets, strict=True):
+        lines[device["line"]] += f" delvtrand={offset:.6e}"
+    return "\n".join(lines) + "\n"
+
+
+def kit_cell(name, library=None):
+    library = library or Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
+    text = Path(library).read_text()
+    match = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise PumpError(f"{name} not found in {library}")
+    cell = []
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("M"):
+            words = ["N" + words[0]] + [word for word in words[1:] if not word.lower().startswith("w=")]
+        cell.append(" ".join(words))
+    return "\n".join(cell) + "\n"
+
+
+# LOGS AND RAW FILES
+
+LOG_ERRORS = re.compile(
+    r"error|fatal|abort|singular|too small|no such|not found|cannot|can't|unknown|failed",
+    re.IGNORECASE)
+# ngspice falls back to source stepping after these and says so if that fails as well
+LOG_RECOVERED = re.compile(r"^Warning: (dynamic |true )?gmin stepping failed", re.IGNORECASE)
+DONE = "pump_run_complete"
+
+
+def check_log(text, label="run"):
+    for line in text.splitlines():
+        if LOG_ERRORS.search(line) and not LOG_RECOVERED.match(line.strip()):
+            raise PumpError(f"{label}: ngspice reported {line.strip()!r}")
+    if DONE not in text:
+        raise PumpError(f"{label}: ngspice stopped before the end of its control block")
+
+
+def log_values(text):
+    values = {}
+    for name, value in re.findall(r"^([a-z]\w*) = (\S+)\s*$", text, re.MULTILINE):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise PumpError(f"unreadable value {value!r} for {name}") from None
+    return values
+
+
+def read_sweep(path, points):
+    path = Path(path)
+    if not path.is_file():
+        raise PumpError(f"{path}: missing")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        current = np.asarray(raw.get_trace("i(vsweep)").get_wave(), dtype=float)
+        control = np.asarray(raw.get_trace(raw.get_trace_names()[0]).get_wave(), dtype=float)
+    except PumpError:
+        raise
+    except Exception as error:
+        raise PumpError(f"{path}: unreadable raw file ({error})") from None
+    if len(current) != points or len(control) != points:
+        raise PumpError(f"{path}: {len(current)} points, expected {points}")
+    if not np.all(np.isfinite(current)):
+        raise PumpError(f"{path}: non-finite current")
+    return np.real(control), np.real(current)
+
+
+# MEASUREMENTS
+
+def pump_currents(into_up, into_dn):
+    """Currents into vctrl with up alone and dn alone, returned as positive magnitudes."""
+    i_up = np.asarray(into_up, dtype=float)
+    i_dn = -np.asarray(into_dn, dtype=float)
+    if i_up.shape != i_dn.shape or i_up.size == 0:
+        raise PumpError("up and dn sweeps differ in length or are empty")
+    if np.any(i_up <= 0):
+        raise PumpError("up current does not flow into vctrl (swapped up and dn?)")
+    if np.any(i_dn <= 0):
+        raise PumpError("dn current does not flow out of vctrl (swapped up and dn?)")
+    return i_up, i_dn
+
+
+def icp(i_up, i_dn):
+    return float(np.mean((np.asarray(i_up) + np.asarray(i_dn)) / 2))
+
+
+def mismatch_pct(i_up, i_dn):
+    i_up = np.asarray(i_up, dtype=float)
+    i_dn = np.asarray(i_dn, dtype=float)
+    return 100 * np.abs(i_up - i_dn) / icp(i_up, i_dn)
+
+
+def worst(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise PumpError("nothing to take the worst of")
+    return float(np.max(np.abs(values)))
+
+
+def margins_mv(values, points=MARGIN_POINTS, stack=STACK):
+    result = {}
+    for point in points:
+        tag = f"{round(point * 1000)}"
+        for device in stack:
+            try:
+                vds = abs(values[f"vds_{device}_{tag}"])
+                vdsat = abs(values[f"vdsat_{device}_{tag}"])
+            except KeyError as missing:
+                raise PumpError(f"operating point lacks {missing}") from None
+            result[f"margin_{device}_{tag}_mv"] = 1000 * (vds - vdsat)
+    return result
+
+
+# DECKS
+
+def drivers_lines(vdd, true_source="0", complement_source=None):
+    """Each pump input is driven through two kit inverters from its own source, so true and complement edges line up."""
+    complement_source = complement_source or f"{vdd}"
+    lines = []
+    for pin in ("up", "dn"):
+        for name, source in ((pin, true_source), (pin + "b", complement_source)):
+            lines += [f"v{name}src {name}src 0 {source}",
+                      f"x{name}inv {name}src vdd 0 {name}mid {DRIVER}",
+                      f"x{name}buf {name}mid vdd 0 {name} {DRIVER}"]
+    return "\n".join(lines)
+
+
+def logic(pin, on, vdd):
+    return [f"alter v{pin}src dc={vdd if on else 0}", f"alter v{pin}bsrc dc={0 if on else vdd}"]
+
+
+PORTS = {"vdd": "v(vdd)", "vss": "0", "vctrl": "v(vctrl)"}
+
+
+def voltage(name):
+    return PORTS.get(name, f"v(xdut.{name})")
+
+
+def margin_block(found, vdd, points=MARGIN_POINTS, stack=STACK):
+    by_name = {device["name"]: device for device in found if device["cell"] == "pump"}
+    lines = [*logic("up", True, vdd), *logic("dn", True, vdd)]
+    for point in points:
+        tag = f"{round(point * 1000)}"
+        lines += [f"alter vsweep dc={point}", "op"]
+        for short in stack:
+            device = by_name.get("nm" + short)
+            if device is None:
+                raise PumpError(f"stack device {short} not in the pump")
+            drain, _, source, _ = device["nodes"]
+            lines += [
+                f"let vds_{short}_{tag} = {voltage(drain)} - {voltage(source)}",
+                f"let vdsat_{short}_{tag} = @n.xdut.nm{short}[vdssat]",
+                f"print vds_{short}_{tag} vdsat_{short}_{tag}",
+            ]
+    return lines
+
+
+def deck(header, netlist, drivers, vdd, nominal, found):
+    sweep = f"dc vsweep {WINDOW[0]} {WINDOW[1]} {STEP}"
+    control = [
+        *logic("up", True, vdd), sweep, "write up.raw i(vsweep)",
+        *logic("up", False, vdd), *logic("dn", True, vdd), sweep, "write dn.raw i(vsweep)",
+        *logic("up", True, vdd), sweep, "write both.raw i(vsweep)",
+    ]
+    if nominal:
+        control += [*logic("up", False, vdd), *logic("dn", False, vdd), sweep, "write off.raw i(vsweep)"]
+        control += margin_block(found, vdd)
+    control.append(f"echo {DONE}")
+    body = "\n".join(control)
+    return f"""* pump dc sweep
+.include {header}
+.include {netlist}
+.include {drivers}
+* Mismatch is read to 0.01 % of 40 uA, well below the default tolerances
+.options reltol=1e-6 vntol=1e-5 itl1=500 itl2=500
+vsup vdd 0 {vdd}
+vpd pd 0 0
+xbias vdd 0 pd ibn_cp vbn vbp vbcn vbcp vbota bias
+xdut vdd 0 up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
+{drivers_lines(vdd)}
+vicp1 icp1 0 {vdd}
+vicp0 icp0 0 0
+vsweep vctrl 0 0.35
+.control
+{body}
+.endc
+.end
+"""
+
+
+def points():
+    return int(round((WINDOW[1] - WINDOW[0]) / STEP)) + 1
+
+
+def run_sample(work, label, text, nominal):
+    folder = Path(work) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    (folder / "pump.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300)
+    log = result.stdout + result.stderr
+    (folder / "pump.log").write_text(log)
+    if result.returncode != 0:
+        raise PumpError(f"{label}: ngspice exited with {result.returncode}")
+    check_log(log, label)
+    count = points()
+    control, into_up = read_sweep(folder / "up.raw", count)
+    _, into_dn = read_sweep(folder / "dn.raw", count)
+    _, both = read_sweep(folder / "both.raw", count)
+    i_up, i_dn = pump_currents(into_up, into_dn)
+    sample = {"label": label, "vctrl": control, "up": i_up, "dn": i_dn, "both": both}
+    if nominal:
+        sample["off"] = read_sweep(folder / "off.raw", count)[1]
+        sample["values"] = log_values(log)
+    return sample
+
+
+def write_curves(path, samples):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["sample", "vctrl_v", "i_up_ua", "i_dn_ua", "i_both_ua", "mismatch_pct"])
+        for sample in samples:
+            mismatch = mismatch_pct(sample["up"], sample["dn"])
+            for row in zip(sample["vctrl"], sample["up"], sample["dn"], sample["both"], mismatch):
+                table.writerow([sample["label"], f"{row[0]:.4f}", f"{row[1] * 1e6:.6f}",
+                                f"{row[2] * 1e6:.6f}", f"{row[3] * 1e6:.6f}", f"{row[4]:.5f}"])
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vt_sigma_fin = float(os.environ["SIGNOFF_VT_SIGMA_FIN"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    found = devices(netlist)
+    drivers = work / "drivers.sp"
+    drivers.write_text(kit_cell(DRIVER))
+
+    # SAMPLES
+    jobs = [("nominal", np.zeros(len(found)), True)]
+    ota_mask = np.array([bool(OTA_INPUTS.match(device["name"])) and device["cell"] == "pump"
+                         for device in found])
+    if ota_mask.sum() < 4:
+        raise PumpError("OTA input devices not found in the pump")
+    for seed in SEEDS:
+        offsets = draw_offsets(found, seed, vt_sigma_fin)
+        jobs.append((f"seed{seed:02d}", offsets, False))
+        jobs.append((f"ota{seed:02d}", np.where(ota_mask, offsets, 0.0), False))
+
+    def launch(job):
+        label, offsets, nominal = job
+        cells = work / f"cells_{label}.sp"
+        cells.write_text(with_mismatch(netlist, found, offsets))
+        return run_sample(work, label, deck(header, cells, drivers, vdd, nominal, found), nominal)
+
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        samples = list(pool.map(launch, jobs))
+
+    # FIGURES
+    write_curves(work / "pump_curves.csv", samples)
+    nominal = samples[0]
+    seeded = [sample for sample in samples if sample["label"].startswith("seed")]
+    ota_only = [sample for sample in samples if sample["label"].startswith("ota")]
+    if len(seeded) != len(SEEDS) or len(ota_only) != len(SEEDS):
+        raise PumpError("a mismatch sample is missing")
+    centre = int(np.argmin(np.abs(nominal["vctrl"] - 0.35)))
+
+    print(f"mismatch_pct = {max(worst(mismatch_pct(s['up'], s['dn'])) for s in seeded):.4f}")
+    print(f"samples = {len(seeded)}")
+    print(f"icp_ua = {1e6 * (nominal['up'][centre] + nominal['dn'][centre]) / 2:.4f}")
+    print(f"leak_na = {1e9 * worst(nominal['off']):.4f}")
+    for name, value in margins_mv(nominal["values"]).items():
+        print(f"{name} = {value:.1f}")
+    print(f"mismatch_nominal_pct = {worst(mismatch_pct(nominal['up'], nominal['dn'])):.4f}")
+    print(f"mismatch_ota_only_pct = {max(worst(mismatch_pct(s['up'], s['dn'])) for s in ota_only):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PumpError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

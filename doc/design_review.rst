@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The band search voted on the PFD's early flag with injection on. At ss and N = 20 a mid code puts the ring edge in the reference's low half, the mux stalls, and the search settles on N·T = 2·T_ref, a lock at 2.5 GHz that the window flag does not catch. The behavioural loop showed the same harmonic lock at 2 GHz when it was started without restart.
+     - high
+     - The search counts fb with injection off (successive approximation on coarse over a 32-cycle gate). The counter restarts from a reference edge before injection. Lock needs exactly one fb a reference cycle.
+     - Behavioural loop (``benches/behavioural/loop.sp``): without restart it locked at 2 GHz, with restart it locks at 4 GHz. The ``loop`` run starts from restart at every corner. Logic bench and the transistor stall run at ss, N = 20: *not yet*.
+   * - 2
+     - One band step moved the period by 1.2 to 1.8 % at ss, so a tracking move shifted the next injected edge by 48 to 70 ps against a 25 to 31 ps window, and lock dropped on the first drift move.
+     - high
+     - The band word is split into coarse (set by the search) and trim (moved by tracking), with a trim step of at most 0.25 % of the period at every corner and N.
+     - ``dline`` bench prints ``trim_step_max_pct``. Model run forcing one trim move in lock: *not yet*.
+   * - 3
+     - A 3:1 band family does not reach 3.0 GHz at ff, because the ring speed and the bank capacitors both spread with the corner.
+     - high
+     - Coarse spans about 4.6:1 at ss in 64 bands, reaching 5.5 GHz at ss and 2.8 GHz at ff at the window ends. Codes are clamped in the logic.
+     - ``dline`` bench (``fmin_ghz``, ``fmax_ghz``) at every corner. ``dline2x`` and the model's every-N lock: *not yet*.
+   * - 4
+     - The ring edge reached the PFD through two gates and the reference through one, so the loop nulled one NAND delay (11 to 15 ps) into the injected cycle.
+     - high
+     - The PFD takes its ring input from the delay-line output that feeds the mux, and gates both inputs with one identical pair of NAND gates. The counter supplies only sel.
+     - ``pfd`` bench (``gate_skew_ps``, identical drivers) and ``loop`` (``dj_ps``, ``gated_error_ps``). In the tt loop the injected cycle moves by 0.28 ps, but the gated nodes settle 2.8 ps apart because the ring edge is slow (see the failure note on the ring edge), so the 1 ps test is open.
+   * - 5
+     - The gated tri-state PFD held DN for a whole reference period when the reference edge fell after sel had fallen, pulling 250 mV off vctrl in one cycle.
+     - high
+     - Both PFD latches clear when sel falls, so a missed edge gives at most a window-wide pulse of the right sign.
+     - ``pfd_late`` bench: reference 9 ps after sel falls at the PFD pins, charge of the right sign and at most 0.85 of a window's worth at every corner.
+   * - 6
+     - The pump stack gave mirror and cascode 60 mV each, which is the linear region at 125 °C, and OTA offsets reached the current at 0.6 to 1.2 % per mV.
+     - high
+     - The stack is budgeted from saturation at 125 °C (mirror 120 mV, cascode at least 80 mV, switch at most 15 mV), the switches steer into a dump node held at vctrl, and mismatch is budgeted device by device.
+     - ``pump`` bench: stack margins at 0.25, 0.39 and 0.45 V, no-mismatch slope, 30 seeds, and OTA offsets alone.
+   * - 7
+     - The static-offset budget summed to 4.0 ps at mid values and to 4.6 to 5.4 ps at the allowed reset pulse, charge sharing and reference-buffer loading.
+     - high
+     - Reset pulse 20 to 30 ps, steering node buffered, a third refbuf output for the logic, identical ref_inj and ref_pfd stages and loads, budget 3.4 ps, 60 injections in the loop run.
+     - ``pump_overlap`` (up and dn together for 30 ps at 0.275 and 0.39 V), ``refbuf`` (skew with real loads), ``pfd`` (``reset_ps``), ``loop``. The reset pulse is 34 ps at ss and 18 ps at ff, outside 20 to 30 ps after three sizings, and stays open.
+   * - 8
+     - A 7-bit search reached codes that wrap the 5-bit stage banks, so an unreachable target ended on a wrong code with no calibration failure.
+     - high
+     - Every code is clamped in the logic, and CAL_FAIL is raised at an end code or after 512 acquisition cycles.
+     - Logic bench case with an unreachable target: *not yet*.
+   * - 9
+     - A reference that stops leaves the logic frozen with lock asserted, and the mux stalls the ring.
+     - medium
+     - refmon asserts ref_lost within 16 ns without a reference clock, which clears lock, sets LOL and drops inj_en.
+     - Model and transistor runs with the reference held high and low: *not yet*.
+   * - 10
+     - CI time was undercounted (about 300 CPU minutes against 240).
+     - medium
+     - The ramp is its own bench, the model-row fault aims at a short bench, and every bench is timed once at tt with the totals recorded.
+     - Every bench timed once at tt, with the totals in the README.
+   * - 11
+     - A drift-tracking step of 0.25 % moves the next injected edge by 10 ps at 4 GHz, and at ss (8 % correction a cycle) about a dozen injected cycles exceed the 4 ps jitter limit. The loop run keeps its codes fixed, so the dj row does not see it.
+     - high
+     - Each trim step is slewed over at least 250 reference cycles through an analog starving control, and the tracking wait is lengthened to match.
+     - Jitter across a trim step at every corner: *not yet* (drift tracking comes with the logic).
+   * - 12
+     - In lock, the Gray-coded fb count can be sampled as its bits change, so a gate reads 31 or 33 and the lock flag drops with no phase error.
+     - medium
+     - fb's active edge is placed near the reference rising edge and the count is sampled on ref_clk's falling edge. A gate may differ by one count only if the next gate is exact.
+     - Logic bench sweeping the fb delay with jitter: *not yet*.
+   * - 13
+     - sel edges that follow a ring edge by a fixed gate delay cannot sit within T/8 of the window centre at both 3 and 5 GHz over the corners.
+     - high
+     - sel is en AND NOT(tap), where tap is the first delay-stage output, so both sel edges move with the period.
+     - ``counter`` bench at 3, 4, 5 and 5.5 GHz, N = 12, 16 and 20, at every corner, with rows on both edges.
+   * - 14
+     - When the reference stops, the logic has no clock to drop lock, injection or the pump, so vctrl runs to ground while lock is reported.
+     - high
+     - ref_lost clears lock, inj_en and the pump enable asynchronously and sets LOL. Only its release is synchronised.
+     - Logic case that stops the reference: *not yet*.
+   * - 15
+     - A trim capacitor step shrinks three times at the fast corner, and a part locked at one temperature end must follow the whole drift one way from mid-range.
+     - medium
+     - Trim is switched starving current, and each half of the trim range must cover the whole drift.
+     - ``dline`` bench prints ``trim_range_pct``. Drift at fixed codes and the ramp in both directions: *not yet*.
+
+Changes to the plan
+-------------------
+
+Three changes to blocks were made during the design and were read against the same cases.
+
+- The select counter takes a second clock input, ``tap``, the output of the first delay stage, and times both sel edges from it (row 13). The delay line gained the ``tap`` port.
+- The injection mux is a pair of tri-state inverters instead of an AOI gate, because the AOI's pull-up strength depended on the unselected reference and moved the ring period by 4 to 7 ps at f_ref. The ports and the glitch-free handover at both sel edges are unchanged.
+- The pump's master leg carries 40 µA in four unit legs so that the mirror gate lines settle within 200 ns of power-up. The settling bench ``pump_settle`` covers it.

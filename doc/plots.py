@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+SOURCE_NOTE = "made by doc/plots.py from the {bench} bench at {corner} (schematic)"
+
+
+def run_folder(config, bench, corner):
+    folder = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"no {bench} run at {corner} in {folder}: run `make sim BENCH={bench} CORNER={corner}` first")
+    return folder
+
+
+def read_csv(path):
+    if not path.exists():
+        raise SystemExit(f"{path} is missing")
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+def tuning_curves(folder, corner, out):
+    rows = read_csv(folder / "bands.csv")
+    codes = np.array([int(row["code"]) for row in rows])
+    low = np.array([float(row["f_ghz_at_0.25"]) for row in rows])
+    high = np.array([float(row["f_ghz_at_0.45"]) for row in rows])
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for code, f_low, f_high in zip(codes, low, high):
+        axes.plot([0.25, 0.45], [f_low, f_high], color="tab:blue", linewidth=0.8)
+    for target in (3.0, 4.0, 5.0):
+        axes.axhline(target, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(f"Coarse bands 0 to {codes.max()}, trim at mid-range")
+    figure.text(0.01, 0.01, SOURCE_NOTE.format(bench="dline", corner=corner), fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def lock_transient(folder, corner, out):
+    rows = read_csv(folder / "injections.csv")
+    errors = np.array([float(row["error_ps"]) for row in rows])
+    waves = measure.read_raw(folder / "loop.raw", ["v(vctrl)"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=False)
+    top.plot(waves["time"] * 1e9, waves["v(vctrl)"], linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_xlabel("time (ns)")
+    bottom.plot(np.arange(1, len(errors) + 1), errors, marker="o", markersize=3, linewidth=0.8)
+    bottom.axhline(0, color="grey", linewidth=0.6)
+    bottom.set_xlabel("injection")
+    bottom.set_ylabel("phase error (ps)")
+    top.set_title("Lock from restart, N = 16")
+    figure.text(0.01, 0.01, SOURCE_NOTE.format(bench="loop", corner=corner), fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots from the bench runs left under build/.")
+    parser.add_argument("--config", default="onefold")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args()
+    out = ROOT / "doc" / "plots"
+    out.mkdir(exist_ok=True)
+    tuning_curves(run_folder(arguments.config, "dline", arguments.corner), arguments.corner,
+                  out / f"tuning_{arguments.corner}.png")
+    lock_transient(run_folder(arguments.config, "loop", arguments.corner), arguments.corner,
+                   out / f"lock_{arguments.corner}.png")
+
+
+if __name__ == "__main__":
+    main()

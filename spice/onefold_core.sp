@@ -1,0 +1,27 @@
+.subckt onefold_core vdd vss ref_in nsel1 nsel0 restart inj_en en preset pd icp1 icp0
++ coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10
++ trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ clk_fabric vctrl ref_clk fb early outw wire_line=0.15f
+
+* REFERENCE
+xrefbuf vdd vss ref_in ref_inj ref_pfd ref_clk refbuf
+
+* RING
+* The delay line and mux take their own wire load so that they alone can be rerun at twice the load.
+xmux vdd vss ring ref_inj sel ring_in mux wire={wire_line}
+xdline vdd vss ring_in vctrl coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
++ trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10
++ trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ tap ring dline wire={wire_line}
+xcounter vdd vss ring tap ref_clk nsel1 nsel0 restart inj_en sel fb counter
+
+* PHASE DETECTION AND CONTROL
+xpfd vdd vss ref_pfd ring sel en up upb dn dnb early outw pfd
+xbias vdd vss pd ibn_cp vbn vbp vbcn vbcp vbota bias
+xpump vdd vss up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
+xlf vdd vss vctrl preset lf
+
+* OUTPUT
+xoutbuf vdd vss ring clk_fabric outbuf
+.ends onefold_core

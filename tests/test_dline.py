@@ -1,0 +1,236 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, 'benches'))
+
+import dline  # noqa: E402
+from dline import MeasurementError  # noqa: E402
+
+CASE_DECK = os.path.join(ROOT, 'tests', 'cases', 'dline_ring.sp')
+
+
+@pytest.fixture(scope='module')
+def case_raw(tmp_path_factory):
+    path = tmp_path_factory.mktemp('dline') / 'ring.raw'
+    subprocess.run(['ngspice', '-b', '-r', str(path), CASE_DECK], check=True, capture_output=True)
+    return path
+
+
+def square_wave(period, cycles, step=1e-12, vdd=0.7):
+    samples = int(round(period / step))
+    index = np.arange(cycles * samples)
+    return index * step, np.where(index % samples < samples // 2, vdd, 0.0)
+
+
+def linear_bands(count=64, top=6.0, step=0.05, width=0.125):
+    return [(code, top - step * code, top - step * code + width) for code in range(count)]
+
+
+# WAVEFORMS
+
+def test_period_of_known_raw(case_raw):
+    time, values = dline.read_wave(str(case_raw), 'v(fast)')
+    assert dline.ring_period(time, values, 0.35, 2, 12) == pytest.approx(250e-12, abs=0.01e-12)
+    time, values = dline.read_wave(str(case_raw), 'v(slow)')
+    assert dline.ring_period(time, values, 0.35, 2, 10) == pytest.approx(333.333e-12, abs=0.01e-12)
+
+
+def test_rising_edges_only():
+    time, values = square_wave(200e-12, 6)
+    edges = dline.rising_crossings(time, values, 0.35)
+    assert np.allclose(np.diff(edges), 200e-12, atol=1e-14)
+    assert np.all(values[np.searchsorted(time, edges[1:] + 20e-12)] > 0.35)
+
+
+def test_period_not_halved_or_doubled():
+    time, values = square_wave(250e-12, 12)
+    period = dline.ring_period(time, values, 0.35, 2, 6)
+    assert period == pytest.approx(250e-12, rel=1e-3)
+
+
+def test_unsettled_ring_fails():
+    time_a, values_a = square_wave(200e-12, 5)
+    time_b, values_b = square_wave(300e-12, 5)
+    time = np.concatenate([time_a, time_a[-1] + 1e-12 + time_b])
+    values = np.concatenate([values_a, values_b])
+    with pytest.raises(MeasurementError, match='not settled'):
+        dline.ring_period(time, values, 0.35, 1, 6)
+
+
+def test_too_few_periods_fail():
+    time, values = square_wave(250e-12, 4)
+    with pytest.raises(MeasurementError, match='settled periods'):
+        dline.ring_period(time, values, 0.35, 2, 3)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasurementError, match='missing'):
+        dline.read_wave(str(tmp_path / 'none.raw'))
+
+
+def test_truncated_raw_fails(case_raw, tmp_path):
+    data = case_raw.read_bytes()
+    cut = tmp_path / 'cut.raw'
+    cut.write_bytes(data[:len(data) // 2])
+    with pytest.raises(MeasurementError):
+        dline.read_wave(str(cut), 'v(fast)')
+
+
+def test_garbled_raw_fails(tmp_path):
+    bad = tmp_path / 'bad.raw'
+    bad.write_bytes(b'Title: nothing\nPlotname: \x00\x01garbage\n')
+    with pytest.raises(MeasurementError):
+        dline.read_wave(str(bad))
+
+
+def test_missing_trace_fails(case_raw):
+    with pytest.raises(MeasurementError):
+        dline.read_wave(str(case_raw), 'v(ring)')
+
+
+def two_segment_edges():
+    # 200 ps edges up to 2 ns, then 300 ps edges to 5 ns
+    return np.concatenate([np.arange(10e-12, 2e-9, 200e-12), np.arange(2.11e-9, 5e-9, 300e-12)])
+
+
+def test_segment_periods_in_order():
+    edges = two_segment_edges()
+    assert dline.segment_period(edges, 0.0, 2e-9, 200e-12, 3) == pytest.approx(200e-12)
+    assert dline.segment_period(edges, 2e-9, 5e-9, 300e-12, 3) == pytest.approx(300e-12)
+
+
+def test_segment_skips_settling():
+    edges = two_segment_edges()
+    # the first 300 ps of the second segment would bring in the 110 ps gap at the switch
+    assert dline.segment_period(edges, 1.9e-9, 5e-9, 300e-12, 2) == pytest.approx(300e-12)
+
+
+def test_segment_too_short_fails():
+    edges = two_segment_edges()
+    with pytest.raises(MeasurementError, match='settled periods'):
+        dline.segment_period(edges, 2e-9, 2.6e-9, 300e-12, 1)
+
+
+def test_segment_not_settled_fails():
+    edges = two_segment_edges()
+    with pytest.raises(MeasurementError, match='not settled'):
+        dline.segment_period(edges, 1.0e-9, 5e-9, 200e-12, 3)
+
+
+def test_pwl_controls():
+    assert dline.pwl([0.35, 0.35, 0.35], [0.0, 1e-9, 2e-9]) == 'dc 0.35'
+    text = dline.pwl([0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9], edge=5e-12)
+    assert text == 'pwl(0 0 1000p 0 1005p 0.7 3000p 0.7 3005p 0)'
+
+
+# BANDS
+
+def test_overlap_of_uniform_family():
+    # every pair shares 0.075 of a 0.125 GHz band
+    assert dline.band_overlap_pct(linear_bands()) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize('worst', [0, 62])
+def test_overlap_minimum_found_at_either_end(worst):
+    bands = linear_bands()
+    # move every band after the worst pair 0.05 GHz lower, so that pair shares 0.025 GHz
+    bands = [(code, low - 0.05, high - 0.05) if code > worst else (code, low, high) for code, low, high in bands]
+    assert dline.band_overlap_pct(bands) == pytest.approx(20.0)
+
+
+def test_overlap_uses_narrower_band():
+    bands = [(0, 5.0, 5.4), (1, 4.9, 5.1)]
+    # shared 0.1 GHz of the 0.2 GHz band
+    assert dline.band_overlap_pct(bands) == pytest.approx(50.0)
+    assert dline.band_overlap_pct([(0, 4.9, 5.1), (1, 5.0, 5.4)]) == pytest.approx(50.0)
+
+
+def test_gap_gives_zero_overlap():
+    bands = [(0, 5.0, 5.2), (1, 4.7, 4.9)]
+    assert dline.band_overlap_pct(bands) == 0.0
+
+
+def test_missing_band_fails():
+    bands = linear_bands()
+    del bands[17]
+    with pytest.raises(MeasurementError, match='codes'):
+        dline.band_overlap_pct(bands)
+
+
+def test_nan_band_fails():
+    bands = linear_bands()
+    bands[30] = (30, math.nan, 3.2)
+    with pytest.raises(MeasurementError, match='invalid'):
+        dline.band_overlap_pct(bands)
+
+
+def test_swapped_columns_fail():
+    bands = [(code, high, low) for code, low, high in linear_bands()]
+    with pytest.raises(MeasurementError, match='swapped'):
+        dline.band_overlap_pct(bands)
+
+
+def test_nearest_code():
+    bands = linear_bands()
+    # centre of code k is 6.0625 - 0.05 k
+    assert dline.nearest_code(bands, 4.0) == 41
+    assert dline.nearest_code(bands, 3.0) == 61
+    assert dline.nearest_code(bands, 9.0) == 0
+    assert dline.nearest_code(bands, 0.5) == 63
+
+
+# TRIM AND SENSITIVITY
+
+def test_stage_codes():
+    assert dline.stage_codes(32) == [8, 8, 8, 8]
+    assert dline.stage_codes(1) == [0, 0, 0, 1]
+    assert dline.stage_codes(63) == [15, 16, 16, 16]
+    assert all(sum(dline.stage_codes(trim)) == trim for trim in range(64))
+
+
+def test_trim_levels_bit_order():
+    levels = dline.trim_levels(33, 0.7)
+    # stage 4 holds 9 (bits 15 and 18), the others 8 (bit 3 of their group)
+    high = sorted(bit for bit, level in levels.items() if level > 0)
+    assert high == [3, 8, 13, 15, 18]
+
+
+@pytest.mark.parametrize('where', [1, 30])
+def test_trim_step_largest_either_order(where):
+    periods = {trim: 250e-12 * (1 - 0.002 * trim) for trim in range(0, 40)}
+    # one step of 0.5 % placed early or late
+    periods = {trim: value * (0.995 if trim > where else 1.0) for trim, value in periods.items()}
+    ratio = (1 - 0.002 * where) / (0.995 * (1 - 0.002 * (where + 1)))
+    step = dline.trim_step_max_pct(periods)
+    assert step == pytest.approx((ratio - 1) * 100, rel=1e-6)
+    assert 0.6 < step < 0.8
+
+
+def test_trim_step_skips_gaps():
+    periods = {0: 250e-12, 1: 249.5e-12, 30: 230e-12, 31: 229.6e-12}
+    assert dline.trim_step_max_pct(periods) == pytest.approx(0.5 / 249.5 * 100)
+
+
+def test_trim_range():
+    periods = {0: 260e-12, 32: 250e-12, 63: 240e-12}
+    assert dline.trim_range_pct(periods) == pytest.approx(8.0)
+    with pytest.raises(MeasurementError, match='speed'):
+        dline.trim_range_pct({0: 240e-12, 32: 250e-12, 63: 260e-12})
+    with pytest.raises(MeasurementError, match='missing'):
+        dline.trim_range_pct({0: 260e-12, 63: 240e-12})
+
+
+def test_fine_sensitivity_sign_and_size():
+    def period(vctrl):
+        return 250e-12 * (1 - 0.8 * (vctrl - 0.35))
+    s = dline.fine_sensitivity(period(0.30), period(0.35), period(0.40), 0.05)
+    assert s == pytest.approx(0.8)
+    assert dline.fine_sensitivity(period(0.40), period(0.35), period(0.30), 0.05) == pytest.approx(-0.8)
+    with pytest.raises(MeasurementError):
+        dline.fine_sensitivity(math.nan, period(0.35), period(0.40), 0.05)
