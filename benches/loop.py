@@ -14,14 +14,14 @@ T_REF = 4e-9
 N_DIVIDE = 16
 INJECTIONS = 60
 LAUNCH = 1e-9                # ref rising edge that launches the ring after restart
-SETTLE = 400e-9              # pre-run with restart held and the reference low
+SETTLE = 200e-9              # pre-run with restart held and the reference low
 TARGET_ERROR = 37e-12        # start error aimed at, inside the 25 to 50 ps the row asks
 SETTLED_WINDOWS = 8
 RAMP = (0.25, 0.45)
 LOCK_RANGE = (0.28, 0.42)    # lock voltage wanted for the chosen band
 STEP_LOOP = 1.25e-12         # 200 points a cycle at 4 GHz
 STEP_FREE = 1.25e-12        # a coarser step stalls at a reference edge at ff
-STEP_SETTLE = 20e-12
+STEP_SETTLE = 10e-12        # 20 ps stalls during the supply ramp at ff
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                            r"unable to open|no such command|undefined parameter", re.I | re.M)
