@@ -159,11 +159,12 @@ def choose_band(setup):
 
 
 def settled_state(setup, coarse, vctrl0):
-    """Node voltages after power-up with restart held and the reference low, as .nodeset lines.
+    """Node voltages after power-up with restart held and the reference low, as .ic lines.
 
-    The bias and pump settle over a few hundred nanoseconds with nothing switching, so this run takes
-    large steps and keeps only its last points. The loop run then starts from a true operating point
-    near this state, which also sets the devices' internal nodes."""
+    The bias and pump settle over tens of nanoseconds with nothing switching, so this run takes
+    large steps and keeps only its last points. The loop run holds every node at this state while
+    it finds its operating point, which sets the devices' internal nodes, and then lets go. A plain
+    .nodeset start fails at ff, where leakage alone sets the counter's latch nodes."""
     vdd = setup["vdd"]
     body = [
         f"vsupply vdd 0 pwl(0 0 2n {vdd})",
@@ -176,7 +177,7 @@ def settled_state(setup, coarse, vctrl0):
     names = [name for name in measure.trace_names(raw)
              if name.lower().startswith("v(") and "#" not in name and name.lower() not in ("v(vdd)", "v(vctrl)")]
     waves = measure.read_raw(raw, names)
-    return [f".nodeset {name}={waves[name][-1]:.6g}" for name in names]
+    return [f".ic {name}={waves[name][-1]:.6g}" for name in names]
 
 
 def loop_run(setup, coarse, state, vctrl0, injections=INJECTIONS, pump=True, name="loop"):

@@ -1,21 +1,21 @@
 .subckt refbuf vdd vss in ref_inj ref_pfd ref_clk wire=0.15f
 
 * INPUT STAGES
-Mpa ref_a in vdd vdd pmos_rvt l=20n nfin=3
+Mpa ref_a in vdd vdd pmos_rvt l=20n nfin=3      ; light load on the 50 ohm source
 Mna ref_a in vss vss nmos_rvt l=20n nfin=3
-Mpb ref_b ref_a vdd vdd pmos_rvt l=20n nfin=8
+Mpb ref_b ref_a vdd vdd pmos_rvt l=20n nfin=8     ; drives the three branch inputs
 Mnb ref_b ref_a vss vss nmos_rvt l=20n nfin=8
 
 * MUX BRANCH
 Mpic inj_c ref_b vdd vdd pmos_rvt l=20n nfin=8
 Mnic inj_c ref_b vss vss nmos_rvt l=20n nfin=8
-Mpid ref_inj inj_c vdd vdd pmos_rvt l=20n nfin=24
+Mpid ref_inj inj_c vdd vdd pmos_rvt l=20n nfin=24  ; 48-fin mux input plus the PFD replica, edge near 5 ps
 Mnid ref_inj inj_c vss vss nmos_rvt l=20n nfin=24
 
 * PFD BRANCH
 Mppc pfd_c ref_b vdd vdd pmos_rvt l=20n nfin=8
 Mnpc pfd_c ref_b vss vss nmos_rvt l=20n nfin=8
-Mppd ref_pfd pfd_c vdd vdd pmos_rvt l=20n nfin=24
+Mppd ref_pfd pfd_c vdd vdd pmos_rvt l=20n nfin=24  ; same stage as the mux branch, for equal delay
 Mnpd ref_pfd pfd_c vss vss nmos_rvt l=20n nfin=24
 
 * PFD INPUT REPLICA ON REF_INJ
@@ -44,7 +44,7 @@ Mrmln rm_tap rm_out vss vss nmos_rvt l=40n nfin=16
 * LOGIC CLOCK
 Mpkc clk_c ref_b vdd vdd pmos_rvt l=20n nfin=4
 Mnkc clk_c ref_b vss vss nmos_rvt l=20n nfin=4
-Mpkd ref_clk clk_c vdd vdd pmos_rvt l=20n nfin=12
+Mpkd ref_clk clk_c vdd vdd pmos_rvt l=20n nfin=12  ; counter restart latch and the logic's clock tree
 Mnkd ref_clk clk_c vss vss nmos_rvt l=20n nfin=12
 
 * WIRE LOADS

@@ -23,13 +23,13 @@ The loop figures come from the `loop` bench (benches/loop.py): the whole transis
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 37.2 ps | | | 25 to 50 ps | loop |
-| Largest error, last 8 injections | 6.5 ps | | | at most 10 ps | loop |
-| Fabric cycles per reference period | 16 | | | 16 | loop |
-| vctrl at the end of the run | 0.325 V | | | 0.25 to 0.45 V | loop |
-| Deterministic jitter of the injected cycle | 0.28 ps | | | at most 4 ps | loop |
+| Phase error at the first injection | 37.2 ps | 37.0 ps | | 25 to 50 ps | loop |
+| Largest error, last 8 injections | 6.5 ps | 6.5 ps | | at most 10 ps | loop |
+| Fabric cycles per reference period | 16 | 16 | | 16 | loop |
+| vctrl at the end of the run | 0.325 V | 0.330 V | | 0.25 to 0.45 V | loop |
+| Deterministic jitter of the injected cycle | 0.28 ps | 0.66 ps | | at most 4 ps | loop |
 | Supply power at 4 GHz | 0.49 mW | | | at most 7 mW | loop |
-| Duty cycle at the spine (stretch) | 50.5 % | | | 45 to 55 % | loop |
+| Duty cycle at the spine (stretch) | 50.5 % | 51.1 % | | 45 to 55 % | loop |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | pump |
 | Adjacent band overlap | 58.1 % | 50.4 % | 58.4 % | at least 20 % | dline |
 | Lowest band frequency | 1.62 GHz | 0.99 GHz | 2.70 GHz | at most 3.0 GHz | dline |
