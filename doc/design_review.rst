@@ -31,7 +31,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The ring edge reached the PFD through two gates and the reference through one, so the loop nulled one NAND delay (11 to 15 ps) into the injected cycle.
      - high
      - The PFD takes its ring input from the delay-line output that feeds the mux, and gates both inputs with one identical pair of NAND gates. The counter supplies only sel.
-     - ``pfd`` bench (``gate_skew_ps``, identical drivers) and ``loop`` (``dj_ps``, ``gated_error_ps``). In the tt loop the injected cycle moves by 0.28 ps, but the gated nodes settle 2.8 ps apart because the ring edge is slow (see the failure note on the ring edge), so the 1 ps test is open.
+     - ``pfd`` bench (``gate_skew_ps``, identical drivers) and ``loop`` (``dj_ps``, ``gated_error_ps``). In the loop the injected cycle moves by 0.39, 0.66 and 0.55 ps at tt, ss and ff, but the gated nodes settle 2.0 to 2.9 ps apart because the ring edge is slow (see the failure note on the ring edge), so the 1 ps test is open.
    * - 5
      - The gated tri-state PFD held DN for a whole reference period when the reference edge fell after sel had fallen, pulling 250 mV off vctrl in one cycle.
      - high

@@ -19,17 +19,17 @@ onefold is a multiplying DLL that clocks the network-on-chip fabric of a switch 
 
 Every figure below is from the schematic (hand-written SPICE on the ASAP7 models in ngspice) and names the bench that made it. No figure here comes from the model or an extracted layout, because neither exists yet.
 
-The loop figures come from the `loop` bench (benches/loop.py): the whole transistor loop at N = 16, launched by restart with a set start error and run for 60 injections. The block figures come from each block's own bench.
+Every figure in the table comes from one `signoff run signoff/onefold.toml` of the committed tree in a clean clone (`.ci/run`). The loop figures come from the `loop` bench (benches/loop.py): the whole transistor loop at N = 16, launched by restart with a set start error and run for 60 injections. The block figures come from each block's own bench.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 37.2 ps | 37.0 ps | | 25 to 50 ps | loop |
-| Largest error, last 8 injections | 6.5 ps | 6.5 ps | | at most 10 ps | loop |
-| Fabric cycles per reference period | 16 | 16 | | 16 | loop |
-| vctrl at the end of the run | 0.325 V | 0.330 V | | 0.25 to 0.45 V | loop |
-| Deterministic jitter of the injected cycle | 0.28 ps | 0.66 ps | | at most 4 ps | loop |
-| Supply power at 4 GHz | 0.49 mW | | | at most 7 mW | loop |
-| Duty cycle at the spine (stretch) | 50.5 % | 51.1 % | | 45 to 55 % | loop |
+| Phase error at the first injection | 37.1 ps | 37.0 ps | 37.1 ps | 25 to 50 ps | loop |
+| Largest error, last 8 injections | 6.6 ps | 6.5 ps | 5.7 ps | at most 10 ps | loop |
+| Fabric cycles per reference period | 16 | 16 | 16 | 16 | loop |
+| vctrl at the end of the run | 0.325 V | 0.330 V | 0.336 V | 0.25 to 0.45 V | loop |
+| Deterministic jitter of the injected cycle | 0.39 ps | 0.66 ps | 0.55 ps | at most 4 ps | loop |
+| Supply power at 4 GHz | 0.49 mW | | | at most 7 mW (tt) | loop |
+| Duty cycle at the spine (stretch) | 50.5 % | 51.1 % | 49.8 % | 45 to 55 % | loop |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | pump |
 | Adjacent band overlap | 58.1 % | 50.4 % | 58.4 % | at least 20 % | dline |
 | Lowest band frequency | 1.62 GHz | 0.99 GHz | 2.70 GHz | at most 3.0 GHz | dline |
@@ -45,7 +45,7 @@ The loop figures come from the `loop` bench (benches/loop.py): the whole transis
 | Pump leakage into vctrl | 0.05 nA | 0.35 nA | 0.07 nA | at most 5 nA | pump |
 | Output edge at 50 fF | 11.9 ps | 18.2 ps | 8.1 ps | at most 20 ps | outbuf |
 
-The PFD reset pulse misses its 20 to 30 ps budget at ss and ff, because a gate delay moves by 1.9 to 1 between those corners and the budget allows 1.5 to 1. At tt the loop settles with the ring 6.5 ps early at the PFD pins while every fabric-clock period stays within 0.28 ps of 250 ps. The ring node's rising edge is slow (42 ps), and the note `doc/failures/ring-edge-rate.md` explains the difference.
+The PFD reset pulse misses its 20 to 30 ps budget at ss and ff, because a gate delay moves by 1.9 to 1 between those corners and the budget allows 1.5 to 1. At every corner the loop settles with the ring 5.7 to 6.6 ps early at the PFD pins while every fabric-clock period stays within 0.66 ps of 250 ps, and the PFD's gated nodes settle 2.0 to 2.9 ps apart against a 1 ps budget. The ring node's rising edge is slow (42 ps), and the note `doc/failures/ring-edge-rate.md` explains the difference.
 
 ![Lock from restart at tt](doc/plots/lock_tt.png)
 
