@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,28 +6,27 @@ import pytest
 import loop
 import measure
 
-CASES = Path(__file__).parent / "cases"
-
-
-def run_case(folder, error_ps):
-    deck = (CASES / "loop_waves.sp").read_text().replace(".param err=5p", f".param err={error_ps}p")
-    (folder / "loop_waves.sp").write_text(deck)
-    raw = folder / "loop.raw"
-    subprocess.run(["ngspice", "-b", "-r", str(raw), "loop_waves.sp"], cwd=folder, check=True,
-                   capture_output=True)
-    return raw
-
 
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
     return {"vdd": 0.7, "folder": tmp_path_factory.mktemp("loop")}
 
 
+@pytest.fixture(scope="module")
+def late_raw(tmp_path_factory, run_deck):
+    return run_deck("loop_waves", tmp_path_factory.mktemp("late"), params={"err": "5p"})
+
+
+@pytest.fixture(scope="module")
+def early_raw(tmp_path_factory, run_deck):
+    return run_deck("loop_waves", tmp_path_factory.mktemp("early"), params={"err": "-5p"})
+
+
 # FIGURES
 
-@pytest.mark.parametrize("error_ps", [5, -5])
-def test_figures_of_a_known_loop(setup, error_ps):
-    figures = loop.figures(setup, run_case(setup["folder"], error_ps))
+@pytest.mark.parametrize("error_ps, raw", [(5, "late_raw"), (-5, "early_raw")])
+def test_figures_of_a_known_loop(setup, error_ps, raw, request):
+    figures = loop.figures(setup, request.getfixturevalue(raw))
     assert figures["initial_error_ps"] == pytest.approx(error_ps, abs=0.01)
     assert figures["static_error_ps"] == pytest.approx(error_ps, abs=0.01)
     assert figures["settled_error_ps"] == pytest.approx(abs(error_ps), abs=0.01)
@@ -40,8 +38,8 @@ def test_figures_of_a_known_loop(setup, error_ps):
     assert figures["power_mw"] == pytest.approx(0.49, rel=1e-6)
 
 
-def test_injection_errors_are_written(setup):
-    loop.figures(setup, run_case(setup["folder"], 5))
+def test_injection_errors_are_written(setup, late_raw):
+    loop.figures(setup, late_raw)
     rows = (setup["folder"] / "injections.csv").read_text().splitlines()
     # One window at every reference edge from 1 ns to 241 ns
     assert rows[0] == "injection,error_ps"
@@ -49,8 +47,8 @@ def test_injection_errors_are_written(setup):
     assert rows[1] == "1,5.000"
 
 
-def test_truncated_raw_fails(setup, tmp_path):
-    data = run_case(setup["folder"], 5).read_bytes()
+def test_truncated_raw_fails(setup, late_raw, tmp_path):
+    data = late_raw.read_bytes()
     cut = tmp_path / "loop.raw"
     cut.write_bytes(data[: len(data) // 2])
     with pytest.raises(measure.MeasureError):

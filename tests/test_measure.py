@@ -1,7 +1,4 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -23,47 +20,24 @@ from measure import (
     worst,
 )
 
-CASES = Path(__file__).parent / "cases"
 LEVEL = 0.35
 PS = 1e-12
 
 
 # NGSPICE RUNS
 
-def run_deck(deck, directory, ascii_raw=False):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-
-    environment = dict(os.environ)
-    environment.pop("SPICE_ASCIIRAWFILE", None)
-    if ascii_raw:
-        environment["SPICE_ASCIIRAWFILE"] = "1"
-
-    raw = directory / (deck + ".raw")
-    result = subprocess.run(
-        [ngspice, "-b", "-r", str(raw), str(CASES / (deck + ".sp"))],
-        cwd=directory, env=environment, capture_output=True, text=True, timeout=120,
-    )
-    log = result.stdout + result.stderr
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors or not raw.is_file():
-        pytest.fail(f"ngspice failed on {deck}: exit {result.returncode}\n" + "\n".join(errors or log.splitlines()[-20:]))
-    return raw
-
-
 @pytest.fixture(scope="session")
-def clocks_raw(tmp_path_factory):
+def clocks_raw(tmp_path_factory, run_deck):
     return run_deck("measure_clocks", tmp_path_factory.mktemp("binary"))
 
 
 @pytest.fixture(scope="session")
-def clocks_ascii_raw(tmp_path_factory):
+def clocks_ascii_raw(tmp_path_factory, run_deck):
     return run_deck("measure_clocks", tmp_path_factory.mktemp("ascii"), ascii_raw=True)
 
 
 @pytest.fixture(scope="session")
-def loop_raw(tmp_path_factory):
+def loop_raw(tmp_path_factory, run_deck):
     return run_deck("measure_loop", tmp_path_factory.mktemp("loop"))
 
 

@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +14,8 @@ UA = 1e-6
 
 
 @pytest.fixture(scope="session")
-def sweep_raw(tmp_path_factory):
-    """The known-current sweep deck, run by ngspice into a fresh raw file."""
-    folder = tmp_path_factory.mktemp("pump_sweep")
-    raw = folder / "pump_sweep.raw"
-    subprocess.run(["ngspice", "-b", "-r", str(raw), str(CASES / "pump_sweep.sp")],
-                   cwd=folder, check=True, capture_output=True)
-    return raw
+def sweep_raw(tmp_path_factory, run_deck):
+    return run_deck("pump_sweep", tmp_path_factory.mktemp("pump_sweep"))
 
 
 # MISMATCH

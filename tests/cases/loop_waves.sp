@@ -1,4 +1,4 @@
-loop waveforms with a known phase error
+loop waveforms with a known ring-to-reference offset
 * Ideal sources in the loop bench's node names: the ring runs at 4 GHz and its rising edge lands ERR
 * after each reference edge, inside a 125 ps sel window, for 60 reference periods.
 .param err=5p
