@@ -2,11 +2,13 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
+
+import runner
 
 VCTRL_LOW = 0.25
 VCTRL_HIGH = 0.45
@@ -25,11 +27,22 @@ EDGE = 10e-12                         # control edges in the sweeps
 SETTLED = 0.02                        # largest spread of the periods kept in one run
 
 # Crossings skipped while the ring starts, and periods kept after them
-PILOT_SKIP, PILOT_PERIODS = 1, 2
-BAND_WINDOW = 3.3                     # guessed periods a band is held, one to settle and one measured
+PILOT_SKIP, PILOT_PERIODS = 1, 1
+BAND_WINDOW = 3.1                     # guessed periods a band is held, one to settle and one measured
 TRIM_PERIODS = 6
+# Largest time step. At ff the fastest codes run near 12 GHz and the mux fails to converge at 2 ps,
+# so that corner keeps 1 ps. At 3 ps the trim steps stay within 0.001 % of their 1 ps values (tt).
+TMAX = {'ff': '1p'}
+TMAX_DEFAULT = '3p'
 
-LOG_ERRORS = re.compile(r'error|abort|timestep too small|singular|no convergence|fatal', re.IGNORECASE)
+# Input gates of the blocks on the ring node and tap, copied from their own netlists with the nets
+# they drive. Nets left out are tied to the level they hold between windows (sel low, dn latch clear).
+INPUTS = {
+    'pfd': (('ring',), ('mpgr1', 'mpgr2', 'mngr1', 'mngr2', 'mpd1a', 'mnd1a'),
+            {'sel_d': 'vss', 'd1_x': 'vss'}),
+    'counter': (('clk', 'tap'), ('mck1p', 'mck1n', 'mck2p', 'mck2n', 'mck3p', 'mck3n',
+                                 'mtk1p', 'mtk1n', 'mtk2p', 'mtk2n', 'mtk3p', 'mtk3n'), {}),
+}
 
 
 class MeasurementError(Exception):
@@ -157,6 +170,27 @@ def fine_sensitivity(period_low, period_mid, period_high, step):
 
 # DECKS
 
+def input_gates(netlist, cell, pins, names, ties):
+    """Subcircuit CELL_in holding the named devices of CELL and the wire loads of the nets they drive."""
+    found = re.search(rf'^\.subckt\s+{cell}\s(.*?)^\.ends', netlist, re.I | re.M | re.S)
+    if not found:
+        raise MeasurementError(f'{cell} is not in the netlist')
+    lines = found.group(0).splitlines()
+    params = [word for word in lines[0].split() if '=' in word]
+    devices = {}
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower().lstrip('n') in names:
+            devices[words[0].lower().lstrip('n')] = [ties.get(word, word) for word in words]
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise MeasurementError(f'{cell} lacks {", ".join(missing)}')
+    nets = {node for words in devices.values() for node in words[1:5]} - set(pins) - {'vdd', 'vss'}
+    wires = [line for line in lines if line.lower().startswith('cw_') and line.split()[1] in nets]
+    return ([f'.subckt {cell}_in vdd vss {" ".join(pins)} {" ".join(params)}']
+            + [' '.join(words) for words in devices.values()] + wires + [f'.ends {cell}_in'])
+
+
 def trim_levels(trim, vdd):
     levels = {}
     for stage, code in enumerate(stage_codes(trim)):
@@ -178,14 +212,18 @@ def pwl(values, starts, edge=EDGE):
     return 'pwl(' + ' '.join(points) + ')'
 
 
-def circuit(title, segments, starts, vdd):
+def circuit(title, segments, starts, corner):
     """The ring and its loads, with each control held at segments[k] (code, vctrl, trim) from starts[k]."""
+    vdd = corner.vdd
     coarse = ' '.join(f'coarse{bit}' for bit in range(5, -1, -1))
     trim = ' '.join(f'trim{bit}' for bit in range(19, -1, -1))
+    netlist = Path(corner.netlist).read_text()
     lines = [title,
-             f'.include {os.environ["SIGNOFF_HEADER"]}',
-             f'.include {os.environ["SIGNOFF_NETLIST"]}',
-             '',
+             *corner.includes(),
+             '']
+    for cell, (pins, names, ties) in INPUTS.items():
+        lines += input_gates(netlist, cell, pins, names, ties)
+    lines += ['',
              '* CONTROLS',
              'vdd vdd 0 {vdd}',
              'vctrl vctrl 0 ' + pwl([segment[1] for segment in segments], starts)]
@@ -203,22 +241,21 @@ def circuit(title, segments, starts, vdd):
               '* LOADS',
               'xoutbuf vdd 0 ring spine outbuf',
               'cspine spine 0 50f',
-              '* Two-fin gates stand in for the clock inputs of the PFD and counter, and for the counter on tap']
-    for name, node in (('pfd', 'ring'), ('counter', 'ring'), ('tapa', 'tap'), ('tapb', 'tap')):
-        lines += [f'NMloadp{name} load{name} {node} vdd vdd pmos_rvt l=20n nfin=2',
-                  f'NMloadn{name} load{name} {node} 0 0 nmos_rvt l=20n nfin=2',
-                  f'cload{name} load{name} 0 {{0.15f*cscale}}']
-    lines += ['',
+              'xpfd_in vdd 0 ring pfd_in',
+              'xcounter_in vdd 0 ring tap counter_in',
+              '',
               '* A low ring node against a high first stage input kicks the ring at once',
               '.ic v(ring)=0 v(muxout)={vdd}',
               '.options method=trap']
     return lines
 
 
-def pilot_deck(runs, vdd, directory):
+def pilot_deck(runs, corner):
     """Separate short runs, each guessed from the run it names, or else from the run before, stretched
     by the codes between them."""
-    lines = circuit('dline pilot bands', [runs[0][1:4]], [0.0], vdd)
+    vdd = corner.vdd
+    tmax = TMAX.get(corner.process, TMAX_DEFAULT)
+    lines = circuit('dline pilot bands', [runs[0][1:4]], [0.0], corner)
     lines += ['', '.control', 'save ring', f'let period = {FIRST_PERIOD_GUESS}']
     cycles = PILOT_SKIP + PILOT_PERIODS + 1
     previous = runs[0][1]
@@ -233,8 +270,8 @@ def pilot_deck(runs, vdd, directory):
             source = f'$period_{guess}'
         previous = code
         lines += [f'let stop = {cycles * MARGIN} * {source}',
-                  'tran 1p $&stop 0 1p uic',
-                  f'write {directory}/{name}.raw v(ring)',
+                  f'tran 1p $&stop 0 {tmax} uic',
+                  f'write {corner.folder}/{name}.raw v(ring)',
                   f'meas tran first when v(ring)={vdd / 2} rise={PILOT_SKIP + 1}',
                   f'meas tran last when v(ring)={vdd / 2} rise={PILOT_SKIP + PILOT_PERIODS + 1}',
                   f'let period = (last - first) / {PILOT_PERIODS}',
@@ -243,26 +280,13 @@ def pilot_deck(runs, vdd, directory):
     return '\n'.join(lines) + '\n'
 
 
-def sweep_deck(title, segments, durations, vdd, directory, name):
+def sweep_deck(title, segments, durations, corner, name):
     starts = np.round(np.concatenate([[0.0], np.cumsum(durations)[:-1]]) * 1e12) * 1e-12
-    lines = circuit(title, segments, starts, vdd)
-    lines += ['', '.control', 'save ring', f'tran 1p {sum(durations):.6g} 0 1p uic',
-              f'write {directory}/{name}.raw v(ring)', 'quit', '.endc', '.end']
+    lines = circuit(title, segments, starts, corner)
+    tmax = TMAX.get(corner.process, TMAX_DEFAULT)
+    lines += ['', '.control', 'save ring', f'tran 1p {sum(durations):.6g} 0 {tmax} uic',
+              f'write {corner.folder}/{name}.raw v(ring)', 'quit', '.endc', '.end']
     return '\n'.join(lines) + '\n', starts
-
-
-def run_deck(text, name, directory):
-    path = os.path.join(directory, name + '.sp')
-    log = os.path.join(directory, name + '.log')
-    with open(path, 'w') as handle:
-        handle.write(text)
-    result = subprocess.run(['ngspice', '-b', '-o', log, path], cwd=directory)
-    if not os.path.isfile(log):
-        raise MeasurementError(f'{name}: no ngspice log')
-    with open(log, errors='replace') as handle:
-        bad = [line.strip() for line in handle if LOG_ERRORS.search(line)]
-    if result.returncode != 0 or bad:
-        raise MeasurementError(f'{name}: ngspice failed: ' + '; '.join(bad[:5]))
 
 
 def sweep_periods(directory, name, starts, durations, expected, minimum, level):
@@ -275,14 +299,14 @@ def sweep_periods(directory, name, starts, durations, expected, minimum, level):
 # MAIN
 
 def main():
-    directory = os.environ['SIGNOFF_DIR']
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    level = vdd / 2
+    corner = runner.corner()
+    directory = str(corner.folder)
+    level = corner.vdd / 2
 
     # Pilot codes from fast to slow at the low end, then at the high end
     runs = [(f'pilot_{code}_low', code, VCTRL_LOW, TRIM_MID, None) for code in PILOT_CODES]
     runs += [(f'pilot_{code}_high', code, VCTRL_HIGH, TRIM_MID, f'pilot_{code}_low') for code in PILOT_CODES]
-    run_deck(pilot_deck(runs, vdd, directory), 'pilot', directory)
+    runner.run(directory, 'pilot', pilot_deck(runs, corner), raw=False)
     pilot = {}
     for name, *_ in runs:
         time, values = read_wave(os.path.join(directory, name + '.raw'))
@@ -298,8 +322,8 @@ def main():
                                                     for point in PILOT_CODES]))
                 for code, vctrl, _ in segments]
     durations = [BAND_WINDOW * period for period in expected]
-    text, starts = sweep_deck('dline coarse bands', segments, durations, vdd, directory, 'bands')
-    run_deck(text, 'bands', directory)
+    text, starts = sweep_deck('dline coarse bands', segments, durations, corner, 'bands')
+    runner.run(directory, 'bands', text, raw=False)
     measured = sweep_periods(directory, 'bands', starts, durations, expected, 1, level)
     found = {(code, vctrl): period for (code, vctrl, _), period in zip(segments, measured)}
     bands = [(code, 1e-9 / found[code, VCTRL_LOW], 1e-9 / found[code, VCTRL_HIGH]) for code in range(CODES)]
@@ -315,8 +339,8 @@ def main():
     segments += [(chosen[4], VCTRL_MID + sign * SENS_STEP, TRIM_MID) for sign in (-1, 1)]
     expected = [found[code, VCTRL_LOW] for code, _, _ in segments]
     durations = [(TRIM_PERIODS + 2) * period for period in expected]
-    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, vdd, directory, 'trim')
-    run_deck(text, 'trim', directory)
+    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, corner, 'trim')
+    runner.run(directory, 'trim', text, raw=False)
     measured = sweep_periods(directory, 'trim', starts, durations, expected, TRIM_PERIODS, level)
 
     count = len(TRIM_POINTS)
@@ -339,6 +363,6 @@ def main():
 if __name__ == '__main__':
     try:
         sys.exit(main())
-    except MeasurementError as error:
+    except (MeasurementError, runner.SpiceError, OSError) as error:
         print(f'dline bench failed: {error}', file=sys.stderr)
         sys.exit(1)

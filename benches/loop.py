@@ -1,44 +1,66 @@
 import csv
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# The model package sits at the root, and benches/model.py would shadow it.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import measure  # noqa: E402
+import runner  # noqa: E402
 
 T_REF = 4e-9
 N_DIVIDE = 16
-INJECTIONS = 60
+NSEL = 1
+ICP = 2
 LAUNCH = 1e-9                # ref rising edge that launches the ring after restart
 SETTLE = 200e-9              # pre-run with restart held and the reference low
 TARGET_ERROR = 37e-12        # start error aimed at, inside the 25 to 50 ps the row asks
 SETTLED_WINDOWS = 8
+TEN_CYCLES = 10
+COMPARED = 20
+MODEL_INJECTIONS = 60
 RAMP = (0.25, 0.45)
 LOCK_RANGE = (0.28, 0.42)    # lock voltage wanted for the chosen band
-STEP_LOOP = 1.25e-12         # 200 points a cycle at 4 GHz
-STEP_FREE = 1.25e-12        # a coarser step stalls at a reference edge at ff
-STEP_SETTLE = 10e-12        # 20 ps stalls during the supply ramp at ff
+STEP_TEN = 1.25e-12          # 200 points a cycle for the jitter figures
+STEP_TUNING = 1.25e-12       # a coarser step stalls at a reference edge at ff
+STEP_RAMP = 10e-12           # 20 ps stalls during the supply ramp at ff
+STEP_PRE = 200e-12
+RAMP_END = 3e-9
+HANDOVER_LIMIT = 2e-12       # largest step between the settling run's last error and the ten-cycle run's first
+TREND_INJECTIONS = 5
+TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle over the ten-cycle run's last 5
 
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                           r"unable to open|no such command|undefined parameter", re.I | re.M)
+# Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
+# would pick these, and the bench presets them to save a ring transient for every trial code.
+COARSE = {"tt": 18, "ss": 6, "ff": 40}
+
+# Settling run at each corner: injections and time step. Near lock the ss loop removes about a
+# sixth of the error an injection and is within 0.1 ps of its final error after 32, tt after 20,
+# ff after 12. At ff any step of 1.67 ps or more stops at the first reference edge (timestep too
+# small in the reference buffer, with trap or Gear), so ff settles at the fine step.
+SETTLING_INJECTIONS = {"tt": 20, "ss": 32, "ff": 12}
+SETTLING_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+
+CORE_PINS = (
+    ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]
+    + [f"coarse{bit}" for bit in reversed(range(6))]
+    + [f"trim{bit}" for bit in reversed(range(20))]
+    + ["clk", "vctrl", "ref_clk", "fb", "early", "outw"]
+)
+
+LOOP_TRACES = ["v(ref_in)", "v(xcore.ref_pfd)", "v(xcore.ring)", "v(xcore.sel)", "v(clk)", "v(vctrl)",
+               "i(vsupply)", "v(xcore.xpfd.gref)", "v(xcore.xpfd.gring)"]
 
 
 class BenchError(Exception):
     pass
 
 
-def corner():
-    return {
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "wire_line": os.environ.get("ONEFOLD_WIRE_LINE", "0.15f"),
-    }
+def wire_line():
+    return os.environ.get("ONEFOLD_WIRE_LINE", "0.15f")
 
 
 def code_levels(prefix, value, width, vdd):
@@ -52,19 +74,18 @@ def trim_mid():
     return sum(1 << (5 * stage + 3) for stage in range(4))
 
 
+def trim_sum(word):
+    return sum((word >> (5 * stage)) & 0b11111 for stage in range(4))
+
+
 def deck(setup, coarse, body, ref_delay):
-    vdd = setup["vdd"]
-    core_pins = ("ref_in nsel1 nsel0 restart inj_en en preset pd icp1 icp0 "
-                 + " ".join(f"coarse{bit}" for bit in reversed(range(6))) + " "
-                 + " ".join(f"trim{bit}" for bit in reversed(range(20)))
-                 + " clk vctrl ref_clk fb early outw")
+    vdd = setup.vdd
     lines = [
         "onefold loop",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
+        *setup.includes(),
         ".include spice/onefold_core.sp",
         ".options method=trap",
-        f"xcore vdd 0 {core_pins} onefold_core wire_line={setup['wire_line']}",
+        f"xcore {' '.join(CORE_PINS)} onefold_core wire_line={wire_line()}",
         "cspine clk 0 50f",
         "",
         "* REFERENCE THROUGH 50 OHM",
@@ -87,24 +108,28 @@ def deck(setup, coarse, body, ref_delay):
     return "\n".join(lines + body + [".end"]) + "\n"
 
 
+def driven_nodes(text):
+    """Nodes that a voltage source of the deck ties to ground, as v(name)."""
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0].lower() == "v" and fields[2] == "0":
+            nodes.add(f"v({fields[1].lower()})")
+    return nodes
+
+
 def simulate(setup, name, text):
-    folder = setup["folder"]
-    (folder / f"{name}.sp").write_text(text)
-    raw = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-r", str(raw), "-o", str(log), f"{name}.sp"],
-                          cwd=folder, capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
-    found = ERROR_PATTERN.search(text)
-    if done.returncode != 0 or found or not raw.exists():
-        reason = found.group(0) if found else f"exit code {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
-    return raw
+    try:
+        return runner.run(setup.folder, name, text)
+    except runner.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
-def tuning(setup, coarse):
+# TUNING
+
+def tuning(setup, coarse, step=STEP_TUNING):
     """Free-running period against vctrl at one coarse code, from a slow vctrl ramp after power-up."""
-    vdd = setup["vdd"]
+    vdd = setup.vdd
     hold, ramp = 1.5e-9, 4e-9
     body = [
         f"vsupply vdd 0 pwl(0 0 200p {vdd})",
@@ -112,9 +137,10 @@ def tuning(setup, coarse):
         f"vvctrl vctrl 0 pwl(0 {RAMP[0]} {hold} {RAMP[0]} {hold + ramp} {RAMP[1]})",
         ".ic v(xcore.ring)=0",
         ".save v(xcore.ring) v(vctrl)",
-        f".tran {STEP_FREE} {hold + ramp} 0 {STEP_FREE} uic",
+        f".tran {step} {hold + ramp} 0 {step} uic",
     ]
-    raw = simulate(setup, f"tuning_c{coarse}", deck(setup, coarse, body, 1e-9))
+    name = f"tuning_c{coarse}" if step == STEP_TUNING else f"tuning_c{coarse}_{step * 1e12:g}ps"
+    raw = simulate(setup, name, deck(setup, coarse, body, 1e-9))
     waves = measure.read_raw(raw, ["v(xcore.ring)", "v(vctrl)"])
     edges = measure.crossings(waves["time"], waves["v(xcore.ring)"], vdd / 2, "rise")
     edges = edges[edges > hold]
@@ -129,6 +155,16 @@ def period_at(curve, vctrl):
     return float(np.interp(vctrl, voltages, periods))
 
 
+def step_correction(fine, coarse, vctrl):
+    """vctrl that gives the fine-step ring the coarse-step ring's period at vctrl, and that period difference.
+
+    Both runs follow the same ramp, so the fits' own errors cancel in the difference."""
+    fine_fit = np.polyfit(*fine, 2)
+    difference = np.polyval(np.polyfit(*coarse, 2), vctrl) - np.polyval(fine_fit, vctrl)
+    slope = np.polyval(np.polyder(fine_fit), vctrl)
+    return vctrl + difference / slope, difference
+
+
 def voltage_for(curve, period):
     voltages, periods = curve
     order = np.argsort(periods)
@@ -137,25 +173,63 @@ def voltage_for(curve, period):
     return float(np.interp(period, periods[order], voltages[order]))
 
 
-def choose_band(setup):
-    """Coarse code that locks inside LOCK_RANGE, from two codes and at most three tries.
-
-    The period grows about linearly with the code. Code 31 rather than 63 is the second point,
-    because the slowest codes run near 1 GHz at ss and give too few cycles in the ramp."""
+def band(setup):
+    """The corner's preset coarse code, its tuning curve and its lock voltage."""
+    if setup.name not in COARSE:
+        raise BenchError(f"no preset coarse code for corner {setup.name}")
+    coarse = COARSE[setup.name]
+    curve = tuning(setup, coarse)
     target = T_REF / N_DIVIDE
-    centre = sum(RAMP) / 2
-    ends = {code: period_at(tuning(setup, code), centre) for code in (0, 31)}
-    code = int(round(31 * (target - ends[0]) / (ends[31] - ends[0])))
-    for _ in range(3):
-        code = min(63, max(0, code))
-        curve = tuning(setup, code)
-        lock = voltage_for(curve, target)
-        if lock is not None and LOCK_RANGE[0] <= lock <= LOCK_RANGE[1]:
-            return code, curve, lock
-        # Faster ring than wanted means too little capacitance: step the code up.
-        step = 1 if period_at(curve, centre) < target else -1
-        code += step * max(1, int(abs(period_at(curve, centre) - target) / target / 0.03))
-    raise BenchError(f"no coarse code locks between {LOCK_RANGE[0]} and {LOCK_RANGE[1]} V")
+    lock = voltage_for(curve, target)
+    if lock is None or not LOCK_RANGE[0] <= lock <= LOCK_RANGE[1]:
+        centre = period_at(curve, sum(RAMP) / 2)
+        found = "no lock voltage in the ramp" if lock is None else f"lock at {lock:.3f} V"
+        raise BenchError(f"coarse {coarse} at {setup.name} gives {found} (period {centre * 1e12:.1f} ps at mid-ramp); "
+                         f"move the preset code")
+    return coarse, curve, lock
+
+
+# STATE HANDOVER
+
+def last_point(raw):
+    """Every trace of a binary raw file at its last point, read alone.
+
+    spicelib copies the whole record for each trace it returns, which runs out of memory on the
+    settling run's 320 nodes, so the last record is read directly."""
+    raw = Path(raw)
+    names = measure.trace_names(raw)
+    with open(raw, "rb") as stream:
+        head = stream.read(1 << 20)
+        marker = head.find(b"Binary:\n")
+        if marker < 0:
+            raise BenchError(f"{raw}: not a binary raw file")
+        fields = dict(line.split(":", 1) for line in head[:marker].decode("ascii").splitlines()
+                      if ":" in line and not line.startswith("\t"))
+        points = int(fields["No. Points"])
+        width = 8 * (len(names) + 1)
+        start = marker + len(b"Binary:\n")
+        if raw.stat().st_size != start + points * width:
+            raise BenchError(f"{raw}: {raw.stat().st_size} bytes where {points} points need {start + points * width}")
+        stream.seek(start + (points - 1) * width)
+        values = np.frombuffer(stream.read(width), dtype="<f8")
+    return dict(zip(["time", *names], values))
+
+
+def node_state(raw, skip, replace=None):
+    """.ic lines holding every node voltage of a raw file at its last point, except the nodes in skip.
+
+    replace gives other values for some nodes, by trace name."""
+    skip = {name.lower() for name in skip}
+    replace = {name.lower(): value for name, value in (replace or {}).items()}
+    values = last_point(raw)
+    names = [name for name in values
+             if name.lower().startswith("v(") and "#" not in name and name.lower() not in skip]
+    if not names:
+        raise BenchError(f"{raw} holds no node voltages to hand over")
+    missing = set(replace) - {name.lower() for name in names}
+    if missing:
+        raise BenchError(f"{raw} holds no {', '.join(sorted(missing))} to replace")
+    return [f".ic {name}={replace.get(name.lower(), values[name]):.6g}" for name in names]
 
 
 def settled_state(setup, coarse, vctrl0):
@@ -165,120 +239,350 @@ def settled_state(setup, coarse, vctrl0):
     large steps and keeps only its last points. The loop run holds every node at this state while
     it finds its operating point, which sets the devices' internal nodes, and then lets go. A plain
     .nodeset start fails at ff, where leakage alone sets the counter's latch nodes."""
-    vdd = setup["vdd"]
+    vdd = setup.vdd
+    # The supply ramp needs steps of STEP_RAMP at ff. A source with a corner every STEP_RAMP holds
+    # the step there, and the quiet rest of the run takes STEP_PRE. Gear damps the point-to-point
+    # ringing that trapezoidal steps this long leave on stiff nodes.
+    corners = " ".join(f"{index * STEP_RAMP:.4g} 0" for index in range(int(RAMP_END / STEP_RAMP) + 1))
     body = [
         f"vsupply vdd 0 pwl(0 0 2n {vdd})",
         f"vrestart restart 0 {vdd}", f"vinj inj_en 0 {vdd}", "ven en 0 0",
+        f"vstep step 0 pwl({corners})",
+        "rstep step 0 1k",
+        ".options method=gear",
         f".ic v(vctrl)={vctrl0}",
         ".save all",
-        f".tran {STEP_SETTLE} {SETTLE} {SETTLE - 0.2e-9} {STEP_SETTLE} uic",
+        f".tran {STEP_RAMP} {SETTLE} {SETTLE - 0.2e-9} {STEP_PRE} uic",
     ]
     raw = simulate(setup, "settle", deck(setup, coarse, body, 2 * SETTLE))
-    names = [name for name in measure.trace_names(raw)
-             if name.lower().startswith("v(") and "#" not in name and name.lower() not in ("v(vdd)", "v(vctrl)")]
-    waves = measure.read_raw(raw, names)
-    return [f".ic {name}={waves[name][-1]:.6g}" for name in names]
+    return node_state(raw, {"v(vdd)", "v(vctrl)", "v(step)"})
 
 
-def loop_run(setup, coarse, state, vctrl0, injections=INJECTIONS, pump=True, name="loop"):
-    vdd = setup["vdd"]
-    stop = LAUNCH + injections * T_REF + 0.5e-9
+# TRANSISTOR RUNS
+
+def settling_run(setup, coarse, state, vctrl0, injections, name="loop_settle"):
+    """Loop launched by restart, stopped 1 ns before the reference edge after its last injection.
+
+    The reference is low at the stop, so the ten-cycle run can take over with its first edge at LAUNCH."""
+    vdd = setup.vdd
+    stop = (injections + 1) * T_REF
     # restart falls while ref is low, so the next ref rising edge launches the ring. The pump is
     # enabled after the launch so that the restart window puts no charge on vctrl.
-    enable = f"pwl(0 0 2n 0 2.03n {vdd})" if pump else "0"
     body = [
         f"vsupply vdd 0 {vdd}",
         f"vrestart restart 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)",
         f"vinj inj_en 0 {vdd}",
-        f"ven en 0 {enable}",
+        f"ven en 0 pwl(0 0 2n 0 2.03n {vdd})",
         *state,
         f".ic v(vctrl)={vctrl0}",
-        ".save v(ref_in) v(xcore.ref_pfd) v(xcore.ring) v(xcore.sel) v(clk) v(vctrl) i(vsupply)"
-        " v(xcore.xpfd.gref) v(xcore.xpfd.gring)",
-        f".tran {STEP_LOOP} {stop} 0 {STEP_LOOP}",
+        # Every node of the circuit is kept so that the ten-cycle run can start from the last point.
+        # allv would add the devices' internal nodes, five times as many.
+        ".save " + " ".join(sorted(set(LOOP_TRACES) | {line.split()[1].split("=")[0] for line in state})),
+        f".tran {SETTLING_STEP[setup.name]} {stop} 0 {SETTLING_STEP[setup.name]}",
     ]
     return simulate(setup, name, deck(setup, coarse, body, LAUNCH))
 
 
-def first_error(setup, raw):
-    waves = measure.read_raw(raw, ["v(xcore.ref_pfd)", "v(xcore.ring)", "v(xcore.sel)"])
-    errors = measure.phase_errors(waves["time"], waves["v(xcore.ring)"], waves["v(xcore.ref_pfd)"],
-                                  waves["v(xcore.sel)"], setup["vdd"] / 2)
-    if len(errors) < 1 or np.isnan(errors[0]):
-        raise BenchError("the probe run shows no first injection")
-    return float(errors[0])
+def ten_cycle_run(setup, coarse, settled_raw, vctrl, name="loop_ten"):
+    """Ten reference periods in lock at the fine step, from the node voltages at the end of the settling run.
+
+    vctrl is handed over corrected for the settling step (see step_correction)."""
+    vdd = setup.vdd
+    sources = [
+        f"vsupply vdd 0 {vdd}",
+        "vrestart restart 0 0",
+        f"vinj inj_en 0 {vdd}",
+        f"ven en 0 {vdd}",
+    ]
+    skip = driven_nodes(deck(setup, coarse, sources, LAUNCH))
+    body = [
+        *sources,
+        *node_state(settled_raw, skip, {"v(vctrl)": vctrl}),
+        ".save " + " ".join(LOOP_TRACES),
+        f".tran {STEP_TEN} {TEN_CYCLES * T_REF} 0 {STEP_TEN}",
+    ]
+    return simulate(setup, name, deck(setup, coarse, body, LAUNCH))
 
 
-def figures(setup, raw):
-    vdd = setup["vdd"]
-    level = vdd / 2
-    waves = measure.read_raw(raw, ["v(xcore.ref_pfd)", "v(xcore.ring)", "v(xcore.sel)", "v(clk)",
-                                   "v(vctrl)", "i(vsupply)", "v(xcore.xpfd.gref)", "v(xcore.xpfd.gring)"])
+# MEASUREMENTS
+
+def injection_errors(vdd, waves, count):
+    """Error at the PFD pins and at its gated nodes for every injection, checked to be exactly count."""
     time = waves["time"]
+    level = vdd / 2
     errors = measure.phase_errors(time, waves["v(xcore.ring)"], waves["v(xcore.ref_pfd)"],
                                   waves["v(xcore.sel)"], level)
     # The gated nodes fall as their inputs rise, so inverting them gives the edges the latches see.
     gated = measure.phase_errors(time, vdd - waves["v(xcore.xpfd.gring)"], vdd - waves["v(xcore.xpfd.gref)"],
                                  waves["v(xcore.sel)"], level)
-    # The restart window opens at t = 0, so phase_errors leaves it out and the first entry is the
-    # first injection.
-    injections = errors
-    if len(injections) < INJECTIONS - 2 or np.isnan(injections[-SETTLED_WINDOWS:]).any():
-        raise BenchError(f"only {len(injections)} injections with both edges; the loop did not hold the window")
+    if len(errors) != count:
+        raise BenchError(f"{len(errors)} sel windows where {count} injections were due")
+    missing = np.flatnonzero(np.isnan(errors) | np.isnan(gated))
+    if len(missing):
+        raise BenchError(f"injection {missing[0] + 1} of {count} has no ring or reference edge in its window")
+    return errors, gated
+
+
+def settling_figures(vdd, raw, injections):
+    waves = measure.read_raw(raw, LOOP_TRACES)
+    time = waves["time"]
+    if time[-1] < (injections + 1) * T_REF - T_REF / 4:
+        raise BenchError(f"the settling run ended at {time[-1] * 1e9:.1f} ns, short of its {injections} injections")
+    errors, gated = injection_errors(vdd, waves, injections)
+    last = errors[-SETTLED_WINDOWS:]
+    clk_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, "rise")
+    periods = np.diff(clk_edges[clk_edges >= time[-1] - SETTLED_WINDOWS * T_REF])
+    return {
+        "initial_error_ps": errors[0] * 1e12,
+        "settled_error_ps": np.max(np.abs(last)) * 1e12,
+        "static_error_ps": np.mean(last) * 1e12,
+        "gated_error_ps": np.max(np.abs(gated[-SETTLED_WINDOWS:])) * 1e12,
+        "cycles_per_ref": measure.cycles_per_ref(time, waves["v(clk)"], waves["v(xcore.ref_pfd)"], vdd / 2,
+                                                 SETTLED_WINDOWS),
+        "vctrl_v": float(waves["v(vctrl)"][-1]),
+        "dj_settle_ps": np.max(np.abs(periods - T_REF / N_DIVIDE)) * 1e12,
+    }, errors
+
+
+def ten_cycle_figures(vdd, raw):
+    waves = measure.read_raw(raw, LOOP_TRACES)
+    time = waves["time"]
+    level = vdd / 2
     stop = time[-1]
-    if stop < LAUNCH + INJECTIONS * T_REF:
-        raise BenchError(f"the run ended at {stop * 1e9:.1f} ns, short of its {INJECTIONS} injections")
+    if stop < TEN_CYCLES * T_REF * (1 - 1e-9):
+        raise BenchError(f"the ten-cycle run ended at {stop * 1e9:.1f} ns")
+    errors, gated = injection_errors(vdd, waves, TEN_CYCLES)
+    last = errors[-SETTLED_WINDOWS:]
     start = stop - SETTLED_WINDOWS * T_REF
     clk_edges = measure.crossings(time, waves["v(clk)"], level, "rise")
-    settled = clk_edges[clk_edges >= start]
-    periods = np.diff(settled)
-    result = {
-        "initial_error_ps": injections[0] * 1e12,
-        "settled_error_ps": np.max(np.abs(injections[-SETTLED_WINDOWS:])) * 1e12,
-        "static_error_ps": np.mean(injections[-SETTLED_WINDOWS:]) * 1e12,
+    periods = np.diff(clk_edges[clk_edges >= start])
+    if len(periods) < SETTLED_WINDOWS * N_DIVIDE - 2:
+        raise BenchError(f"{len(periods)} fabric-clock periods in the last {SETTLED_WINDOWS} reference periods")
+    injected = injected_cycles(time, waves, level, TREND_INJECTIONS)
+    return {
+        "settled_error_ps": np.max(np.abs(last)) * 1e12,
+        "static_error_ps": np.mean(last) * 1e12,
         "gated_error_ps": np.max(np.abs(gated[-SETTLED_WINDOWS:])) * 1e12,
-        "cycles_per_ref": measure.cycles_per_ref(time, waves["v(clk)"], waves["v(xcore.ref_pfd)"], level,
-                                                 SETTLED_WINDOWS),
         "vctrl_v": float(waves["v(vctrl)"][-1]),
         "dj_ps": np.max(np.abs(periods - T_REF / N_DIVIDE)) * 1e12,
         "duty_pct": measure.duty_pct(time[time >= start], waves["v(clk)"][time >= start], level),
         "power_mw": measure.mean_power_mw(time, waves["i(vsupply)"], vdd, start, stop),
-    }
-    with open(setup["folder"] / "injections.csv", "w", newline="") as stream:
+        "cycles_per_ref": measure.cycles_per_ref(time, waves["v(clk)"], waves["v(xcore.ref_pfd)"], level,
+                                                 SETTLED_WINDOWS),
+    }, errors, injected
+
+
+def injected_cycles(time, waves, level, count):
+    """Length of the ring cycle that follows the ring edge in each of the last count sel windows, less T_ref/N.
+
+    The mux replaces the next edge with the reference, so this cycle carries the whole phase step
+    of the injection."""
+    ring = measure.crossings(time, waves["v(xcore.ring)"], level, "rise")
+    opens = measure.crossings(time, waves["v(xcore.sel)"], level, "rise")
+    closes = measure.crossings(time, waves["v(xcore.sel)"], level, "fall")
+    cycles = []
+    for begin in opens:
+        after = closes[closes > begin]
+        if not len(after):
+            continue
+        inside = np.flatnonzero((ring >= begin) & (ring <= after[0]))
+        if len(inside) and inside[0] + 1 < len(ring):
+            cycles.append(ring[inside[0] + 1] - ring[inside[0]] - T_REF / N_DIVIDE)
+    if len(cycles) < count:
+        raise BenchError(f"{len(cycles)} injected cycles found where the last {count} are needed")
+    return np.array(cycles[-count:])
+
+
+def trend(values):
+    """Change over a run of values, from the first to the last."""
+    return float(values[-1] - values[0])
+
+
+def handover_step(settling_errors, ten_errors):
+    """Change of error across the handover, against the settling run's own last step."""
+    return ten_errors[0] - settling_errors[-1], settling_errors[-1] - settling_errors[-2]
+
+
+def write_injections(path, columns):
+    """One row per injection, a column per run (blank where a run has no such injection)."""
+    length = max(len(values) for values in columns.values())
+    with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["injection", "error_ps"])
-        writer.writerows((index + 1, f"{value * 1e12:.3f}") for index, value in enumerate(injections))
-    return result
+        writer.writerow(["injection", *columns])
+        for index in range(length):
+            row = [index + 1]
+            for values in columns.values():
+                row.append(f"{values[index] * 1e12:.3f}" if index < len(values) else "")
+            writer.writerow(row)
+
+
+# MODEL COMPARISON
+
+def model_curve(curve, grid):
+    """Tuning curve of the transistor run on a vctrl grid, from a quadratic fit."""
+    voltages, periods = curve
+    return np.polyval(np.polyfit(voltages, periods, 2), grid)
+
+
+def model_params(setup, coarse, curve, parts):
+    from model.params import TRIM_MID, Params
+
+    charge, pump, c_loop, capture = parts
+    grid = np.round(np.linspace(RAMP[0], RAMP[1], 11), 4)
+    return Params(
+        corner=setup.name, vdd=setup.vdd, temp_c=setup.temp,
+        band_codes=[coarse], band_temps_c=[setup.temp], band_vctrl=grid.tolist(),
+        band_period=[[model_curve(curve, grid).tolist()]],
+        trim_codes=[TRIM_MID], trim_ratio=[1.0],
+        pfd_error=list(charge.error), pfd_charge=list(charge.charge), c_loop=c_loop,
+        leak_a=charge.leak_a, icp_a=list(pump.icp_a),
+        capture=capture["capture"], sel_rise_t=capture["sel_rise_t"], sel_fall_t=capture["sel_fall_t"],
+        outw_window_s=charge.outw_window_s, pin_offset_s=charge.pin_offset_s, fb_delay_s=capture["fb_delay_s"],
+        # The monitor thresholds only set flags, which this comparison leaves unread.
+        vhi_v=0.45, vlo_v=0.25, vmon_step_v=0.0,
+        runs={"band_period": f"tuning_c{coarse}", "pfd_charge": charge.run, "icp_a": pump.run,
+              "c_loop": "lf netlist", "capture": capture["run"]},
+    )
+
+
+def model_errors(params, coarse, vctrl0, injections):
+    """Errors of the model launched by restart from vctrl0, with the pump enabled after the launch.
+
+    The model's ring starts at the reference edge after the restart cycle, and that launch is no injection."""
+    from model.loop import Controls, Loop
+
+    model = Loop(params, temp_c=params.temp_c, vctrl=vctrl0)
+    fixed = {"pd": False, "preset": False, "inj_en": True, "nsel": NSEL, "icp": ICP, "coarse": coarse,
+             "trim": trim_sum(trim_mid())}
+    model.step(Controls(en=False, restart=True, **fixed))
+    model.step(Controls(en=False, restart=False, **fixed))
+    return np.array([model.step(Controls(en=True, restart=False, **fixed)).error_s for _ in range(injections)])
+
+
+def comparison(transistor, model):
+    """Model gap over COMPARED injections, each run normalised on its own settled error (mean of its last 8).
+
+    model_error_pct starts at the first regular injection, the second after the restart, and
+    model_error_restart_pct at the restart injection itself."""
+    from model.loop import ResponseError, model_error_pct
+
+    transistor_settled = float(np.mean(transistor[-SETTLED_WINDOWS:]))
+    model_settled = float(np.mean(model[-SETTLED_WINDOWS:]))
+    try:
+        regular = model_error_pct(transistor[1:COMPARED + 1], model[1:COMPARED + 1], transistor_settled, model_settled)
+        restart = model_error_pct(transistor[:COMPARED], model[:COMPARED], transistor_settled, model_settled)
+    except ResponseError as error:
+        raise BenchError(f"model comparison: {error}") from None
+    return {
+        "model_error_pct": regular,
+        "model_error_restart_pct": restart,
+        "transistor_settled_ps": transistor_settled * 1e12,
+        "model_settled_ps": model_settled * 1e12,
+        "model_initial_error_ps": float(model[0]) * 1e12,
+    }
+
+
+def model_parts(setup, coarse, vctrl):
+    """Block characterisation at this corner for the model: charge curve, pump, loop capacitor and capture."""
+    from model import capture, characterise
+
+    charge = characterise.charge(setup, coarse, vctrl)
+    pump = characterise.pump(setup, vctrl)
+    c_loop, _ = characterise.loop_capacitor(Path(setup.netlist).read_text(), setup.params)
+    return charge, pump, c_loop, capture.measure(setup)
+
+
+# MAIN
+
+def report(figures, run):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+        print(f"figure run: {name} from {run}")
 
 
 def main():
-    setup = corner()
-    coarse, curve, lock = choose_band(setup)
-    guess = voltage_for(curve, (T_REF + TARGET_ERROR) / N_DIVIDE)
-    if guess is None:
+    setup = runner.corner()
+    coarse, curve, lock = band(setup)
+    vctrl0 = voltage_for(curve, (T_REF + TARGET_ERROR) / N_DIVIDE)
+    if vctrl0 is None:
         raise BenchError(f"coarse {coarse} cannot start {TARGET_ERROR * 1e12:.0f} ps late inside the ramp")
     voltages, periods = curve
     near = np.abs(voltages - lock) < 0.03
     slope = np.polyfit(voltages[near], periods[near], 1)[0]
-    print(f"coarse_code = {coarse}")
-    print(f"fine_sens_per_v = {-slope / (T_REF / N_DIVIDE):.3f}")
-    print(f"vctrl_lock_free_v = {lock:.4f}")
-    state = settled_state(setup, coarse, guess)
+    report({"coarse_code": coarse, "fine_sens_per_v": -slope / (T_REF / N_DIVIDE),
+            "vctrl_lock_free_v": lock}, f"tuning_c{coarse}")
+    report({"vctrl_start_v": vctrl0}, f"tuning_c{coarse}")
+    step = SETTLING_STEP[setup.name]
+    coarse_curve = curve if step == STEP_TEN else tuning(setup, coarse, step)
+    state = settled_state(setup, coarse, vctrl0)
 
-    # The free-running ring sees the reference only through the mux, so the first injection of a
-    # pump-off run sets the start voltage.
-    probe = first_error(setup, loop_run(setup, coarse, state, guess, injections=1, pump=False, name="probe"))
-    vctrl0 = guess + (TARGET_ERROR - probe) / (N_DIVIDE * slope)
-    print(f"probe_error_ps = {probe * 1e12:.2f}")
-    print(f"vctrl_start_v = {vctrl0:.4f}")
-    raw = loop_run(setup, coarse, state, vctrl0)
-    for name, value in figures(setup, raw).items():
-        print(f"{name} = {value:.4f}")
+    # SETTLING RUN
+    injections = SETTLING_INJECTIONS[setup.name]
+    settling_raw = settling_run(setup, coarse, state, vctrl0, injections)
+    settling, settling_errors = settling_figures(setup.vdd, settling_raw, injections)
+    # The lock figures come from the settled ten-cycle run, and the settling run keeps its own under other names.
+    report({"initial_error_ps": settling["initial_error_ps"], "dj_settle_ps": settling["dj_settle_ps"],
+            "settled_error_settle_ps": settling["settled_error_ps"], "vctrl_settle_v": settling["vctrl_v"]},
+           "loop_settle")
+    print(f"cycles_per_ref_settle = {settling['cycles_per_ref']:.4f}")
+
+    # TEN-CYCLE RUN
+    # The ring runs slower at the settling step than at the fine step (about 0.1 ps a cycle at
+    # 2.5 ps), so the settled vctrl is moved to give the fine-step ring the same period. Without
+    # this the ten-cycle run starts over a picosecond off and re-settles at the loop's own rate.
+    vctrl_fine, period_error = step_correction(curve, coarse_curve, settling["vctrl_v"])
+    report({"step_period_error_ps": period_error * 1e12,
+            "handover_vctrl_shift_mv": (vctrl_fine - settling["vctrl_v"]) * 1e3},
+           f"tuning_c{coarse} at {STEP_TUNING * 1e12:g} and {step * 1e12:g} ps")
+    ten_raw = ten_cycle_run(setup, coarse, settling_raw, vctrl_fine)
+    ten, ten_errors, injected = ten_cycle_figures(setup.vdd, ten_raw)
+    report({name: value for name, value in ten.items() if name != "cycles_per_ref"}, "loop_ten")
+    print(f"cycles_per_ref_ten = {ten['cycles_per_ref']:.4f}")
+    worst = max((settling, ten), key=lambda figures: abs(figures["cycles_per_ref"] - N_DIVIDE))
+    report({"cycles_per_ref": worst["cycles_per_ref"]}, "loop_settle and loop_ten (the one further from N)")
+
+    # HANDOVER AND SETTLING CHECK
+    jump, last_step = handover_step(settling_errors, ten_errors)
+    last = ten_errors[-TREND_INJECTIONS:]
+    print("loop_ten last injections, error ps: " + " ".join(f"{value * 1e12:.3f}" for value in last))
+    print("loop_ten last injections, injected cycle less T_ref/16 ps: "
+          + " ".join(f"{value * 1e12:.3f}" for value in injected))
+    drift = {"ten_error_trend_ps": trend(last), "injected_cycle_trend_ps": trend(injected)}
+    report({"handover_step_ps": jump * 1e12, "settling_last_step_ps": last_step * 1e12,
+            "handover_largest_ps": np.max(np.abs(ten_errors - settling_errors[-1])) * 1e12,
+            "injected_cycle_ps": float(np.mean(injected)) * 1e12,
+            **{name: value * 1e12 for name, value in drift.items()}}, "loop_settle and loop_ten")
+    failures = []
+    if abs(jump) > HANDOVER_LIMIT:
+        failures.append(f"the error steps by {jump * 1e12:.2f} ps across the handover to the ten-cycle run")
+    for name, value in drift.items():
+        if abs(value) > TREND_LIMIT:
+            failures.append(f"the ten-cycle run has not settled ({name} {value * 1e12:.2f} ps over its last "
+                            f"{TREND_INJECTIONS} injections)")
+
+    # MODEL
+    # The ten-cycle run continues the settling run, so the two make one sequence for the comparison.
+    sequence = np.concatenate([settling_errors, ten_errors])
+    columns = {"error_ps": settling_errors, "ten_cycle_error_ps": ten_errors}
+    try:
+        parts = model_parts(setup, coarse, settling["vctrl_v"])
+    except Exception as error:
+        failures.append(f"model comparison not built: {type(error).__name__}: {error}")
+    else:
+        params = model_params(setup, coarse, curve, parts)
+        # The model costs nothing next to the transistors, so it runs long enough to settle at every corner.
+        model = model_errors(params, coarse, vctrl0, max(len(sequence), MODEL_INJECTIONS))
+        columns["model_error_ps"] = model[:len(sequence)]
+        report(comparison(sequence, model), f"loop_settle and loop_ten (schematic) against the model at {setup.name}")
+
+    write_injections(setup.folder / "injections.csv", columns)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, runner.SpiceError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

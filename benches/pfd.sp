@@ -56,7 +56,7 @@ xmiss vdd vss vdd up_ms dn_ms early_ms outw_ms gf_ms gr_ms ri_ms rf_ms case err1
 * en low with a late ring
 xoff vdd vss 0 up_off dn_off early_off outw_off gf_off gr_off ri_off rf_off case err1=0 err2=40p
 
-.tran 0.5p 8n 0 1p
+.tran 0.5p 8n 0 2p
 
 * PULSE WIDTHS
 .meas tran up_m40 trig v(up_m40) val={vdd/2} rise=1 td=5n targ v(up_m40) val={vdd/2} fall=1 td=5n

@@ -1,12 +1,9 @@
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
+import runner
 from measure import MeasureError, crossings, read_raw, trace_names
-from pump import DONE, DRIVER, PumpError, check_log, kit_cell
 
 HOLD = 0.35
 RAMP = 2e-9
@@ -169,32 +166,28 @@ def stimulus(vdd):
     return {"ring": ring, "sel": sel, "ref": ref}
 
 
-def circuit(header, netlist, drivers, supply, sources):
-    lines = []
+def circuit(corner, drivers, supply, sources):
+    # Keep this element order. With the blocks after the drivers the operating point of the late
+    # run fails at ff, although the circuit is the same.
+    lines = [*corner.includes(), f".include {drivers}",
+             f"vsup vdd 0 {supply}",
+             "vpd pd 0 0",
+             "xpfd vdd 0 ref ring sel vdd up upb dn dnb early outw pfd",
+             "xbias vdd 0 pd ibn_cp vbn vbp vbcn vbcp vbota bias",
+             "xpump vdd 0 up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump"]
     for pin, source in sources.items():
-        lines += [f"v{pin}src {pin}src 0 {source}",
-                  f"x{pin}inv {pin}src vdd 0 {pin}mid {DRIVER}",
-                  f"x{pin}buf {pin}mid vdd 0 {pin} {DRIVER}"]
-    drive = "\n".join(lines)
-    return f""".include {header}
-.include {netlist}
-.include {drivers}
-vsup vdd 0 {supply}
-vpd pd 0 0
-xpfd vdd 0 ref ring sel vdd up upb dn dnb early outw pfd
-xbias vdd 0 pd ibn_cp vbn vbp vbcn vbcp vbota bias
-xpump vdd 0 up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
-{drive}
-vicp1 icp1 0 {supply}
-vicp0 icp0 0 0
-vhold vctrl 0 {HOLD}
-cearly early 0 0.5f
-coutw outw 0 0.5f"""
+        lines += runner.driven(pin, source)
+    lines += [f"vicp1 icp1 0 {supply}",
+              "vicp0 icp0 0 0",
+              f"vhold vctrl 0 {HOLD}",
+              "cearly early 0 0.5f",
+              "coutw outw 0 0.5f"]
+    return "\n".join(lines)
 
 
-def settle_deck(header, netlist, drivers, vdd):
-    supply = f"pwl(0 0 {RAMP} {vdd})"
-    body = circuit(header, netlist, drivers, supply, {"ring": "0", "sel": "0", "ref": "0"})
+def settle_deck(corner, drivers):
+    supply = f"pwl(0 0 {RAMP} {corner.vdd})"
+    body = circuit(corner, drivers, supply, {"ring": "0", "sel": "0", "ref": "0"})
     return f"""* pfd and pump settling for the late-reference bench
 {body}
 .options method=trap
@@ -202,7 +195,6 @@ def settle_deck(header, netlist, drivers, vdd):
 tran {SETTLE_SAMPLE} {SETTLE} 0 {SETTLE_STEP} uic
 linearize
 write settle.raw
-echo {DONE}
 .endc
 .end
 """
@@ -212,8 +204,8 @@ def nodeset(values):
     return "\n".join(f".nodeset {name}={value:.9g}" for name, value in sorted(values.items()))
 
 
-def late_deck(header, netlist, drivers, vdd, settled):
-    body = circuit(header, netlist, drivers, f"{vdd}", stimulus(vdd))
+def late_deck(corner, drivers, settled):
+    body = circuit(corner, drivers, f"{corner.vdd}", stimulus(corner.vdd))
     return f"""* pfd and pump with a reference that misses the sel window
 {body}
 * The latches and the pump start from the state the settling run reached
@@ -222,28 +214,12 @@ def late_deck(header, netlist, drivers, vdd, settled):
 .control
 tran {STEP} {STOP} 0 {STEP}
 write late.raw {" ".join(TRACES)}
-echo {DONE}
 .endc
 .end
 """
 
 
-# RUNS
-
-def run(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob(f"{name}.raw"):
-        stale.unlink()
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=900)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise LateError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(log, name)
-    return folder / f"{name}.raw"
-
+# SETTLED STATE
 
 def final_voltages(path):
     """Node voltages at the end of a raw file, keyed as .nodeset wants them."""
@@ -256,27 +232,25 @@ def final_voltages(path):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = runner.corner()
+    work = corner.folder
     drivers = work / "drivers.sp"
-    drivers.write_text(kit_cell(DRIVER))
+    drivers.write_text(runner.kit_cell(runner.DRIVER))
 
     # Settle with nothing switching, then start the switching run from that state. A plain
     # operating point finds a dead pump and leaves the PFD latches undecided.
-    settled = final_voltages(run(work, "settle", settle_deck(header, netlist, drivers, vdd)))
-    raw = run(work, "late", late_deck(header, netlist, drivers, vdd, settled))
+    runner.run(work, "settle", settle_deck(corner, drivers), raw=False)
+    settled = final_voltages(work / "settle.raw")
+    runner.run(work, "late", late_deck(corner, drivers, settled), raw=False)
 
-    traces = read_raw(raw, TRACES)
-    for name, value in figures(traces, vdd).items():
+    traces = read_raw(work / "late.raw", TRACES)
+    for name, value in figures(traces, corner.vdd).items():
         print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LateError, MeasureError, PumpError, OSError, KeyError, ValueError,
-            subprocess.TimeoutExpired) as error:
+    except (LateError, MeasureError, runner.SpiceError, OSError, KeyError, ValueError) as error:
         print(f"pfd_late bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,12 @@
 import csv
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
+
+import runner
 
 CELLS = ("pump", "bias")
 SEEDS = range(1, 31)
@@ -16,8 +15,7 @@ STEP = 0.005
 MARGIN_POINTS = (0.25, 0.39, 0.45)
 STACK = ("upleg0", "upcas", "upsw", "dnleg0", "dncas", "dnsw")
 OTA_INPUTS = re.compile(r"^nmota\w*in\d$")
-DRIVER = "INVx2_ASAP7_75t_R"
-PROCESSES = 2
+DONE = "pump_done"
 
 
 class PumpError(Exception):
@@ -80,48 +78,7 @@ def with_mismatch(netlist, found, offsets):
     return "\n".join(lines) + "\n"
 
 
-def kit_cell(name, library=None):
-    library = library or Path(os.environ["PDK_ROOT"]) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
-    text = Path(library).read_text()
-    match = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise PumpError(f"{name} not found in {library}")
-    cell = []
-    for line in match.group(0).splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("M"):
-            words = ["N" + words[0]] + [word for word in words[1:] if not word.lower().startswith("w=")]
-        cell.append(" ".join(words))
-    return "\n".join(cell) + "\n"
-
-
-# LOGS AND RAW FILES
-
-LOG_ERRORS = re.compile(
-    r"error|fatal|abort|singular|too small|no such|not found|cannot|can't|unknown|failed",
-    re.IGNORECASE)
-# ngspice falls back to source stepping after these and says so if that fails as well
-LOG_RECOVERED = re.compile(r"^Warning: (dynamic |true )?gmin stepping failed", re.IGNORECASE)
-DONE = "pump_run_complete"
-
-
-def check_log(text, label="run"):
-    for line in text.splitlines():
-        if LOG_ERRORS.search(line) and not LOG_RECOVERED.match(line.strip()):
-            raise PumpError(f"{label}: ngspice reported {line.strip()!r}")
-    if DONE not in text:
-        raise PumpError(f"{label}: ngspice stopped before the end of its control block")
-
-
-def log_values(text):
-    values = {}
-    for name, value in re.findall(r"^([a-z]\w*) = (\S+)\s*$", text, re.MULTILINE):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise PumpError(f"unreadable value {value!r} for {name}") from None
-    return values
-
+# RAW FILES
 
 def read_sweep(path, points):
     path = Path(path)
@@ -196,9 +153,7 @@ def drivers_lines(vdd, true_source="0", complement_source=None):
     lines = []
     for pin in ("up", "dn"):
         for name, source in ((pin, true_source), (pin + "b", complement_source)):
-            lines += [f"v{name}src {name}src 0 {source}",
-                      f"x{name}inv {name}src vdd 0 {name}mid {DRIVER}",
-                      f"x{name}buf {name}mid vdd 0 {name} {DRIVER}"]
+            lines += runner.driven(name, source)
     return "\n".join(lines)
 
 
@@ -232,7 +187,8 @@ def margin_block(found, vdd, points=MARGIN_POINTS, stack=STACK):
     return lines
 
 
-def deck(header, netlist, drivers, vdd, nominal, found):
+def deck(corner, cells, drivers, nominal, found):
+    vdd = corner.vdd
     sweep = f"dc vsweep {WINDOW[0]} {WINDOW[1]} {STEP}"
     control = [
         *logic("up", True, vdd), sweep, "write up.raw i(vsweep)",
@@ -242,11 +198,11 @@ def deck(header, netlist, drivers, vdd, nominal, found):
     if nominal:
         control += [*logic("up", False, vdd), *logic("dn", False, vdd), sweep, "write off.raw i(vsweep)"]
         control += margin_block(found, vdd)
-    control.append(f"echo {DONE}")
+    control.append(f"echo {DONE} = 1")
     body = "\n".join(control)
     return f"""* pump dc sweep
-.include {header}
-.include {netlist}
+.include {corner.header}
+.include {cells}
 .include {drivers}
 * Mismatch is read to 0.01 % of 40 uA, well below the default tolerances
 .options reltol=1e-6 vntol=1e-5 itl1=500 itl2=500
@@ -274,14 +230,8 @@ def run_sample(work, label, text, nominal):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    (folder / "pump.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "pump.log").write_text(log)
-    if result.returncode != 0:
-        raise PumpError(f"{label}: ngspice exited with {result.returncode}")
-    check_log(log, label)
+    log = runner.run(folder, "pump", text, raw=False).read_text(errors="replace")
+    values = runner.printed(log, [DONE])
     count = points()
     control, into_up = read_sweep(folder / "up.raw", count)
     _, into_dn = read_sweep(folder / "dn.raw", count)
@@ -290,7 +240,7 @@ def run_sample(work, label, text, nominal):
     sample = {"label": label, "vctrl": control, "up": i_up, "dn": i_dn, "both": both}
     if nominal:
         sample["off"] = read_sweep(folder / "off.raw", count)[1]
-        sample["values"] = log_values(log)
+        sample["values"] = values
     return sample
 
 
@@ -306,14 +256,13 @@ def write_curves(path, samples):
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vt_sigma_fin = float(os.environ["SIGNOFF_VT_SIGMA_FIN"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    corner = runner.corner()
+    work = corner.folder
+    vt_sigma_fin = corner.params["vt_sigma_fin"]
+    netlist = Path(corner.netlist).read_text()
     found = devices(netlist)
     drivers = work / "drivers.sp"
-    drivers.write_text(kit_cell(DRIVER))
+    drivers.write_text(runner.kit_cell(runner.DRIVER))
 
     # SAMPLES
     jobs = [("nominal", np.zeros(len(found)), True)]
@@ -326,14 +275,11 @@ def main():
         jobs.append((f"seed{seed:02d}", offsets, False))
         jobs.append((f"ota{seed:02d}", np.where(ota_mask, offsets, 0.0), False))
 
-    def launch(job):
-        label, offsets, nominal = job
+    samples = []
+    for label, offsets, nominal in jobs:
         cells = work / f"cells_{label}.sp"
         cells.write_text(with_mismatch(netlist, found, offsets))
-        return run_sample(work, label, deck(header, cells, drivers, vdd, nominal, found), nominal)
-
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        samples = list(pool.map(launch, jobs))
+        samples.append(run_sample(work, label, deck(corner, cells, drivers, nominal, found), nominal))
 
     # FIGURES
     write_curves(work / "pump_curves.csv", samples)
@@ -357,6 +303,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PumpError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (PumpError, runner.SpiceError, OSError, KeyError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,9 @@
-import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
-from pump import DONE, DRIVER, PumpError, check_log, drivers_lines, kit_cell, log_values, logic
+import runner
+from measure import MeasureError, read_raw
 
 HOLDS = (0.275, 0.39)
 PERIOD = 4e-9
@@ -16,6 +12,12 @@ WIDTH = 30e-12
 EDGE = 20e-12
 START = 1e-9
 STEP = 1e-12
+TMAX = 2e-12
+DONE = "overlap_done"
+
+
+class OverlapError(Exception):
+    pass
 
 
 # MEASUREMENTS
@@ -25,11 +27,11 @@ def charge_per_period(time, current, period=PERIOD, periods=PERIODS):
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.size < 2 or time.shape != current.shape:
-        raise PumpError("transient is empty or its vectors differ in length")
+        raise OverlapError("transient is empty or its vectors differ in length")
     if np.any(np.diff(time) <= 0):
-        raise PumpError("transient time axis is not increasing")
+        raise OverlapError("transient time axis is not increasing")
     if time[-1] < periods * period * (1 - 1e-6):
-        raise PumpError(f"transient stops at {time[-1] * 1e9:.3f} ns, before {periods} periods")
+        raise OverlapError(f"transient stops at {time[-1] * 1e9:.3f} ns, before {periods} periods")
     charges = []
     for index in range(periods):
         start, stop = index * period, (index + 1) * period
@@ -42,112 +44,99 @@ def charge_per_period(time, current, period=PERIOD, periods=PERIODS):
 
 def offset_ps(charges, i_cp):
     if not i_cp > 0:
-        raise PumpError(f"pump current {i_cp!r} is not positive")
+        raise OverlapError(f"pump current {i_cp!r} is not positive")
     return float(np.mean(charges) / i_cp * 1e12)
 
 
-def read_transient(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PumpError(f"{path}: missing")
+def tag(hold):
+    return f"{round(hold * 1000)}"
+
+
+def hold_current(hold):
+    return f"i(vhold_{tag(hold)})"
+
+
+def read_transient(path, holds=HOLDS):
     try:
-        raw = RawRead(str(path), verbose=False)
-        time = np.abs(np.real(np.asarray(raw.get_trace("time").get_wave(), dtype=float)))
-        current = np.real(np.asarray(raw.get_trace("i(vhold)").get_wave(), dtype=float))
-    except Exception as error:
-        raise PumpError(f"{path}: unreadable raw file ({error})") from None
-    return time, current
+        traces = read_raw(path, [hold_current(hold) for hold in holds])
+    except MeasureError as error:
+        raise OverlapError(str(error)) from None
+    return traces["time"], [traces[hold_current(hold)] for hold in holds]
 
 
 # DECK
 
-def deck(header, netlist, drivers, vdd, hold):
+def hold_cell():
+    """Bias, pump and their input drivers, with the pins fed from shared sources."""
+    lines = [".subckt hold vdd upsrc upbsrc dnsrc dnbsrc vctrl"]
+    for pin in ("up", "upb", "dn", "dnb"):
+        lines += [f"x{pin}inv {pin}src vdd 0 {pin}mid {runner.DRIVER}",
+                  f"x{pin}buf {pin}mid vdd 0 {pin} {runner.DRIVER}"]
+    lines += ["xbias vdd 0 0 ibn_cp vbn vbp vbcn vbcp vbota bias",
+              "xdut vdd 0 up upb dn dnb ibn_cp vbota vdd 0 vctrl pump",
+              ".ends hold"]
+    return lines
+
+
+def level(pin, on, vdd):
+    true = vdd if on else 0
+    return [f"alter v{pin}src dc={true}", f"alter v{pin}bsrc dc={vdd - true}"]
+
+
+def deck(corner, drivers, holds=HOLDS):
+    vdd = corner.vdd
     stop = PERIODS * PERIOD
     rising = f"dc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {WIDTH - EDGE} {PERIOD})"
     falling = f"dc {vdd} pulse({vdd} 0 {START} {EDGE} {EDGE} {WIDTH - EDGE} {PERIOD})"
-    drivers_text = drivers_lines(vdd, rising, falling)
-    on_up = "\n".join(logic("up", True, vdd))
-    off_up = "\n".join(logic("up", False, vdd))
-    on_dn = "\n".join(logic("dn", True, vdd))
-    off_dn = "\n".join(logic("dn", False, vdd))
-    return f"""* pump overlap transient
-.include {header}
-.include {netlist}
-.include {drivers}
-* The net charge of a pulse is near 1e-17 C against switching charges a hundred times larger
-.options method=trap reltol=1e-5 vntol=1e-6 abstol=1e-13 itl1=500 itl2=500
-vsup vdd 0 {vdd}
-vpd pd 0 0
-xbias vdd 0 pd ibn_cp vbn vbp vbcn vbcp vbota bias
-xdut vdd 0 up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
-{drivers_text}
-vicp1 icp1 0 {vdd}
-vicp0 icp0 0 0
-vhold vctrl 0 {hold}
-.control
-{on_up}
-op
-let i_up_op = i(vhold)
-print i_up_op
-{off_up}
-{on_dn}
-op
-let i_dn_op = -i(vhold)
-print i_dn_op
-{off_dn}
-tran {STEP} {stop} 0 {STEP}
-write tran.raw i(vhold)
-echo {DONE}
-.endc
-.end
-"""
+    lines = ["* pump overlap transient", *corner.includes(), f".include {drivers}", *hold_cell(),
+             "* The net charge of a pulse is near 1e-17 C against switching charges a hundred times larger",
+             ".options method=trap reltol=1e-5 vntol=1e-6 abstol=1e-13 itl1=500 itl2=500",
+             f"vsup vdd 0 {vdd}",
+             f"vupsrc upsrc 0 {rising}", f"vupbsrc upbsrc 0 {falling}",
+             f"vdnsrc dnsrc 0 {rising}", f"vdnbsrc dnbsrc 0 {falling}"]
+    for hold in holds:
+        lines += [f"xhold{tag(hold)} vdd upsrc upbsrc dnsrc dnbsrc vctrl_{tag(hold)} hold",
+                  f"vhold_{tag(hold)} vctrl_{tag(hold)} 0 {hold}"]
 
-
-def run_hold(work, header, netlist, drivers, vdd, hold):
-    label = f"hold{round(hold * 1000)}"
-    folder = Path(work) / label
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.raw"):
-        stale.unlink()
-    (folder / "overlap.sp").write_text(deck(header, netlist, drivers, vdd, hold))
-    result = subprocess.run(["ngspice", "-b", "overlap.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=1200)
-    log = result.stdout + result.stderr
-    (folder / "overlap.log").write_text(log)
-    if result.returncode != 0:
-        raise PumpError(f"{label}: ngspice exited with {result.returncode}")
-    check_log(log, label)
-    values = log_values(log)
-    try:
-        i_up, i_dn = values["i_up_op"], values["i_dn_op"]
-    except KeyError as missing:
-        raise PumpError(f"{label}: log lacks {missing}") from None
-    if i_up <= 0 or i_dn <= 0:
-        raise PumpError(f"{label}: up or dn current has the wrong sign")
-    time, current = read_transient(folder / "tran.raw")
-    return charge_per_period(time, current), (i_up + i_dn) / 2
+    # DC currents of up and dn alone, then the pulses
+    lines += [".control", *level("up", True, vdd), *level("dn", False, vdd), "op"]
+    for hold in holds:
+        lines += [f"let i_up_{tag(hold)} = {hold_current(hold)}", f"print i_up_{tag(hold)}"]
+    lines += [*level("up", False, vdd), *level("dn", True, vdd), "op"]
+    for hold in holds:
+        lines += [f"let i_dn_{tag(hold)} = -{hold_current(hold)}", f"print i_dn_{tag(hold)}"]
+    lines += [*level("dn", False, vdd),
+              f"tran {STEP} {stop} 0 {TMAX}",
+              "write tran.raw " + " ".join(hold_current(hold) for hold in holds),
+              f"echo {DONE} = 1",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def main():
-    work = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = runner.corner()
+    work = corner.folder
     drivers = work / "drivers.sp"
-    drivers.write_text(kit_cell(DRIVER))
+    drivers.write_text(runner.kit_cell(runner.DRIVER))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda hold: run_hold(work, header, netlist, drivers, vdd, hold), HOLDS))
+    log = runner.run(work, "overlap", deck(corner, drivers), raw=False).read_text(errors="replace")
+    names = [f"i_{side}_{tag(hold)}" for hold in HOLDS for side in ("up", "dn")]
+    values = runner.printed(log, names + [DONE])
+    time, currents = read_transient(work / "tran.raw")
 
-    for hold, (charges, i_cp) in zip(HOLDS, results):
-        tag = round(hold * 1000)
-        print(f"overlap_offset_ps_{tag} = {offset_ps(charges, i_cp):.4f}")
-        print(f"overlap_spread_ps_{tag} = {np.ptp(charges) / i_cp * 1e12:.4f}")
+    for hold, current in zip(HOLDS, currents):
+        i_up, i_dn = values[f"i_up_{tag(hold)}"], values[f"i_dn_{tag(hold)}"]
+        if i_up <= 0 or i_dn <= 0:
+            raise OverlapError(f"hold {hold} V: up or dn current has the wrong sign")
+        i_cp = (i_up + i_dn) / 2
+        charges = charge_per_period(time, current)
+        print(f"overlap_offset_ps_{tag(hold)} = {offset_ps(charges, i_cp):.4f}")
+        print(f"overlap_spread_ps_{tag(hold)} = {np.ptp(charges) / i_cp * 1e12:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (PumpError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (OverlapError, runner.SpiceError, OSError, KeyError, ValueError) as error:
         print(f"pump overlap bench failed: {error}", file=sys.stderr)
         sys.exit(1)

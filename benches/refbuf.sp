@@ -38,7 +38,7 @@ NMpclk clk_l ref_clk vdd vdd pmos_rvt l=20n nfin=4
 NMnclk clk_l ref_clk vss vss nmos_rvt l=20n nfin=4
 cclk ref_clk 0 2f
 
-.tran 0.2p 13n 4.9n 0.2p
+.tran 0.2p 13n 4.9n 1p
 
 .meas tran t_in    when v(in)={vdd/2}      rise=2
 .meas tran t_inj   when v(ref_inj)={vdd/2} rise=2

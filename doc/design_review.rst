@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,41 @@ The plan was reviewed before any design work by readers who had only the require
      - medium
      - Trim is switched starving current, and each half of the trim range must cover the whole drift.
      - ``dline`` bench prints ``trim_range_pct``. Drift at fixed codes and the ramp in both directions: *not yet*.
+   * - 16
+     - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
+     - high
+     - The trim move is checked quasi-statically (the drive's slew alone, the period at points along it), the block benches are trimmed, the loop is split (row 19), and the table is rebuilt from measured times.
+     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README.
+   * - 17
+     - Binary trim units cannot be slewed. At a carry up to 16 fins slew off while others slew on, and the stage loses several units in the middle of a one-unit move, which the loop lags by 3 to 8 ps at ss.
+     - high
+     - Equal trim units, so that every move turns exactly one unit on or off.
+     - The model's injected-cycle error across the worst move at every corner (``ramp`` bench, ``trim_move_error_ps``): *not yet*, the trim is still binary.
+   * - 18
+     - A reference that stops low stalls the ring for good. Sel has risen before the Nth edge, the mux follows the stopped reference, tap never rises again, and inj_en reached sel only through the window flop that tap clocks.
+     - high
+     - inj_en low forces sel low at once in the select gate, with no ring edge. The model follows the built gate.
+     - ``counter`` bench, reference stopped low and inj_en dropped, at every corner.
+   * - 19
+     - Shortening the loop run to save time makes dj fail at ss. The injected cycle starts about 43 ps off and is corrected about 8 % an injection, so after 20 injections the last eight are still 14 to 16 ps off while the settled error passes.
+     - high
+     - A settling run at about 100 points a cycle until the error has settled, then ten reference cycles at 200 points a cycle from the settled node voltages for dj, duty and power. Each figure names its run.
+     - ``loop`` bench at every corner.
+   * - 20
+     - Comparing raw error sequences spends most of the 20 % agreement on the 6.6 ps pin offset, which no block bench carries.
+     - medium
+     - The model and transistor responses are compared normalised, (e(k) − e_settled)/(e(0) − e_settled), with both settled errors printed. The model takes the PFD and pump as measured charge against input error.
+     - ``model_error_pct`` and both settled errors in the ``loop`` bench at every corner.
+   * - 21
+     - Started with the ring 37 ps late at ss, sel rose only 5 ps before the reference edge and the error then added up as a free-running ring's does (37, 57, 71, 80, 85 ps). At tt the first correction was 1 ps against about 9 ps expected, and at ff the error went 37, 13, 13 ps. The settled rows passed while the capture that the loop relies on did not hold.
+     - high
+     - A reference edge anywhere within ±T/8 of the ring edge must replace it completely at every corner and N. The model takes the measured capture.
+     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner.
+   * - 22
+     - At the ss process 4 GHz needs coarse code 9 at −40 °C and code 6 at 125 °C, about 16 % of the period, while the trim spans 8.7 % in all. A part locked at one end runs out of trim and vctrl part way through the ramp, and a coarse move then shifts the next injected edge by about 200 ps.
+     - high
+     - Each half of the tracking range must cover the whole drift with margin at every corner and N, with a wider trim of equal units or a stage current that cancels part of the drift. A coarse move in lock must be as hitless as a trim move, or never happen.
+     - ``ramp`` bench, drift against each half of the tracking range and the ramp both ways, at every corner. The trim is not yet rebuilt, so the ramp rows stay open.
 
 Changes to the plan
 -------------------

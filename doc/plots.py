@@ -52,7 +52,7 @@ def tuning_curves(folder, corner, out):
 def lock_transient(folder, corner, out):
     rows = read_csv(folder / "injections.csv")
     errors = np.array([float(row["error_ps"]) for row in rows])
-    waves = measure.read_raw(folder / "loop.raw", ["v(vctrl)"])
+    waves = measure.read_raw(folder / "loop_settle.raw", ["v(vctrl)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=False)
     top.plot(waves["time"] * 1e9, waves["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")

@@ -11,12 +11,12 @@ Mck3p ck_pre clk_b vdd vdd pmos_rvt l=20n nfin=8   ; eight clock gates, sharp ed
 Mck3n ck_pre clk_b vss vss nmos_rvt l=20n nfin=8
 
 * Tap delay
-Mtk1p tap_b tap vdd vdd pmos_rvt l=20n nfin=2   ; only gate on tap
-Mtk1n tap_b tap vss vss nmos_rvt l=20n nfin=2
-Mtk2p tap_c tap_b vdd vdd pmos_rvt l=20n nfin=2
-Mtk2n tap_c tap_b vss vss nmos_rvt l=20n nfin=2
-Mtk3p tap_d tap_c vdd vdd pmos_rvt l=20n nfin=3
-Mtk3n tap_d tap_c vss vss nmos_rvt l=20n nfin=3
+Mtk1p tap_b tap vdd vdd pmos_rvt l=20n nfin=4   ; only gate on tap, P wider for the sel rise
+Mtk1n tap_b tap vss vss nmos_rvt l=20n nfin=4
+Mtk2p tap_c tap_b vdd vdd pmos_rvt l=20n nfin=3
+Mtk2n tap_c tap_b vss vss nmos_rvt l=20n nfin=3
+Mtk3p tap_d tap_c vdd vdd pmos_rvt l=20n nfin=5   ; also drives the select gate
+Mtk3n tap_d tap_c vss vss nmos_rvt l=20n nfin=5
 Mtk4p ck_en tap_d vdd vdd pmos_rvt l=20n nfin=5
 Mtk4n ck_en tap_d vss vss nmos_rvt l=20n nfin=5
 
@@ -219,15 +219,31 @@ Men_pk en en_b vdd vdd pmos_rvt l=40n nfin=1
 Men_nk en en_b vss vss nmos_rvt l=40n nfin=1
 
 * SELECT GATE
-* sel = NOT((en_b OR ck_en) AND rst_n). In the ring tap is low from about -0.36 T to +0.12 T around
-* the clk rising edge, so the five gates from tap to sel (about 28 ps at tt) move both sel edges
-* towards -T/4 and +T/4 over 3 to 5 GHz.
-Msl1p sl_s1 en_b vdd vdd pmos_rvt l=20n nfin=4
-Msl2p sel ck_en sl_s1 vdd pmos_rvt l=20n nfin=4   ; drives mux and PFD select
-Msl3p sel rst_n vdd vdd pmos_rvt l=20n nfin=2
-Msl1n sel ck_en sl_s2 vss nmos_rvt l=20n nfin=3
-Msl2n sel en_b sl_s2 vss nmos_rvt l=20n nfin=3
-Msl3n sl_s2 rst_n vss vss nmos_rvt l=20n nfin=4   ; always on, wide to keep the stack fast
+* sel = (inj_en AND rst) OR (inj_en AND en AND (tap_b OR tap_d)). tap_b OR tap_d is NOT(tap_c AND ck_en)
+* a gate earlier, so sel rises three gates after tap falls, which lets the mux hand over before a
+* reference T/8 early, and still falls five gates after tap rises. The last gate is a NAND so that a
+* single device lifts sel.
+* inj_en low forces sel low at once, with no ring edge, because a reference stopped low stops tap as
+* well. The logic asserts restart only with inj_en high, so inj_en low takes priority over restart.
+Mwb1n win_b tap_b wb_s1 vss nmos_rvt l=20n nfin=8   ; opens the window
+Mwb2n win_b tap_d wb_s1 vss nmos_rvt l=20n nfin=2
+Mwb3n wb_s1 en wb_s2 vss nmos_rvt l=20n nfin=12   ; static during both sel edges
+Mwb4n wb_s2 inj_en vss vss nmos_rvt l=20n nfin=12   ; static
+Mwb1p win_b inj_en vdd vdd pmos_rvt l=20n nfin=2
+Mwb2p win_b en vdd vdd pmos_rvt l=20n nfin=2
+Mwb3p wb_s3 tap_d vdd vdd pmos_rvt l=20n nfin=10   ; closes the window
+Mwb4p win_b tap_b wb_s3 vdd pmos_rvt l=20n nfin=10
+
+* Restart for sel, rst AND inj_en
+Mrsel1p rsel_b rst vdd vdd pmos_rvt l=20n nfin=2
+Mrsel2p rsel_b inj_en vdd vdd pmos_rvt l=20n nfin=2
+Mrsel1n rsel_b rst rsel_s vss nmos_rvt l=20n nfin=2
+Mrsel2n rsel_s inj_en vss vss nmos_rvt l=20n nfin=2
+
+Msl1p sel win_b vdd vdd pmos_rvt l=20n nfin=16   ; mux select and PFD gates
+Msl2p sel rsel_b vdd vdd pmos_rvt l=20n nfin=4
+Msl1n sel win_b sl_s1 vss nmos_rvt l=20n nfin=16
+Msl2n sl_s1 rsel_b vss vss nmos_rvt l=20n nfin=20   ; static
 
 * WIRE LOADS
 cw_clk_a clk_a vss {wire*cscale}
@@ -312,7 +328,12 @@ cw_en_s2 en_s2 vss {wire*cscale}
 cw_en_s3 en_s3 vss {wire*cscale}
 cw_en en vss {wire*cscale}
 cw_en_b en_b vss {wire*cscale}
+cw_wb_s1 wb_s1 vss {wire*cscale}
+cw_wb_s2 wb_s2 vss {wire*cscale}
+cw_wb_s3 wb_s3 vss {wire*cscale}
+cw_win_b win_b vss {wire*cscale}
+cw_rsel_b rsel_b vss {wire*cscale}
+cw_rsel_s rsel_s vss {wire*cscale}
 cw_sl_s1 sl_s1 vss {wire*cscale}
-cw_sl_s2 sl_s2 vss {wire*cscale}
 cw_sel sel vss {wire*cscale}
 .ends counter

@@ -1,31 +1,28 @@
 .subckt mux vdd vss ring ref sel out wire=0.15f
 
 * SELECT
-* The branch being selected is enabled before the other lets go, using sel and a copy delayed by
-* two inverters. Both branches then drive the same level through a sel edge with equal inputs, so
-* no internal node can share its charge onto an undriven output.
-Mselbp selb sel vdd vdd pmos_rvt l=20n nfin=4   ; keeps sel to handover at 30 ps
-Mselbn selb sel vss vss nmos_rvt l=20n nfin=4
-Mseldp sel_delayed selb vdd vdd pmos_rvt l=20n nfin=2   ; overlap of the two branches
-Mseldn sel_delayed selb vss vss nmos_rvt l=20n nfin=2
-Mselbdp selb_delayed sel_delayed vdd vdd pmos_rvt l=20n nfin=2
-Mselbdn selb_delayed sel_delayed vss vss nmos_rvt l=20n nfin=2
+* The branches switch make-before-break with one gate between them, so the ring branch has let go
+* about 12 ps (tt) after sel rises and a reference T/8 early still replaces the ring edge. With sel
+* rising, the inputs are both low and only the pull-ups hold the output: the reference pull-up
+* enables straight from sel, one gate before the ring pull-up lets go. With sel falling, the inputs
+* are both high and the ring pull-down must hold before the reference one lets go, so refon waits
+* for ringon.
+Mselbp selb sel vdd vdd pmos_rvt l=20n nfin=6
+Mselbn selb sel vss vss nmos_rvt l=20n nfin=6
 
 * REF ENABLE
+* Every enable gate is held by 8 fins, here and below, because the output kicks the enable gates
+* and an unequal hold showed up as 1 ps of skew between ring and ref.
+Mrefoffp refoff sel vdd vdd pmos_rvt l=20n nfin=8
+Mrefoffn refoff sel vss vss nmos_rvt l=20n nfin=8
 Mrefona refon selb vdd vdd pmos_rvt l=20n nfin=4   ; two in parallel hold as 8 fins
-Mrefonb refon selb_delayed vdd vdd pmos_rvt l=20n nfin=4
+Mrefonb refon ringon vdd vdd pmos_rvt l=20n nfin=4
 Mrefonc refon selb refonx vss nmos_rvt l=20n nfin=4
-Mrefond refonx selb_delayed vss vss nmos_rvt l=20n nfin=4
-Mrefoffp refoff refon vdd vdd pmos_rvt l=20n nfin=8
-Mrefoffn refoff refon vss vss nmos_rvt l=20n nfin=8
+Mrefond refonx ringon vss vss nmos_rvt l=20n nfin=4
 
 * RING ENABLE
-* Every enable gate is held by 8 fins, here and in the gates above, because the output kicks the
-* enable gates and an unequal hold showed up as 1 ps of skew between ring and ref.
-Mringoffa ringoffx selb vdd vdd pmos_rvt l=20n nfin=4
-Mringoffb ringoff selb_delayed ringoffx vdd pmos_rvt l=20n nfin=4
-Mringoffc ringoff selb vss vss nmos_rvt l=20n nfin=4
-Mringoffd ringoff selb_delayed vss vss nmos_rvt l=20n nfin=4
+Mringoffp ringoff selb vdd vdd pmos_rvt l=20n nfin=8
+Mringoffn ringoff selb vss vss nmos_rvt l=20n nfin=8
 Mringonp ringon ringoff vdd vdd pmos_rvt l=20n nfin=8
 Mringonn ringon ringoff vss vss nmos_rvt l=20n nfin=8
 
@@ -46,13 +43,10 @@ Mnref downref ref vss vss nmos_rvt l=20n nfin=20
 
 * WIRE LOADS
 cw_selb selb vss {wire*cscale}
-cw_sel_delayed sel_delayed vss {wire*cscale}
-cw_selb_delayed selb_delayed vss {wire*cscale}
 cw_refon refon vss {wire*cscale}
 cw_refonx refonx vss {wire*cscale}
 cw_refoff refoff vss {wire*cscale}
 cw_ringoff ringoff vss {wire*cscale}
-cw_ringoffx ringoffx vss {wire*cscale}
 cw_ringon ringon vss {wire*cscale}
 cw_upring upring vss {wire*cscale}
 cw_downring downring vss {wire*cscale}

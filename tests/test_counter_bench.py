@@ -10,25 +10,24 @@ BENCH = ROOT / "benches" / "counter.sp"
 STANDIN = ROOT / "tests" / "cases" / "counter_standin.sp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)\s*$")
 
-# name suffix and N of every run the bench makes after the reference case
-RUNS = [("_n12_4g0", 12), ("_n20_4g0", 20), ("_n16_3g0", 16), ("_n16_5g0", 16), ("_n16_5g5", 16),
-        ("_n20_5g5", 20)]
+# name suffix and N of every window run the bench makes after the reference case
+RUNS = [("_n12_4g0", 12), ("_n20_4g0", 20), ("_n16_3g0", 16), ("_n16_5g0", 16), ("_n20_5g5", 20)]
 
 
 # DECK ASSEMBLY
 
 def standin_deck(**params):
-    """The bench's sources and measurements around the stand-in, with kit devices replaced by wires."""
+    """The bench's sources and measurements around the stand-in, without its devices, cells and node loads."""
     bench = BENCH.read_text()
     netlist, control = bench.split(".control", 1)
     control = ".control" + control.split(".endc", 1)[0] + ".endc\n"
 
     lines = [".param vdd=0.7"]
     for line in netlist.splitlines()[1:]:
-        if line.startswith("NM") or line.startswith("xdut") or line.strip() == ".end":
+        if line[:1] in ("N", "x", "c") or line.strip() == ".end":
             continue
         lines.append(line)
-    lines += ["rclk clk_src clk 1", "rtap tap_src tap 1", "rref ref_src ref 1"]
+    lines += ["rref ref_src ref 1"]
 
     standin = STANDIN.read_text()
     for name, value in params.items():
@@ -134,3 +133,31 @@ def test_missing_windows_fail(tmp_path, windows):
     assert re.search(r"meas.* failed", log)
     assert figures.get("sel_rise_pos", "") == ""
     assert number(figures, "ratio") == 0
+
+
+# RELEASE OF A STALLED RING
+
+def test_release_and_free_run(reference):
+    assert number(reference, "stall_tap_edges") == 0
+    assert number(reference, "inj_release_ps") == pytest.approx(40, abs=0.5)
+    assert number(reference, "free_edges_after_release") == 5
+    assert number(reference, "sel_after_release_max") == pytest.approx(0.0, abs=0.01)
+
+
+def test_slow_release_is_reported(tmp_path):
+    code, log, figures = run(tmp_path, release="90p")
+    assert code == 0
+    assert number(figures, "inj_release_ps") == pytest.approx(90, abs=0.5)
+    assert number(figures, "free_edges_after_release") == 5
+
+
+def test_ring_that_never_stalled_is_caught(tmp_path):
+    # the ring still runs when inj_en drops, so the case tests nothing and says so
+    code, log, figures = run(tmp_path, nstall=40)
+    assert number(figures, "stall_tap_edges") > 0
+
+
+def test_sel_held_high_fails(tmp_path):
+    code, log, figures = run(tmp_path, release="5n")
+    assert re.search(r"meas.* failed", log)
+    assert figures.get("inj_release_ps", "") == ""

@@ -1,25 +1,15 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, 'benches'))
-
-import dline  # noqa: E402
-from dline import MeasurementError  # noqa: E402
-
-CASE_DECK = os.path.join(ROOT, 'tests', 'cases', 'dline_ring.sp')
+import dline
+from dline import MeasurementError
 
 
 @pytest.fixture(scope='module')
-def case_raw(tmp_path_factory):
-    path = tmp_path_factory.mktemp('dline') / 'ring.raw'
-    subprocess.run(['ngspice', '-b', '-r', str(path), CASE_DECK], check=True, capture_output=True)
-    return path
+def case_raw(tmp_path_factory, run_deck):
+    return run_deck('dline_ring', tmp_path_factory.mktemp('dline'))
 
 
 def square_wave(period, cycles, step=1e-12, vdd=0.7):
@@ -234,3 +224,34 @@ def test_fine_sensitivity_sign_and_size():
     assert dline.fine_sensitivity(period(0.40), period(0.35), period(0.30), 0.05) == pytest.approx(-0.8)
     with pytest.raises(MeasurementError):
         dline.fine_sensitivity(math.nan, period(0.35), period(0.40), 0.05)
+
+
+# LOADS
+
+CELL = """.subckt gate vdd vss a en y wire=0.15f
+NMp1 y a vdd vdd pmos_lvt l=20n nfin=2
+NMn1 y a x vss nmos_lvt l=20n nfin=2
+NMn2 x en vss vss nmos_lvt l=20n nfin=2
+NMp9 z y vdd vdd pmos_lvt l=20n nfin=9
+cw_y y vss {wire*cscale}
+cw_x x vss {wire*cscale}
+cw_z z vss {wire*cscale}
+.ends gate
+"""
+
+
+def test_input_gates_copy_the_named_devices():
+    lines = dline.input_gates(CELL, 'gate', ('a',), ('mp1', 'mn1', 'mn2'), {'en': 'vss'})
+    assert lines[0] == '.subckt gate_in vdd vss a wire=0.15f'
+    assert 'NMn2 x vss vss vss nmos_lvt l=20n nfin=2' in lines
+    assert 'NMp1 y a vdd vdd pmos_lvt l=20n nfin=2' in lines
+    # wire loads follow the copied nets only
+    assert [line.split()[0] for line in lines if line.startswith('cw_')] == ['cw_y', 'cw_x']
+    assert lines[-1] == '.ends gate_in'
+
+
+def test_input_gates_of_a_missing_device_fail():
+    with pytest.raises(MeasurementError, match='lacks mp2'):
+        dline.input_gates(CELL, 'gate', ('a',), ('mp1', 'mp2'), {})
+    with pytest.raises(MeasurementError, match='not in the netlist'):
+        dline.input_gates(CELL, 'pfd', ('ring',), ('mpgr1',), {})

@@ -1,15 +1,17 @@
+import csv
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-import loop
-import measure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import runner  # noqa: E402
 
-
-@pytest.fixture(scope="module")
-def setup(tmp_path_factory):
-    return {"vdd": 0.7, "folder": tmp_path_factory.mktemp("loop")}
+VDD = 0.7
 
 
 @pytest.fixture(scope="module")
@@ -22,42 +24,265 @@ def early_raw(tmp_path_factory, run_deck):
     return run_deck("loop_waves", tmp_path_factory.mktemp("early"), params={"err": "-5p"})
 
 
-# FIGURES
+@pytest.fixture(scope="module")
+def ten_raw(tmp_path_factory, run_deck):
+    return run_deck("loop_waves", tmp_path_factory.mktemp("ten"),
+                    params={"err": "-3p", "first": "1n", "stop": "40n"})
+
+
+# SETTLING RUN
 
 @pytest.mark.parametrize("error_ps, raw", [(5, "late_raw"), (-5, "early_raw")])
-def test_figures_of_a_known_loop(setup, error_ps, raw, request):
-    figures = loop.figures(setup, request.getfixturevalue(raw))
+def test_settling_figures_of_a_known_loop(error_ps, raw, request):
+    figures, errors = loop.settling_figures(VDD, request.getfixturevalue(raw), 40)
+    assert len(errors) == 40
     assert figures["initial_error_ps"] == pytest.approx(error_ps, abs=0.01)
     assert figures["static_error_ps"] == pytest.approx(error_ps, abs=0.01)
     assert figures["settled_error_ps"] == pytest.approx(abs(error_ps), abs=0.01)
     assert figures["gated_error_ps"] == pytest.approx(abs(error_ps), abs=0.01)
     assert figures["cycles_per_ref"] == pytest.approx(16)
     assert figures["vctrl_v"] == pytest.approx(0.33)
+    assert figures["dj_settle_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_settling_run_with_an_edge_outside_its_window_fails(tmp_path, run_deck):
+    raw = run_deck("loop_waves", tmp_path, params={"err": "80p"})
+    with pytest.raises(loop.BenchError, match="injection 1 of 40 has no ring or reference edge"):
+        loop.settling_figures(VDD, raw, 40)
+
+
+def test_settling_run_with_another_window_count_fails(late_raw):
+    with pytest.raises(loop.BenchError, match="40 sel windows where 39"):
+        loop.settling_figures(VDD, late_raw, 39)
+
+
+def test_settling_run_cut_short_fails(ten_raw):
+    with pytest.raises(loop.BenchError, match="short of its 40 injections"):
+        loop.settling_figures(VDD, ten_raw, 40)
+
+
+def test_truncated_raw_fails(late_raw, tmp_path):
+    data = late_raw.read_bytes()
+    cut = tmp_path / "loop_settle.raw"
+    cut.write_bytes(data[: len(data) // 2])
+    with pytest.raises(measure.MeasureError):
+        loop.settling_figures(VDD, cut, 40)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop.settling_figures(VDD, tmp_path / "loop_settle.raw", 40)
+
+
+# TEN-CYCLE RUN
+
+def test_ten_cycle_figures_of_a_known_loop(ten_raw):
+    figures, errors, injected = loop.ten_cycle_figures(VDD, ten_raw)
+    assert errors == pytest.approx(np.full(10, -3e-12), abs=1e-14)
+    assert injected == pytest.approx(np.zeros(loop.TREND_INJECTIONS), abs=1e-14)
+    assert figures["settled_error_ps"] == pytest.approx(3, abs=0.01)
+    assert figures["static_error_ps"] == pytest.approx(-3, abs=0.01)
+    assert figures["gated_error_ps"] == pytest.approx(3, abs=0.01)
+    assert figures["vctrl_v"] == pytest.approx(0.33)
     assert figures["dj_ps"] == pytest.approx(0, abs=0.01)
     assert figures["duty_pct"] == pytest.approx(50, abs=0.1)
     assert figures["power_mw"] == pytest.approx(0.49, rel=1e-6)
+    assert figures["cycles_per_ref"] == pytest.approx(16)
 
 
-def test_injection_errors_are_written(setup, late_raw):
-    loop.figures(setup, late_raw)
-    rows = (setup["folder"] / "injections.csv").read_text().splitlines()
-    # One window at every reference edge from 1 ns to 241 ns
-    assert rows[0] == "injection,error_ps"
-    assert len(rows) == 1 + 61
-    assert rows[1] == "1,5.000"
+def test_ten_cycle_figures_need_ten_injections(late_raw):
+    with pytest.raises(loop.BenchError, match="where 10 injections"):
+        loop.ten_cycle_figures(VDD, late_raw)
 
 
-def test_truncated_raw_fails(setup, late_raw, tmp_path):
-    data = late_raw.read_bytes()
-    cut = tmp_path / "loop.raw"
-    cut.write_bytes(data[: len(data) // 2])
-    with pytest.raises(measure.MeasureError):
-        loop.figures({**setup, "folder": tmp_path}, cut)
+def pulses(time, rises, high=120e-12, edge=5e-12):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - high) / edge, 0, 1)
+    return VDD * wave
 
 
-def test_missing_raw_fails(setup, tmp_path):
-    with pytest.raises(measure.MeasureError):
-        loop.figures({**setup, "folder": tmp_path}, tmp_path / "loop.raw")
+def injected_waves(after, periods=6):
+    """Ring at 4 GHz whose cycle after the edge in each sel window is after longer, and the next one shorter."""
+    time = np.arange(0, periods * loop.T_REF, 0.25e-12)
+    ring = []
+    for period in range(periods):
+        window_edge = 1e-9 + period * loop.T_REF - 3e-12
+        cycles = np.full(16, 250e-12)
+        cycles[0] += after
+        cycles[1] -= after
+        ring += list(window_edge + np.concatenate([[0], np.cumsum(cycles[:-1])]))
+    sel = [1e-9 + period * loop.T_REF - 62.5e-12 for period in range(periods)]
+    return time, {"v(xcore.ring)": pulses(time, ring), "v(xcore.sel)": pulses(time, sel, high=125e-12)}
+
+
+@pytest.mark.parametrize("after", [4e-12, -4e-12])
+def test_injected_cycle_of_a_known_ring(after):
+    time, waves = injected_waves(after)
+    cycles = loop.injected_cycles(time, waves, VDD / 2, 5)
+    assert cycles == pytest.approx(np.full(5, after), abs=0.01e-12)
+
+
+def test_injected_cycles_need_enough_windows():
+    time, waves = injected_waves(4e-12, periods=3)
+    with pytest.raises(loop.BenchError, match="injected cycles"):
+        loop.injected_cycles(time, waves, VDD / 2, 5)
+
+
+def test_trend_keeps_its_sign():
+    assert loop.trend(np.array([3e-12, 2.9e-12, 2.8e-12])) == pytest.approx(-0.2e-12)
+    assert loop.trend(np.array([2.8e-12, 2.9e-12, 3e-12])) == pytest.approx(0.2e-12)
+
+
+def test_step_correction_moves_vctrl_against_a_slower_coarse_step():
+    voltages = np.linspace(0.25, 0.45, 17)
+    fine = (voltages, 270e-12 - 100e-12 * (voltages - 0.25))
+    coarse = (voltages, fine[1] + 0.1e-12)
+    vctrl, difference = loop.step_correction(fine, coarse, 0.33)
+    assert difference == pytest.approx(0.1e-12, rel=1e-6)
+    assert vctrl == pytest.approx(0.329, rel=1e-6)
+    vctrl, difference = loop.step_correction(coarse, fine, 0.33)
+    assert vctrl == pytest.approx(0.331, rel=1e-6)
+
+
+def test_handover_step_in_both_orders():
+    settling = np.array([9e-12, 7e-12, 6e-12])
+    assert loop.handover_step(settling, np.array([5.5e-12])) == pytest.approx((-0.5e-12, -1e-12))
+    assert loop.handover_step(settling[::-1], np.array([10e-12])) == pytest.approx((1e-12, 2e-12))
+
+
+def test_injections_are_written(tmp_path):
+    path = tmp_path / "injections.csv"
+    loop.write_injections(path, {"error_ps": [37e-12, 20e-12, 12e-12], "ten_cycle_error_ps": [-6.5e-12]})
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    assert rows[0] == ["injection", "error_ps", "ten_cycle_error_ps"]
+    assert rows[1] == ["1", "37.000", "-6.500"]
+    assert rows[3] == ["3", "12.000", ""]
+
+
+# STATE HANDOVER
+
+def rc_ladder(split, tail):
+    text = (runner.ROOT / "tests" / "cases" / "loop_handover.sp").read_text()
+    return text.replace(".param split=1n", f".param split={split}").replace(".end\n", tail + ".end\n")
+
+
+def test_handover_continues_a_known_state(tmp_path):
+    first = runner.run(tmp_path, "first", rc_ladder("1n", ""))
+    state = loop.node_state(first, loop.driven_nodes(rc_ladder("1n", "")))
+    assert sorted(line.split("=")[0] for line in state) == [".ic v(mid)", ".ic v(out)"]
+
+    # Replace the rest start of the first part with the handed-over state, without uic, as the bench does.
+    second_deck = rc_ladder("1n", "").replace(".ic v(mid)=0 v(out)=0", "\n".join(state))
+    second_deck = second_deck.replace(" uic", "")
+    second = runner.run(tmp_path, "second", second_deck)
+    whole = runner.run(tmp_path, "whole", rc_ladder("2n", ""))
+    names = ["v(mid)", "v(out)"]
+    end_second = measure.read_raw(second, names)
+    end_whole = measure.read_raw(whole, names)
+    for name in names:
+        assert end_second[name][-1] == pytest.approx(end_whole[name][-1], abs=1e-3)
+    # out lags mid, so a swapped handover would show here
+    assert end_whole["v(mid)"][-1] > end_whole["v(out)"][-1] + 0.05
+
+
+def test_handover_replaces_one_node(tmp_path):
+    first = runner.run(tmp_path, "first", rc_ladder("1n", ""))
+    plain = loop.node_state(first, {"v(in)"})
+    moved = loop.node_state(first, {"v(in)"}, {"V(MID)": 0.123})
+    assert moved[0] == ".ic v(mid)=0.123" and plain[0] != moved[0]
+    assert moved[1:] == plain[1:]
+    with pytest.raises(loop.BenchError, match="v\\(vctrl\\)"):
+        loop.node_state(first, {"v(in)"}, {"v(vctrl)": 0.3})
+
+
+def test_driven_nodes_are_not_handed_over():
+    text = "vin in 0 0.7\nvref ref_src 0 pulse(0 1 1n)\nrref ref_src ref_in 50\nvctl a b 0.1\n"
+    assert loop.driven_nodes(text) == {"v(in)", "v(ref_src)"}
+
+
+def test_handover_of_a_raw_without_nodes_fails(tmp_path):
+    deck = "current only\nvin a 0 0.7\nra a 0 1k\n.save i(vin)\n.tran 1p 10p\n.end\n"
+    raw = runner.run(tmp_path, "currents", deck)
+    with pytest.raises(loop.BenchError, match="no node voltages"):
+        loop.node_state(raw, set())
+
+
+# MODEL COMPARISON
+
+def first_order(start, settled, share, count=40):
+    """First-order settling whose last 8 injections sit exactly at the settled error."""
+    errors = settled + (start - settled) * (1 - share) ** np.arange(count)
+    errors[-8:] = settled
+    return errors
+
+
+def test_same_response_from_other_offsets_agrees():
+    figures = loop.comparison(first_order(37e-12, -6.5e-12, 0.3), first_order(30e-12, 0.0, 0.3))
+    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["transistor_settled_ps"] == pytest.approx(-6.5, abs=1e-3)
+    assert figures["model_settled_ps"] == pytest.approx(0, abs=1e-3)
+    assert figures["model_initial_error_ps"] == pytest.approx(30)
+
+
+def test_slower_model_gap_is_known_in_both_orders():
+    fast = first_order(37e-12, 0.0, 0.2)
+    slow = first_order(37e-12, 0.0, 0.1)
+    expected = np.max(0.9 ** np.arange(20) - 0.8 ** np.arange(20)) * 100
+    assert 25 < expected < 30
+    for first, second in ((fast, slow), (slow, fast)):
+        figures = loop.comparison(first, second)
+        assert figures["model_error_pct"] == pytest.approx(expected, rel=1e-3)
+        assert figures["model_error_restart_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_regular_gap_starts_after_the_restart_injection():
+    transistor = first_order(37e-12, 0.0, 0.5)
+    model = transistor.copy()
+    model[0] = 20e-12
+    figures = loop.comparison(transistor, model)
+    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["model_error_restart_pct"] > 30
+
+
+def test_gap_counts_only_the_first_twenty():
+    transistor = first_order(37e-12, 0.0, 0.5)
+    model = transistor.copy()
+    model[21] = 37e-12
+    figures = loop.comparison(transistor, model)
+    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["model_error_restart_pct"] == pytest.approx(0, abs=1e-6)
+
+    # normalised on the regular start error of 18.5 ps, and outside the restart range
+    model[20] = transistor[20] + 1.85e-12
+    figures = loop.comparison(transistor, model)
+    assert figures["model_error_pct"] == pytest.approx(10, rel=1e-6)
+    assert figures["model_error_restart_pct"] == pytest.approx(0, abs=1e-6)
+
+    model[19] = transistor[19] + 3.7e-12
+    assert loop.comparison(transistor, model)["model_error_restart_pct"] == pytest.approx(10, rel=1e-6)
+
+
+def test_comparison_with_a_missing_injection_fails():
+    transistor = first_order(37e-12, 0.0, 0.2)
+    model = transistor.copy()
+    model[5] = np.nan
+    with pytest.raises(loop.BenchError, match="model comparison"):
+        loop.comparison(transistor, model)
+    with pytest.raises(loop.BenchError, match="model comparison"):
+        loop.comparison(transistor[:12], transistor)
+
+
+def test_run_that_starts_settled_cannot_be_compared():
+    with pytest.raises(loop.BenchError, match="model comparison"):
+        loop.comparison(np.full(40, 2e-12), first_order(37e-12, 0.0, 0.2))
+
+
+def test_model_curve_follows_the_tuning_run():
+    voltages, periods = curve()
+    grid = np.linspace(0.25, 0.45, 11)
+    assert loop.model_curve((voltages, periods), grid) == pytest.approx(270e-12 - 100e-12 * (grid - 0.25))
 
 
 # START VOLTAGE
@@ -81,12 +306,13 @@ def test_period_at_a_voltage():
     assert loop.period_at(curve(), 0.30) == pytest.approx(265e-12)
 
 
-# CODE LEVELS
+# CODE LEVELS AND PINS
 
 def test_trim_mid_sets_eight_in_each_stage():
     word = loop.trim_mid()
     for stage in range(4):
         assert (word >> (5 * stage)) & 0b11111 == 8
+    assert loop.trim_sum(word) == 32
 
 
 def test_code_levels_msb_first():
@@ -94,3 +320,50 @@ def test_code_levels_msb_first():
     assert lines[0] == "vcoarse5 coarse5 0 0.7"
     assert lines[4] == "vcoarse1 coarse1 0 0"
     assert lines[5] == "vcoarse0 coarse0 0 0.7"
+
+
+def test_core_pins_follow_the_subcircuit():
+    text = (runner.ROOT / "spice" / "onefold_core.sp").read_text()
+    header = text.split(".subckt", 1)[1]
+    ports = []
+    for line in header.splitlines():
+        if ports and not line.startswith("+"):
+            break
+        ports += [word for word in line.lstrip("+").split() if "=" not in word]
+    assert ports[0] == "onefold_core"
+    assert len(ports[1:]) == len(loop.CORE_PINS)
+    named = dict(zip(ports[1:], loop.CORE_PINS))
+    assert named["vss"] == "0"
+    assert named["clk_fabric"] == "clk"
+    assert all(named[port] == port for port in ports[1:] if port not in ("vss", "clk_fabric"))
+
+
+# MODEL RUN
+
+def fake_parts(pin_offset):
+    errors = np.linspace(-60e-12, 60e-12, 13)
+    charge = SimpleNamespace(error=list(errors), charge=list((errors - pin_offset) * 2e-5), leak_a=0.0,
+                             outw_window_s=25e-12, pin_offset_s=pin_offset, run="charge")
+    pump = SimpleNamespace(icp_a=[10e-6, 20e-6, 30e-6, 40e-6], run="pump")
+    capture = {"capture": 1.0, "sel_rise_t": -0.25, "sel_fall_t": 0.25, "fb_delay_s": 50e-12, "run": "capture"}
+    return charge, pump, 0.64e-12, capture
+
+
+def test_model_params_carry_the_tuning_curve():
+    setup = runner.Corner(name="tt", process="tt", vdd=0.7, temp=25, header="", netlist="", folder=Path("."))
+    params = loop.model_params(setup, 18, curve(), fake_parts(-6.5e-12))
+    assert params.band_codes == [18]
+    assert params.band_temps_c == [25]
+    assert np.array(params.band_period)[0, 0] == pytest.approx(270e-12 - 100e-12 * (np.array(params.band_vctrl) - 0.25))
+    assert params.runs["band_period"] == "tuning_c18"
+
+
+@pytest.mark.parametrize("pin_offset", [-6.5e-12, 4e-12])
+def test_model_run_starts_late_and_settles_at_the_pin_offset(pin_offset):
+    setup = runner.Corner(name="tt", process="tt", vdd=0.7, temp=25, header="", netlist="", folder=Path("."))
+    params = loop.model_params(setup, 18, curve(), fake_parts(pin_offset))
+    start = loop.voltage_for(curve(), (loop.T_REF + 37e-12) / loop.N_DIVIDE)
+    errors = loop.model_errors(params, 18, start, 200)
+    assert len(errors) == 200 and np.all(np.isfinite(errors))
+    assert errors[0] == pytest.approx(37e-12, abs=0.5e-12)
+    assert errors[-1] == pytest.approx(pin_offset, abs=0.1e-12)

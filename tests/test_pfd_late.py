@@ -1,14 +1,13 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import pfd_late
+import runner
 from measure import MeasureError, read_raw
 from pfd_late import LateError
 
-CASES = Path(__file__).parent / "cases"
 VDD = 0.7
 UA = 1e-6
 PS = 1e-12
@@ -16,13 +15,9 @@ NS = 1e-9
 
 
 @pytest.fixture(scope="session")
-def pulses_raw(tmp_path_factory):
+def pulses_raw(tmp_path_factory, run_deck):
     """Ideal pins and a known pump current, run by ngspice into a fresh raw file."""
-    folder = tmp_path_factory.mktemp("pfd_late")
-    raw = folder / "pulses.raw"
-    subprocess.run(["ngspice", "-b", "-r", str(raw), str(CASES / "pfd_late_pulses.sp")],
-                   cwd=folder, check=True, capture_output=True)
-    return raw
+    return run_deck("pfd_late_pulses", tmp_path_factory.mktemp("pfd_late"))
 
 
 # SYNTHETIC PINS
@@ -241,10 +236,15 @@ def test_stimulus_places_the_late_reference_after_sel():
     assert pfd_late.INWINDOW_AT - ref[0][0] == pytest.approx(pfd_late.ERROR, abs=1e-15)
 
 
+CORNER = runner.Corner(name="tt", process="tt", vdd=VDD, temp=25, header="h.sp", netlist="n.sp",
+                       folder=Path("."))
+
+
 def test_late_deck_starts_from_the_settled_state():
-    text = pfd_late.late_deck("h.sp", "n.sp", "d.sp", VDD, {"v(xpfd.u1)": 0.0, "v(xpump.nsnk)": 0.12})
+    text = pfd_late.late_deck(CORNER, "d.sp", {"v(xpfd.u1)": 0.0, "v(xpump.nsnk)": 0.12})
+    assert ".include h.sp" in text and ".include n.sp" in text
     assert ".nodeset v(xpump.nsnk)=0.12" in text
     assert f"tran {pfd_late.STEP} {pfd_late.STOP} 0 {pfd_late.STEP}\n" in text
     assert "uic" not in text
-    settle = pfd_late.settle_deck("h.sp", "n.sp", "d.sp", VDD)
+    settle = pfd_late.settle_deck(CORNER, "d.sp")
     assert "uic" in settle and f"pwl(0 0 {pfd_late.RAMP} {VDD})" in settle

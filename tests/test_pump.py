@@ -7,7 +7,10 @@ import pytest
 import pump
 import pump_overlap
 import pump_settle
+import runner
 from pump import PumpError
+from pump_overlap import OverlapError
+from pump_settle import SettleError
 
 CASES = Path(__file__).parent / "cases"
 UA = 1e-6
@@ -122,17 +125,19 @@ def test_margins_need_every_stack_device():
 # NGSPICE OUTPUT
 
 def test_log_with_an_error_fails():
-    with pytest.raises(PumpError, match="(?i)timestep"):
-        pump.check_log("doAnalyses: Timestep too small\npump_run_complete\n")
+    with pytest.raises(runner.SpiceError, match="(?i)timestep"):
+        runner.check_log("doAnalyses: Timestep too small\npump_done = 1\n", "pump")
 
 
 def test_log_cut_short_fails():
-    with pytest.raises(PumpError, match="stopped"):
-        pump.check_log("Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(runner.SpiceError, match="pump_done"):
+        runner.printed("Note: Starting dynamic gmin stepping\n", [pump.DONE])
 
 
 def test_recovered_gmin_stepping_passes():
-    pump.check_log("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\npump_run_complete\n")
+    log = "Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\npump_done = 1\n"
+    runner.check_log(log, "pump")
+    assert runner.printed(log, [pump.DONE]) == {"pump_done": 1.0}
 
 
 def test_sweep_reads_a_good_raw_file(sweep_raw):
@@ -192,17 +197,17 @@ def test_overlap_offset_of_a_known_pulse(offset_ps):
 
 def test_overlap_of_a_short_transient_fails():
     time, current = pulses(1e-12, periods=5)
-    with pytest.raises(PumpError, match="before"):
+    with pytest.raises(OverlapError, match="before"):
         pump_overlap.charge_per_period(time, current)
 
 
 def test_overlap_needs_a_positive_pump_current():
-    with pytest.raises(PumpError):
+    with pytest.raises(OverlapError):
         pump_overlap.offset_ps(np.ones(8), -40 * UA)
 
 
 def test_overlap_missing_raw_file_fails(tmp_path):
-    with pytest.raises(PumpError, match="missing"):
+    with pytest.raises(OverlapError, match="not found"):
         pump_overlap.read_transient(tmp_path / "tran.raw")
 
 
@@ -261,21 +266,21 @@ def test_drift_ignores_the_start():
 
 def test_short_transient_fails():
     time, current = approach(20e-9, stop=0.6e-6, points=60001)
-    with pytest.raises(PumpError, match="before"):
+    with pytest.raises(SettleError, match="before"):
         pump_settle.settle_time(time, current)
-    with pytest.raises(PumpError, match="before"):
+    with pytest.raises(SettleError, match="before"):
         pump_settle.drift_pct(time, current)
 
 
 def test_garbled_settle_vectors_fail():
     time, current = approach(20e-9)
-    with pytest.raises(PumpError, match="non-finite"):
+    with pytest.raises(SettleError, match="non-finite"):
         pump_settle.settle_time(time, np.where(time > 0.5e-6, np.nan, current))
-    with pytest.raises(PumpError, match="increasing"):
+    with pytest.raises(SettleError, match="increasing"):
         pump_settle.settle_time(time[::-1], current)
-    with pytest.raises(PumpError, match="differ"):
+    with pytest.raises(SettleError, match="differ"):
         pump_settle.drift_pct(time, current[:-1])
-    with pytest.raises(PumpError, match="positive"):
+    with pytest.raises(SettleError, match="positive"):
         pump_settle.settle_time(time, -current)
 
 
@@ -286,12 +291,12 @@ def test_node_drift_of_a_known_step():
 
 
 def test_settle_missing_raw_file_fails(tmp_path):
-    with pytest.raises(PumpError, match="missing"):
-        pump_settle.read_transient(tmp_path / "settle.raw", ["i(vhold)"])
+    with pytest.raises(SettleError, match="not found"):
+        pump_settle.read_transient(tmp_path / "settle.raw", ["i(vhold_up)"])
 
 
 def test_settle_garbled_raw_file_fails(tmp_path):
     garbled = tmp_path / "settle.raw"
     garbled.write_bytes(b"Title: nothing useful\n\x00\x01\x02 not a raw file")
-    with pytest.raises(PumpError):
-        pump_settle.read_transient(garbled, ["i(vhold)"])
+    with pytest.raises(SettleError):
+        pump_settle.read_transient(garbled, ["i(vhold_up)"])

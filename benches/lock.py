@@ -1,0 +1,129 @@
+import argparse
+import os
+import sys
+import tempfile
+from dataclasses import fields
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import runner  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
+
+DIVIDES = {0: 12, 1: 16, 2: 20}
+WRITE_VARIABLE = "ONEFOLD_WRITE_PARAMS"
+
+
+class BenchError(Exception):
+    pass
+
+
+def show_params(params):
+    """Every field of the parameter set, numbers as figures and tables by their shape."""
+    for item in fields(params):
+        value = getattr(params, item.name)
+        if item.name == "runs":
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            if isinstance(value, list):
+                shape = []
+                while isinstance(value, list):
+                    shape.append(len(value))
+                    value = value[0] if value else None
+                print(f"param {item.name}: table of {' x '.join(str(size) for size in shape)}")
+            else:
+                print(f"param {item.name}: {value}")
+            continue
+        print(f"param_{item.name} = {value:.6g}")
+
+
+def lock_figures(records):
+    """Figures of the every-N run, and the divide ratios that missed."""
+    found = {record["n"]: record for record in records if record.get("case", "").startswith("n")}
+    figures, misses, times = {}, [], []
+    for divide in DIVIDES.values():
+        record = found.get(divide)
+        if record is None:
+            misses.append(f"N = {divide}: no record")
+            continue
+        if record["lock_time_us"] is None:
+            misses.append(f"N = {divide}: no lock from reset")
+        else:
+            times.append(record["lock_time_us"])
+            figures[f"lock_time_us_n{divide}"] = record["lock_time_us"]
+        if "cycles_per_ref" in record:
+            figures[f"cycles_per_ref_n{divide}"] = record["cycles_per_ref"]
+        if record.get("final") is not None:
+            figures[f"final_code_n{divide}"] = record["final"]
+        if "residual_pct" in record:
+            figures[f"residual_pct_n{divide}"] = record["residual_pct"]
+        captured = record["lock_time_us"] is not None and record.get("slips") == 0
+        figures[f"captured_n{divide}"] = int(captured)
+        print(f"search at N = {divide}: trials {' '.join(str(code) for code in record.get('trials', []))}, "
+              f"final {record.get('final')}, slips {record.get('slips')}, "
+              f"{record.get('steps')} stepped and {record.get('advances')} repeated stretches")
+    locked = sum(1 for divide in DIVIDES.values() if divide in found and found[divide]["lock_time_us"] is not None
+                 and found[divide].get("held") and found[divide].get("cycles_per_ref") == divide)
+    figures["locked_modes"] = locked
+    figures["pull_in_modes"] = sum(figures.get(f"captured_n{divide}", 0) for divide in DIVIDES.values())
+    if times and not misses:
+        figures["lock_time_us"] = max(times)
+    return figures, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Lock from reset at every N, the RTL with the loop model")
+    parser.add_argument("--write-params", metavar="PATH", default=os.environ.get(WRITE_VARIABLE),
+                        help=f"also write the parameter set to PATH (or set {WRITE_VARIABLE} under signoff)")
+    parser.add_argument("--params", metavar="PATH", help="take a stored parameter set in place of the block runs")
+    arguments = parser.parse_args()
+
+    # PARAMETERS
+    if arguments.params:
+        params = Params.load(arguments.params)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="onefold_model_"))
+        folder.mkdir(parents=True, exist_ok=True)
+        corner_name = params.corner
+        print(f"parameters from {arguments.params} ({params.runs.get('generator', 'no generator recorded')})")
+    else:
+        from model import characterise
+        corner = runner.corner()
+        folder, corner_name = corner.folder, corner.name
+        params = characterise.params(corner)
+    params.save(folder / "params.json")
+    show_params(params)
+    if arguments.write_params:
+        command = " ".join(["python3", "benches/lock.py", *sys.argv[1:]])
+        if "--write-params" not in sys.argv:
+            command = f"{WRITE_VARIABLE}={arguments.write_params} {command}"
+        params.runs["generator"] = f"{command}, {corner_name}"
+        params.save(arguments.write_params)
+        print(f"parameter set written to {arguments.write_params}")
+
+    # RTL WITH THE MODEL
+    from model import cosim
+    found, records = cosim.simulate(folder / "cosim", "runs",
+                                    {"params": str(folder / "params.json"), "nsel": list(DIVIDES)},
+                                    testcases=["every_n"])
+    for result in found:
+        if not result["passed"]:
+            print(f"cocotb test {result['name']} failed: {result['message']}")
+    figures, misses = lock_figures(records)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for miss in misses:
+        print(f"miss: {miss}")
+    if not all(result["passed"] for result in found):
+        raise BenchError("the co-simulation did not finish; see cosim/sim.log")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ParamsError as error:
+        print(f"model bench: bad parameter set: {error}", file=sys.stderr)
+        sys.exit(2)
+    except Exception as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

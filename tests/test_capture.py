@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import capture  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 0.7
+T = 250e-12
+N = 4
+LAUNCH = 1e-9
+EDGE = 20e-12
+BUFFER = 20e-12
+FB_DELAY = 100e-12
+STEP = 0.25e-12
+
+
+# SYNTHETIC RECORD
+
+def square(time, rises, high):
+    """0 to VDD with linear EDGE-long ramps centred on each rise and on rise + high."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise + EDGE / 2) / EDGE, 0, 1)
+        down = np.clip((time - rise - high + EDGE / 2) / EDGE, 0, 1)
+        wave += VDD * (up - down)
+    return wave
+
+
+def record(offsets, injected):
+    """A launch and one injection per offset. injected(x) is where the ring edges land after an
+    injection at offset x, against the ring's own edge."""
+    ring, ref, sel, fb = [], [LAUNCH], [], []
+    phase = LAUNCH
+    for offset in offsets:
+        own = phase + N * T
+        ring += [phase + m * T for m in range(1, N + 1)]
+        ref.append(own + offset)
+        sel.append(own - 0.25 * T)
+        fb.append(own + offset - BUFFER + FB_DELAY)
+        phase = own + injected(offset)
+    ring += [phase + m * T for m in range(1, 4)]
+    stop = ring[-1] + T
+    time = np.arange(0, stop, STEP)
+    return {
+        "time": time,
+        "v(ring)": square(time, ring, T / 2),
+        "v(ref_inj)": square(time, ref, N * T / 2),
+        "v(ref_in)": square(time, np.array(ref) - BUFFER, N * T / 2),
+        "v(sel)": square(time, sel, 0.5 * T),
+        "v(fb)": square(time, fb, N * T / 2),
+        "v(mux_out)": VDD - square(time, ring, T / 2),
+    }
+
+
+OFFSETS = [step * T for step in capture.STEPS]
+
+
+def linear(share):
+    return lambda offset: share * offset
+
+
+def write_ascii_raw(path, waves):
+    names = list(waves)
+    lines = ["Title: synthetic capture record", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
+             "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(waves['time'])}", "Variables:"]
+    for index, name in enumerate(names):
+        lines.append(f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}")
+    lines.append("Values:")
+    for point in range(len(waves["time"])):
+        lines.append(f" {point}\t{waves['time'][point]:.12e}")
+        lines += [f"\t{waves[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# SHARES
+
+@pytest.mark.parametrize("share", [1.0, 0.5, -1.0])
+def test_share_of_a_known_capture(share):
+    result = capture.analyse(record(OFFSETS, linear(share)), VDD)
+    assert result.period == pytest.approx(T, rel=1e-4)
+    assert np.allclose(result.offsets, OFFSETS, atol=0.05e-12)
+    assert np.allclose(result.shares, share, atol=0.005)
+    assert np.min(capture.window_shares(result)) == pytest.approx(share, abs=0.005)
+
+
+def test_offsets_keep_their_sign():
+    # a reference early against the ring reads negative
+    result = capture.analyse(record([-30e-12, 10e-12, 40e-12], linear(1.0)), VDD)
+    assert result.offsets[0] == pytest.approx(-30e-12, abs=0.05e-12)
+    assert result.offsets[2] == pytest.approx(40e-12, abs=0.05e-12)
+
+
+def knee(at, low_share):
+    """Full capture beyond the knee, low_share of the move on the far side."""
+    def injected(offset):
+        if (offset - at) * np.sign(at) <= 0:
+            return offset
+        return at + low_share * (offset - at)
+    return injected
+
+
+@pytest.mark.parametrize("at", [-T / 16, T / 16])
+def test_worst_step_on_either_side(at):
+    result = capture.analyse(record(OFFSETS, knee(at, 0.4)), VDD)
+    shares = capture.window_shares(result)
+    assert np.min(shares) == pytest.approx(0.4, abs=0.005)
+    assert np.max(shares) == pytest.approx(1.0, abs=0.005)
+    worst = int(np.argmin(result.shares))
+    assert worst == (0 if at < 0 else len(result.shares) - 1)
+
+
+def test_sel_edges_and_fb_delay():
+    result = capture.analyse(record(OFFSETS, linear(1.0)), VDD, centre=capture.STEPS.index(0.0))
+    assert result.sel_rise_t == pytest.approx(-0.25, abs=0.002)
+    assert result.sel_fall_t == pytest.approx(0.25, abs=0.002)
+    assert result.fb_delay_s == pytest.approx(FB_DELAY, abs=0.1e-12)
+
+
+# BROKEN RECORDS
+
+def test_missing_injection_fails():
+    waves = record(OFFSETS[:1], linear(1.0))
+    with pytest.raises(capture.CaptureError):
+        capture.analyse(waves, VDD)
+
+
+def test_steps_too_close_fail():
+    with pytest.raises(capture.CaptureError):
+        capture.analyse(record([0.0, 1e-12, 30e-12], linear(1.0)), VDD)
+
+
+def test_record_cut_before_the_injected_edge_fails():
+    waves = record(OFFSETS, linear(1.0))
+    keep = waves["time"] < waves["time"][-1] - 2.5 * T
+    with pytest.raises(capture.CaptureError):
+        capture.analyse({name: values[keep] for name, values in waves.items()}, VDD)
+
+
+def test_raw_file_round_trip(tmp_path):
+    waves = record(OFFSETS, linear(0.5))
+    raw = tmp_path / "capture.raw"
+    write_ascii_raw(raw, waves)
+    result = capture.read(raw, VDD)
+    assert np.allclose(result.shares, 0.5, atol=0.005)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        capture.read(tmp_path / "absent.raw", VDD)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    raw = tmp_path / "capture.raw"
+    write_ascii_raw(raw, record(OFFSETS, linear(1.0)))
+    text = raw.read_text()
+    raw.write_text(text[: len(text) // 2])
+    with pytest.raises(MeasureError):
+        capture.read(raw, VDD)
+
+
+# STALLED RUNS
+
+def fake_runs(monkeypatch, outcomes):
+    """runner.run stand-in that answers each call with the next outcome (an error text or None)."""
+    steps = []
+
+    def run(folder, name, text):
+        steps.append(float(text.split(".tran ")[1].split()[0]))
+        outcome = outcomes[len(steps) - 1]
+        if outcome:
+            raise capture.runner.SpiceError(outcome)
+        return Path(folder) / f"{name}.raw"
+
+    monkeypatch.setattr(capture.runner, "run", run)
+    return steps
+
+
+def build(step):
+    return "\n".join(capture.transient(1e-9, step))
+
+
+def test_stalled_run_is_rerun_at_a_finer_step(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small", None])
+    corner = SimpleNamespace(folder=tmp_path)
+    assert capture.run_deck(corner, "capture_n16", build) == tmp_path / "capture_n16.raw"
+    assert steps == [capture.STEP_TIME, capture.STALL_STEPS[0]]
+
+
+def test_other_errors_are_not_rerun(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["no such model", None])
+    with pytest.raises(capture.CaptureError, match="no such model"):
+        capture.run_deck(SimpleNamespace(folder=tmp_path), "capture_n16", build)
+    assert steps == [capture.STEP_TIME]
+
+
+def test_run_that_stalls_at_every_step_fails(monkeypatch, tmp_path):
+    steps = fake_runs(monkeypatch, ["timestep too small"] * 3)
+    with pytest.raises(capture.CaptureError, match="too small"):
+        capture.run_deck(SimpleNamespace(folder=tmp_path), "capture_n16", build)
+    assert steps == [capture.STEP_TIME, *capture.STALL_STEPS]

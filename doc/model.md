@@ -1,0 +1,49 @@
+# Loop model
+
+The model follows the loop one reference period at a time. It keeps the time of the next counted ring edge (the Nth edge, which the sel window frames) and vctrl, and turns every counted edge into one injection by the rules below. Every parameter comes from a `Params` table measured at one corner. `model/ring.py` holds the ring period and `model/loop.py` the loop.
+
+## Ring period
+
+The period T(coarse, trim, vctrl, temperature) is read from the band table:
+
+- In vctrl it is piecewise linear between the sampled points. Beyond either end the end segment is extended by 10 % of the sampled span, and the period is held flat past that, because the straight extension soon reaches zero.
+- Between sampled coarse codes it is linear in the code, which suits the binary-weighted capacitor bank.
+- In temperature it is linear between the sampled curves. A table with one temperature has no temperature dependence, and with more than one a temperature outside them is an error.
+- The trim ratio, interpolated at the trim code (the sum of the four stage codes), multiplies the result.
+
+A coarse or trim code outside the sampled codes is an error, never a clamp.
+
+## Injection
+
+We take e as the error at the ring node, that is the ring node crossing minus the reference crossing, positive when the ring is late. The sel window runs from `sel_rise_t`·T to `sel_fall_t`·T around each counted edge, and the mux output follows the reference `handover_s` after sel rises. The rules are tried in this order:
+
+| Rule | Condition | Next count starts at | PFD pulse |
+|---|---|---|---|
+| captured | a reference rising edge lies inside the window | reference edge + (1 − capture)·e | e |
+| passed | the ring edge comes before the handover | the ring edge | to the window edge (UP from sel rise, or DN until sel falls) |
+| late | reference high at the handover | the handover | UP from sel rise to the ring edge |
+| stalled | reference low at the handover | next reference rising edge | DN until that edge |
+
+In the late case the mux follows the high reference. In the stalled case the mux holds the ring at the low reference, and because tap sits after the mux, sel cannot fall either, so the ring waits for the next rising edge. A passed edge leaves the error to add up as in a free-running ring. With the default handover of zero no edge passes, so an early ring beyond the window is always stalled. The next counted edge comes N·T after the start of the count, with T taken at the vctrl left by this injection.
+
+An fb edge that falls before the reference edge of the period that produced it (a passed early edge, or a partial capture of an early ring) is reported at that reference edge, because the previous period has already been handed out.
+
+The loop nulls the charge at the PFD, not the error at the mux. The charge curve is therefore shifted so that its zero falls at `pin_offset_s`, and the lock error on the ring node equals `pin_offset_s`. The shift is `pin_offset_s` minus the curve's own zero, so it is zero for a curve already measured against the ring node.
+
+## Charge and vctrl
+
+Each injection adds Q·I(icp)/I(2) to the loop capacitor, with Q interpolated in the charge curve and held at its end values outside it. A stalled pulse is not ended by sel, so its charge is at least the pump current times the stall. Leakage adds `leak_a`·T_ref each period. Both act only with en high. pd high removes the pump charge but not the leakage, preset holds vctrl at vdd/2, and vctrl is clamped to the rails. The comparators' kick on vctrl (`vmon_step_v`) is not modelled.
+
+The flags come from the PFD's own input, which is the pulse of the table above minus the shift. early is set when it is negative, and outw when its magnitude exceeds `outw_window_s`. They hold their value through periods without an injection. vhi and vlo compare vctrl at the end of the period with the thresholds.
+
+## Free run, restart and fb
+
+With inj_en low the ring runs at T and the count wraps every N periods. Every wrap gives an fb edge `fb_delay_s` after the edge that started the count, so in lock fb rises `fb_delay_s` after the reference edge, moved by (1 − capture)·e. restart holds the ring for its period, and the next reference rising edge launches it with the count at zero. The first injection then comes in the period after the launch, so the launch period reports no error.
+
+## Fast path
+
+`advance()` runs the same compiled kernel as `step()` and stops before the first period whose flags differ from the first period's, or whose single fb edge moves by more than 5 ps. Only a period with exactly one fb edge repeats. The 20 ms ramp (5 million periods) takes a few seconds, and the kernel takes about 5 s to compile in a fresh process.
+
+## Comparison with the transistor loop
+
+`model_error_pct` normalises both error sequences as (e(k) − e_settled)/(e(0) − e_settled) over the first 20 injections and returns the largest difference in percent. By default e_settled is the mean of the last eight errors, which must follow the first 20. Fewer injections, a missing injection or a start within 0.1 ps of the settled error is an error.
