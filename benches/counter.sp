@@ -160,14 +160,14 @@ while i lt runs
     let tstop = tl + (2*n + 1)*per
   end
   * 100 points a period place the edges well inside the T/8 margins of the window rows. The ring run
-  * takes 1.25 ps, because its tri-state stand-in drivers leave floating nodes that stalled 2.5 ps
-  * steps at ff.
+  * takes 2 ps, because its tri-state stand-in drivers leave floating nodes that stalled 2.5 ps
+  * steps at ff. The window runs stall at 4 to 5 ps on the ref edges.
   let tmax = per/100
   if tmax gt 2.5e-12
     let tmax = 2.5e-12
   end
   if rg = 1
-    let tmax = 1.25e-12
+    let tmax = 2e-12
   end
   * The operating point fails at ff (-40 C) on the leakage-only stack nodes, so the run starts from
   * zero with restart high.

@@ -19,7 +19,7 @@ TRIM_MID = 32
 TRIM_POINTS = [0, 1, 2, 3, 4, 31, 32, 33, 62, 63]
 TARGETS_GHZ = {3: 3.0, 4: 4.0, 5: 5.0}
 
-PILOT_CODES = [0, 16, 32, 48, 63]
+PILOT_CODES = [0, 32, 63]
 FIRST_PERIOD_GUESS = 250e-12
 MARGIN = 1.15                         # headroom on a period guessed from a faster run
 CODE_GROWTH = 0.07                    # largest relative period growth per code, for pilot guesses
@@ -28,12 +28,32 @@ SETTLED = 0.02                        # largest spread of the periods kept in on
 
 # Crossings skipped while the ring starts, and periods kept after them
 PILOT_SKIP, PILOT_PERIODS = 1, 1
-BAND_WINDOW = 3.1                     # guessed periods a band is held, one to settle and one measured
+BAND_PERIODS = 1
 TRIM_PERIODS = 6
-# Largest time step. At ff the fastest codes run near 12 GHz and the mux fails to converge at 2 ps,
-# so that corner keeps 1 ps. At 3 ps the trim steps stay within 0.001 % of their 1 ps values (tt).
-TMAX = {'ff': '1p'}
-TMAX_DEFAULT = '3p'
+SENS_PERIODS = 2                      # the sensitivity moves the period by 8 %, so fewer serve
+
+# Guessed periods skipped after a switch before the periods are kept. A switch that flips many bank
+# or trim bits moves the first period after it by several percent, and still by 0.05 % when that
+# period starts a third of a period after the switch. From half a period on the periods match the
+# settled ones within 0.005 % (ff, 1 ps).
+SETTLE = 0.5
+CODE_SETTLE = 1.0                     # after a change of coarse code in the trim run
+START_SETTLE = 1.5                    # after the kick at time zero
+GUESS_MARGIN = {'bands': 1.04, 'trim': 1.02}    # headroom on interpolated periods, 1.5 % short at worst
+TRIM_SLOPE = 0.0022                   # largest relative period growth per trim unit below mid
+HIGH_SHARE = 0.6                      # bound on the share of a period between unlike crossings (0.54 seen)
+
+# Largest time step. Longer steps stall the mux with timestep too small on its select node: 4 ps at
+# tt, 6 ps at ss and 2 ps on every code at ff. At 5 ps the fastest bands at ss run 0.3 % fast and
+# the trim steps move by up to 0.01 percentage points, so ss takes 5 ps for the slow bands alone.
+# At ff 1.5 ps moves no trim step by more than 0.001 percentage points from its 1 ps value.
+TMAX = {'tt': 3e-12, 'ss': 3e-12, 'ff': 1.5e-12}
+TMAX_DEFAULT = 3e-12
+SLOW_TMAX = {'ss': 5e-12}
+# Steps in a guessed period from which a band may take the slow step, and the falling edges too.
+# With fewer, the falling crossing is resolved less well (0.05 % spread at 40 steps against
+# 0.02 % for the rising one at tt).
+STEPS_PER_PERIOD = 100
 
 # Input gates of the blocks on the ring node and tap, copied from their own netlists with the nets
 # they drive. Nets left out are tied to the level they hold between windows (sel low, dn latch clear).
@@ -93,13 +113,20 @@ def ring_period(time, values, level, skip, periods):
     return check_periods(edges[-(periods + 1):], 'ring period')
 
 
-def segment_period(edges, start, stop, guess, minimum):
-    """Mean period of the rising edges inside one segment, after settling for one guessed period."""
-    inside = edges[(edges >= start + guess) & (edges <= stop)]
+def segment_period(edges, start, stop, settle, minimum):
+    """Mean period of the edges inside one segment, after settling for SETTLE seconds."""
+    inside = edges[(edges >= start + settle) & (edges <= stop)]
     if len(inside) < minimum + 1:
         raise MeasurementError(f'segment at {start * 1e9:.3f} ns holds {max(len(inside) - 1, 0)} '
                                f'settled periods, {minimum} needed')
     return check_periods(inside, f'segment at {start * 1e9:.3f} ns')
+
+
+def band_period(rising, falling, start, stop, settle, either):
+    """Period from the rising edges, or from the falling ones where EITHER allows and the rising fall short."""
+    count = np.count_nonzero((rising >= start + settle) & (rising <= stop))
+    edges = falling if either and count < BAND_PERIODS + 1 else rising
+    return segment_period(edges, start, stop, settle, BAND_PERIODS)
 
 
 # BANDS
@@ -250,27 +277,42 @@ def circuit(title, segments, starts, corner):
     return lines
 
 
+def pilot_runs():
+    """Pilot runs as (name, code, vctrl, trim, guess), the guess an ngspice expression of earlier periods.
+
+    Up the codes at the low end, each guessed from the codes below it, then the high end, each guessed
+    from the same code at the low end."""
+    runs = []
+    for index, code in enumerate(PILOT_CODES):
+        if index == 0:
+            guess = f'{FIRST_PERIOD_GUESS}'
+        elif index == 1:
+            guess = f'{1 + CODE_GROWTH * (code - PILOT_CODES[0]):.4g} * $period_pilot_{PILOT_CODES[0]}_low'
+        else:
+            further, below = PILOT_CODES[index - 2:index]
+            reach = (code - below) / (below - further)
+            guess = f'$period_pilot_{below}_low + {reach:.4g} * ($period_pilot_{below}_low - $period_pilot_{further}_low)'
+        runs.append((f'pilot_{code}_low', code, VCTRL_LOW, TRIM_MID, guess))
+    runs += [(f'pilot_{code}_high', code, VCTRL_HIGH, TRIM_MID, f'$period_pilot_{code}_low') for code in PILOT_CODES]
+    return runs
+
+
 def pilot_deck(runs, corner):
-    """Separate short runs, each guessed from the run it names, or else from the run before, stretched
-    by the codes between them."""
+    """Separate short runs in one ngspice process, each stopped soon after the periods it measures."""
     vdd = corner.vdd
-    tmax = TMAX.get(corner.process, TMAX_DEFAULT)
+    tmax = step_of(corner)
     lines = circuit('dline pilot bands', [runs[0][1:4]], [0.0], corner)
-    lines += ['', '.control', 'save ring', f'let period = {FIRST_PERIOD_GUESS}']
-    cycles = PILOT_SKIP + PILOT_PERIODS + 1
-    previous = runs[0][1]
+    lines += ['', '.control', 'save ring']
+
+    # The first rising crossing comes within a fraction of a period of the kick
+    cycles = PILOT_SKIP + PILOT_PERIODS + 0.5
     for name, code, vctrl, trim_code, guess in runs:
         lines.append(f'* {name}')
         lines += [f'alter vcoarse{bit} dc={vdd if code >> bit & 1 else 0}' for bit in range(6)]
         lines += [f'alter vtrim{bit} dc={level}' for bit, level in trim_levels(trim_code, vdd).items()]
         lines.append(f'alter vctrl dc={vctrl}')
-        if guess is None:
-            source = f'{1 + CODE_GROWTH * abs(code - previous):.4g} * period'
-        else:
-            source = f'$period_{guess}'
-        previous = code
-        lines += [f'let stop = {cycles * MARGIN} * {source}',
-                  f'tran 1p $&stop 0 {tmax} uic',
+        lines += [f'let stop = {cycles * MARGIN:.4g} * ({guess})',
+                  f'tran 1p $&stop 0 {tmax * 1e12:g}p uic',
                   f'write {corner.folder}/{name}.raw v(ring)',
                   f'meas tran first when v(ring)={vdd / 2} rise={PILOT_SKIP + 1}',
                   f'meas tran last when v(ring)={vdd / 2} rise={PILOT_SKIP + PILOT_PERIODS + 1}',
@@ -280,20 +322,74 @@ def pilot_deck(runs, corner):
     return '\n'.join(lines) + '\n'
 
 
-def sweep_deck(title, segments, durations, corner, name):
+def step_of(corner):
+    return TMAX.get(corner.process, TMAX_DEFAULT)
+
+
+def sweep_deck(title, segments, durations, corner, name, tmax):
     starts = np.round(np.concatenate([[0.0], np.cumsum(durations)[:-1]]) * 1e12) * 1e-12
     lines = circuit(title, segments, starts, corner)
-    tmax = TMAX.get(corner.process, TMAX_DEFAULT)
-    lines += ['', '.control', 'save ring', f'tran 1p {sum(durations):.6g} 0 {tmax} uic',
+    lines += ['', '.control', 'save ring', f'tran 1p {sum(durations):.6g} 0 {tmax * 1e12:g}p uic',
               f'write {corner.folder}/{name}.raw v(ring)', 'quit', '.endc', '.end']
     return '\n'.join(lines) + '\n', starts
 
 
-def sweep_periods(directory, name, starts, durations, expected, minimum, level):
+def sweep_periods(directory, name, starts, durations, settles, minimums, level):
     time, values = read_wave(os.path.join(directory, name + '.raw'))
     edges = rising_crossings(time, values, level)
-    return [segment_period(edges, start, start + duration, guess, minimum)
-            for start, duration, guess in zip(starts, durations, expected)]
+    return [segment_period(edges, start, start + duration, settle, minimum)
+            for start, duration, settle, minimum in zip(starts, durations, settles, minimums)]
+
+
+def windows(expected, settles, periods, margin, shares=None):
+    """Segment lengths that hold the settling time and then the periods asked for at any phase.
+
+    A segment that measures from either edge waits at most SHARE of a period for its first crossing."""
+    shares = shares or [1.0] * len(expected)
+    return [guess * (settle + (count + share) * margin)
+            for guess, settle, count, share in zip(expected, settles, periods, shares)]
+
+
+def period_at(found, code, vctrl):
+    """Period at a control voltage inside the window, with the frequency taken as linear in vctrl.
+
+    The frequency rises less than linearly, so this errs long by about 1 %."""
+    share = (vctrl - VCTRL_LOW) / (VCTRL_HIGH - VCTRL_LOW)
+    return 1 / ((1 - share) / found[code, VCTRL_LOW] + share / found[code, VCTRL_HIGH])
+
+
+def trim_guess(period, trim):
+    return period * (1 + TRIM_SLOPE * max(TRIM_MID - trim, 0))
+
+
+def band_groups(expected, corner):
+    """Band indices by time step, the slow step taking the bands it resolves in STEPS_PER_PERIOD steps."""
+    fine = step_of(corner)
+    slow = SLOW_TMAX.get(corner.process, fine)
+    groups = {}
+    for index, period in enumerate(expected):
+        groups.setdefault(slow if period >= STEPS_PER_PERIOD * slow else fine, []).append(index)
+    return [(step, 'bands' if step == fine else 'bands_slow', indices) for step, indices in sorted(groups.items())]
+
+
+def measure_bands(directory, segments, expected, corner, level):
+    """Every band, up the codes at the low end and back down at the high end, in one run per step."""
+    measured = [None] * len(segments)
+    for tmax, name, indices in band_groups(expected, corner):
+        guesses = [expected[index] for index in indices]
+        either = [guess >= STEPS_PER_PERIOD * tmax for guess in guesses]
+        settles = [START_SETTLE] + [SETTLE] * (len(indices) - 1)
+        durations = windows(guesses, settles, [BAND_PERIODS] * len(indices), GUESS_MARGIN['bands'],
+                            [HIGH_SHARE if flag else 1.0 for flag in either])
+        text, starts = sweep_deck('dline coarse bands', [segments[index] for index in indices], durations,
+                                  corner, name, tmax)
+        runner.run(directory, name, text, raw=False)
+        time, values = read_wave(os.path.join(directory, name + '.raw'))
+        rising = rising_crossings(time, values, level)
+        falling = rising_crossings(time, -values, -level)
+        for index, start, duration, settle, guess, flag in zip(indices, starts, durations, settles, guesses, either):
+            measured[index] = band_period(rising, falling, start, start + duration, settle * guess, flag)
+    return measured
 
 
 # MAIN
@@ -303,9 +399,8 @@ def main():
     directory = str(corner.folder)
     level = corner.vdd / 2
 
-    # Pilot codes from fast to slow at the low end, then at the high end
-    runs = [(f'pilot_{code}_low', code, VCTRL_LOW, TRIM_MID, None) for code in PILOT_CODES]
-    runs += [(f'pilot_{code}_high', code, VCTRL_HIGH, TRIM_MID, f'pilot_{code}_low') for code in PILOT_CODES]
+    # PILOT
+    runs = pilot_runs()
     runner.run(directory, 'pilot', pilot_deck(runs, corner), raw=False)
     pilot = {}
     for name, *_ in runs:
@@ -315,16 +410,13 @@ def main():
         except MeasurementError as error:
             raise MeasurementError(f'{name}: {error}') from error
 
-    # Every band in one run, up the codes at the low end and back down at the high end
+    # BANDS
     segments = [(code, VCTRL_LOW, TRIM_MID) for code in range(CODES)]
     segments += [(code, VCTRL_HIGH, TRIM_MID) for code in reversed(range(CODES))]
     expected = [float(np.interp(code, PILOT_CODES, [pilot[f'pilot_{point}_{"low" if vctrl == VCTRL_LOW else "high"}']
                                                     for point in PILOT_CODES]))
                 for code, vctrl, _ in segments]
-    durations = [BAND_WINDOW * period for period in expected]
-    text, starts = sweep_deck('dline coarse bands', segments, durations, corner, 'bands')
-    runner.run(directory, 'bands', text, raw=False)
-    measured = sweep_periods(directory, 'bands', starts, durations, expected, 1, level)
+    measured = measure_bands(directory, segments, expected, corner, level)
     found = {(code, vctrl): period for (code, vctrl, _), period in zip(segments, measured)}
     bands = [(code, 1e-9 / found[code, VCTRL_LOW], 1e-9 / found[code, VCTRL_HIGH]) for code in range(CODES)]
     with open(os.path.join(directory, 'bands.csv'), 'w', newline='') as handle:
@@ -333,15 +425,20 @@ def main():
         for code, f_low, f_high in bands:
             writer.writerow([code, f'{f_low:.5f}', f'{f_high:.5f}'])
 
-    # Trim and sensitivity at the codes nearest 3, 4 and 5 GHz, each bounded by its band's low end
+    # TRIM AND SENSITIVITY
+    # At the codes nearest 3, 4 and 5 GHz, each guessed from its band and the trim below mid
     chosen = {key: nearest_code(bands, target) for key, target in TARGETS_GHZ.items()}
     segments = [(chosen[key], VCTRL_MID, trim) for key in TARGETS_GHZ for trim in TRIM_POINTS]
     segments += [(chosen[4], VCTRL_MID + sign * SENS_STEP, TRIM_MID) for sign in (-1, 1)]
-    expected = [found[code, VCTRL_LOW] for code, _, _ in segments]
-    durations = [(TRIM_PERIODS + 2) * period for period in expected]
-    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, corner, 'trim')
+    expected = [trim_guess(period_at(found, code, vctrl), trim) for code, vctrl, trim in segments]
+    settles = [START_SETTLE] + [CODE_SETTLE if code != previous[0] else SETTLE
+                                for (code, _, _), previous in zip(segments[1:], segments)]
+    periods = [TRIM_PERIODS] * (len(segments) - 2) + [SENS_PERIODS] * 2
+    durations = windows(expected, settles, periods, GUESS_MARGIN['trim'])
+    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, corner, 'trim', step_of(corner))
     runner.run(directory, 'trim', text, raw=False)
-    measured = sweep_periods(directory, 'trim', starts, durations, expected, TRIM_PERIODS, level)
+    measured = sweep_periods(directory, 'trim', starts, durations,
+                             [settle * period for settle, period in zip(settles, expected)], periods, level)
 
     count = len(TRIM_POINTS)
     trim = {key: dict(zip(TRIM_POINTS, measured[index * count:(index + 1) * count]))

@@ -1,3 +1,4 @@
+import atexit
 import os
 import sys
 import tempfile
@@ -7,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import rtl_sim  # noqa: E402
+import runner  # noqa: E402
 from model import cosim  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 
@@ -15,6 +17,7 @@ UNREACHABLE = ("cal_fail_too_fast", "cal_fail_too_slow")
 
 
 def main():
+    atexit.register(runner.print_cpu)
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="onefold_logic_"))
     folder.mkdir(parents=True, exist_ok=True)
     params = Params.load(PARAMS)

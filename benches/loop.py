@@ -437,6 +437,7 @@ def model_params(setup, coarse, curve, parts):
         pfd_error=list(charge.error), pfd_charge=list(charge.charge), c_loop=c_loop,
         leak_a=charge.leak_a, icp_a=list(pump.icp_a),
         capture=capture["capture"], sel_rise_t=capture["sel_rise_t"], sel_fall_t=capture["sel_fall_t"],
+        capture_error_t=capture["capture_error_t"], capture_shift_t=capture["capture_shift_t"],
         outw_window_s=charge.outw_window_s, pin_offset_s=charge.pin_offset_s, fb_delay_s=capture["fb_delay_s"],
         # The monitor thresholds only set flags, which this comparison leaves unread.
         vhi_v=0.45, vlo_v=0.25, vmon_step_v=0.0,
@@ -489,7 +490,7 @@ def model_parts(setup, coarse, vctrl):
     charge = characterise.charge(setup, coarse, vctrl)
     pump = characterise.pump(setup, vctrl)
     c_loop, _ = characterise.loop_capacitor(Path(setup.netlist).read_text(), setup.params)
-    return charge, pump, c_loop, capture.measure(setup)
+    return charge, pump, c_loop, capture.measure(setup, code=coarse)
 
 
 # MAIN

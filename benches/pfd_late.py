@@ -7,10 +7,12 @@ from measure import MeasureError, crossings, read_raw, trace_names
 
 HOLD = 0.35
 RAMP = 2e-9
+# The settling run stalls at ff with 50 ps steps, and the late run's operating point fails at ff
+# from a state settled for 120 ns.
 SETTLE = 150e-9
 SETTLE_STEP = 20e-12
 SETTLE_SAMPLE = 1e-9
-STEP = 1e-12
+STEP = 2e-12                            # 4 ps stalls at ff
 EDGE = 20e-12
 
 # STIMULUS

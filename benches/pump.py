@@ -14,7 +14,8 @@ WINDOW = (0.25, 0.45)
 STEP = 0.005
 MARGIN_POINTS = (0.25, 0.39, 0.45)
 STACK = ("upleg0", "upcas", "upsw", "dnleg0", "dncas", "dnsw")
-OTA_INPUTS = re.compile(r"^nmota\w*in\d$")
+STATES = ("up", "dn")
+SOURCED = {"vdd", "pd", "vctrl", "icp1", "icp0", "upsrc", "upbsrc", "dnsrc", "dnbsrc"}
 DONE = "pump_done"
 
 
@@ -97,6 +98,24 @@ def read_sweep(path, points):
     if not np.all(np.isfinite(current)):
         raise PumpError(f"{path}: non-finite current")
     return np.real(control), np.real(current)
+
+
+def start_point(path):
+    """Node voltages at the first point of a sweep saved with every vector, for nodesets."""
+    path = Path(path)
+    if not path.is_file():
+        raise PumpError(f"{path}: missing")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        names = raw.get_trace_names()[1:]
+        values = {name.lower()[2:-1]: float(np.real(raw.get_trace(name).get_wave()[0])) for name in names
+                  if name.lower().startswith("v(") and "#" not in name}
+    except Exception as error:
+        raise PumpError(f"{path}: unreadable raw file ({error})") from None
+    values = {node: value for node, value in values.items() if node not in SOURCED}
+    if not any(node.startswith("xdut.") for node in values) or not all(map(np.isfinite, values.values())):
+        raise PumpError(f"{path}: no usable pump node voltages")
+    return values
 
 
 # MEASUREMENTS
@@ -187,19 +206,23 @@ def margin_block(found, vdd, points=MARGIN_POINTS, stack=STACK):
     return lines
 
 
-def deck(corner, cells, drivers, nominal, found):
+def sweep(state, vdd):
+    return [*logic(state, True, vdd), f"dc vsweep {WINDOW[0]} {WINDOW[1]} {STEP}",
+            f"write {state}.raw i(vsweep)"]
+
+
+def nominal_control(found, vdd):
+    """Up and dn alone, each also saved whole as the seeds' starting point, then off and the margins."""
+    return [*sweep("up", vdd), "write up_nodes.raw all", *logic("up", False, vdd),
+            *sweep("dn", vdd), "write dn_nodes.raw all", *logic("dn", False, vdd),
+            f"dc vsweep {WINDOW[0]} {WINDOW[1]} {STEP}", "write off.raw i(vsweep)",
+            *margin_block(found, vdd)]
+
+
+def deck(corner, cells, drivers, control, start=None):
     vdd = corner.vdd
-    sweep = f"dc vsweep {WINDOW[0]} {WINDOW[1]} {STEP}"
-    control = [
-        *logic("up", True, vdd), sweep, "write up.raw i(vsweep)",
-        *logic("up", False, vdd), *logic("dn", True, vdd), sweep, "write dn.raw i(vsweep)",
-        *logic("up", True, vdd), sweep, "write both.raw i(vsweep)",
-    ]
-    if nominal:
-        control += [*logic("up", False, vdd), *logic("dn", False, vdd), sweep, "write off.raw i(vsweep)"]
-        control += margin_block(found, vdd)
-    control.append(f"echo {DONE} = 1")
-    body = "\n".join(control)
+    body = "\n".join([*control, f"echo {DONE} = 1"])
+    nodesets = "".join(f".nodeset v({node})={value:.9e}\n" for node, value in (start or {}).items())
     return f"""* pump dc sweep
 .include {corner.header}
 .include {cells}
@@ -214,7 +237,7 @@ xdut vdd 0 up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
 vicp1 icp1 0 {vdd}
 vicp0 icp0 0 0
 vsweep vctrl 0 0.35
-.control
+{nodesets}.control
 {body}
 .endc
 .end
@@ -225,34 +248,58 @@ def points():
     return int(round((WINDOW[1] - WINDOW[0]) / STEP)) + 1
 
 
-def run_sample(work, label, text, nominal):
+def fresh(work, label):
     folder = Path(work) / label
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.raw"):
         stale.unlink()
-    log = runner.run(folder, "pump", text, raw=False).read_text(errors="replace")
-    values = runner.printed(log, [DONE])
+    return folder
+
+
+def run_deck(folder, name, text):
+    log = runner.run(folder, name, text, raw=False).read_text(errors="replace")
+    return runner.printed(log, [DONE])
+
+
+def sample(folder, label):
     count = points()
     control, into_up = read_sweep(folder / "up.raw", count)
     _, into_dn = read_sweep(folder / "dn.raw", count)
-    _, both = read_sweep(folder / "both.raw", count)
     i_up, i_dn = pump_currents(into_up, into_dn)
-    sample = {"label": label, "vctrl": control, "up": i_up, "dn": i_dn, "both": both}
-    if nominal:
-        sample["off"] = read_sweep(folder / "off.raw", count)[1]
-        sample["values"] = values
-    return sample
+    return {"label": label, "vctrl": control, "up": i_up, "dn": i_dn}
+
+
+def run_nominal(work, corner, cells, drivers, found):
+    folder = fresh(work, "nominal")
+    values = run_deck(folder, "pump", deck(corner, cells, drivers, nominal_control(found, corner.vdd)))
+    result = sample(folder, "nominal")
+    result["off"] = read_sweep(folder / "off.raw", points())[1]
+    result["values"] = values
+    result["start"] = {state: start_point(folder / f"{state}_nodes.raw") for state in STATES}
+    return result
+
+
+def run_seed(work, label, corner, cells, drivers, start):
+    """One deck per state, each started from the nominal solution of that state.
+
+    Without a nodeset every sweep opens with a gmin-stepped operating point that costs over ten times
+    the sweep itself. The nodesets are released before the solution converges, so the sweep ends on
+    the same currents to within the solver tolerance."""
+    folder = fresh(work, label)
+    for state in STATES:
+        run_deck(folder, state, deck(corner, cells, drivers, sweep(state, corner.vdd), start[state]))
+    return sample(folder, label)
 
 
 def write_curves(path, samples):
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["sample", "vctrl_v", "i_up_ua", "i_dn_ua", "i_both_ua", "mismatch_pct"])
-        for sample in samples:
-            mismatch = mismatch_pct(sample["up"], sample["dn"])
-            for row in zip(sample["vctrl"], sample["up"], sample["dn"], sample["both"], mismatch):
-                table.writerow([sample["label"], f"{row[0]:.4f}", f"{row[1] * 1e6:.6f}",
-                                f"{row[2] * 1e6:.6f}", f"{row[3] * 1e6:.6f}", f"{row[4]:.5f}"])
+        table.writerow(["sample", "vctrl_v", "i_up_ua", "i_dn_ua", "mismatch_pct"])
+        for each in samples:
+            mismatch = mismatch_pct(each["up"], each["dn"])
+            for row in zip(each["vctrl"], each["up"], each["dn"], mismatch):
+                table.writerow([each["label"], f"{row[0]:.4f}", f"{row[1] * 1e6:.6f}",
+                                f"{row[2] * 1e6:.6f}", f"{row[3]:.5f}"])
 
 
 def main():
@@ -265,28 +312,19 @@ def main():
     drivers.write_text(runner.kit_cell(runner.DRIVER))
 
     # SAMPLES
-    jobs = [("nominal", np.zeros(len(found)), True)]
-    ota_mask = np.array([bool(OTA_INPUTS.match(device["name"])) and device["cell"] == "pump"
-                         for device in found])
-    if ota_mask.sum() < 4:
-        raise PumpError("OTA input devices not found in the pump")
+    cells = work / "cells_nominal.sp"
+    cells.write_text(with_mismatch(netlist, found, np.zeros(len(found))))
+    nominal = run_nominal(work, corner, cells, drivers, found)
+    seeded = []
     for seed in SEEDS:
-        offsets = draw_offsets(found, seed, vt_sigma_fin)
-        jobs.append((f"seed{seed:02d}", offsets, False))
-        jobs.append((f"ota{seed:02d}", np.where(ota_mask, offsets, 0.0), False))
-
-    samples = []
-    for label, offsets, nominal in jobs:
+        label = f"seed{seed:02d}"
         cells = work / f"cells_{label}.sp"
-        cells.write_text(with_mismatch(netlist, found, offsets))
-        samples.append(run_sample(work, label, deck(corner, cells, drivers, nominal, found), nominal))
+        cells.write_text(with_mismatch(netlist, found, draw_offsets(found, seed, vt_sigma_fin)))
+        seeded.append(run_seed(work, label, corner, cells, drivers, nominal["start"]))
 
     # FIGURES
-    write_curves(work / "pump_curves.csv", samples)
-    nominal = samples[0]
-    seeded = [sample for sample in samples if sample["label"].startswith("seed")]
-    ota_only = [sample for sample in samples if sample["label"].startswith("ota")]
-    if len(seeded) != len(SEEDS) or len(ota_only) != len(SEEDS):
+    write_curves(work / "pump_curves.csv", [nominal, *seeded])
+    if len(seeded) != len(SEEDS):
         raise PumpError("a mismatch sample is missing")
     centre = int(np.argmin(np.abs(nominal["vctrl"] - 0.35)))
 
@@ -297,7 +335,6 @@ def main():
     for name, value in margins_mv(nominal["values"]).items():
         print(f"{name} = {value:.1f}")
     print(f"mismatch_nominal_pct = {worst(mismatch_pct(nominal['up'], nominal['dn'])):.4f}")
-    print(f"mismatch_ota_only_pct = {max(worst(mismatch_pct(s['up'], s['dn'])) for s in ota_only):.4f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ from measure import MeasureError, read_raw
 
 HOLDS = (0.275, 0.39)
 PERIOD = 4e-9
-PERIODS = 8
+# The periods between the first and the last agree to 1e-4 ps, so four give the mean of eight to 1e-3 ps
+PERIODS = 4
 WIDTH = 30e-12
 EDGE = 20e-12
 START = 1e-9

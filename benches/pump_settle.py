@@ -16,6 +16,8 @@ TOLERANCE_PCT = 1.0
 DRIFT_START = 300e-9
 # The ramp run powers up with pd held low and counts from the start of the supply ramp
 RUNS = ("up", "dn", "ramp")
+# The ramp run has no pd edge to start that ringing, so it runs in its own deck at 100 ps
+DECKS = {"release": (("up", "dn"), STEP), "ramp": (("ramp",), 100e-12)}
 PROBES = ("vgn", "gupcas", "gfeedcas", "gdncas", "gdnrefcas", "dump", "vgt")
 BIAS_PROBES = ("ibn_cp", "vbota", "vbn", "vbp")
 
@@ -111,24 +113,25 @@ def run_cell(run):
     return lines
 
 
-def deck(corner, drivers):
+def deck(corner, drivers, name, runs, step):
     vdd = corner.vdd
     lines = ["* pump settling after power-down release", *corner.includes(), f".include {drivers}"]
-    for run in RUNS:
+    for run in runs:
         lines += run_cell(run)
     lines += [".options method=trap reltol=1e-4 itl4=100",
               f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})",
               f"vhigh high 0 {vdd}",
+              # Kept in the ramp deck for its breakpoints, whose first-order steps stop the ringing there
               f"vpd pd 0 pwl(0 0 {RAMP} {vdd} {RELEASE} {vdd} {RELEASE + EDGE} 0)"]
     saved = []
-    for run in RUNS:
+    for run in runs:
         pd = "0" if run == "ramp" else "pd"
         lines += [f"x{run} vdd high {pd} vctrl_{run} run_{run}", f"vhold_{run} vctrl_{run} 0 {HOLD}"]
         saved += [f"i(vhold_{run})", *probes(run)]
-    lines += [f".save {name}" for name in saved]
+    lines += [f".save {vector}" for vector in saved]
     lines += [".control",
-              f"tran {STEP} {STOP} 0 {STEP} uic",
-              "write settle.raw",
+              f"tran {step} {STOP} 0 {step} uic",
+              f"write {name}.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -138,19 +141,22 @@ def main():
     work = corner.folder
     drivers = work / "drivers.sp"
     drivers.write_text(runner.kit_cell(runner.DRIVER))
-    runner.run(work, "settle", deck(corner, drivers), raw=False)
 
     runs = {}
-    names = [name for run in RUNS for name in [f"i(vhold_{run})", *probes(run)]]
-    traces = read_transient(work / "settle.raw", names)
-    for run in RUNS:
-        sign = -1.0 if run == "dn" else 1.0
-        runs[run] = {"time": traces["time"], "icp": sign * traces[f"i(vhold_{run})"],
-                     **dict(zip(PROBES + BIAS_PROBES, (traces[name] for name in probes(run))))}
+    for name, (members, step) in DECKS.items():
+        runner.run(work, name, deck(corner, drivers, name, members, step), raw=False)
+        vectors = [vector for run in members for vector in [f"i(vhold_{run})", *probes(run)]]
+        traces = read_transient(work / f"{name}.raw", vectors)
+        for run in members:
+            sign = -1.0 if run == "dn" else 1.0
+            runs[run] = {"time": traces["time"], "icp": sign * traces[f"i(vhold_{run})"],
+                         **dict(zip(PROBES + BIAS_PROBES, (traces[vector] for vector in probes(run))))}
+    if set(runs) != set(RUNS):
+        raise SettleError(f"runs {sorted(runs)} do not match {sorted(RUNS)}")
 
     settles, drifts = [], []
-    for run, trace in runs.items():
-        time, current = trace["time"], trace["icp"]
+    for run in RUNS:
+        time, current = runs[run]["time"], runs[run]["icp"]
         settles.append(settle_time(time, current, release=RELEASE if run in ("up", "dn") else 0.0))
         drifts.append(drift_pct(time, current))
         print(f"icp_final_{run}_ua = {1e6 * final_value(time, current):.4f}")

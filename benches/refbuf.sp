@@ -8,7 +8,7 @@ vdd vdd 0 pwl(0 0 100p {vdd})
 vss vss 0 0
 
 * SOURCE
-vsrc src 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+vsrc src 0 pulse(0 {vdd} 0.5n {tedge} {tedge} {tref/2-tedge} {tref})
 rsrc src in 50
 
 xdut vdd vss in ref_inj ref_pfd ref_clk refbuf
@@ -38,28 +38,27 @@ NMpclk clk_l ref_clk vdd vdd pmos_rvt l=20n nfin=4
 NMnclk clk_l ref_clk vss vss nmos_rvt l=20n nfin=4
 cclk ref_clk 0 2f
 
-.tran 0.2p 13n 4.9n 1p
+* The first rising edge latches the PFD load, so the falling edge after it and the next rising edge
+* are measured.
+.tran 0.2p 4.8n 0 1p
 
-.meas tran t_in    when v(in)={vdd/2}      rise=2
-.meas tran t_inj   when v(ref_inj)={vdd/2} rise=2
-.meas tran t_pfd   when v(ref_pfd)={vdd/2} rise=2
-.meas tran t_clk   when v(ref_clk)={vdd/2} rise=2
-.meas tran tf_inj  when v(ref_inj)={vdd/2} fall=2
-.meas tran tf_pfd  when v(ref_pfd)={vdd/2} fall=2
+.meas tran t_in    when v(in)={vdd/2}      rise=1 td=4.4n
+.meas tran t_inj   when v(ref_inj)={vdd/2} rise=1 td=4.4n
+.meas tran t_pfd   when v(ref_pfd)={vdd/2} rise=1 td=4.4n
+.meas tran t_clk   when v(ref_clk)={vdd/2} rise=1 td=4.4n
+.meas tran tf_inj  when v(ref_inj)={vdd/2} fall=1 td=2.4n
+.meas tran tf_pfd  when v(ref_pfd)={vdd/2} fall=1 td=2.4n
 .meas tran skew_ps param='(t_pfd-t_inj)*1e12'
 .meas tran skew_fall_ps param='(tf_pfd-tf_inj)*1e12'
 .meas tran delay_ps param='(t_pfd-t_in)*1e12'
 .meas tran clk_delay_ps param='(t_clk-t_in)*1e12'
 
-.meas tran r_inj trig v(ref_inj) val={0.1*vdd} rise=2 targ v(ref_inj) val={0.9*vdd} rise=2
-.meas tran f_inj trig v(ref_inj) val={0.9*vdd} fall=2 targ v(ref_inj) val={0.1*vdd} fall=2
-.meas tran r_pfd trig v(ref_pfd) val={0.1*vdd} rise=2 targ v(ref_pfd) val={0.9*vdd} rise=2
-.meas tran f_pfd trig v(ref_pfd) val={0.9*vdd} fall=2 targ v(ref_pfd) val={0.1*vdd} fall=2
-.meas tran r_clk trig v(ref_clk) val={0.1*vdd} rise=2 targ v(ref_clk) val={0.9*vdd} rise=2
-.meas tran f_clk trig v(ref_clk) val={0.9*vdd} fall=2 targ v(ref_clk) val={0.1*vdd} fall=2
+.meas tran r_inj trig v(ref_inj) val={0.1*vdd} rise=1 td=4.4n targ v(ref_inj) val={0.9*vdd} rise=1 td=4.4n
+.meas tran f_inj trig v(ref_inj) val={0.9*vdd} fall=1 td=2.4n targ v(ref_inj) val={0.1*vdd} fall=1 td=2.4n
+.meas tran r_pfd trig v(ref_pfd) val={0.1*vdd} rise=1 td=4.4n targ v(ref_pfd) val={0.9*vdd} rise=1 td=4.4n
+.meas tran f_pfd trig v(ref_pfd) val={0.9*vdd} fall=1 td=2.4n targ v(ref_pfd) val={0.1*vdd} fall=1 td=2.4n
+.meas tran r_clk trig v(ref_clk) val={0.1*vdd} rise=1 td=4.4n targ v(ref_clk) val={0.9*vdd} rise=1 td=4.4n
+.meas tran f_clk trig v(ref_clk) val={0.9*vdd} fall=1 td=2.4n targ v(ref_clk) val={0.1*vdd} fall=1 td=2.4n
 .meas tran edge_ps param='max(max(max(r_inj,f_inj),max(r_pfd,f_pfd)),max(r_clk,f_clk))*1e12'
-
-.meas tran i_avg avg i(vdd) from=5n to=9n
-.meas tran power_uw param='-i_avg*vdd*1e6'
 
 .end

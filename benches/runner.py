@@ -1,5 +1,7 @@
+import atexit
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,8 +33,22 @@ class Corner:
         return [f".include {self.header}", f".include {self.netlist}"]
 
 
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for (ngspice, Icarus), in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def print_cpu():
+    print(f"bench_cpu_min = {cpu_minutes():.3f}", flush=True)
+
+
 def corner():
-    """The corner signoff runs this bench at, from its SIGNOFF_* variables."""
+    """The corner signoff runs this bench at, from its SIGNOFF_* variables.
+
+    The bench's CPU minutes are printed when it exits, for the run-time table."""
+    atexit.register(print_cpu)
     need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in need if not os.environ.get(name)]
     if missing:

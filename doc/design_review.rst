@@ -16,17 +16,17 @@ The plan was reviewed before any design work by readers who had only the require
      - The band search voted on the PFD's early flag with injection on. At ss and N = 20 a mid code puts the ring edge in the reference's low half, the mux stalls, and the search settles on N·T = 2·T_ref, a lock at 2.5 GHz that the window flag does not catch. The behavioural loop showed the same harmonic lock at 2 GHz when it was started without restart.
      - high
      - The search counts fb with injection off (successive approximation on coarse over a 32-cycle gate). The counter restarts from a reference edge before injection. Lock needs exactly one fb a reference cycle.
-     - Behavioural loop (``benches/behavioural/loop.sp``): without restart it locked at 2 GHz, with restart it locks at 4 GHz. The ``loop`` run starts from restart at every corner. Logic bench and the transistor stall run at ss, N = 20: *not yet*.
+     - Behavioural loop (``benches/behavioural/loop.sp``): without restart it locked at 2 GHz, with restart it locks at 4 GHz. The ``loop`` run starts from restart at every corner. The ``model`` bench runs the logic and the model from reset, band search included, at N = 12, 16 and 20 at every corner, and the ``logic`` bench has a start with the ring near twice the period (``harmonic_start``). The transistor stall run at ss, N = 20: *not yet*.
    * - 2
      - One band step moved the period by 1.2 to 1.8 % at ss, so a tracking move shifted the next injected edge by 48 to 70 ps against a 25 to 31 ps window, and lock dropped on the first drift move.
      - high
      - The band word is split into coarse (set by the search) and trim (moved by tracking), with a trim step of at most 0.25 % of the period at every corner and N.
-     - ``dline`` bench prints ``trim_step_max_pct``. Model run forcing one trim move in lock: *not yet*.
+     - ``dline`` bench prints ``trim_step_max_pct``. The ``ramp`` bench (model) prints the injected-cycle error across a trim move in lock, ``trim_move_error_ps``, which is open until the trim is rebuilt (row 11).
    * - 3
      - A 3:1 band family does not reach 3.0 GHz at ff, because the ring speed and the bank capacitors both spread with the corner.
      - high
      - Coarse spans about 4.6:1 at ss in 64 bands, reaching 5.5 GHz at ss and 2.8 GHz at ff at the window ends. Codes are clamped in the logic.
-     - ``dline`` bench (``fmin_ghz``, ``fmax_ghz``) at every corner. ``dline2x`` and the model's every-N lock: *not yet*.
+     - ``dline`` bench (``fmin_ghz``, ``fmax_ghz``) at every corner, and the ``model`` bench's lock from reset at N = 12, 16 and 20 (``locked_modes``). ``dline2x``: *not yet*.
    * - 4
      - The ring edge reached the PFD through two gates and the reference through one, so the loop nulled one NAND delay (11 to 15 ps) into the injected cycle.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The pump stack gave mirror and cascode 60 mV each, which is the linear region at 125 °C, and OTA offsets reached the current at 0.6 to 1.2 % per mV.
      - high
      - The stack is budgeted from saturation at 125 °C (mirror 120 mV, cascode at least 80 mV, switch at most 15 mV), the switches steer into a dump node held at vctrl, and mismatch is budgeted device by device.
-     - ``pump`` bench: stack margins at 0.25, 0.39 and 0.45 V, no-mismatch slope, 30 seeds, and OTA offsets alone.
+     - ``pump`` bench: stack margins at 0.25, 0.39 and 0.45 V, no-mismatch slope and 30 seeds.
    * - 7
      - The static-offset budget summed to 4.0 ps at mid values and to 4.6 to 5.4 ps at the allowed reset pulse, charge sharing and reference-buffer loading.
      - high
@@ -51,27 +51,27 @@ The plan was reviewed before any design work by readers who had only the require
      - A 7-bit search reached codes that wrap the 5-bit stage banks, so an unreachable target ended on a wrong code with no calibration failure.
      - high
      - Every code is clamped in the logic, and CAL_FAIL is raised at an end code or after 512 acquisition cycles.
-     - Logic bench case with an unreachable target: *not yet*.
+     - ``logic`` bench cases ``cal_fail_too_fast`` and ``cal_fail_too_slow`` (``cal_fail_flagged``).
    * - 9
      - A reference that stops leaves the logic frozen with lock asserted, and the mux stalls the ring.
      - medium
      - refmon asserts ref_lost within 16 ns without a reference clock, which clears lock, sets LOL and drops inj_en.
-     - Model and transistor runs with the reference held high and low: *not yet*.
+     - ``logic`` bench cases ``reference_stopped_high`` and ``reference_stopped_low``, with a harness that asserts ref_lost 16 ns after the last reference edge. refmon and a transistor run of the core with the reference stopped: *not yet*.
    * - 10
      - CI time was undercounted (about 300 CPU minutes against 240).
      - medium
      - The ramp is its own bench, the model-row fault aims at a short bench, and every bench is timed once at tt with the totals recorded.
-     - Every bench timed once at tt, with the totals in the README.
+     - Each bench's CPU minutes at each corner from one whole ``signoff run``, in the README.
    * - 11
      - A drift-tracking step of 0.25 % moves the next injected edge by 10 ps at 4 GHz, and at ss (8 % correction a cycle) about a dozen injected cycles exceed the 4 ps jitter limit. The loop run keeps its codes fixed, so the dj row does not see it.
      - high
      - Each trim step is slewed over at least 250 reference cycles through an analog starving control, and the tracking wait is lengthened to match.
-     - Jitter across a trim step at every corner: *not yet* (drift tracking comes with the logic).
+     - ``ramp`` bench (model with the logic's drift tracking), ``trim_move_error_ps`` at every corner: open, because a move still reaches the ring at once. The slewed trim comes with the trim rebuild.
    * - 12
      - In lock, the Gray-coded fb count can be sampled as its bits change, so a gate reads 31 or 33 and the lock flag drops with no phase error.
      - medium
      - fb's active edge is placed near the reference rising edge and the count is sampled on ref_clk's falling edge. A gate may differ by one count only if the next gate is exact.
-     - Logic bench sweeping the fb delay with jitter: *not yet*.
+     - ``logic`` bench case ``fb_delay_sweep`` (fb delay over its corner range, with jitter, lock never drops).
    * - 13
      - sel edges that follow a ring edge by a fixed gate delay cannot sit within T/8 of the window centre at both 3 and 5 GHz over the corners.
      - high
@@ -81,12 +81,12 @@ The plan was reviewed before any design work by readers who had only the require
      - When the reference stops, the logic has no clock to drop lock, injection or the pump, so vctrl runs to ground while lock is reported.
      - high
      - ref_lost clears lock, inj_en and the pump enable asynchronously and sets LOL. Only its release is synchronised.
-     - Logic case that stops the reference: *not yet*.
+     - ``logic`` bench cases ``reference_stopped_high`` and ``reference_stopped_low``. refmon on transistors: *not yet*.
    * - 15
      - A trim capacitor step shrinks three times at the fast corner, and a part locked at one temperature end must follow the whole drift one way from mid-range.
      - medium
      - Trim is switched starving current, and each half of the trim range must cover the whole drift.
-     - ``dline`` bench prints ``trim_range_pct``. Drift at fixed codes and the ramp in both directions: *not yet*.
+     - ``dline`` bench prints ``trim_range_pct``. The ``ramp`` bench prints the drift at fixed codes against each half of the tracking range and runs the ramp both ways at every corner. Both stay open until the trim is rebuilt.
    * - 16
      - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Started with the ring 37 ps late at ss, sel rose only 5 ps before the reference edge and the error then added up as a free-running ring's does (37, 57, 71, 80, 85 ps). At tt the first correction was 1 ps against about 9 ps expected, and at ff the error went 37, 13, 13 ps. The settled rows passed while the capture that the loop relies on did not hold.
      - high
      - A reference edge anywhere within ±T/8 of the ring edge must replace it completely at every corner and N. The model takes the measured capture.
-     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner.
+     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner. The share is 1.2 to 1.3 for a ring late by more than about 6 ps, and the model follows the measured curve (see the note on the first injection).
    * - 22
      - At the ss process 4 GHz needs coarse code 9 at −40 °C and code 6 at 125 °C, about 16 % of the period, while the trim spans 8.7 % in all. A part locked at one end runs out of trim and vctrl part way through the ramp, and a coarse move then shifts the next injected edge by about 200 ps.
      - high

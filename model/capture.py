@@ -280,22 +280,38 @@ def window_shares(result, window=WINDOW):
     return result.shares[inside]
 
 
+def shift_curve(result):
+    """Start of the next count less the reference edge, against the ring-node error, both in ring periods.
+
+    A share of exactly one gives a flat curve. The shift is taken as zero at zero error, where the
+    injected edge is the reference edge delayed through the mux."""
+    order = np.argsort(result.offsets)
+    offsets = result.offsets[order]
+    delays = result.moves[order] - offsets
+    shifts = delays - np.interp(0.0, offsets, delays)
+    errors = -offsets[::-1] / result.period
+    return errors.tolist(), (shifts[::-1] / result.period).tolist()
+
+
 def read(raw, vdd, centre=None):
     return analyse(read_raw(raw, list(TRACES)), vdd, centre)
 
 
-def measure(corner, n=16):
+def measure(corner, n=16, code=None):
     """Capture figures of the mux, delay line and counter at one corner and division ratio.
 
-    capture is the worst share over the steps that reach into the +-T/8 window; the model takes it
-    as the share of an error that one injection removes."""
+    capture is the worst share over the steps that reach into the +-T/8 window. The model follows
+    the whole shift curve. Without a coarse code the run picks the one nearest the ring frequency."""
     if n not in RATIOS:
         raise CaptureError(f"no ring frequency for N = {n}")
-    code, band_periods = band(corner, n)
+    band_periods = None
+    if code is None:
+        code, band_periods = band(corner, n)
     period, delay = probe(corner, n, code)
     raw = capture_run(corner, n, code, period, delay)
     result = read(raw, corner.vdd, centre=STEPS.index(0.0))
     shares = window_shares(result)
+    errors, shifts = shift_curve(result)
     return {
         "capture": float(np.min(shares)),
         "sel_rise_t": result.sel_rise_t,
@@ -313,4 +329,6 @@ def measure(corner, n=16):
         "offsets_s": result.offsets.tolist(),
         "moves_s": result.moves.tolist(),
         "shares": result.shares.tolist(),
+        "capture_error_t": errors,
+        "capture_shift_t": shifts,
     }

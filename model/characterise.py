@@ -43,6 +43,10 @@ CONTROL_EDGE = 10e-12
 # Every ring node has swung within half a period of a control step, and the bank capacitors with it.
 SETTLE_GUESSES = 0.6                   # guessed periods skipped after a control step
 GUESS_MARGIN = 1.1                     # a guess may be this much short of the real period
+# A band run sized from a colder table scales it up by this much a kelvin, and one sized from a
+# warmer table takes it as it is. The ring slows by 0.035 to 0.16 % a kelvin from -40 to 125 C at
+# every corner.
+RING_WARMING = 0.0017
 BAND_PERIODS = 1
 TRIM_PERIODS = 2
 SETTLED = 0.01                         # largest spread of one segment's periods about their mean
@@ -61,12 +65,15 @@ SEL_FALL_T = 0.25
 # The pump has delivered all but a few aC of an injection 0.2 ns after the ring edge.
 SPACING = 0.8e-9
 SETTLE_TIME = 200e-9                   # the pump settles within 1 % in 75 ns at every corner
-SETTLE_STEP = 200e-12
+# Gear holds the quiet stretch at 1 ns steps. The end state is within 0.11 mV of the one that
+# 0.2 ns steps give at every corner.
+SETTLE_STEP = 1e-9
 SETTLE_RAMP_STEP = 10e-12
 SETTLE_RAMP_END = 3e-9
 # Any larger step stalls ngspice in the quiet stretches between injections.
 CHARGE_STEP = 2e-12
 CHARGE_STEPS = (2e-12, 1e-12)
+CHARGE_FIRST_STEP = {"ff": 1e-12}      # injection run, where a 2 ps step stalls ngspice
 SOURCE_EDGE = 20e-12
 TAIL = 0.2                             # share of each period read as the tail of its injection
 TAIL_LIMIT = 0.01
@@ -136,6 +143,10 @@ def label(corner, name, temp, detail):
 
 
 def report(name, value, run):
+    # A table is printed without the "name = number" form, which would read as a single figure.
+    if isinstance(value, (list, tuple)):
+        print(f"{name} (run: {run}): " + ", ".join(f"{item:.6g}" for item in value), flush=True)
+        return
     print(f"{name} = {value:.6g}  (run: {run})", flush=True)
 
 
@@ -359,26 +370,40 @@ def bands(corner, temps=None, codes=BAND_CODES, vctrl_points=BAND_VCTRL):
     temps = sorted(float(temp) for temp in (temps if temps is not None else [corner.temp]))
     codes = sorted(int(code) for code in codes)
     vctrl_points = sorted(float(value) for value in vctrl_points)
-    table, runs = [], {}
-    for temp in temps:
-        guide = pilot(corner, temp, vctrl_points[0], vctrl_points[-1])
-        segments = []
-        # Up the vctrl points at one code and back down at the next, so every step is small.
-        for index, code in enumerate(codes):
-            points = vctrl_points if index % 2 == 0 else vctrl_points[::-1]
-            segments += [(code, vctrl, TRIM_MID) for vctrl in points]
-        guesses = [guess_period(guide, code, vctrl) for code, vctrl, _ in segments]
+    segments = []
+    # Up the vctrl points at one code and back down at the next, so every step is small.
+    for index, code in enumerate(codes):
+        points = vctrl_points if index % 2 == 0 else vctrl_points[::-1]
+        segments += [(code, vctrl, TRIM_MID) for vctrl in points]
+
+    # The temperature nearest the corner's comes first, sized by its pilot, so that its table matches
+    # a run at that temperature alone. Every other run is sized from the table next to it.
+    first = min(temps, key=lambda temp: abs(temp - corner.temp))
+    colder = sorted((temp for temp in temps if temp < first), reverse=True)
+    warmer = sorted(temp for temp in temps if temp > first)
+    order = [(first, None)] + list(zip(colder, [first] + colder)) + list(zip(warmer, [first] + warmer))
+    found, runs = {}, {}
+    for temp, neighbour in order:
+        if neighbour is None:
+            guide = pilot(corner, temp, vctrl_points[0], vctrl_points[-1])
+            guesses = [guess_period(guide, code, vctrl) for code, vctrl, _ in segments]
+        else:
+            scale = max(1.0, 1 + RING_WARMING * (temp - neighbour))
+            guesses = [found[neighbour][code, vctrl] * scale for code, vctrl, _ in segments]
         name = f"bands_t{temp:g}"
         measured = run_segments(corner, name, "ring bands", temp, segments, guesses, BAND_PERIODS)
-        found = {(code, vctrl): period for (code, vctrl, _), period in zip(segments, measured)}
-        table.append([[found[code, vctrl] for vctrl in vctrl_points] for code in codes])
+        if np.any(measured > GUESS_MARGIN * np.asarray(guesses)):
+            raise CharacteriseError(f"{name}: a period exceeds its guess by over {(GUESS_MARGIN - 1) * 100:.0f} %")
+        found[temp] = {(code, vctrl): float(period) for (code, vctrl, _), period in zip(segments, measured)}
         runs[temp] = f"characterise {name}, {corner.name} at {temp:g} C, schematic"
-        print(f"band table from {name}, {temp:g} C, trim {TRIM_MID}, period in ps:")
+
+    table = [[[found[temp][code, vctrl] for vctrl in vctrl_points] for code in codes] for temp in temps]
+    for temp, block in zip(temps, table):
+        print(f"band table from bands_t{temp:g}, {temp:g} C, trim {TRIM_MID}, period in ps:")
         print("  code  " + " ".join(f"{vctrl:8.3f}V" for vctrl in vctrl_points))
-        for code, row in zip(codes, table[-1]):
+        for code, row in zip(codes, block):
             print(f"  {code:4d}  " + " ".join(f"{period * 1e12:9.2f}" for period in row))
-    result = Bands(temps=temps, codes=codes, vctrl=vctrl_points, period=[[list(map(float, row)) for row in block]
-                                                                        for block in table], runs=runs)
+    result = Bands(temps=temps, codes=codes, vctrl=vctrl_points, period=table, runs=runs)
     check_bands(result)
     return result
 
@@ -644,7 +669,8 @@ def settle_deck(corner, coarse, vctrl, temp):
     corners = " ".join(f"{round(index * SETTLE_RAMP_STEP * 1e12)}p 0"
                        for index in range(int(round(SETTLE_RAMP_END / SETTLE_RAMP_STEP)) + 1))
     lines += ["", f"vstep step 0 pwl({corners})", "rstep step 0 1k", ".options method=gear", ".save all",
-              f".tran {SETTLE_RAMP_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME - 0.2e-9:g} {SETTLE_STEP:g} uic", ".end"]
+              f".tran {SETTLE_RAMP_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME - 2 * SETTLE_STEP:g} {SETTLE_STEP:g} uic",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -673,7 +699,7 @@ def charge_deck(corner, coarse, vctrl, temp, plan, delays, state, step=CHARGE_ST
 def run_charge(corner, name, build, steps=CHARGE_STEPS):
     """Run the deck build(step) at the first of steps that does not stall.
 
-    At ff and -40 C the first injection stalls ngspice at a 2 ps step, with either integration method."""
+    At ff and -40 C an injection stalls ngspice at a 2 ps step, with either integration method."""
     for step in steps:
         try:
             return run_spice(corner.folder, name, build(step)), step
@@ -681,6 +707,15 @@ def run_charge(corner, name, build, steps=CHARGE_STEPS):
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             print(f"{name}: stalled at a {step * 1e12:g} ps step, rerun at the next")
+
+
+def injection_steps(corner_name, probe_step):
+    """Steps the injection run tries, from the edge placement run's own step on.
+
+    At ff the injection run stalls at a 2 ps step even where the placement run passes, so it starts
+    at 1 ps there rather than failing first."""
+    first = CHARGE_FIRST_STEP.get(corner_name, probe_step)
+    return CHARGE_STEPS[max(CHARGE_STEPS.index(probe_step), CHARGE_STEPS.index(first)):]
 
 
 def read_charge(path, names=CHARGE_TRACES):
@@ -856,7 +891,7 @@ def charge(corner, coarse, vctrl, temp=None, errors_ps=ERRORS_PS, sel_rise_t=SEL
                 sel_rise_t=sel_rise_t, sel_fall_t=sel_fall_t)
     raw, step = run_charge(corner, "charge",
                            lambda step: charge_deck(corner, coarse, vctrl, temp, plan, delays, state, step),
-                           CHARGE_STEPS[CHARGE_STEPS.index(step):])
+                           injection_steps(corner.name, step))
     waves = read_charge(raw)
     rows, idle = injections(waves, corner.vdd, plan)
     margins = window_margins(waves, corner.vdd, plan, rows)
@@ -1009,8 +1044,9 @@ def loop_capacitor(netlist_text, scales):
 
 # Used only when a caller allows it, for runs made before the capture and vmon characterisations exist.
 FALLBACK = {"capture": 1.0, "sel_rise_t": SEL_RISE_T, "sel_fall_t": SEL_FALL_T, "fb_delay_s": 100e-12,
+            "capture_error_t": [], "capture_shift_t": [],
             "vhi_v": 0.42, "vlo_v": 0.28, "vmon_step_v": 0.0}
-CAPTURE_FIELDS = ("capture", "sel_rise_t", "sel_fall_t", "fb_delay_s")
+CAPTURE_FIELDS = ("capture", "sel_rise_t", "sel_fall_t", "fb_delay_s", "capture_error_t", "capture_shift_t")
 VMON_FIELDS = ("vhi_v", "vlo_v", "vmon_step_v")
 
 
@@ -1028,7 +1064,19 @@ def borrowed(corner, module_name, fields, allow_fallback):
     missing = [name for name in fields if name not in values]
     if missing:
         raise CharacteriseError(f"model/{module_name}.py gave no {', '.join(missing)}")
-    return {name: float(values[name]) for name in fields}, values.get("run", f"model.{module_name}")
+    return ({name: [float(item) for item in values[name]] if isinstance(values[name], (list, tuple))
+             else float(values[name]) for name in fields}, values.get("run", f"model.{module_name}"))
+
+
+def vmon_levels(corner):
+    """vhi_v and vlo_v from the vmon ramp run, and vmon_step_v as zero.
+
+    The loop model leaves out the comparators' kick on vctrl, so the hold runs that measure it are
+    not made here. The vmon bench still measures the kick at every corner."""
+    from model import vmon
+
+    found = vmon.measure_levels(corner)
+    return {"vhi_v": float(found["vhi_v"]), "vlo_v": float(found["vlo_v"]), "vmon_step_v": 0.0}, found["run"]
 
 
 # PARAMETERS
@@ -1065,7 +1113,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                                                                  sel_fall_t=capture["sel_fall_t"]))
     currents = parts.get("pump") or timed("pump", lambda: pump(corner, vlock))
     c_loop, capacitors = loop_capacitor(Path(corner.netlist).read_text(), corner.params)
-    vmon, vmon_run = parts.get("vmon") or timed("vmon", lambda: borrowed(corner, "vmon", VMON_FIELDS, allow_fallback))
+    vmon, vmon_run = parts.get("vmon") or timed("vmon", lambda: vmon_levels(corner))
 
     runs["band_period"] = "; ".join(ring.runs[temp] for temp in ring.temps)
     runs.update({"trim_ratio": trims.run, "pfd_charge": pfd.run, "pin_offset_s": pfd.run,
@@ -1073,6 +1121,8 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                  "c_loop": f"netlist lf {' + '.join(capacitors)} x cscale {corner.params.get('cscale', 1.0):g}"})
     runs.update({name: capture_run for name in CAPTURE_FIELDS})
     runs.update({name: vmon_run for name in VMON_FIELDS})
+    if "vmon" not in parts:
+        runs["vmon_step_v"] = "not measured, the loop model leaves out the kick on vctrl (vmon bench measures it)"
 
     result = Params(corner=corner.name, vdd=corner.vdd, temp_c=corner.temp,
                     band_codes=list(ring.codes), band_temps_c=list(ring.temps), band_vctrl=list(ring.vctrl),

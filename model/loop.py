@@ -61,7 +61,21 @@ CAPTURED, PASSED, LATE, STALLED = range(4)
 # INJECTION RULES
 
 @njit
-def injection(edge, ring_period, settings):
+def capture_shift(error, ring_period, capture_error, capture_shift):
+    """Start of the next count less the reference edge, from the capture curve (in ring periods).
+
+    Outside the measured errors the end segments are extended."""
+    x = error / ring_period
+    last = capture_error.size - 1
+    index = 0
+    while index < last - 1 and x > capture_error[index + 1]:
+        index += 1
+    slope = (capture_shift[index + 1] - capture_shift[index]) / (capture_error[index + 1] - capture_error[index])
+    return (capture_shift[index] + slope * (x - capture_error[index])) * ring_period
+
+
+@njit
+def injection(edge, ring_period, settings, capture_error, capture_shift_t):
     """Launch of the next count, error at the ring node, the error the PFD's pulse stands for, and the rule."""
     t_ref = settings[T_REF]
     rise = edge + settings[SEL_RISE] * ring_period
@@ -74,7 +88,7 @@ def injection(edge, ring_period, settings):
     # reference edge inside the sel window
     if reference <= fall:
         error = edge - reference
-        return reference + (1 - settings[CAPTURE]) * error, error, error, CAPTURED
+        return reference + capture_shift(error, ring_period, capture_error, capture_shift_t), error, error, CAPTURED
 
     # ring edge ahead of the handover: it passes, and the PFD pulse ends at the window edge
     if edge < handed:
@@ -113,7 +127,8 @@ def add_fb(state, time):
 # ONE REFERENCE PERIOD
 
 @njit
-def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge, profile, out):
+def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge, capture_error,
+          capture_shift_t, profile, out):
     t_ref = settings[T_REF]
     divide = controls[DIVIDER]
     temp_c = profile[0] + profile[1] * (state[COUNT] - profile[2]) * t_ref
@@ -135,7 +150,7 @@ def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error,
     if state[HELD] == 0 and controls[INJ_EN] != 0:
         ring_period = period_at(curves, temps, grid, reach, temp_c, vctrl)
         while state[EDGE] + settings[SEL_RISE] * ring_period < t_ref / 2:
-            launch, error, pulse, rule = injection(state[EDGE], ring_period, settings)
+            launch, error, pulse, rule = injection(state[EDGE], ring_period, settings, capture_error, capture_shift_t)
             pfd_input = pulse - settings[SHIFT]
             if pumping:
                 q = charge(pfd_input, rule, pfd_error, pfd_charge, settings)
@@ -207,15 +222,16 @@ def copy(source, target):
 
 
 @njit
-def run(state, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge, profile, max_cycles, out):
+def run(state, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge, capture_error,
+        capture_shift_t, profile, max_cycles, out):
     trial = np.empty(state.size)
     first = np.empty(out.size)
     latest = np.empty(out.size)
     consumed = 0
     while consumed < max_cycles:
         copy(state, trial)
-        if not cycle(trial, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge, profile,
-                     latest):
+        if not cycle(trial, controls, settings, pump_scale, curves, temps, grid, pfd_error, pfd_charge,
+                     capture_error, capture_shift_t, profile, latest):
             return -1
         if consumed == 0:
             copy(latest, first)
@@ -255,6 +271,14 @@ class Loop:
         self.icp_a = np.asarray(params.icp_a, dtype=float)
         if self.icp_a[ICP_NOMINAL] <= 0:
             raise ParamsError("icp_a: the nominal pump current must be positive")
+
+        # Without a measured capture curve the share is the same at every error.
+        if params.capture_error_t:
+            self.capture_error = np.asarray(params.capture_error_t, dtype=float)
+            self.capture_shift = np.asarray(params.capture_shift_t, dtype=float)
+        else:
+            self.capture_error = np.array([-1.0, 1.0])
+            self.capture_shift = (1 - params.capture) * self.capture_error
 
         # The curve is moved so that its zero falls at pin_offset_s on the ring node.
         shift = params.pin_offset_s - charge_zero(self.pfd_error, self.pfd_charge)
@@ -309,7 +333,8 @@ class Loop:
         inputs, pump_scale, curves = self.prepare(controls)
         out = np.zeros(OUT_SIZE)
         consumed = run(self.state, inputs, self.settings, pump_scale, curves, self.temps, self.grid,
-                       self.pfd_error, self.pfd_charge, self.profile, max_cycles, out)
+                       self.pfd_error, self.pfd_charge, self.capture_error, self.capture_shift, self.profile,
+                       max_cycles, out)
         if consumed < 0:
             raise ValueError(f"more than {MAX_FB} fb edges in one reference period: ring period too short for N")
         count = int(out[OUT_COUNT])

@@ -46,13 +46,15 @@ class Params:
     # VMON
     vhi_v: float
     vlo_v: float
-    vmon_step_v: float                 # largest step the comparators put on vctrl in one reference period
+    vmon_step_v: float                 # comparators' step on vctrl in one reference period (not modelled, may be 0)
 
     t_ref: float = T_REF
     trim_mid: int = TRIM_MID
     runs: dict = field(default_factory=dict)   # field name -> run that measured it
     handover_s: float = 0.0            # sel rise until the mux follows the reference, s
     outw_centre_s: float = 0.0         # PFD input error midway between the two outw thresholds, s
+    capture_error_t: list = field(default_factory=list)   # ring-node error at an injection, in ring periods, ascending
+    capture_shift_t: list = field(default_factory=list)   # next count's start less the reference edge, in ring periods
 
     def __post_init__(self):
         self.validate()
@@ -122,6 +124,13 @@ class Params:
             raise ParamsError("vmon thresholds must satisfy vlo < vhi < vdd")
         if not 0 < self.capture <= 1.05:
             raise ParamsError("capture must lie in (0, 1.05]")
+        if self.capture_error_t or self.capture_shift_t:
+            errors = ascending("capture_error_t", self.capture_error_t)
+            shifts = finite("capture_shift_t", self.capture_shift_t)
+            if shifts.shape != errors.shape or errors.size < 2:
+                raise ParamsError("capture_shift_t: one shift per error, at least two")
+            if not errors[0] < 0 < errors[-1]:
+                raise ParamsError("capture_error_t: must span both signs")
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

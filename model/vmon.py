@@ -345,6 +345,15 @@ def measure_holds(corner, folder, levels):
     return results
 
 
+def measure_levels(corner, folder=None):
+    """vhi and vlo thresholds of vmon at one corner from the ramp run alone, without the hold runs."""
+    folder = Path(folder or corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = measure_thresholds(corner, folder)
+    return {"vhi_v": found["vhi"]["mean"], "vlo_v": found["vlo"]["mean"], "thresholds": found,
+            "run": f"vmon_ramp ({corner.name}, schematic)"}
+
+
 def measure(corner, folder=None):
     """Thresholds, step on vctrl and power of vmon at one corner, from transistor runs (SI units).
 

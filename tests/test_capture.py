@@ -115,6 +115,25 @@ def test_worst_step_on_either_side(at):
     assert worst == (0 if at < 0 else len(result.shares) - 1)
 
 
+@pytest.mark.parametrize("share", [1.0, 0.5])
+def test_shift_curve_of_a_known_capture(share):
+    # A share c leaves (1 - c) of the ring-node error e = -offset at the next count's start.
+    result = capture.analyse(record(OFFSETS, linear(share)), VDD)
+    errors, shifts = capture.shift_curve(result)
+    errors, shifts = np.array(errors) * T, np.array(shifts) * T
+    assert np.all(np.diff(errors) > 0)
+    assert np.allclose(errors, -np.array(OFFSETS[::-1]), atol=0.05e-12)
+    assert np.allclose(shifts, (1 - share) * errors, atol=0.1e-12)
+
+
+def test_shift_curve_shows_a_pull_beyond_the_knee():
+    # Ring late by more than T/16: the injected edge comes 0.4 of the extra offset early.
+    result = capture.analyse(record(OFFSETS, knee(-T / 16, 1.4)), VDD)
+    errors, shifts = capture.shift_curve(result)
+    assert shifts[-1] * T == pytest.approx(-0.4 * (errors[-1] * T - T / 16), abs=0.1e-12)
+    assert shifts[0] * T == pytest.approx(0.0, abs=0.1e-12)
+
+
 def test_sel_edges_and_fb_delay():
     result = capture.analyse(record(OFFSETS, linear(1.0)), VDD, centre=capture.STEPS.index(0.0))
     assert result.sel_rise_t == pytest.approx(-0.25, abs=0.002)

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -405,3 +406,77 @@ def test_band_miss_refuses_a_table_off_the_measured_period(measured):
                               period_mid=measured)
     with pytest.raises(CharacteriseError, match="band table"):
         characterise.check_band_miss(band_case(), 25.0, trims)
+
+
+# BAND RUNS
+
+def fake_ring(monkeypatch, warm=0.001):
+    """Band runs that return a period linear in code, vctrl and temperature, and record their guesses."""
+    calls = {"pilot": [], "runs": []}
+
+    def period(code, vctrl, temp):
+        return (120e-12 + 7e-12 * code) * (1.3 - 0.6 * vctrl) * (1 + warm * (temp - 25))
+
+    def pilot(corner, temp, low, high):
+        calls["pilot"].append(temp)
+        return {"vctrl": (low, high), "fast": period(0, low, temp), "slow": period(63, low, temp),
+                "ratio": period(0, high, temp) / period(0, low, temp), "run": "pilot"}
+
+    def run_segments(corner, name, title, temp, segments, guesses, periods):
+        calls["runs"].append((temp, list(guesses)))
+        return np.array([period(code, vctrl, temp) for code, vctrl, _ in segments])
+
+    monkeypatch.setattr(characterise, "pilot", pilot)
+    monkeypatch.setattr(characterise, "run_segments", run_segments)
+    return calls, period
+
+
+def band_segments(found):
+    return [(code, vctrl) for index, code in enumerate(found.codes)
+            for vctrl in (found.vctrl if index % 2 == 0 else found.vctrl[::-1])]
+
+
+def test_bands_size_other_temperatures_from_their_neighbours(monkeypatch):
+    calls, period = fake_ring(monkeypatch)
+    found = characterise.bands(SimpleNamespace(name="tt", temp=25.0), temps=[125, -40, 25, 75])
+    assert found.temps == [-40.0, 25.0, 75.0, 125.0]
+    assert calls["pilot"] == [25.0]
+    assert [temp for temp, _ in calls["runs"]] == [25.0, -40.0, 75.0, 125.0]
+    segments = band_segments(found)
+    guesses = dict(calls["runs"])
+    assert guesses[-40.0] == pytest.approx([period(code, vctrl, 25.0) for code, vctrl in segments])
+    scale = 1 + characterise.RING_WARMING * 50
+    assert guesses[125.0] == pytest.approx([period(code, vctrl, 75.0) * scale for code, vctrl in segments])
+    assert found.period[0][1][2] == pytest.approx(period(8, 0.35, -40.0))
+
+
+def test_bands_start_from_the_temperature_nearest_the_corner(monkeypatch):
+    calls, _ = fake_ring(monkeypatch)
+    characterise.bands(SimpleNamespace(name="ff", temp=-40.0), temps=[-40, 25, 125])
+    assert calls["pilot"] == [-40.0]
+    assert [temp for temp, _ in calls["runs"]] == [-40.0, 25.0, 125.0]
+
+
+def test_bands_refuse_a_ring_well_past_its_guess(monkeypatch):
+    fake_ring(monkeypatch, warm=0.003)
+    with pytest.raises(CharacteriseError, match="exceeds its guess"):
+        characterise.bands(SimpleNamespace(name="tt", temp=25.0), temps=[25, 125])
+
+
+# CHARGE RUN STEPS
+
+@pytest.mark.parametrize("corner, probe, steps", [("tt", 2e-12, (2e-12, 1e-12)), ("tt", 1e-12, (1e-12,)),
+                                                   ("ff", 2e-12, (1e-12,)), ("ss", 2e-12, (2e-12, 1e-12))])
+def test_injection_steps_skip_a_step_known_to_stall(corner, probe, steps):
+    assert characterise.injection_steps(corner, probe) == steps
+
+
+# VMON FOR THE MODEL
+
+def test_vmon_levels_take_the_thresholds_and_no_kick(monkeypatch):
+    from model import vmon
+
+    monkeypatch.setattr(vmon, "measure_levels", lambda corner: {"vhi_v": 0.41, "vlo_v": 0.29, "run": "vmon_ramp"})
+    values, run = characterise.vmon_levels(SimpleNamespace(name="tt"))
+    assert values == {"vhi_v": 0.41, "vlo_v": 0.29, "vmon_step_v": 0.0}
+    assert run == "vmon_ramp"

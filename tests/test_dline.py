@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -113,6 +114,17 @@ def test_segment_not_settled_fails():
         dline.segment_period(edges, 1.0e-9, 5e-9, 200e-12, 3)
 
 
+def test_band_period_from_falling_edges_only_where_allowed():
+    # one rising edge after settling, two falling ones
+    rising = np.array([100e-12, 300e-12, 500e-12])
+    falling = np.array([190e-12, 390e-12, 590e-12])
+    assert dline.band_period(rising, falling, 0.0, 600e-12, 350e-12, True) == pytest.approx(200e-12)
+    with pytest.raises(MeasurementError, match='settled periods'):
+        dline.band_period(rising, falling, 0.0, 600e-12, 350e-12, False)
+    # rising edges are used whenever they suffice
+    assert dline.band_period(rising, falling + 5e-12, 0.0, 600e-12, 50e-12, True) == pytest.approx(200e-12)
+
+
 def test_pwl_controls():
     assert dline.pwl([0.35, 0.35, 0.35], [0.0, 1e-9, 2e-9]) == 'dc 0.35'
     text = dline.pwl([0.0, 0.7, 0.7, 0.0], [0.0, 1e-9, 2e-9, 3e-9], edge=5e-12)
@@ -173,6 +185,79 @@ def test_nearest_code():
     assert dline.nearest_code(bands, 3.0) == 61
     assert dline.nearest_code(bands, 9.0) == 0
     assert dline.nearest_code(bands, 0.5) == 63
+
+
+# GUESSES AND WINDOWS
+
+def test_pilot_guesses_use_earlier_runs_only():
+    runs = dline.pilot_runs()
+    names = [run[0] for run in runs]
+    assert runs[0][4] == f'{dline.FIRST_PERIOD_GUESS}'
+    for index, (name, code, vctrl, trim, guess) in enumerate(runs):
+        assert trim == dline.TRIM_MID
+        for used in set(word.strip('()$') for word in guess.split() if word.startswith(('$', '($'))):
+            assert used.removeprefix('period_') in names[:index]
+    assert sorted((code, vctrl) for _, code, vctrl, _, _ in runs) == sorted(
+        (code, vctrl) for code in dline.PILOT_CODES for vctrl in (dline.VCTRL_LOW, dline.VCTRL_HIGH))
+
+
+def test_pilot_extrapolation_is_linear():
+    runs = {run[0]: run[4] for run in dline.pilot_runs()}
+    guess = runs['pilot_63_low']
+    for name, value in (('pilot_32_low', 375e-12), ('pilot_0_low', 137e-12)):
+        guess = guess.replace(f'$period_{name}', f'{value}')
+    assert eval(guess, {'__builtins__': {}}) == pytest.approx(375e-12 + (375e-12 - 137e-12) * 31 / 32, rel=1e-3)
+
+
+def edges_after(window, settle, period, phase, high):
+    # rising edges at phase + k T, falling edges a share HIGH of a period later
+    rising = phase + period * np.arange(-1, 20)
+    falling = rising + high * period
+    kept = [edges[(edges >= settle) & (edges <= window)] for edges in (rising, falling)]
+    return [len(edges) for edges in kept]
+
+
+@pytest.mark.parametrize('phase', np.linspace(0, 1, 41)[:-1])
+def test_windows_hold_the_periods_at_any_phase(phase):
+    period = 300e-12
+    settle = dline.SETTLE * period
+    rising_only = dline.windows([period], [dline.SETTLE], [dline.BAND_PERIODS], 1.0)[0]
+    assert edges_after(rising_only, settle, period, phase * period, 0.47)[0] >= dline.BAND_PERIODS + 1
+    either = dline.windows([period], [dline.SETTLE], [dline.BAND_PERIODS], 1.0, [dline.HIGH_SHARE])[0]
+    for high in (0.45, 0.5, 0.55):
+        assert max(edges_after(either, settle, period, phase * period, high)) >= dline.BAND_PERIODS + 1
+    trim = dline.windows([period], [dline.SETTLE], [dline.TRIM_PERIODS], 1.0)[0]
+    assert edges_after(trim, settle, period, phase * period, 0.47)[0] >= dline.TRIM_PERIODS + 1
+
+
+def test_window_grows_with_margin_and_settling():
+    assert dline.windows([100e-12], [0.5], [1], 1.04) == [pytest.approx(100e-12 * (0.5 + 2 * 1.04))]
+    assert dline.windows([100e-12], [1.5], [6], 1.02, [0.6]) == [pytest.approx(100e-12 * (1.5 + 6.6 * 1.02))]
+
+
+def test_period_at_control_voltage():
+    found = {(5, dline.VCTRL_LOW): 250e-12, (5, dline.VCTRL_HIGH): 200e-12}
+    assert dline.period_at(found, 5, dline.VCTRL_LOW) == pytest.approx(250e-12)
+    assert dline.period_at(found, 5, dline.VCTRL_HIGH) == pytest.approx(200e-12)
+    # frequency midway, 4.5 GHz
+    assert dline.period_at(found, 5, dline.VCTRL_MID) == pytest.approx(1 / 4.5e9)
+
+
+def test_trim_guess_covers_the_slow_trims():
+    assert dline.trim_guess(250e-12, dline.TRIM_MID) == 250e-12
+    assert dline.trim_guess(250e-12, 63) == 250e-12
+    # trim 0 runs up to 6.8 % slower than mid (ff, 5 GHz code)
+    assert dline.trim_guess(250e-12, 0) >= 250e-12 * 1.068
+    assert dline.trim_guess(250e-12, 1) < dline.trim_guess(250e-12, 0)
+
+
+def test_band_groups_by_step():
+    expected = [200e-12, 450e-12, 520e-12, 900e-12, 480e-12]
+    groups = dline.band_groups(expected, SimpleNamespace(process='ss'))
+    assert [(name, indices) for _, name, indices in groups] == [('bands', [0, 1, 4]), ('bands_slow', [2, 3])]
+    assert [step for step, _, _ in groups] == [dline.TMAX['ss'], dline.SLOW_TMAX['ss']]
+    groups = dline.band_groups(expected, SimpleNamespace(process='tt'))
+    assert groups == [(dline.TMAX['tt'], 'bands', [0, 1, 2, 3, 4])]
 
 
 # TRIM AND SENSITIVITY

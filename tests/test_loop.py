@@ -345,7 +345,8 @@ def fake_parts(pin_offset):
     charge = SimpleNamespace(error=list(errors), charge=list((errors - pin_offset) * 2e-5), leak_a=0.0,
                              outw_window_s=25e-12, pin_offset_s=pin_offset, run="charge")
     pump = SimpleNamespace(icp_a=[10e-6, 20e-6, 30e-6, 40e-6], run="pump")
-    capture = {"capture": 1.0, "sel_rise_t": -0.25, "sel_fall_t": 0.25, "fb_delay_s": 50e-12, "run": "capture"}
+    capture = {"capture": 1.0, "sel_rise_t": -0.25, "sel_fall_t": 0.25, "fb_delay_s": 50e-12, "run": "capture",
+               "capture_error_t": [-0.14, 0.0, 0.14], "capture_shift_t": [0.0, 0.0, -0.04]}
     return charge, pump, 0.64e-12, capture
 
 
@@ -356,6 +357,7 @@ def test_model_params_carry_the_tuning_curve():
     assert params.band_temps_c == [25]
     assert np.array(params.band_period)[0, 0] == pytest.approx(270e-12 - 100e-12 * (np.array(params.band_vctrl) - 0.25))
     assert params.runs["band_period"] == "tuning_c18"
+    assert params.capture_shift_t == [0.0, 0.0, -0.04]
 
 
 @pytest.mark.parametrize("pin_offset", [-6.5e-12, 4e-12])

@@ -85,6 +85,30 @@ def test_partial_capture_keeps_part_of_the_last_error():
     assert errors == pytest.approx(np.array(expected), rel=0, abs=20e-12 * 1e-9)
 
 
+def test_linear_capture_curve_equals_the_share():
+    share = 0.6
+    linear_curve = synthetic.params(capture=share, capture_error_t=[-0.25, 0.25],
+                                    capture_shift_t=[-(1 - share) * 0.25, (1 - share) * 0.25])
+    start = vctrl_for(16, (T_REF + 20e-12) / 16)
+    by_curve = injection_errors(Loop(linear_curve, vctrl=start), controls(), 12)
+    by_share = injection_errors(Loop(synthetic.params(capture=share), vctrl=start), controls(), 12)
+    assert by_curve == pytest.approx(by_share, rel=0, abs=1e-18)
+
+
+def test_capture_curve_pulls_a_late_ring_further():
+    # Full capture up to 10 ps, and 0.3 of any further error pulled beyond the reference.
+    period = synthetic.code_period(16)
+    knee = 10e-12 / period
+    curved = synthetic.params(capture_error_t=[-0.25, knee, 0.25], capture_shift_t=[0.0, 0.0, -0.3 * (0.25 - knee)])
+    loop = Loop(curved, vctrl=vctrl_for(16, (T_REF + 20e-12) / 16))
+    errors = injection_errors(loop, controls(), 2)
+
+    beta = loop_beta(curved, 16, 16, 2)
+    free = 20e-12 - beta * errors[0]
+    assert errors[0] == pytest.approx(20e-12, rel=1e-6)
+    assert errors[1] == pytest.approx(free - 0.3 * (errors[0] - 10e-12), rel=1e-3)
+
+
 def test_leakage_sets_the_settled_error():
     params = synthetic.params(leak_a=2e-9)
     loop = Loop(params, vctrl=vctrl_for(16, (T_REF + 10e-12) / 16))

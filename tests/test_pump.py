@@ -173,6 +173,44 @@ def test_raw_file_of_the_wrong_length_fails(sweep_raw, tmp_path):
         pump.read_sweep(tmp_path / "up.raw", 81)
 
 
+# SEED STARTING POINTS
+
+DIVIDER = """* divider under a swept source
+.subckt half a b
+r1 a mid 1k
+r2 mid b 1k
+.ends half
+vsweep vctrl 0 0.35
+xdut vctrl 0 half
+.dc vsweep 0.25 0.45 0.005
+.end
+"""
+
+
+def test_start_point_takes_the_first_sweep_point_of_inner_nodes(tmp_path):
+    raw = runner.run(tmp_path, "divider", DIVIDER)
+    assert pump.start_point(raw) == {"xdut.mid": pytest.approx(0.125)}
+
+
+def test_start_point_needs_pump_nodes(sweep_raw):
+    with pytest.raises(PumpError, match="pump node"):
+        pump.start_point(sweep_raw)
+
+
+def test_start_point_missing_raw_file_fails(tmp_path):
+    with pytest.raises(PumpError, match="missing"):
+        pump.start_point(tmp_path / "up_nodes.raw")
+
+
+def test_seed_deck_carries_its_nodesets():
+    corner = runner.Corner(name="tt", process="", vdd=0.7, temp=25, header="header.sp",
+                           netlist="cells.sp", folder=Path("."))
+    text = pump.deck(corner, "cells.sp", "drivers.sp", pump.sweep("dn", 0.7), {"xdut.dump": 0.3})
+    assert ".nodeset v(xdut.dump)=3.000000000e-01\n.control\n" in text
+    assert "alter vdnsrc dc=0.7\nalter vdnbsrc dc=0\ndc vsweep 0.25 0.45 0.005\nwrite dn.raw i(vsweep)" in text
+    assert ".nodeset" not in pump.deck(corner, "cells.sp", "drivers.sp", pump.sweep("up", 0.7))
+
+
 # OVERLAP CHARGE
 
 def pulse(phase, width, edge=5e-12):
@@ -180,7 +218,7 @@ def pulse(phase, width, edge=5e-12):
     return np.interp(phase, corners, [0, 0, 1, 1, 0, 0])
 
 
-def pulses(offset_s, i_cp=40 * UA, periods=8):
+def pulses(offset_s, i_cp=40 * UA, periods=pump_overlap.PERIODS):
     """Up and dn both on for 30 ps each period, up longer than dn by offset_s."""
     time = np.linspace(0, periods * 4e-9, periods * 16000 + 1)
     phase = np.mod(time, 4e-9)
@@ -191,12 +229,12 @@ def pulses(offset_s, i_cp=40 * UA, periods=8):
 def test_overlap_offset_of_a_known_pulse(offset_ps):
     time, current = pulses(offset_ps * 1e-12)
     charges = pump_overlap.charge_per_period(time, current)
-    assert len(charges) == 8
+    assert len(charges) == pump_overlap.PERIODS
     assert pump_overlap.offset_ps(charges, 40 * UA) == pytest.approx(offset_ps, abs=0.02)
 
 
 def test_overlap_of_a_short_transient_fails():
-    time, current = pulses(1e-12, periods=5)
+    time, current = pulses(1e-12, periods=pump_overlap.PERIODS - 1)
     with pytest.raises(OverlapError, match="before"):
         pump_overlap.charge_per_period(time, current)
 
@@ -288,6 +326,18 @@ def test_node_drift_of_a_known_step():
     time = np.linspace(0, 1e-6, 1001)
     values = np.where(time > 0.6e-6, 0.3015, 0.3)
     assert pump_settle.node_drift_mv(time, values) == pytest.approx(1.5)
+
+
+def test_settle_decks_cover_every_run_once():
+    corner = runner.Corner(name="tt", process="", vdd=0.7, temp=25, header="header.sp",
+                           netlist="cells.sp", folder=Path("."))
+    release = pump_settle.deck(corner, "drivers.sp", "release", ("up", "dn"), 20e-12)
+    ramp = pump_settle.deck(corner, "drivers.sp", "ramp", ("ramp",), 100e-12)
+    assert "tran 2e-11 1e-06 0 2e-11 uic" in release and "vpd pd 0 pwl" in release
+    assert "xramp" not in release and "write release.raw" in release
+    assert "tran 1e-10 1e-06 0 1e-10 uic" in ramp and "xramp vdd high 0" in ramp and "run_up" not in ramp
+    members = [run for runs, _ in pump_settle.DECKS.values() for run in runs]
+    assert sorted(members) == sorted(pump_settle.RUNS)
 
 
 def test_settle_missing_raw_file_fails(tmp_path):

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -188,3 +189,20 @@ def test_a_truncated_raw_file_fails(waves, tmp_path):
 def test_a_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         vmon.read(tmp_path / "none.raw")
+
+
+# ENTRIES
+
+def test_levels_come_from_the_ramp_alone(monkeypatch, tmp_path):
+    found = {"vhi": {"mean": 0.41}, "vlo": {"mean": 0.29}, "max_step": 5e-12}
+
+    def no_holds(*arguments):
+        raise AssertionError("hold run made")
+
+    monkeypatch.setattr(vmon, "measure_thresholds", lambda corner, folder: found)
+    monkeypatch.setattr(vmon, "measure_holds", no_holds)
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    levels = vmon.measure_levels(corner)
+    assert (levels["vhi_v"], levels["vlo_v"]) == (0.41, 0.29)
+    assert levels["thresholds"] is found
+    assert "vmon_ramp" in levels["run"] and "vmon_hold" not in levels["run"]

@@ -19,10 +19,12 @@ We take e as the error at the ring node, that is the ring node crossing minus th
 
 | Rule | Condition | Next count starts at | PFD pulse |
 |---|---|---|---|
-| captured | a reference rising edge lies inside the window | reference edge + (1 − capture)·e | e |
+| captured | a reference rising edge lies inside the window | reference edge + s(e) | e |
 | passed | the ring edge comes before the handover | the ring edge | to the window edge (UP from sel rise, or DN until sel falls) |
 | late | reference high at the handover | the handover | UP from sel rise to the ring edge |
 | stalled | reference low at the handover | next reference rising edge | DN until that edge |
+
+The shift s(e) comes from the capture run, which moves the reference across the ring edge and reads where the injected edge lands (`capture_error_t` and `capture_shift_t`, both in ring periods). It is zero at zero error and piecewise linear between the measured errors, with the end segments extended. A share of one gives s = 0, and a table without the curve takes s = (1 − capture)·e. In the capture runs at tt, ss and ff the share is 1.22 to 1.31 for a ring late by 6 to 35 ps, against 1.02 to 1.05 for a ring early. A late ring's reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early (by 9.7 ps for a ring 34 ps late at tt). That is why the first injection from a large start error pulls the ring further than the later ones.
 
 In the late case the mux follows the high reference. In the stalled case the mux holds the ring at the low reference, and because tap sits after the mux, sel cannot fall either, so the ring waits for the next rising edge. A passed edge leaves the error to add up as in a free-running ring. With the default handover of zero no edge passes, so an early ring beyond the window is always stalled. The next counted edge comes N·T after the start of the count, with T taken at the vctrl left by this injection.
 
@@ -38,7 +40,7 @@ The flags come from the PFD's own input, which is the pulse of the table above m
 
 ## Free run, restart and fb
 
-With inj_en low the ring runs at T and the count wraps every N periods. Every wrap gives an fb edge `fb_delay_s` after the edge that started the count, so in lock fb rises `fb_delay_s` after the reference edge, moved by (1 − capture)·e. restart holds the ring for its period, and the next reference rising edge launches it with the count at zero. The first injection then comes in the period after the launch, so the launch period reports no error.
+With inj_en low the ring runs at T and the count wraps every N periods. Every wrap gives an fb edge `fb_delay_s` after the edge that started the count, so in lock fb rises `fb_delay_s` after the reference edge, moved by s(e). restart holds the ring for its period, and the next reference rising edge launches it with the count at zero. The first injection then comes in the period after the launch, so the launch period reports no error.
 
 ## Fast path
 

@@ -4,4 +4,4 @@ The block characterisation first ran the ring and the PFD with the pump at a 5 t
 
 **Cause.** Each time point of these decks costs 4 ms (ring) to 20 ms (PFD, pump and delay line) in device evaluation, so a long step looks attractive, but the kit's FinFET models do not converge from a long step once the circuit moves. A 2 ps step also stalled when a control breakpoint fell off the 2 ps grid.
 
-**Fix.** The ring and charge runs hold a fixed 2 ps step, with every control breakpoint placed on that grid. The charge runs start from a 200 ns settling run with nothing switching (Gear, 10 ps steps through the supply ramp and 200 ps after it), whose node voltages hold the operating point through .ic. A charge run that stalls with the trapezoidal rule is rerun with Gear, and the run label says which was used. The charge run places its injections 1 ns apart instead of one per 4 ns reference period, and the pump has settled well before the next one. The step lengthens the fastest band by 0.08 % against a 1 ps run.
+**Fix.** The ring and charge runs hold a fixed 2 ps step, with every control breakpoint placed on that grid. The charge runs start from a 200 ns settling run with nothing switching (Gear, 10 ps steps through the supply ramp and 1 ns after it), whose node voltages hold the operating point through .ic. A charge run that stalls with the trapezoidal rule is rerun with Gear, and the run label says which was used. The charge run places its injections 1 ns apart instead of one per 4 ns reference period, and the pump has settled well before the next one. The step lengthens the fastest band by 0.08 % against a 1 ps run.

@@ -1,21 +1,9 @@
 # First injection after restart pulls further than the model
 
-At tt the model comparison gave model_error_pct of 26.2 % against a 20 % row. The whole gap sits at the second injection. The transistor loop, started 35.0 ps late, came to 13.4 ps and then back up to 16.4 ps, while the model went 34.9, 24.4 and 17.2 ps. From the third injection on, the two normalised responses agree within 2.6 % of the step, and the settled errors are -7.03 ps (transistor) and -6.50 ps (model).
+At tt the model comparison gave model_error_pct of 26.2 % against a 20 % row. The whole gap sat at the second injection. The transistor loop, started 35.0 ps late, came to 13.4 ps and then back up to 16.5 ps, while the model went 34.9, 24.4 and 17.2 ps. From the third injection on, the two normalised responses agreed within 2.6 % of the step.
 
-**Cause.** The injected cycle (the ring cycle that ends at an injection) is short by the error plus 7 to 8 ps at the second and later injections, the 7 ps being about the PFD's pin offset. At the first injection after the launch it is 50 ps short for a 35 ps error, so that injection moves the ring about 7 ps further than the later ones. The model takes one capture share for every injection, measured away from a restart, so it cannot show this.
+**Cause.** The model took one capture share for every error, the worst share inside ±T/8 (1.02 at tt). The capture run shows that the share depends on the error. For a ring late by 6 to 35 ps the reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early. The share there is 1.31 at tt, 1.22 at ss and 1.26 at ff, so a ring 34 ps late is pulled 9.7 ps beyond the reference at tt. The start error of the loop bench (35 ps) lies in that range and the later errors mostly do not, so only the first injection showed it. The injection after restart is an ordinary injection, and nothing in the launch itself differs.
 
-**Comparison.** The model_agreement row compares the responses of the two loops to a phase step. In regular operation the loop sees a phase step as the error at an injection that follows another injection, and the restart injection is not one of those. The bench therefore prints model_error_pct over the 20 injections from the first regular injection (the second after the restart), each run normalised on its own error there. It also prints model_error_restart_pct over the 20 injections from the restart injection, normalised on the start error, so that the restart gap stays visible. Both settled errors stay printed.
+**Fix.** The capture run's moves are kept as a curve, the shift of the next count's start against the ring-node error (`capture_error_t` and `capture_shift_t` in the parameter table), and the model's captured rule follows it. Offline, on the settling and ten-cycle runs of one whole sign-off run and the parameter tables of the model bench from the same run, model_error_pct fell from 38.0 to 13.6 % at tt and from 17.5 to 10.4 % at ss. The figures of record come from the loop bench, in the README.
 
-The transistor sequence is the settling run followed by the ten-cycle run, because the settling run alone is too short at tt and ff. The settled error of each run is the mean of its last 8 injections.
-
-**Open.** The counter and mux runs should still look at the first window after restart (sel timing and the mux state after the launch). If the extra pull is real, the model needs its own rule for that injection.
-
-**Result.** The regular comparison is worse at tt and ff, because the restart pull is partly undone over the next period. At tt the transistor error goes 35.0, 13.4 and then back up to 16.5 ps, while the model goes 34.8, 24.3 and 17.1 ps.
-
-| Corner | model_error_pct | model_error_restart_pct |
-|---|---|---|
-| tt | 38.6 % | 26.4 % |
-| ss | 19.1 % | 19.8 % |
-| ff | 38.4 % | 24.6 % |
-
-From the third injection on, the tt gap is 3.3 %.
+The bench still prints model_error_pct from the first regular injection (the second after restart) and model_error_restart_pct from the restart injection.
