@@ -17,8 +17,9 @@ import measure  # noqa: E402
 SOURCE_NOTE = "made by doc/plots.py from the {bench} bench at {corner} (schematic)"
 
 
-def run_folder(config, bench, corner):
-    folder = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+def run_folder(config, bench, corner, whole=False):
+    run = config if whole else f"{config}.sim.{bench}"
+    folder = ROOT / "build" / "signoff" / run / "spec" / bench / corner
     if not folder.is_dir():
         raise SystemExit(f"no {bench} run at {corner} in {folder}: run `make sim BENCH={bench} CORNER={corner}` first")
     return folder
@@ -51,17 +52,23 @@ def tuning_curves(folder, corner, out):
 
 def lock_transient(folder, corner, out):
     rows = read_csv(folder / "injections.csv")
-    errors = np.array([float(row["error_ps"]) for row in rows])
+    # The ten-cycle run continues the settling run.
+    errors = np.array([float(row["error_ps"]) for row in rows if row["error_ps"]]
+                      + [float(row["ten_cycle_error_ps"]) for row in rows if row.get("ten_cycle_error_ps")])
+    model = np.array([float(row["model_error_ps"]) for row in rows if row.get("model_error_ps")])
     waves = measure.read_raw(folder / "loop_settle.raw", ["v(vctrl)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=False)
     top.plot(waves["time"] * 1e9, waves["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.set_xlabel("time (ns)")
-    bottom.plot(np.arange(1, len(errors) + 1), errors, marker="o", markersize=3, linewidth=0.8)
+    bottom.plot(np.arange(1, len(errors) + 1), errors, marker="o", markersize=3, linewidth=0.8, label="transistors")
+    if len(model):
+        bottom.plot(np.arange(1, len(model) + 1), model, marker="x", markersize=3, linewidth=0.8, label="model")
+        bottom.legend(fontsize=7)
     bottom.axhline(0, color="grey", linewidth=0.6)
     bottom.set_xlabel("injection")
     bottom.set_ylabel("phase error (ps)")
-    top.set_title("Lock from restart, N = 16")
+    top.set_title("Lock from restart, N = 16 (settling run)")
     figure.text(0.01, 0.01, SOURCE_NOTE.format(bench="loop", corner=corner), fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
@@ -71,12 +78,13 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the bench runs left under build/.")
     parser.add_argument("--config", default="onefold")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--whole", action="store_true", help="read a whole signoff run instead of signoff sim runs")
     arguments = parser.parse_args()
     out = ROOT / "doc" / "plots"
     out.mkdir(exist_ok=True)
-    tuning_curves(run_folder(arguments.config, "dline", arguments.corner), arguments.corner,
+    tuning_curves(run_folder(arguments.config, "dline", arguments.corner, arguments.whole), arguments.corner,
                   out / f"tuning_{arguments.corner}.png")
-    lock_transient(run_folder(arguments.config, "loop", arguments.corner), arguments.corner,
+    lock_transient(run_folder(arguments.config, "loop", arguments.corner, arguments.whole), arguments.corner,
                    out / f"lock_{arguments.corner}.png")
 
 

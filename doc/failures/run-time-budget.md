@@ -1,0 +1,15 @@
+# Whole sign-off run over its CPU budget
+
+A whole `signoff run` of the committed tree, with the logic, the model, vmon and capture benches added, took 277 CPU minutes (44 minutes on 8 cores) against 150 for this stage. The loop bench took 32 to 38 minutes a corner, the ramp 11 to 13, dline 6.5 to 13.5, pump 5 to 10, model 6 to 8, pump_settle and counter about 5.5 each.
+
+**Cause.** Most benches simulated more than their rows read. The pump bench ran 30 OTA-only seeds that no row reads, and every seed's first operating point needed about 2,500 Newton iterations from scratch. The refbuf, pfd and pfd_late decks ran whole periods before and after the edges they measure, the dline bench held every band for three guessed periods, and the characterisation ran vmon hold runs whose kick the model leaves out. The transistor loop is bounded by its time points. A point of the whole core costs about 20 ms, over 90 % of it device evaluation (3.3 Newton iterations a point at the 1.25 ps step), and neither a looser reltol nor the sparse solver changed that.
+
+**Fix.** Every row figure was kept, and each cut was checked against the earlier run at tt, ss and ff.
+
+- pump: the OTA-only runs are gone, and each seed starts from the nominal operating point (.nodeset), so 30 seeds cost what one did.
+- pump_settle runs its supply ramp case alone at 100 ps, and pump_overlap averages four periods instead of eight.
+- refbuf, pfd and pfd_late simulate only the edges they measure. counter's ring run takes a 2 ps step.
+- dline uses three pilot codes, holds a band for half a period of settling plus one period, and runs the slow bands at ss at 5 ps and ff at 1.5 ps.
+- The characterisation keeps only vmon's ramp run, starts the ff charge run at its working step, and sizes the ramp's other temperatures from one pilot. The loop bench passes its own coarse code to the capture run.
+
+**Result.** The next whole run took 194 CPU minutes (33 minutes on 8 cores), with the block benches and characterisation at 110 and the loop at 84. This is the third round of cuts after the loop split and the characterisation note, and the run still misses 150. The loop's two transistor runs need 64,000 to 83,000 points a corner at the steps the jitter rows need, so the loop alone stays near 80 CPU minutes. The doubled-wire loop of the next stage would add as much again, so within 200 the settling run must move to the behavioural oscillator and dividers that the specification allows where the transistor loop takes over 30 minutes a corner.
