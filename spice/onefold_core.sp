@@ -2,7 +2,7 @@
 + coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10
 + trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ clk_fabric vctrl ref_clk fb early outw wire_line=0.15f
++ clk_fabric vctrl ref_clk fb early outw vhi vlo wire_line=0.15f
 
 * REFERENCE
 xrefbuf vdd vss ref_in ref_inj ref_pfd ref_clk refbuf
@@ -21,6 +21,7 @@ xpfd vdd vss ref_pfd ring sel en up upb dn dnb early outw pfd
 xbias vdd vss pd ibn_cp vbn vbp vbcn vbcp vbota bias
 xpump vdd vss up upb dn dnb ibn_cp vbota icp1 icp0 vctrl pump
 xlf vdd vss vctrl preset lf
+xvmon vdd vss vctrl ref_clk vhi vlo vmon
 
 * OUTPUT
 xoutbuf vdd vss ring clk_fabric outbuf

@@ -22,8 +22,6 @@ The control logic runs on the reference clock. From reset it powers the pump, se
                                       └─► pd, preset, en, inj_en, restart, nsel, icp, coarse, trim, lock, lol
 ```
 
-vmon is built and meets its rows in its own bench, but it is not yet wired into `onefold_core.sp`, so the transistor loop runs without its load on vctrl and ref_clk (listed in `signoff/pending`).
-
 ## Logic
 
 The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is asserted asynchronously and released synchronously. An invalid nsel (3) holds the DLL in reset and sets an error bit.
