@@ -52,20 +52,20 @@ The model (`model/`, Python with numba) follows the loop one reference period at
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/onefold.toml` of commit bd28a9b in a clean clone (`.ci/run`, SIGNOFF OPEN, 456 tests passed). The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
+Every figure below comes from one `signoff run signoff/onefold.toml` of commit 84de957 in a clean clone (`.ci/run`, SIGNOFF OPEN, 456 tests passed). The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
 
 The loop figures come from the `loop` bench (benches/loop.py), the whole transistor loop at N = 16, in two runs. The settling run (`loop_settle`, 2.5 ps step, 1.25 ps at ff) is launched by restart with a set start error and runs 20, 32 and 12 injections at tt, ss and ff. The ten-cycle run (`loop_ten`, 1.25 ps step) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. The same bench runs the model from the same codes and start error, with parameters from its own block runs at the corner.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 35.0 ps | 33.9 ps | 34.9 ps | 25 to 50 ps | schematic, loop_settle |
+| Phase error at the first injection | 35.0 ps | 33.7 ps | 35.2 ps | 25 to 50 ps | schematic, loop_settle |
 | Largest error, last 8 injections | 6.87 ps | 6.38 ps | 5.53 ps | at most 10 ps | schematic, loop_ten |
 | Fabric cycles per reference period | 16 | 16 | 16 | 16 | schematic, both runs |
 | vctrl in lock | 0.330 V | 0.338 V | 0.321 V | 0.25 to 0.45 V | schematic, loop_ten |
-| Deterministic jitter of the injected cycle | 0.81 ps | 0.65 ps | 0.50 ps | at most 4 ps | schematic, loop_ten |
-| Supply power at 4 GHz | 0.50 mW | 0.43 mW | 0.60 mW | at most 7 mW (tt) | schematic, loop_ten |
+| Deterministic jitter of the injected cycle | 0.81 ps | 0.65 ps | 0.49 ps | at most 4 ps | schematic, loop_ten |
+| Supply power at 4 GHz | 0.51 mW | 0.44 mW | 0.62 mW | at most 7 mW (tt) | schematic, loop_ten |
 | Duty cycle at the spine (stretch) | 50.4 % | 51.1 % | 49.8 % | 45 to 55 % | schematic, loop_ten |
-| Model against transistors, normalised step response, 20 injections | 12.7 % | 9.5 % | 13.8 % | at most 20 % | loop bench, model and schematic |
+| Model against transistors, normalised step response, 20 injections | 12.9 % | 9.5 % | 15.2 % | at most 20 % | loop bench, model and schematic |
 | Settled error, transistors and model | -6.73 / -6.63 ps | -6.33 / -6.49 ps | -5.53 / -5.92 ps | | loop bench, model and schematic |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
 | Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.57 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
@@ -108,24 +108,24 @@ CPU minutes of each bench at each corner in the same whole run, on an 8-core mac
 
 | Bench | tt | ss | ff | Longest runs |
 |---|---|---|---|---|
-| loop | 26.7 | 30.6 | 26.9 | settling run 12 to 18 min, ten-cycle run 7 to 9, block runs for the model 2.5 to 3.5 |
-| ramp | 8.8 | 9.2 | 9.2 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
-| model | 6.3 | 6.5 | 7.2 | block runs (capture 2.5, charge 2 to 3), then lock from reset at three N |
-| dline | 5.4 | 5.5 | 7.1 | band and trim sweeps of the ring |
-| counter | 4.3 | 4.1 | 4.8 | window runs at four frequencies and the stall case |
-| pump_settle | 3.1 | 3.1 | 3.2 | 1 µs at 20 ps for the pd release |
-| capture | 1.8 | 1.7 | 1.6 | |
-| pfd_late | 1.4 | 1.6 | 1.7 | |
-| pfd | 1.6 | 1.3 | 1.5 | |
-| pump | 0.4 | 0.3 | 1.5 | |
-| pump_overlap | 0.7 | 0.8 | 0.9 | |
-| vmon | 0.6 | 0.5 | 0.5 | |
-| refbuf | 0.2 | 0.3 | 0.4 | |
-| outbuf | 0.04 | 0.04 | 0.03 | |
-| logic | 0.9 | | | once, at no corner |
-| Sum | 61.6 | 65.4 | 66.4 | 194 in all, with the logic bench |
+| loop | 32.2 | 37.6 | 34.2 | settling run 12 to 18 min, ten-cycle run 7 to 9, block runs for the model 2.5 to 3.5 |
+| ramp | 9.3 | 10.8 | 10.9 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
+| model | 5.3 | 5.3 | 6.2 | block runs (capture 2.5, charge 2 to 3), then lock from reset at three N |
+| dline | 4.4 | 4.7 | 6.1 | band and trim sweeps of the ring |
+| counter | 4.5 | 4.5 | 5.6 | window runs at four frequencies and the stall case |
+| pump_settle | 4.4 | 4.4 | 4.5 | 1 µs at 20 ps for the pd release |
+| capture | 2.7 | 2.7 | 2.5 |  |
+| pfd_late | 1.7 | 1.8 | 1.9 |  |
+| pfd | 1.8 | 1.6 | 1.7 |  |
+| pump | 0.5 | 0.4 | 1.6 |  |
+| pump_overlap | 0.8 | 0.9 | 1.0 |  |
+| vmon | 0.7 | 0.6 | 0.7 |  |
+| refbuf | 0.3 | 0.4 | 0.5 |  |
+| outbuf | 0.05 | 0.05 | 0.03 |  |
+| logic | 1.0 |  |  | once, at no corner |
+| Sum | 68.6 | 75.8 | 77.3 | 223 in all, with the logic bench |
 
-The whole run took 33 minutes on 8 cores and 194 CPU minutes, against a budget of 150 at this stage and 200 for the finished specification. The transistor loop alone takes 84 CPU minutes, because each of its runs is bounded by its time points (about 20 ms each) and the issue keeps both runs on transistors. That limit is open in `signoff/pending`.
+The whole run took 41 minutes on 8 cores and 223 CPU minutes, against a budget of 150 at this stage and 200 for the finished specification. The same tree without vmon in the core took 194 CPU minutes in an earlier whole run, so a bench's CPU time moves by up to a third with the machine's load. The transistor loop alone takes 84 to 104 CPU minutes, because each of its runs is bounded by its time points (about 20 ms each) and the issue keeps both runs on transistors. That limit is open in `signoff/pending`.
 
 The rows not yet met or built are listed in `signoff/pending`, which CI prints. The design review and the runs that cover it are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
 

@@ -12,4 +12,4 @@ A whole `signoff run` of the committed tree, with the logic, the model, vmon and
 - dline uses three pilot codes, holds a band for half a period of settling plus one period, and runs the slow bands at ss at 5 ps and ff at 1.5 ps.
 - The characterisation keeps only vmon's ramp run, starts the ff charge run at its working step, and sizes the ramp's other temperatures from one pilot. The loop bench passes its own coarse code to the capture run.
 
-**Result.** The next whole run took 194 CPU minutes (33 minutes on 8 cores), with the block benches and characterisation at 110 and the loop at 84. This is the third round of cuts after the loop split and the characterisation note, and the run still misses 150. The loop's two transistor runs need 64,000 to 83,000 points a corner at the steps the jitter rows need, so the loop alone stays near 80 CPU minutes. The doubled-wire loop of the next stage would add as much again, so within 200 the settling run must move to the behavioural oscillator and dividers that the specification allows where the transistor loop takes over 30 minutes a corner.
+**Result.** The next whole run took 194 CPU minutes (33 minutes on 8 cores), with the block benches and characterisation at 110 and the loop at 84. A later whole run, with vmon added to the core, took 223 (loop 104), because a bench's CPU time moves by up to a third with the machine's load. This is the third round of cuts after the loop split and the characterisation note, and the run still misses 150. The loop's two transistor runs need 64,000 to 83,000 points a corner at the steps the jitter rows need, so the loop alone stays near 80 CPU minutes. The doubled-wire loop of the next stage would add as much again, so within 200 the settling run must move to the behavioural oscillator and dividers that the specification allows where the transistor loop takes over 30 minutes a corner.
