@@ -5,7 +5,8 @@ import numpy as np
 from numba import njit
 
 from .params import ParamsError
-from .ring import TEMP_TOLERANCE, VCTRL_REACH, band_curves, check_temperature, clipped, period_at, temperature_range
+from .ring import (TEMP_TOLERANCE, VCTRL_REACH, along, band_curves, check_temperature, clipped, period_at,
+                   temperature_range)
 
 DIVIDE = (12, 16, 20, 20)                 # N for nsel 0 to 3
 ICP_NOMINAL = 2                           # icp code at which the charge curve is measured
@@ -61,20 +62,6 @@ CAPTURED, PASSED, LATE, STALLED = range(4)
 # INJECTION RULES
 
 @njit
-def capture_shift(error, ring_period, capture_error, capture_shift):
-    """Start of the next count less the reference edge, from the capture curve (in ring periods).
-
-    Outside the measured errors the end segments are extended."""
-    x = error / ring_period
-    last = capture_error.size - 1
-    index = 0
-    while index < last - 1 and x > capture_error[index + 1]:
-        index += 1
-    slope = (capture_shift[index + 1] - capture_shift[index]) / (capture_error[index + 1] - capture_error[index])
-    return (capture_shift[index] + slope * (x - capture_error[index])) * ring_period
-
-
-@njit
 def injection(edge, ring_period, settings, capture_error, capture_shift_t):
     """Launch of the next count, error at the ring node, the error the PFD's pulse stands for, and the rule."""
     t_ref = settings[T_REF]
@@ -88,7 +75,9 @@ def injection(edge, ring_period, settings, capture_error, capture_shift_t):
     # reference edge inside the sel window
     if reference <= fall:
         error = edge - reference
-        return reference + capture_shift(error, ring_period, capture_error, capture_shift_t), error, error, CAPTURED
+        # The capture curve is in ring periods, with its end segments extended.
+        shift = along(capture_shift_t, capture_error, error / ring_period) * ring_period
+        return reference + shift, error, error, CAPTURED
 
     # ring edge ahead of the handover: it passes, and the PFD pulse ends at the window edge
     if edge < handed:
