@@ -14,7 +14,6 @@ from model.params import Params, ParamsError  # noqa: E402
 TEMPS = (-40.0, 25.0, 125.0)
 DIVIDE = 16
 RAMP = 20e-3                             # each way, s
-TRIM_ENDS = (0, 63)
 
 
 class BenchError(Exception):
@@ -24,6 +23,7 @@ class BenchError(Exception):
 def range_figures(params, coarse, vctrl, temp_c=TEMPS[0]):
     """Drift at fixed codes and the two halves of the tracking range, as shares of the locked period."""
     mid = params.trim_mid
+    ends = (params.trim_codes[0], params.trim_codes[-1])
     locked = ring.period(params, coarse, mid, vctrl, temp_c)
     hot = ring.period(params, coarse, mid, vctrl, TEMPS[-1])
     drift = abs(hot - locked) / locked
@@ -31,8 +31,8 @@ def range_figures(params, coarse, vctrl, temp_c=TEMPS[0]):
     # vctrl's share counts half the band between vlo and vhi in each direction.
     band = (ring.period(params, coarse, mid, params.vlo_v, temp_c)
             - ring.period(params, coarse, mid, params.vhi_v, temp_c)) / locked / 2
-    up = (locked - ring.period(params, coarse, TRIM_ENDS[1], vctrl, temp_c)) / locked + band
-    down = (ring.period(params, coarse, TRIM_ENDS[0], vctrl, temp_c) - locked) / locked + band
+    up = (locked - ring.period(params, coarse, ends[1], vctrl, temp_c)) / locked + band
+    down = (ring.period(params, coarse, ends[0], vctrl, temp_c) - locked) / locked + band
     return {"drift_pct": 100 * drift, "track_half_up_pct": 100 * up, "track_half_down_pct": 100 * down,
             "drift_margin_pct": 100 * (min(up, down) - drift)}
 
@@ -80,9 +80,23 @@ def main():
     if trims:
         print(f"trim moved {len(trims)} times, from {record['moves'][0][1]} over {min(trims)} to {max(trims)}, "
               f"ending at {trims[-1]}")
+    # WORST MOVE
+    # Each move is also played on the model alone, next to mid and at both ends of the trim, at both
+    # ends of the temperature range, so that the figure does not hang on the moves the ramp happened to make.
+    from model import trim
+    worst, tried = trim.worst_move(params, record["coarse"], [TEMPS[0], TEMPS[-1]])
+    for temp_c, old, new, error in tried:
+        shown = "no lock voltage in the band table" if error is None else f"{error * 1e12:.3f} ps"
+        print(f"move {old} to {new} at {temp_c:g} C, coarse {record['coarse']}: {shown}")
+    slew = trim.Slew(params)
+    print(f"trim drive: 10 to 90 % of a move in {slew.span():.0f} reference periods, "
+          f"largest share in one period {slew.largest_step() * 100:.2f} %")
+
     figures = {"lock_drops": record["lock_drops"], "band_moves": record["band_moves"],
                **range_figures(params, record["coarse"], record["vctrl"]),
-               "trim_move_error_ps": record["trim_move_error_ps"], "lock_at_end": record["lock_at_end"]}
+               "trim_move_error_ps": max(record["trim_move_error_ps"], worst * 1e12),
+               "ramp_move_error_ps": record["trim_move_error_ps"], "model_move_error_ps": worst * 1e12,
+               "trim_slew_cycles": slew.span(), "lock_at_end": record["lock_at_end"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not all(result["passed"] for result in found):

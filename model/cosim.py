@@ -6,6 +6,7 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from collections import deque
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -23,11 +24,11 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event as TriggerEvent
 
 from model.params import Params
+from model.trim import Move, Slew
 
 T_REF_PS = 4000
 SLOTS = 8
-STAGES = 4
-STAGE_BITS = 5
+TRIM_UNITS = 32
 GATE = 32
 SETTLE = 64                     # periods stepped one at a time after every control change
 MAX_ADVANCE = 1 << 22
@@ -38,7 +39,7 @@ FILE_LIST = ROOT / "rtl" / "files.f"
 TOP = "onefold_harness"
 
 # Bit fields of the harness's controls vector, least significant first
-FIELDS = (("trim", STAGES * STAGE_BITS), ("coarse", 6), ("icp", 2), ("nsel", 2), ("restart", 1),
+FIELDS = (("trim", TRIM_UNITS), ("trim_fast", 1), ("coarse", 6), ("icp", 2), ("nsel", 2), ("restart", 1),
           ("inj_en", 1), ("en", 1), ("preset", 1), ("pd", 1))
 FLAGS = ("vlo", "vhi", "outw", "early")
 
@@ -47,10 +48,13 @@ class CosimError(Exception):
     pass
 
 
-def trim_code(lines, stages=STAGES, bits=STAGE_BITS):
-    """The trim code as the sum of the stage codes."""
-    mask = (1 << bits) - 1
-    return sum((lines >> (bits * stage)) & mask for stage in range(stages))
+def trim_code(lines, units=TRIM_UNITS):
+    """The trim code as the count of units on, which the thermometer lines must give from unit 0 up."""
+    lines &= (1 << units) - 1
+    code = bin(lines).count("1")
+    if lines != (1 << code) - 1:
+        raise CosimError(f"trim lines {lines:#010x} are not a thermometer code")
+    return code
 
 
 def resolved(handle):
@@ -66,7 +70,7 @@ def decode(word, kind):
         values[name] = word & ((1 << width) - 1)
         word >>= width
     values["trim"] = trim_code(values["trim"])
-    for name in ("pd", "preset", "en", "inj_en", "restart"):
+    for name in ("pd", "preset", "en", "inj_en", "restart", "trim_fast"):
         values[name] = bool(values[name])
     return kind(**values)
 
@@ -95,8 +99,11 @@ class Cosim:
     has moved for SETTLE periods, the model's fast path finds how long one pattern lasts and
     the harness repeats it by itself."""
 
-    def __init__(self, dut, loop, controls_type, fast=True, fb_shift=None, settle=SETTLE, max_advance=MAX_ADVANCE):
+    def __init__(self, dut, loop, controls_type, fast=True, fb_shift=None, settle=SETTLE, max_advance=MAX_ADVANCE,
+                 slew=None):
         self.dut = dut
+        self.slew = slew                   # the trim drive's move, None for moves that land at once
+        self.move = None
         self.loop = loop
         self.controls_type = controls_type
         self.fast = fast
@@ -208,19 +215,31 @@ class Cosim:
         controls = decode(resolved(self.dut.controls), self.controls_type)
         if controls != self.previous:
             locked = resolved(self.dut.lock) == 1
-            if self.previous is not None and controls.trim != self.previous.trim and locked:
-                self.trim_moves.append((self.period, self.previous.trim, controls.trim))
-                self.move_baseline = self.last_error
-                self.move_errors.append(0.0)
-                self.move_left = self.settle
+            if self.previous is not None and controls.trim != self.previous.trim:
+                seen = self.move.trim(self.period) if self.move is not None else self.previous.trim
+                self.move = None
+                if self.slew is not None and not controls.trim_fast:
+                    self.move = Move(self.slew, self.period, seen, controls.trim)
+                if locked:
+                    self.trim_moves.append((self.period, self.previous.trim, controls.trim))
+                    self.move_baseline = self.last_error
+                    self.move_errors.append(0.0)
+                    self.move_left = self.settle + (self.slew.length if self.move is not None else 0)
+            elif self.previous is not None and controls.trim_fast and not self.previous.trim_fast:
+                self.move = None
             self.changes.append((self.period, controls))
             self.previous = controls
             self.quiet = self.settle
         return controls
 
     def _next(self, controls):
+        if self.move is not None:
+            if self.move.done(self.period):
+                self.move = None
+            else:
+                controls = replace(controls, trim=self.move.trim(self.period))
         steady = (self.fast and self.quiet == 0 and self.fb_shift is None and self.move_left == 0
-                  and not self.carried and resolved(self.dut.lock) == 1)
+                  and self.move is None and not self.carried and resolved(self.dut.lock) == 1)
         room = min(self.max_advance, self._room())
         if steady and room > 1:
             self.saved = self.loop.save()
@@ -530,7 +549,9 @@ def new_cosim(dut, settings, params, temp_c=None, fast=None):
     loop_type, controls_type = loop_classes(settings.get("loop", "model.loop:Loop"))
     loop = loop_type(params, temp_c=temp_c, seed=settings.get("seed", 0))
     fast = settings.get("fast", True) if fast is None else fast
-    return Cosim(dut, loop, controls_type, fast=fast, max_advance=settings.get("max_advance", MAX_ADVANCE)).start()
+    slew = Slew(params) if params is not None and settings.get("slew", True) else None
+    return Cosim(dut, loop, controls_type, fast=fast, max_advance=settings.get("max_advance", MAX_ADVANCE),
+                 slew=slew).start()
 
 
 async def lock_run(dut, settings, params, nsel, temp_c=None, hold=2 * GATE):

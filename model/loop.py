@@ -28,7 +28,8 @@ class Controls:
     nsel: int
     icp: int
     coarse: int
-    trim: int                             # sum of the four stage codes
+    trim: float                           # units on, fractional while a unit slews
+    trim_fast: bool = True                # slew cells bypassed
 
 
 @dataclass

@@ -1,8 +1,9 @@
 // Trim code register, moved one step at a time to follow drift in lock.
 module drift_track #(
   parameter int TRIM_BITS  = 6,
+  parameter int TRIM_MAX   = 32,
   parameter int TRACK_HOLD = 8,
-  parameter int TRACK_WAIT = 256
+  parameter int TRACK_WAIT = 4096
 ) (
   input  logic                 clk,
   input  logic                 rst,
@@ -16,8 +17,8 @@ module drift_track #(
   output logic                 at_limit
 );
 
-  localparam logic [TRIM_BITS-1:0] MID = TRIM_BITS'(2 ** (TRIM_BITS - 1));
-  localparam logic [TRIM_BITS-1:0] TOP = '1;
+  localparam logic [TRIM_BITS-1:0] MID = TRIM_BITS'(TRIM_MAX / 2);
+  localparam logic [TRIM_BITS-1:0] TOP = TRIM_BITS'(TRIM_MAX);
   localparam int HOLD_BITS = $clog2(TRACK_HOLD + 1);
   localparam int WAIT_BITS = $clog2(TRACK_WAIT + 1);
   localparam logic [HOLD_BITS-1:0] HELD = HOLD_BITS'(TRACK_HOLD);

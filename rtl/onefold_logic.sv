@@ -1,15 +1,14 @@
 // Control logic of the onefold multiplying DLL.
 module onefold_logic #(
   parameter int TRIM_BITS     = 6,
-  parameter int STAGES        = 4,
-  parameter int STAGE_BITS    = 5,
+  parameter int TRIM_UNITS    = 32,
   parameter int BIAS_CYCLES   = 64,
   parameter int SETTLE_CYCLES = 8,
   parameter int GATE_CYCLES   = 32,
   parameter int ACQUIRE_LIMIT = 512,
   parameter int LOSS_CYCLES   = 4,
   parameter int TRACK_HOLD    = 8,
-  parameter int TRACK_WAIT    = 256,
+  parameter int TRACK_WAIT    = 4096,
   parameter int BAND_COUNTS   = 2
 ) (
   input  logic                         ref_clk,
@@ -33,7 +32,8 @@ module onefold_logic #(
   output logic [1:0]                   nsel_core,
   output logic [1:0]                   icp,
   output logic [5:0]                   coarse,
-  output logic [STAGES*STAGE_BITS-1:0] trim,
+  output logic [TRIM_UNITS-1:0]        trim,
+  output logic                         trim_fast,
   output logic                         lock,
   output logic                         lol
 );
@@ -70,7 +70,7 @@ module onefold_logic #(
 
   // REGISTERS
 
-  registers #(.TRIM_BITS(TRIM_BITS)) u_registers (
+  registers #(.TRIM_BITS(TRIM_BITS), .TRIM_MAX(TRIM_UNITS)) u_registers (
     .clk(ref_clk), .rst,
     .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
     .enable, .track_en, .relock_en, .band_override, .icp, .lock_cycles,
@@ -123,15 +123,21 @@ module onefold_logic #(
 
   // DRIFT TRACKING
 
-  drift_track #(.TRIM_BITS(TRIM_BITS), .TRACK_HOLD(TRACK_HOLD), .TRACK_WAIT(TRACK_WAIT)) u_drift_track (
+  drift_track #(.TRIM_BITS(TRIM_BITS), .TRIM_MAX(TRIM_UNITS), .TRACK_HOLD(TRACK_HOLD), .TRACK_WAIT(TRACK_WAIT)) u_drift_track (
     .clk(ref_clk), .rst, .center(center_trim), .load(trim_load), .load_value(reg_wdata[TRIM_BITS-1:0]),
     .active(tracking), .vhi(vhi_sync), .vlo(vlo_sync), .code(trim_code), .at_limit(track_limit)
   );
 
   // TRIM LINES
 
-  trim_lines #(.TRIM_BITS(TRIM_BITS), .STAGES(STAGES), .STAGE_BITS(STAGE_BITS)) u_trim_lines (
+  trim_lines #(.TRIM_BITS(TRIM_BITS), .UNITS(TRIM_UNITS)) u_trim_lines (
     .clk(ref_clk), .rst, .code(trim_code), .lines(trim)
   );
+
+  // The slew cells are bypassed until drift tracking takes over, so that reset, search and
+  // acquisition see each trim setting at once.
+  always_ff @(posedge ref_clk or posedge rst)
+    if (rst) trim_fast <= 1'b1;
+    else     trim_fast <= !tracking;
 
 endmodule

@@ -1,6 +1,7 @@
 // Control and status registers on the reference clock.
 module registers #(
-  parameter int TRIM_BITS = 6
+  parameter int TRIM_BITS = 6,
+  parameter int TRIM_MAX  = 32
 ) (
   input  logic                 clk,
   input  logic                 rst,
@@ -66,7 +67,15 @@ module registers #(
     end
 
   assign coarse_load = write && addr == COARSE && band_override;
-  assign trim_load   = write && addr == TRIM && band_override;
+  assign trim_load   = write && addr == TRIM && band_override && wdata <= 8'(TRIM_MAX);
+
+  // A trim write past the last unit is refused and flagged, and the code in force stays.
+  logic trim_refused;
+
+  always_ff @(posedge clk or posedge rst)
+    if (rst)                                                            trim_refused <= 1'b0;
+    else if (write && addr == TRIM && band_override && wdata > 8'(TRIM_MAX)) trim_refused <= 1'b1;
+    else if (write && addr == CTRL)                                     trim_refused <= 1'b0;
 
   // STICKY LOSS OF LOCK
 
@@ -84,7 +93,7 @@ module registers #(
 
   always_comb
     case (addr)
-      CTRL:    rdata = {4'b0, band_override, relock_en, track_en, enable};
+      CTRL:    rdata = {trim_refused, 3'b0, band_override, relock_en, track_en, enable};
       STATUS:  rdata = {lost, bad_nsel, track_limit, cal_fail, state, lock};
       LOL:     rdata = {7'b0, lol};
       COARSE:  rdata = {2'b0, coarse};

@@ -14,24 +14,29 @@ from model import cosim  # noqa: E402
 
 SYNC_STAGES = 2                          # flag synchroniser in front of the lock counter
 LOCK_CYCLES = 32
-RAMP_PERIODS = 1500
+RAMP_PERIODS = 9000
 
 
 # PURE PARTS
 
-def test_trim_code_sums_the_stage_codes():
-    lines = (9 << 15) | (8 << 10) | (8 << 5) | 8
-    assert cosim.trim_code(lines) == 33
+def test_trim_code_counts_the_units():
+    assert cosim.trim_code((1 << 17) - 1) == 17
     assert cosim.trim_code(0) == 0
-    assert cosim.trim_code((16 << 15) | (16 << 10) | (16 << 5) | 15) == 63
+    assert cosim.trim_code((1 << 32) - 1) == 32
+
+
+def test_trim_lines_out_of_order_fail():
+    with pytest.raises(cosim.CosimError, match="thermometer"):
+        cosim.trim_code(0b1011)
 
 
 def test_controls_decode_in_field_order():
     from model.loop import Controls
-    word = (1 << 34) | (0 << 33) | (1 << 32) | (1 << 31) | (0 << 30) | (2 << 28) | (3 << 26) | (45 << 20) | 8
+    word = ((1 << 47) | (0 << 46) | (1 << 45) | (1 << 44) | (0 << 43) | (2 << 41) | (3 << 39) | (45 << 33)
+            | (0 << 32) | 0xff)
     controls = cosim.decode(word, Controls)
     assert (controls.pd, controls.preset, controls.en, controls.inj_en, controls.restart) == (True, False, True, True, False)
-    assert (controls.nsel, controls.icp, controls.coarse, controls.trim) == (2, 3, 45, 8)
+    assert (controls.nsel, controls.icp, controls.coarse, controls.trim, controls.trim_fast) == (2, 3, 45, 8, False)
 
 
 def test_missing_file_list_fails(tmp_path):

@@ -120,12 +120,12 @@ def test_invalid_nsel(tmp_path):
 
 def test_registers(tmp_path):
     log, figures = run_bench(tmp_path, "registers_tb")
-    assert figures == {"cases": 27, "failures": 0}, log
+    assert figures == {"cases": 32, "failures": 0}, log
 
 
 def test_drift_tracking(tmp_path):
     log, figures = run_bench(tmp_path, "track_tb")
-    assert figures == {"cases": 11, "failures": 0}, log
+    assert figures == {"cases": 12, "failures": 0}, log
 
 
 def test_verilator_lint_is_clean(tmp_path):

@@ -300,7 +300,7 @@ async def register_access(dut):
         await check(CTRL, CTRL_RESET | BAND_OVERRIDE, "CTRL with band_override")
         await write_register(dut, COARSE, coarse)
         await check(COARSE, coarse, "COARSE under band_override")
-        moved = trim + 1 if trim < 63 else trim - 1
+        moved = trim + 1 if trim < 32 else trim - 1
         await write_register(dut, TRIM, moved)
         await check(TRIM, moved, "TRIM under band_override")
         await periods(2)

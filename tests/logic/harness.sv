@@ -91,18 +91,19 @@ module onefold_harness #(
   logic pd, preset, en, inj_en, restart, lock, lol;
   logic [1:0] nsel_core, icp;
   logic [5:0] coarse;
-  logic [19:0] trim;
+  logic [31:0] trim;
+  logic trim_fast;
 
   onefold_logic dut (
     .ref_clk, .reset, .nsel,
     .fb, .early, .outw(outw_core | outw_force), .vhi, .vlo, .ref_lost,
     .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
     .pd, .preset, .en, .inj_en, .restart,
-    .nsel_core, .icp, .coarse, .trim,
+    .nsel_core, .icp, .coarse, .trim, .trim_fast,
     .lock, .lol
   );
 
-  wire [34:0] controls = {pd, preset, en, inj_en, restart, nsel_core, icp, coarse, trim};
+  wire [47:0] controls = {pd, preset, en, inj_en, restart, nsel_core, icp, coarse, trim_fast, trim};
 
   // LOCK RECORD
   logic [31:0] lock_rises = '0;

@@ -13,7 +13,8 @@
   logic        pd, preset, en, inj_en, restart, lock, lol;
   logic [1:0]  nsel_core, icp;
   logic [5:0]  coarse;
-  logic [19:0] trim;
+  logic [31:0] trim;
+  logic        trim_fast;
 
   onefold_logic dut (.*);
 

@@ -99,7 +99,7 @@ class DriftLoop(DecayLoop):
         if math.isnan(cycle.error_s):
             return cycle
         vctrl = (self.vctrl_mid + self.per_degree * (self.temp_c() - self.reference)
-                 - self.per_trim * (controls.trim - 32))
+                 - self.per_trim * (controls.trim - 16))
         return Cycle(fb_times=cycle.fb_times, early=cycle.early, outw=cycle.outw, vhi=vctrl > self.vhi,
                      vlo=vctrl < self.vlo, error_s=cycle.error_s, vctrl=vctrl)
 

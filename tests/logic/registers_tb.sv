@@ -12,13 +12,9 @@ module registers_tb;
   endtask
 
   function automatic bit trim_lines_match(input int code);
-    int sum = 0;
-    bit match = 1'b1;
-    for (int s = 0; s < 4; s++) begin
-      sum += int'(trim[5*s +: 5]);
-      if (int'(trim[5*s +: 5]) != (code + s) / 4) match = 1'b0;
-    end
-    return match && sum == code;
+    for (int unit = 0; unit < 32; unit++)
+      if (trim[unit] !== (unit < code)) return 1'b0;
+    return 1'b1;
   endfunction
 
   initial begin
@@ -28,11 +24,11 @@ module registers_tb;
     expect_reg(3'd0, 8'h07, "CTRL");
     expect_reg(3'd2, 8'h00, "LOL");
     expect_reg(3'd3, 8'd32, "COARSE");
-    expect_reg(3'd4, 8'd32, "TRIM");
+    expect_reg(3'd4, 8'd16, "TRIM");
     expect_reg(3'd5, 8'd2, "ICP");
     expect_reg(3'd6, 8'd32, "LOCKCNT");
     expect_reg(3'd7, 8'h00, "address 7");
-    check(trim_lines_match(32) && coarse == 6'd32 && icp == 2'd2, "pins at reset");
+    check(trim_lines_match(16) && trim_fast && coarse == 6'd32 && icp == 2'd2, "pins at reset");
 
     // CTRL
     write_reg(3'd0, 8'hf8);
@@ -51,7 +47,7 @@ module registers_tb;
     write_reg(3'd3, 8'h15);
     write_reg(3'd4, 8'h11);
     expect_reg(3'd3, 8'd32, "COARSE without band_override");
-    expect_reg(3'd4, 8'd32, "TRIM without band_override");
+    expect_reg(3'd4, 8'd16, "TRIM without band_override");
     write_reg(3'd0, 8'h0e);
     write_reg(3'd3, 8'h15);
     write_reg(3'd4, 8'h11);
@@ -61,11 +57,21 @@ module registers_tb;
     check(coarse == 6'h15 && trim_lines_match(17), "band pins follow the registers");
     write_reg(3'd3, 8'hff);
     expect_reg(3'd3, 8'h3f, "COARSE upper bits");
-    for (int code = 0; code < 64; code += 21) begin
+    for (int code = 0; code <= 32; code += 8) begin
       write_reg(3'd4, 8'(code));
       cycles(1);
-      check(trim_lines_match(code), $sformatf("stage codes for trim %0d", code));
+      check(trim_lines_match(code), $sformatf("thermometer lines for trim %0d", code));
     end
+
+    // TRIM PAST THE LAST UNIT
+    write_reg(3'd4, 8'd33);
+    expect_reg(3'd4, 8'd32, "TRIM after a write of 33");
+    expect_reg(3'd0, 8'h8e, "CTRL flags the refused write");
+    write_reg(3'd4, 8'hff);
+    cycles(1);
+    check(trim_lines_match(32), "lines hold after a refused write");
+    write_reg(3'd0, 8'h0e);
+    expect_reg(3'd0, 8'h0e, "CTRL write clears the flag");
 
     // ICP AND LOCKCNT
     write_reg(3'd5, 8'hff);

@@ -15,7 +15,8 @@ module reset_tb;
   logic        pd, preset, en, inj_en, restart, lock, lol;
   logic [1:0]  nsel_core, icp;
   logic [5:0]  coarse;
-  logic [19:0] trim;
+  logic [31:0] trim;
+  logic        trim_fast;
 
   onefold_logic dut (.*);
 
@@ -48,7 +49,8 @@ module reset_tb;
     count_unknown("nsel_core", nsel_core, 2);
     count_unknown("icp", icp, 2);
     count_unknown("coarse", coarse, 6);
-    count_unknown("trim", trim, 20);
+    count_unknown("trim", trim, 32);
+    count_unknown("trim_fast", trim_fast, 1);
     count_unknown("lock", lock, 1);
     count_unknown("lol", lol, 1);
     for (int address = 0; address < 8; address++) begin

@@ -15,7 +15,7 @@ module track_tb;
 
   function automatic int trim_sum();
     int sum = 0;
-    for (int s = 0; s < 4; s++) sum += int'(trim[5*s +: 5]);
+    for (int unit = 0; unit < 32; unit++) sum += int'(trim[unit]);
     return sum;
   endfunction
 
@@ -28,7 +28,7 @@ module track_tb;
   endtask
 
   task automatic ride(input int moves);
-    for (int i = 0; i < moves; i++) wait_move(trim_code(), 300);
+    for (int i = 0; i < moves; i++) wait_move(trim_code(), 4200);
   endtask
 
   initial begin
@@ -36,47 +36,49 @@ module track_tb;
     outw = 1'b0;
     start();
     wait_state(4, 800);
-    check(lock && trim_code() == 32, "locked with trim at mid");
+    check(lock && trim_code() == 16, "locked with trim at mid");
+    cycles(2);
+    check(!trim_fast, "slew cells in use while tracking");
 
     // SHORT HOLD DOES NOT MOVE
     vhi = 1'b1;
     cycles(7);
     vhi = 1'b0;
     cycles(20);
-    check(trim_code() == 32, "seven cycles of vhi leave trim alone");
+    check(trim_code() == 16, "seven cycles of vhi leave trim alone");
 
     // STEP UP AND SPACING
     vhi = 1'b1;
     mark = edges;
-    wait_move(32, 50);
+    wait_move(16, 50);
     first_move = edges;
-    check(trim_code() == 33 && first_move - mark == 8 + SYNC,
+    check(trim_code() == 17 && first_move - mark == 8 + SYNC,
           $sformatf("first step %0d edges after vhi rose, expected %0d", first_move - mark, 8 + SYNC));
-    wait_move(33, 400);
+    wait_move(17, 4200);
     second_move = edges;
-    check(trim_code() == 34 && second_move - first_move == 256,
-          $sformatf("steps %0d edges apart, expected 256", second_move - first_move));
+    check(trim_code() == 18 && second_move - first_move == 4096,
+          $sformatf("steps %0d edges apart, expected 4096", second_move - first_move));
     cycles(2);
-    check(trim_sum() == 34, "stage codes sum to the trim code");
+    check(trim_sum() == 18, "one line a unit of the trim code");
 
     // CLAMP AT THE TOP
     write_reg(3'd0, 8'h0f);
-    write_reg(3'd4, 8'd61);
+    write_reg(3'd4, 8'd30);
     ride(2);
-    check(trim_code() == 63, $sformatf("trim reached %0d", trim_code()));
-    cycles(600);
+    check(trim_code() == 32, $sformatf("trim reached %0d", trim_code()));
+    cycles(4200);
     read_reg(3'd1, value);
-    check(trim_code() == 63 && value[5] && lock, "clamped at 63 with track_limit, still locked");
+    check(trim_code() == 32 && value[5] && lock, "clamped at 32 with track_limit, still locked");
 
     // STEP DOWN AND CLAMP AT ZERO
     vhi = 1'b0;
     vlo = 1'b1;
-    wait_move(63, 300);
+    wait_move(32, 300);
     read_reg(3'd1, value);
-    check(trim_code() == 62 && !value[5], "vlo steps down and clears track_limit");
+    check(trim_code() == 31 && !value[5], "vlo steps down and clears track_limit");
     write_reg(3'd4, 8'd2);
     ride(2);
-    cycles(600);
+    cycles(4200);
     read_reg(3'd1, value);
     check(trim_code() == 0 && value[5] && trim_sum() == 0, "clamped at 0 with track_limit");
 
@@ -84,7 +86,7 @@ module track_tb;
     vlo = 1'b0;
     vhi = 1'b1;
     write_reg(3'd0, 8'h0d);
-    cycles(600);
+    cycles(4200);
     check(trim_code() == 0, "no step with track_en clear");
     write_reg(3'd0, 8'h05);
 
@@ -93,7 +95,7 @@ module track_tb;
     outw = 1'b1;
     wait_state(2, 50);
     cycles(2);
-    check(trim_code() == 32, "trim back at mid in SEARCH");
+    check(trim_code() == 16 && trim_fast, "trim back at mid in SEARCH, slew bypassed");
 
     finish();
   end
