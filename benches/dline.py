@@ -1,3 +1,4 @@
+import argparse
 import csv
 import math
 import os
@@ -15,9 +16,13 @@ VCTRL_HIGH = 0.45
 VCTRL_MID = 0.35
 SENS_STEP = 0.05                      # vctrl offset either side of mid for the sensitivity
 CODES = 64
-TRIM_MID = 32
-TRIM_POINTS = [0, 1, 2, 3, 4, 31, 32, 33, 62, 63]
+UNITS = 32
+TRIM_MID = 16
+TRIM_ENDS = (0, UNITS)
+GATE_LEVELS = 9                       # gate voltages of the moving unit, 0 to vdd
 TARGETS_GHZ = {3: 3.0, 4: 4.0, 5: 5.0}
+WIRE = 0.15e-15                       # default wire load of a net
+T_REF = 4e-9
 
 PILOT_CODES = [0, 32, 63]
 FIRST_PERIOD_GUESS = 250e-12
@@ -40,7 +45,7 @@ SETTLE = 0.5
 CODE_SETTLE = 1.0                     # after a change of coarse code in the trim run
 START_SETTLE = 1.5                    # after the kick at time zero
 GUESS_MARGIN = {'bands': 1.04, 'trim': 1.02}    # headroom on interpolated periods, 1.5 % short at worst
-TRIM_SLOPE = 0.0022                   # largest relative period growth per trim unit below mid
+TRIM_SLOPE = 0.075                    # largest relative period growth per trim unit below mid (ff, 102 % at 0)
 HIGH_SHARE = 0.6                      # bound on the share of a period between unlike crossings (0.54 seen)
 
 # Largest time step. Longer steps stall the mux with timestep too small on its select node: 4 ps at
@@ -161,30 +166,75 @@ def nearest_code(bands, target):
 
 # TRIM
 
-def stage_codes(trim):
-    # Each unit goes to one stage in turn, the last stage first
-    return [(trim + stage) // 4 for stage in range(4)]
+def trim_levels(trim, vdd, partial=0.0):
+    """Gate levels of the 32 units at one trim code, unit TRIM (the next to turn on) held at PARTIAL."""
+    if not 0 <= trim <= UNITS:
+        raise MeasurementError(f'trim code {trim} outside 0 to {UNITS}')
+    levels = {unit: vdd if unit < trim else 0.0 for unit in range(UNITS)}
+    if partial and trim < UNITS:
+        levels[trim] = partial
+    return levels
 
 
-def trim_step_max_pct(periods):
-    """Largest relative period change between adjacent trim codes present in periods (trim -> s)."""
-    codes = sorted(periods)
-    for code in codes:
-        if not (math.isfinite(periods[code]) and periods[code] > 0):
-            raise MeasurementError(f'trim {code}: invalid period')
-    pairs = [(a, b) for a, b in zip(codes, codes[1:]) if b == a + 1]
-    if not pairs:
-        raise MeasurementError('no adjacent trim codes')
-    return max(abs(periods[b] - periods[a]) / min(periods[a], periods[b]) * 100.0 for a, b in pairs)
+def gate_levels(vdd, count=GATE_LEVELS):
+    return [vdd * index / (count - 1) for index in range(count)]
 
 
 def trim_range_pct(periods):
-    for code in (0, 63, TRIM_MID):
+    """Halves of the trim range, code 32 and code 0 against mid, as shares of the period at mid."""
+    for code in (*TRIM_ENDS, TRIM_MID):
         if code not in periods or not (math.isfinite(periods[code]) and periods[code] > 0):
             raise MeasurementError(f'trim {code}: period missing')
-    if periods[0] <= periods[63]:
+    mid = periods[TRIM_MID]
+    if not periods[TRIM_ENDS[0]] > mid > periods[TRIM_ENDS[1]]:
         raise MeasurementError('trim does not speed the ring up')
-    return (periods[0] - periods[63]) / periods[TRIM_MID] * 100.0
+    return (mid - periods[TRIM_ENDS[1]]) / mid * 100.0, (periods[TRIM_ENDS[0]] - mid) / mid * 100.0
+
+
+def gate_ratios(levels, periods):
+    """Period over the period with the moving unit off, along its gate voltage."""
+    levels = np.asarray(levels, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if levels.ndim != 1 or levels.shape != periods.shape or len(levels) < 2:
+        raise MeasurementError('gate sweep: one period per gate level, at least two')
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)) or np.any(np.diff(levels) <= 0):
+        raise MeasurementError('gate sweep: invalid periods or gate levels')
+    if levels[0] != 0:
+        raise MeasurementError('gate sweep must start with the unit off')
+    ratios = periods / periods[0]
+    if ratios[-1] >= 1:
+        raise MeasurementError('gate sweep: the unit does not speed the ring up')
+    return ratios
+
+
+def slew_figures(levels, ratios, time, gate, rising=True, t_ref=T_REF):
+    """Period change along a slewed gate: 10 to 90 % time and 99 % time in reference periods, and the
+    largest change within one reference period in % of the period.
+
+    time starts at the line step, and gate is the unit gate voltage after it."""
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if len(time) < 2 or time.shape != gate.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError('slew: gate waveform missing or garbled')
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(gate))):
+        raise MeasurementError('slew: non-finite gate samples')
+    grid = np.arange(0.0, time[-1], t_ref / 8)
+    ratio = np.interp(np.interp(grid, time, gate), levels, ratios)
+    start, end = (ratios[0], ratios[-1]) if rising else (ratios[-1], ratios[0])
+    share = (ratio - start) / (end - start)
+    if share[-1] < 0.99:
+        raise MeasurementError(f'slew: the period change reached only {share[-1] * 100:.1f} % by '
+                               f'{time[-1] * 1e6:.2f} us')
+
+    def reach(level):
+        index = int(np.argmax(share >= level))
+        if index == 0:
+            return grid[0]
+        low, high = share[index - 1], share[index]
+        return grid[index - 1] + (level - low) / (high - low) * (grid[index] - grid[index - 1])
+
+    step = np.max(np.abs(ratio[8:] - ratio[:-8])) / min(ratios) * 100.0
+    return (reach(0.9) - reach(0.1)) / t_ref, reach(0.99) / t_ref, step
 
 
 def fine_sensitivity(period_low, period_mid, period_high, step):
@@ -218,14 +268,6 @@ def input_gates(netlist, cell, pins, names, ties):
             + [' '.join(words) for words in devices.values()] + wires + [f'.ends {cell}_in'])
 
 
-def trim_levels(trim, vdd):
-    levels = {}
-    for stage, code in enumerate(stage_codes(trim)):
-        for bit in range(5):
-            levels[5 * stage + bit] = vdd if code >> bit & 1 else 0.0
-    return levels
-
-
 def pwl(values, starts, edge=EDGE):
     # A control that never moves is a plain DC source, which alter can then set between runs
     if all(value == values[0] for value in values):
@@ -239,11 +281,16 @@ def pwl(values, starts, edge=EDGE):
     return 'pwl(' + ' '.join(points) + ')'
 
 
-def circuit(title, segments, starts, corner):
-    """The ring and its loads, with each control held at segments[k] (code, vctrl, trim) from starts[k]."""
+def segment_levels(segment, vdd):
+    return trim_levels(segment[2], vdd, segment[3] if len(segment) > 3 else 0.0)
+
+
+def circuit(title, segments, starts, corner, wire_scale=1.0):
+    """The ring and its loads, each control held at segments[k] (code, vctrl, trim[, partial]) from starts[k]."""
     vdd = corner.vdd
     coarse = ' '.join(f'coarse{bit}' for bit in range(5, -1, -1))
-    trim = ' '.join(f'trim{bit}' for bit in range(19, -1, -1))
+    gates = ' '.join(f'gate{unit}' for unit in reversed(range(UNITS)))
+    wire = f'wire={WIRE * wire_scale:.4g}'
     netlist = Path(corner.netlist).read_text()
     lines = [title,
              *corner.includes(),
@@ -257,13 +304,13 @@ def circuit(title, segments, starts, corner):
     for bit in range(6):
         lines.append(f'vcoarse{bit} coarse{bit} 0 '
                      + pwl([vdd if segment[0] >> bit & 1 else 0.0 for segment in segments], starts))
-    levels = [trim_levels(segment[2], vdd) for segment in segments]
-    for bit in range(20):
-        lines.append(f'vtrim{bit} trim{bit} 0 ' + pwl([level[bit] for level in levels], starts))
+    levels = [segment_levels(segment, vdd) for segment in segments]
+    for unit in range(UNITS):
+        lines.append(f'vgate{unit} gate{unit} 0 ' + pwl([level[unit] for level in levels], starts))
     lines += ['',
               '* RING',
-              'xmux vdd 0 ring 0 0 muxout mux',
-              f'xdline vdd 0 muxout vctrl {coarse} {trim} tap ring dline',
+              f'xmux vdd 0 ring 0 0 muxout mux {wire}',
+              f'xdline vdd 0 muxout vctrl {coarse} {gates} tap ring dline {wire}',
               '',
               '* LOADS',
               'xoutbuf vdd 0 ring spine outbuf',
@@ -275,6 +322,34 @@ def circuit(title, segments, starts, corner):
               '.ic v(ring)=0 v(muxout)={vdd}',
               '.options method=trap']
     return lines
+
+
+def trimdrv_deck(corner, folder, name, unit=TRIM_MID, rise=24e-6, fall=24e-6, step=20e-9):
+    """One slew cell of trimdrv with fast low, its line stepped up at zero and back down after RISE.
+
+    The unit device hangs on the gate as its load. The other lines are held low."""
+    vdd = corner.vdd
+    lines = [f'{name}', *corner.includes(), '',
+             f'vdd vdd 0 {vdd}', 'vfast fast 0 0',
+             f'vline line{unit} 0 pwl(0 0 1n {vdd:.4g} {rise * 1e9:.6g}n {vdd:.4g} {rise * 1e9 + 1:.6g}n 0)']
+    lines += [f'vline{other} line{other} 0 0' for other in range(UNITS) if other != unit]
+    lines += ['xtrimdrv vdd 0 fast ' + ' '.join(f'line{index}' for index in reversed(range(UNITS))) + ' '
+              + ' '.join(f'gate{index}' for index in reversed(range(UNITS))) + ' trimdrv',
+              f'Nmunit 0 gate{unit} 0 0 nmos_slvt l=400n nfin=3',
+              '', '.control', f'save v(gate{unit})', f'tran {step:g} {rise + fall:.6g} 0 {step:g}',
+              f'write {folder}/{name}.raw v(gate{unit})', 'quit', '.endc', '.end']
+    return '\n'.join(lines) + '\n', rise
+
+
+def slew_waves(time, gate, switch):
+    """The rising and the falling gate waveform, each timed from its own line step."""
+    time = np.asarray(time, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    if len(time) < 2 or time.shape != gate.shape or time[-1] <= switch:
+        raise MeasurementError('slew: gate waveform missing or shorter than its steps')
+    up = time < switch
+    down = time > switch
+    return (time[up], gate[up]), (time[down] - switch, gate[down])
 
 
 def pilot_runs():
@@ -297,11 +372,11 @@ def pilot_runs():
     return runs
 
 
-def pilot_deck(runs, corner):
+def pilot_deck(runs, corner, wire_scale=1.0):
     """Separate short runs in one ngspice process, each stopped soon after the periods it measures."""
     vdd = corner.vdd
     tmax = step_of(corner)
-    lines = circuit('dline pilot bands', [runs[0][1:4]], [0.0], corner)
+    lines = circuit('dline pilot bands', [runs[0][1:4]], [0.0], corner, wire_scale)
     lines += ['', '.control', 'save ring']
 
     # The first rising crossing comes within a fraction of a period of the kick
@@ -309,7 +384,7 @@ def pilot_deck(runs, corner):
     for name, code, vctrl, trim_code, guess in runs:
         lines.append(f'* {name}')
         lines += [f'alter vcoarse{bit} dc={vdd if code >> bit & 1 else 0}' for bit in range(6)]
-        lines += [f'alter vtrim{bit} dc={level}' for bit, level in trim_levels(trim_code, vdd).items()]
+        lines += [f'alter vgate{unit} dc={level}' for unit, level in trim_levels(trim_code, vdd).items()]
         lines.append(f'alter vctrl dc={vctrl}')
         lines += [f'let stop = {cycles * MARGIN:.4g} * ({guess})',
                   f'tran 1p $&stop 0 {tmax * 1e12:g}p uic',
@@ -326,9 +401,9 @@ def step_of(corner):
     return TMAX.get(corner.process, TMAX_DEFAULT)
 
 
-def sweep_deck(title, segments, durations, corner, name, tmax):
+def sweep_deck(title, segments, durations, corner, name, tmax, wire_scale=1.0):
     starts = np.round(np.concatenate([[0.0], np.cumsum(durations)[:-1]]) * 1e12) * 1e-12
-    lines = circuit(title, segments, starts, corner)
+    lines = circuit(title, segments, starts, corner, wire_scale)
     lines += ['', '.control', 'save ring', f'tran 1p {sum(durations):.6g} 0 {tmax * 1e12:g}p uic',
               f'write {corner.folder}/{name}.raw v(ring)', 'quit', '.endc', '.end']
     return '\n'.join(lines) + '\n', starts
@@ -372,7 +447,7 @@ def band_groups(expected, corner):
     return [(step, 'bands' if step == fine else 'bands_slow', indices) for step, indices in sorted(groups.items())]
 
 
-def measure_bands(directory, segments, expected, corner, level):
+def measure_bands(directory, segments, expected, corner, level, wire_scale=1.0):
     """Every band, up the codes at the low end and back down at the high end, in one run per step."""
     measured = [None] * len(segments)
     for tmax, name, indices in band_groups(expected, corner):
@@ -382,7 +457,7 @@ def measure_bands(directory, segments, expected, corner, level):
         durations = windows(guesses, settles, [BAND_PERIODS] * len(indices), GUESS_MARGIN['bands'],
                             [HIGH_SHARE if flag else 1.0 for flag in either])
         text, starts = sweep_deck('dline coarse bands', [segments[index] for index in indices], durations,
-                                  corner, name, tmax)
+                                  corner, name, tmax, wire_scale)
         runner.run(directory, name, text, raw=False)
         time, values = read_wave(os.path.join(directory, name + '.raw'))
         rising = rising_crossings(time, values, level)
@@ -395,13 +470,18 @@ def measure_bands(directory, segments, expected, corner, level):
 # MAIN
 
 def main():
+    parser = argparse.ArgumentParser(description='Delay line bands, trim and slew')
+    parser.add_argument('--wire-scale', type=float, default=1.0,
+                        help='wire load of the delay line and mux nets, times the default')
+    arguments = parser.parse_args()
+    scale = arguments.wire_scale
     corner = runner.corner()
     directory = str(corner.folder)
     level = corner.vdd / 2
 
     # PILOT
     runs = pilot_runs()
-    runner.run(directory, 'pilot', pilot_deck(runs, corner), raw=False)
+    runner.run(directory, 'pilot', pilot_deck(runs, corner, scale), raw=False)
     pilot = {}
     for name, *_ in runs:
         time, values = read_wave(os.path.join(directory, name + '.raw'))
@@ -416,7 +496,7 @@ def main():
     expected = [float(np.interp(code, PILOT_CODES, [pilot[f'pilot_{point}_{"low" if vctrl == VCTRL_LOW else "high"}']
                                                     for point in PILOT_CODES]))
                 for code, vctrl, _ in segments]
-    measured = measure_bands(directory, segments, expected, corner, level)
+    measured = measure_bands(directory, segments, expected, corner, level, scale)
     found = {(code, vctrl): period for (code, vctrl, _), period in zip(segments, measured)}
     bands = [(code, 1e-9 / found[code, VCTRL_LOW], 1e-9 / found[code, VCTRL_HIGH]) for code in range(CODES)]
     with open(os.path.join(directory, 'bands.csv'), 'w', newline='') as handle:
@@ -426,32 +506,51 @@ def main():
             writer.writerow([code, f'{f_low:.5f}', f'{f_high:.5f}'])
 
     # TRIM AND SENSITIVITY
-    # At the codes nearest 3, 4 and 5 GHz, each guessed from its band and the trim below mid
+    # At the 4 GHz band: unit 16 along its gate, the two trim ends, then vctrl either side of mid
     chosen = {key: nearest_code(bands, target) for key, target in TARGETS_GHZ.items()}
-    segments = [(chosen[key], VCTRL_MID, trim) for key in TARGETS_GHZ for trim in TRIM_POINTS]
-    segments += [(chosen[4], VCTRL_MID + sign * SENS_STEP, TRIM_MID) for sign in (-1, 1)]
-    expected = [trim_guess(period_at(found, code, vctrl), trim) for code, vctrl, trim in segments]
-    settles = [START_SETTLE] + [CODE_SETTLE if code != previous[0] else SETTLE
-                                for (code, _, _), previous in zip(segments[1:], segments)]
+    code = chosen[4]
+    levels = gate_levels(corner.vdd)
+    segments = [(code, VCTRL_MID, TRIM_MID, gate) for gate in levels]
+    segments += [(code, VCTRL_MID, trim, 0.0) for trim in (TRIM_ENDS[1], TRIM_ENDS[0])]
+    segments += [(code, VCTRL_MID + sign * SENS_STEP, TRIM_MID, 0.0) for sign in (-1, 1)]
+    expected = [trim_guess(period_at(found, code, vctrl), trim) for code, vctrl, trim, _ in segments]
+    # A jump of many units moves the period by up to a factor of two, so it settles like a code change
+    settles = [START_SETTLE] + [CODE_SETTLE if abs(segment[2] - previous[2]) > 1 or segment[1] != previous[1]
+                                else SETTLE for segment, previous in zip(segments[1:], segments)]
     periods = [TRIM_PERIODS] * (len(segments) - 2) + [SENS_PERIODS] * 2
     durations = windows(expected, settles, periods, GUESS_MARGIN['trim'])
-    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, corner, 'trim', step_of(corner))
+    text, starts = sweep_deck('dline trim and sensitivity', segments, durations, corner, 'trim', step_of(corner),
+                              scale)
     runner.run(directory, 'trim', text, raw=False)
     measured = sweep_periods(directory, 'trim', starts, durations,
                              [settle * period for settle, period in zip(settles, expected)], periods, level)
+    ratios = gate_ratios(levels, measured[:len(levels)])
+    mid = measured[0]
+    ends = dict(zip(TRIM_ENDS[::-1], measured[len(levels):len(levels) + 2]))
+    up, down = trim_range_pct({TRIM_MID: mid, **ends})
+    sensitivity = fine_sensitivity(measured[-2], mid, measured[-1], SENS_STEP)
 
-    count = len(TRIM_POINTS)
-    trim = {key: dict(zip(TRIM_POINTS, measured[index * count:(index + 1) * count]))
-            for index, key in enumerate(TARGETS_GHZ)}
-    steps = [trim_step_max_pct(trim[key]) for key in TARGETS_GHZ]
-    sensitivity = fine_sensitivity(measured[-2], trim[4][TRIM_MID], measured[-1], SENS_STEP)
+    # SLEW
+    text, switch = trimdrv_deck(corner, directory, 'trimdrv')
+    runner.run(directory, 'trimdrv', text, raw=False)
+    time, gate = read_wave(os.path.join(directory, 'trimdrv.raw'), f'v(gate{TRIM_MID})')
+    rising, falling = slew_waves(time, gate, switch)
+    on = slew_figures(levels, ratios, *rising, rising=True)
+    off = slew_figures(levels, ratios, *falling, rising=False)
 
     print(f'overlap_pct = {band_overlap_pct(bands):.2f}')
     print(f'fmin_ghz = {min(row[1] for row in bands):.4f}')
     print(f'fmax_ghz = {max(row[2] for row in bands):.4f}')
-    print(f'trim_step_max_pct = {max(steps):.4f}')
-    print(f'trim_range_pct = {trim_range_pct(trim[4]):.3f}')
+    print(f'trim_unit_pct = {(1 - ratios[-1]) * 100:.4f}')
+    print(f'trim_range_up_pct = {up:.3f}')
+    print(f'trim_range_down_pct = {down:.3f}')
+    print(f'trim_slew_cycles = {min(on[0], off[0]):.1f}')
+    print(f'trim_slew_on_cycles = {on[0]:.1f}')
+    print(f'trim_slew_off_cycles = {off[0]:.1f}')
+    print(f'trim_settle_cycles = {max(on[1], off[1]):.1f}')
+    print(f'trim_step_max_pct = {max(on[2], off[2]):.5f}')
     print(f'fine_sens_per_v = {sensitivity:.4f}')
+    print('trim gate ratios: ' + ', '.join(f'{gate:.4f} V {ratio:.5f}' for gate, ratio in zip(levels, ratios)))
     for key in TARGETS_GHZ:
         print(f'code_{key}g = {chosen[key]}')
     return 0

@@ -47,7 +47,7 @@ SETTLING_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
 CORE_PINS = (
     ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]
     + [f"coarse{bit}" for bit in reversed(range(6))]
-    + [f"trim{bit}" for bit in reversed(range(20))]
+    + [f"trim{bit}" for bit in reversed(range(32))] + ["trim_fast"]
     + ["clk", "vctrl", "ref_clk", "fb", "early", "outw", "vhi", "vlo"]
 )
 
@@ -70,12 +70,12 @@ def code_levels(prefix, value, width, vdd):
 
 
 def trim_mid():
-    """Stage codes of 8 in all four stages: one bit of each 5-bit group."""
-    return sum(1 << (5 * stage + 3) for stage in range(4))
+    """Units 0 to 15 on, four in each stage."""
+    return (1 << 16) - 1
 
 
 def trim_sum(word):
-    return sum((word >> (5 * stage)) & 0b11111 for stage in range(4))
+    return bin(word).count("1")
 
 
 def deck(setup, coarse, body, ref_delay):
@@ -104,7 +104,9 @@ def deck(setup, coarse, body, ref_delay):
         "vicp0 icp0 0 0",
     ]
     lines += code_levels("coarse", coarse, 6, vdd)
-    lines += code_levels("trim", trim_mid(), 20, vdd)
+    lines += code_levels("trim", trim_mid(), 32, vdd)
+    # The run starts from a preset, as in acquisition, so the slew is bypassed
+    lines.append(f"vtrim_fast trim_fast 0 {vdd}")
     return "\n".join(lines + body + [".end"]) + "\n"
 
 

@@ -36,7 +36,7 @@ class CaptureError(Exception):
 # DECKS
 
 def trim_mid():
-    return sum(1 << (5 * stage + 3) for stage in range(4))
+    return (1 << 16) - 1
 
 
 def levels(prefix, value, width, vdd):
@@ -61,7 +61,7 @@ def deck(corner, n, coarse, body):
     vdd = corner.vdd
     _, nsel1, nsel0 = RATIOS[n]
     coarse_pins = " ".join(f"coarse{bit}" for bit in reversed(range(6)))
-    trim_pins = " ".join(f"trim{bit}" for bit in reversed(range(20)))
+    gate_pins = " ".join(f"gate{unit}" for unit in reversed(range(32)))
     if isinstance(coarse, int):
         coarse_sources = levels("coarse", coarse, 6, vdd)
     else:
@@ -77,7 +77,7 @@ def deck(corner, n, coarse, body):
         f"vnsel1 nsel1 0 {nsel1 * vdd}",
         f"vnsel0 nsel0 0 {nsel0 * vdd}",
         *coarse_sources,
-        *levels("trim", trim_mid(), 20, vdd),
+        *levels("gate", trim_mid(), 32, vdd),
         "",
         "* REFERENCE THROUGH 50 OHM",
         "* The reference buffer's mux and clock branches, without its replica loads",
@@ -92,7 +92,7 @@ def deck(corner, n, coarse, body):
         "",
         "* RING AND COUNTER",
         "xmux vdd 0 ring ref_inj sel mux_out mux",
-        f"xdline vdd 0 mux_out vctrl {coarse_pins} {trim_pins} tap ring dline",
+        f"xdline vdd 0 mux_out vctrl {coarse_pins} {gate_pins} tap ring dline",
         "xcounter vdd 0 ring tap ref_clk nsel1 nsel0 restart inj_en sel fb counter",
         "",
         "* LOADS",

@@ -14,14 +14,15 @@ for _folder in (ROOT, ROOT / "benches"):
     if str(_folder) not in sys.path:
         sys.path.insert(0, str(_folder))
 
+import dline as dline_bench  # noqa: E402
 import measure  # noqa: E402
 import runner  # noqa: E402
 from model.params import T_REF, TRIM_MID, Params, ParamsError  # noqa: E402
 
 STAGES = 4
-STAGE_BITS = 5
+UNITS = 32
 COARSE_BITS = 6
-TRIM_MAX = 63
+TRIM_MAX = 32
 N_DIVIDE = 16
 RING_TARGET = T_REF / N_DIVIDE          # band the trim and charge runs use, 4 GHz
 VCTRL_MID = 0.35
@@ -31,7 +32,7 @@ VCTRL_MID = 0.35
 # of the line through their neighbours at every corner and temperature.
 BAND_CODES = (0, 8, 32, 63)
 BAND_VCTRL = (0.20, 0.275, 0.35, 0.425, 0.50)
-TRIM_CODES = (0, 32, 63)
+TRIM_CODES = (0, 16, 32)
 # The coarse bank is not exactly binary, so a code just below a carry sits off the line through the
 # sampled codes (code 7 at ss and 125 C is 1.6 % slow) however densely the codes are sampled.
 BAND_MISS = 0.02                       # largest miss of the band table against the trim run's period at mid
@@ -109,6 +110,15 @@ class Trim:
     ratio: list
     period_mid: float
     run: str = ""
+    gate_v: list = field(default_factory=list)       # gate of the unit that turns on next, from mid
+    gate_ratio: list = field(default_factory=list)   # period over the period at mid along that gate
+
+
+@dataclass
+class Slew:
+    time: list                         # from a rising line step with fast low, s
+    gate: list                         # unit gate voltage, V
+    run: str = ""
 
 
 @dataclass
@@ -153,18 +163,16 @@ def report(name, value, run):
 # CODES AND SOURCES
 
 def stage_codes(trim):
-    """Stage codes of one trim code, which always sum to it."""
+    """Units on in each stage at one trim code. Unit j sits in stage j mod 4."""
     if not 0 <= trim <= TRIM_MAX:
         raise CharacteriseError(f"trim code {trim} outside 0 to {TRIM_MAX}")
-    return [(trim + stage) // STAGES for stage in range(STAGES)]
+    return [(trim + STAGES - 1 - stage) // STAGES for stage in range(STAGES)]
 
 
-def trim_levels(trim, vdd):
-    levels = {}
-    for stage, code in enumerate(stage_codes(trim)):
-        for bit in range(STAGE_BITS):
-            levels[STAGE_BITS * stage + bit] = vdd if code >> bit & 1 else 0.0
-    return levels
+def trim_levels(trim, vdd, partial=0.0):
+    if not 0 <= trim <= TRIM_MAX:
+        raise CharacteriseError(f"trim code {trim} outside 0 to {TRIM_MAX}")
+    return dline_bench.trim_levels(trim, vdd, partial)
 
 
 def coarse_levels(code, vdd):
@@ -246,19 +254,20 @@ def header(corner, title, temp=None):
 # RING
 
 def ring_circuit(corner, segments, starts, step):
-    """Mux and delay line with their loads, each control held at segments[k] (code, vctrl, trim) from starts[k]."""
+    """Mux and delay line with their loads, each control held at segments[k] (code, vctrl, trim[, partial])
+    from starts[k], partial being the gate of the unit that turns on next."""
     vdd = corner.vdd
     coarse = [coarse_levels(segment[0], vdd) for segment in segments]
-    trims = [trim_levels(segment[2], vdd) for segment in segments]
+    trims = [trim_levels(segment[2], vdd, segment[3] if len(segment) > 3 else 0.0) for segment in segments]
     lines = ["", "* CONTROLS", f"vsupply vdd 0 {vdd}",
              "vvctrl vctrl 0 " + control_pwl([segment[1] for segment in segments], starts, step)]
     lines += [f"vcoarse{bit} coarse{bit} 0 " + control_pwl([level[bit] for level in coarse], starts, step)
               for bit in range(COARSE_BITS)]
-    lines += [f"vtrim{bit} trim{bit} 0 " + control_pwl([level[bit] for level in trims], starts, step)
-              for bit in range(STAGES * STAGE_BITS)]
+    lines += [f"vgate{unit} gate{unit} 0 " + control_pwl([level[unit] for level in trims], starts, step)
+              for unit in range(UNITS)]
     lines += ["", "* RING", "xmux vdd 0 ring 0 0 ring_in mux",
               "xdline vdd 0 ring_in vctrl " + " ".join(f"coarse{bit}" for bit in reversed(range(COARSE_BITS)))
-              + " " + " ".join(f"trim{bit}" for bit in reversed(range(STAGES * STAGE_BITS))) + " tap ring dline"]
+              + " " + " ".join(f"gate{unit}" for unit in reversed(range(UNITS))) + " tap ring dline"]
     lines += ["", *ring_loads()]
     lines += ["", "* A low ring against a high first stage input starts the ring at once",
               f".ic v(ring)=0 v(ring_in)={vdd}"]
@@ -451,7 +460,8 @@ def check_band_miss(result, temp, trims):
 
 
 def trim(corner, coarse=None, vctrl=VCTRL_MID, codes=TRIM_CODES, temp=None, period_guess=None):
-    """Period at each trim code over the period at trim mid, at one band near 4 GHz.
+    """Period at each trim code over the period at trim mid, at one band near 4 GHz, and along the gate of
+    the unit that turns on next from mid, as the delay-line bench measures it.
 
     period_guess is the period expected at trim mid; without a coarse code a pilot run finds both."""
     codes = sorted(int(code) for code in codes)
@@ -461,12 +471,22 @@ def trim(corner, coarse=None, vctrl=VCTRL_MID, codes=TRIM_CODES, temp=None, peri
     if coarse is None:
         coarse = code_for(guide, RING_TARGET, vctrl)
     guess = period_guess or (RING_TARGET if guide is None else guess_period(guide, coarse, vctrl))
-    # Trim 0 is the slowest, some 5 % slower than mid, so every segment is sized from it.
-    segments = [(coarse, vctrl, code) for code in codes]
+    # Mid along the moving unit's gate first, then the other codes from the fastest down. Trim 0 runs up
+    # to twice the period at mid, so each segment is sized from its own code.
+    levels = dline_bench.gate_levels(corner.vdd)
+    others = sorted((code for code in codes if code != TRIM_MID), reverse=True)
+    segments = [(coarse, vctrl, TRIM_MID, gate) for gate in levels] + [(coarse, vctrl, code) for code in others]
+    guesses = [guess * 1.1 * (1 + dline_bench.TRIM_SLOPE * max(TRIM_MID - segment[2], 0)) for segment in segments]
     name = "trim"
-    measured = run_segments(corner, name, "ring trim", temp, segments, [guess * 1.1] * len(segments),
-                            TRIM_PERIODS)
-    mid = measured[codes.index(TRIM_MID)]
+    measured = run_segments(corner, name, "ring trim", temp, segments, guesses, TRIM_PERIODS)
+    try:
+        gate_ratio = dline_bench.gate_ratios(levels, measured[:len(levels)])
+    except dline_bench.MeasurementError as error:
+        raise CharacteriseError(str(error)) from None
+    found = dict(zip(others, measured[len(levels):]))
+    found[TRIM_MID] = measured[0]
+    mid = measured[0]
+    measured = [found[code] for code in codes]
     ratios = [float(period / mid) for period in measured]
     if not ratios[0] > 1 > ratios[-1]:
         raise CharacteriseError("trim does not speed the ring up (ratio at code 0 not above 1, "
@@ -474,7 +494,28 @@ def trim(corner, coarse=None, vctrl=VCTRL_MID, codes=TRIM_CODES, temp=None, peri
     if np.any(np.diff(ratios) >= 0):
         raise CharacteriseError("the period does not fall steadily with the trim code")
     return Trim(coarse=coarse, vctrl=vctrl, codes=codes, ratio=ratios, period_mid=float(mid),
-                run=label(corner, name, temp, f"coarse {coarse}, vctrl {vctrl:.3f} V"))
+                run=label(corner, name, temp, f"coarse {coarse}, vctrl {vctrl:.3f} V"),
+                gate_v=[float(level) for level in levels], gate_ratio=[float(ratio) for ratio in gate_ratio])
+
+
+SLEW_POINTS = 121                      # samples of the stored gate waveform
+
+
+def slew(corner):
+    """Gate of one trimdrv cell after a rising line step with fast low, from the step on.
+
+    The fall is the mirror image, because the slew is an ideal R and C."""
+    name = "trimdrv"
+    text, switch = dline_bench.trimdrv_deck(corner, corner.folder, name)
+    runner.run(corner.folder, name, text, raw=False)
+    try:
+        time_axis, gate = dline_bench.read_wave(str(Path(corner.folder) / f"{name}.raw"), f"v(gate{TRIM_MID})")
+        (rise_time, rise_gate), _ = dline_bench.slew_waves(time_axis, gate, switch)
+    except dline_bench.MeasurementError as error:
+        raise CharacteriseError(str(error)) from None
+    grid = np.linspace(0.0, rise_time[-1], SLEW_POINTS)
+    return Slew(time=[float(value) for value in grid], gate=[float(value) for value in np.interp(grid, rise_time, rise_gate)],
+                run=label(corner, name, None, "one slew cell, fast low"))
 
 
 # PHASE DETECTOR AND PUMP
@@ -577,7 +618,7 @@ def charge_circuit(corner, coarse, vctrl, sources, icp=ICP_DEFAULT):
              # The delay line gets its own copy of vctrl so that its gate kicks stay out of i(vhold).
              f"vdline vdline 0 {vctrl}"]
     lines += [f"vcoarse{bit} coarse{bit} 0 {level}" for bit, level in coarse_levels(coarse, vdd).items()]
-    lines += [f"vtrim{bit} trim{bit} 0 {level}" for bit, level in trim_levels(TRIM_MID, vdd).items()]
+    lines += [f"vgate{unit} gate{unit} 0 {level}" for unit, level in trim_levels(TRIM_MID, vdd).items()]
     # A 50 ohm source on a 20 fF route makes a 1 ps node that stalled these runs. Kit inverters
     # drive the reference instead, and the error is read at ref_pfd anyway.
     lines += ["", "* REFERENCE", f"vref ref_src 0 {sources['ref']}",
@@ -1106,6 +1147,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     print(f"band near 4 GHz at {corner.temp:g} C: coarse {coarse}, free-running lock at vctrl {vlock:.4f} V")
     trims = parts.get("trim") or timed("trim", lambda: trim(corner, coarse, vlock, period_guess=RING_TARGET))
     band_miss = check_band_miss(ring, corner.temp, trims)
+    drive = parts.get("slew") or timed("slew", lambda: slew(corner))
     capture, capture_run = parts.get("capture") or timed(
         "capture", lambda: borrowed(corner, "capture", CAPTURE_FIELDS, allow_fallback))
     # The charge run opens sel where the counter places it.
@@ -1116,7 +1158,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     vmon, vmon_run = parts.get("vmon") or timed("vmon", lambda: vmon_levels(corner))
 
     runs["band_period"] = "; ".join(ring.runs[temp] for temp in ring.temps)
-    runs.update({"trim_ratio": trims.run, "pfd_charge": pfd.run, "pin_offset_s": pfd.run,
+    runs.update({"trim_ratio": trims.run, "trim_gate_ratio": trims.run, "slew_gate_v": drive.run, "pfd_charge": pfd.run, "pin_offset_s": pfd.run,
                  "outw_window_s": pfd.run, "outw_centre_s": pfd.run, "icp_a": currents.run, "leak_a": currents.run,
                  "c_loop": f"netlist lf {' + '.join(capacitors)} x cscale {corner.params.get('cscale', 1.0):g}"})
     runs.update({name: capture_run for name in CAPTURE_FIELDS})
@@ -1127,6 +1169,8 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     result = Params(corner=corner.name, vdd=corner.vdd, temp_c=corner.temp,
                     band_codes=list(ring.codes), band_temps_c=list(ring.temps), band_vctrl=list(ring.vctrl),
                     band_period=ring.period, trim_codes=list(trims.codes), trim_ratio=list(trims.ratio),
+                    trim_gate_v=list(trims.gate_v), trim_gate_ratio=list(trims.gate_ratio),
+                    slew_time_s=list(drive.time), slew_gate_v=list(drive.gate),
                     pfd_error=list(pfd.error), pfd_charge=list(pfd.charge), c_loop=c_loop, leak_a=currents.leak_a,
                     icp_a=list(currents.icp_a), outw_window_s=pfd.outw_window_s, pin_offset_s=pfd.pin_offset_s,
                     **capture, **vmon, runs=runs, outw_centre_s=(pfd.outw_low_s + pfd.outw_high_s) / 2)
@@ -1134,6 +1178,8 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     # FIGURES
     print("trim ratio (" + trims.run + "): " + ", ".join(f"{code}: {ratio:.5f}"
                                                           for code, ratio in zip(trims.codes, trims.ratio)))
+    print("trim gate ratio (" + trims.run + "): " + ", ".join(f"{gate:.4f} V: {ratio:.5f}"
+                                                               for gate, ratio in zip(trims.gate_v, trims.gate_ratio)))
     print("pfd charge (" + pfd.run + "): " + ", ".join(f"{error * 1e12:.2f} ps: {charge * 1e15:.4f} fC"
                                                         for error, charge in zip(pfd.error, pfd.charge)))
     figures = [("c_loop_f", c_loop, runs["c_loop"]), ("leak_a", currents.leak_a, currents.run),
@@ -1142,7 +1188,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                ("outw_centre_s", result.outw_centre_s, pfd.run),
                ("ring_edge_s", pfd.ring_edge_s, pfd.run), ("ref_skew_s", pfd.ref_skew_s, pfd.run),
                ("idle_current_a", pfd.leak_a, pfd.run),
-               ("trim_ratio_0", trims.ratio[0], trims.run), ("trim_ratio_63", trims.ratio[-1], trims.run),
+               ("trim_ratio_0", trims.ratio[0], trims.run), ("trim_ratio_32", trims.ratio[-1], trims.run),
                ("band_miss_pct", band_miss * 100, trims.run),
                ("coarse_4g", coarse, runs["band_period"]), ("vctrl_4g_v", vlock, runs["band_period"])]
     figures += [(f"icp_a_{code}", value, currents.run) for code, value in zip(ICP_CODES, currents.icp_a)]

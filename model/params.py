@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 T_REF = 4e-9
-TRIM_MID = 32
+TRIM_MID = 16
 
 
 class ParamsError(Exception):
@@ -55,6 +55,15 @@ class Params:
     outw_centre_s: float = 0.0         # PFD input error midway between the two outw thresholds, s
     capture_error_t: list = field(default_factory=list)   # ring-node error at an injection, in ring periods, ascending
     capture_shift_t: list = field(default_factory=list)   # next count's start less the reference edge, in ring periods
+
+    # TRIM MOVE
+    # Ratio of the period to the period at TRIM_MID along the gate of the unit that turns on next
+    # (unit TRIM_MID), 1 at gate 0. The slew is the drive's gate after a rising line step with fast
+    # low, from the step on; a falling step mirrors it (vdd less the gate).
+    trim_gate_v: list = field(default_factory=list)      # V, ascending from 0
+    trim_gate_ratio: list = field(default_factory=list)
+    slew_time_s: list = field(default_factory=list)      # s, ascending from 0
+    slew_gate_v: list = field(default_factory=list)      # V
 
     def __post_init__(self):
         self.validate()
@@ -131,6 +140,28 @@ class Params:
                 raise ParamsError("capture_shift_t: one shift per error, at least two")
             if not errors[0] < 0 < errors[-1]:
                 raise ParamsError("capture_error_t: must span both signs")
+        if self.trim_gate_v or self.trim_gate_ratio:
+            gates = ascending("trim_gate_v", self.trim_gate_v)
+            ratios = finite("trim_gate_ratio", self.trim_gate_ratio)
+            if ratios.shape != gates.shape or gates.size < 2:
+                raise ParamsError("trim_gate_ratio: one ratio per gate voltage, at least two")
+            if gates[0] != 0 or gates[-1] > self.vdd * 1.001:
+                raise ParamsError("trim_gate_v: must run from 0 to at most vdd")
+            if abs(ratios[0] - 1) > 1e-9:
+                raise ParamsError("trim_gate_ratio: must be 1 at gate 0 (the period at TRIM_MID)")
+            if not 0 < ratios[-1] < 1:
+                raise ParamsError("trim_gate_ratio: the unit must speed the ring up (last ratio in (0, 1))")
+        if self.slew_time_s or self.slew_gate_v:
+            times = ascending("slew_time_s", self.slew_time_s)
+            gate = finite("slew_gate_v", self.slew_gate_v)
+            if gate.shape != times.shape or times.size < 2:
+                raise ParamsError("slew_gate_v: one voltage per time, at least two")
+            if times[0] != 0:
+                raise ParamsError("slew_time_s: must start at the line step (0)")
+            if np.any(gate < -0.05 * self.vdd) or np.any(gate > 1.05 * self.vdd):
+                raise ParamsError("slew_gate_v: outside 0 to vdd")
+            if not gate[-1] > gate[0]:
+                raise ParamsError("slew_gate_v: must rise after a rising line step")
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")

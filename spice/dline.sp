@@ -1,4 +1,4 @@
-.subckt dline vdd vss in vctrl coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 trim19 trim18 trim17 trim16 trim15 trim14 trim13 trim12 trim11 trim10 trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 tap out wire=0.15f
+.subckt dline vdd vss in vctrl coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 gate31 gate30 gate29 gate28 gate27 gate26 gate25 gate24 gate23 gate22 gate21 gate20 gate19 gate18 gate17 gate16 gate15 gate14 gate13 gate12 gate11 gate10 gate9 gate8 gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0 tap out wire=0.15f
 
 * COARSE COMPLEMENTS
 Mcbp5 coarseb5 coarse5 vdd vdd pmos_rvt l=20n nfin=2
@@ -21,21 +21,28 @@ cw_coarseb1 coarseb1 vss {wire*cscale}
 cw_coarseb0 coarseb0 vss {wire*cscale}
 
 * STAGE 1
-* Twice the minimum length for lower flicker noise, sized so the fastest code reaches 5.5 GHz at ss
+* Twice the minimum length for lower flicker noise, sized so the fastest code reaches 5 GHz at ss
 Mp1 tap in vdd vdd pmos_rvt l=40n nfin=16
 Mn1 tap in foot1 vss nmos_rvt l=40n nfin=16
-* Only the falling edge is starved. The base device carries most of the foot current so the
-* sensitivity to vctrl stays near 0.8 /V at every corner.
-Mbase1 foot1 vdd vss vss nmos_rvt l=40n nfin=6
-Mfine1 foot1 vctrl vss vss nmos_slvt l=40n nfin=7
-* Trim units are long devices so that one unit moves the period by less than 0.25 %
-Mtrim1_0 foot1 trim0 vss vss nmos_rvt l=800n nfin=1
-Mtrim1_1 foot1 trim1 vss vss nmos_rvt l=800n nfin=2
-Mtrim1_2 foot1 trim2 vss vss nmos_rvt l=800n nfin=4
-Mtrim1_3 foot1 trim3 vss vss nmos_rvt l=800n nfin=8
-Mtrim1_4 foot1 trim4 vss vss nmos_rvt l=800n nfin=16
-* Fixed load holds the fastest band near 5.8 GHz at ss and keeps the family near 4.6:1
-cf1 tap vss {0.8f*cscale}
+* Only the falling edge is starved, and the foot is kept weak so that it sets most of the fall.
+* At mid trim the units carry about half the foot current. That puts the vctrl sensitivity near
+* 0.8 /V and lets 16 units move the period by about 20 % either way, more than the ring drifts
+* from -40 to 125 C. The single base fin keeps code 0 running at the low end of vctrl.
+Mbase1 foot1 vdd vss vss nmos_rvt l=40n nfin=1
+Mfine1 foot1 vctrl vss vss nmos_slvt l=40n nfin=3
+* Trim units are equal long slvt devices, one gate each, so every move switches one unit.
+* Unit j sits in stage j mod 4. The low threshold spreads the unit's effect over most of the
+* gate swing, so a slewed gate changes the period about as slowly falling as rising.
+Mtrim1_0 foot1 gate0 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_1 foot1 gate4 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_2 foot1 gate8 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_3 foot1 gate12 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_4 foot1 gate16 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_5 foot1 gate20 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_6 foot1 gate24 vss vss nmos_slvt l=400n nfin=3
+Mtrim1_7 foot1 gate28 vss vss nmos_slvt l=400n nfin=3
+* Fixed load kept small, because the weaker foot already slows the fastest band at ss
+cf1 tap vss {0.3f*cscale}
 * Bank of six binary bits. Each capacitor is one binary weight less the wire and switch load of its
 * own node. An unused capacitor is parked at ground because a floating bank node stops the
 * operating point from converging at ff.
@@ -75,14 +82,17 @@ cw_bank1_0 bank1_0 vss {wire*cscale}
 * STAGE 2
 Mp2 stage2 tap vdd vdd pmos_rvt l=40n nfin=16
 Mn2 stage2 tap foot2 vss nmos_rvt l=40n nfin=16
-Mbase2 foot2 vdd vss vss nmos_rvt l=40n nfin=6
-Mfine2 foot2 vctrl vss vss nmos_slvt l=40n nfin=7
-Mtrim2_0 foot2 trim5 vss vss nmos_rvt l=800n nfin=1
-Mtrim2_1 foot2 trim6 vss vss nmos_rvt l=800n nfin=2
-Mtrim2_2 foot2 trim7 vss vss nmos_rvt l=800n nfin=4
-Mtrim2_3 foot2 trim8 vss vss nmos_rvt l=800n nfin=8
-Mtrim2_4 foot2 trim9 vss vss nmos_rvt l=800n nfin=16
-cf2 stage2 vss {0.8f*cscale}
+Mbase2 foot2 vdd vss vss nmos_rvt l=40n nfin=1
+Mfine2 foot2 vctrl vss vss nmos_slvt l=40n nfin=3
+Mtrim2_0 foot2 gate1 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_1 foot2 gate5 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_2 foot2 gate9 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_3 foot2 gate13 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_4 foot2 gate17 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_5 foot2 gate21 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_6 foot2 gate25 vss vss nmos_slvt l=400n nfin=3
+Mtrim2_7 foot2 gate29 vss vss nmos_slvt l=400n nfin=3
+cf2 stage2 vss {0.3f*cscale}
 Mbn2_5 stage2 coarse5 bank2_5 vss nmos_rvt l=20n nfin=24
 Mbp2_5 stage2 coarseb5 bank2_5 vdd pmos_rvt l=20n nfin=24
 Mpark2_5 bank2_5 coarseb5 vss vss nmos_rvt l=20n nfin=1
@@ -119,14 +129,17 @@ cw_bank2_0 bank2_0 vss {wire*cscale}
 * STAGE 3
 Mp3 stage3 stage2 vdd vdd pmos_rvt l=40n nfin=16
 Mn3 stage3 stage2 foot3 vss nmos_rvt l=40n nfin=16
-Mbase3 foot3 vdd vss vss nmos_rvt l=40n nfin=6
-Mfine3 foot3 vctrl vss vss nmos_slvt l=40n nfin=7
-Mtrim3_0 foot3 trim10 vss vss nmos_rvt l=800n nfin=1
-Mtrim3_1 foot3 trim11 vss vss nmos_rvt l=800n nfin=2
-Mtrim3_2 foot3 trim12 vss vss nmos_rvt l=800n nfin=4
-Mtrim3_3 foot3 trim13 vss vss nmos_rvt l=800n nfin=8
-Mtrim3_4 foot3 trim14 vss vss nmos_rvt l=800n nfin=16
-cf3 stage3 vss {0.8f*cscale}
+Mbase3 foot3 vdd vss vss nmos_rvt l=40n nfin=1
+Mfine3 foot3 vctrl vss vss nmos_slvt l=40n nfin=3
+Mtrim3_0 foot3 gate2 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_1 foot3 gate6 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_2 foot3 gate10 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_3 foot3 gate14 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_4 foot3 gate18 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_5 foot3 gate22 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_6 foot3 gate26 vss vss nmos_slvt l=400n nfin=3
+Mtrim3_7 foot3 gate30 vss vss nmos_slvt l=400n nfin=3
+cf3 stage3 vss {0.3f*cscale}
 Mbn3_5 stage3 coarse5 bank3_5 vss nmos_rvt l=20n nfin=24
 Mbp3_5 stage3 coarseb5 bank3_5 vdd pmos_rvt l=20n nfin=24
 Mpark3_5 bank3_5 coarseb5 vss vss nmos_rvt l=20n nfin=1
@@ -163,14 +176,17 @@ cw_bank3_0 bank3_0 vss {wire*cscale}
 * STAGE 4
 Mp4 out stage3 vdd vdd pmos_rvt l=40n nfin=16
 Mn4 out stage3 foot4 vss nmos_rvt l=40n nfin=16
-Mbase4 foot4 vdd vss vss nmos_rvt l=40n nfin=6
-Mfine4 foot4 vctrl vss vss nmos_slvt l=40n nfin=7
-Mtrim4_0 foot4 trim15 vss vss nmos_rvt l=800n nfin=1
-Mtrim4_1 foot4 trim16 vss vss nmos_rvt l=800n nfin=2
-Mtrim4_2 foot4 trim17 vss vss nmos_rvt l=800n nfin=4
-Mtrim4_3 foot4 trim18 vss vss nmos_rvt l=800n nfin=8
-Mtrim4_4 foot4 trim19 vss vss nmos_rvt l=800n nfin=16
-cf4 out vss {0.8f*cscale}
+Mbase4 foot4 vdd vss vss nmos_rvt l=40n nfin=1
+Mfine4 foot4 vctrl vss vss nmos_slvt l=40n nfin=3
+Mtrim4_0 foot4 gate3 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_1 foot4 gate7 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_2 foot4 gate11 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_3 foot4 gate15 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_4 foot4 gate19 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_5 foot4 gate23 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_6 foot4 gate27 vss vss nmos_slvt l=400n nfin=3
+Mtrim4_7 foot4 gate31 vss vss nmos_slvt l=400n nfin=3
+cf4 out vss {0.3f*cscale}
 Mbn4_5 out coarse5 bank4_5 vss nmos_rvt l=20n nfin=24
 Mbp4_5 out coarseb5 bank4_5 vdd pmos_rvt l=20n nfin=24
 Mpark4_5 bank4_5 coarseb5 vss vss nmos_rvt l=20n nfin=1

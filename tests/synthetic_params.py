@@ -35,7 +35,7 @@ def params(**changes):
         corner="synthetic", vdd=0.7, temp_c=25.0,
         band_codes=CODES, band_temps_c=TEMPS, band_vctrl=VCTRL,
         band_period=[[[linear_period(code, v, temp) for v in VCTRL] for code in CODES] for temp in TEMPS],
-        trim_codes=TRIMS, trim_ratio=[1 - TRIM_STEP * (trim - 32) for trim in TRIMS],
+        trim_codes=TRIMS, trim_ratio=[1 - TRIM_STEP * (trim - 32) for trim in TRIMS], trim_mid=32,
         pfd_error=list(errors), pfd_charge=list(GAIN * errors),
         c_loop=C_LOOP, leak_a=0.0, icp_a=[20e-6, 30e-6, 40e-6, 50e-6],
         capture=1.0, sel_rise_t=-0.25, sel_fall_t=0.25, outw_window_s=30e-12, pin_offset_s=0.0,

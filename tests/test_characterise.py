@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import characterise  # noqa: E402
 from model.characterise import CharacteriseError, Plan  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
+import synthetic_params as synthetic  # noqa: E402
 
 VDD = 0.7
 PS = 1e-12
@@ -224,7 +226,7 @@ def test_band_table_refuses_an_inverted_control():
 
 # CODES AND PUMP
 
-@pytest.mark.parametrize("trim", [0, 1, 31, 32, 33, 62, 63])
+@pytest.mark.parametrize("trim", [0, 1, 15, 16, 17, 31, 32])
 def test_stage_codes_sum_to_the_trim_code(trim):
     codes = characterise.stage_codes(trim)
     assert sum(codes) == trim
@@ -480,3 +482,42 @@ def test_vmon_levels_take_the_thresholds_and_no_kick(monkeypatch):
     values, run = characterise.vmon_levels(SimpleNamespace(name="tt"))
     assert values == {"vhi_v": 0.41, "vlo_v": 0.29, "vmon_step_v": 0.0}
     assert run == "vmon_ramp"
+
+
+def test_stage_codes_follow_unit_order():
+    assert characterise.stage_codes(16) == [4, 4, 4, 4]
+    assert characterise.stage_codes(17) == [5, 4, 4, 4]
+    assert characterise.stage_codes(32) == [8, 8, 8, 8]
+
+
+# TRIM MOVE TABLES
+
+def move_fields(**changes):
+    fields = dict(trim_gate_v=[0.0, 0.35, 0.7], trim_gate_ratio=[1.0, 0.995, 0.98],
+                  slew_time_s=[0.0, 1e-6, 2e-6], slew_gate_v=[0.0, 0.44, 0.6])
+    fields.update(changes)
+    return fields
+
+
+def test_move_tables_round_trip(tmp_path):
+    params = synthetic.params(**move_fields())
+    params.save(tmp_path / "params.json")
+    loaded = Params.load(tmp_path / "params.json")
+    assert loaded.trim_gate_ratio == [1.0, 0.995, 0.98]
+    assert loaded.slew_gate_v == [0.0, 0.44, 0.6]
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(trim_gate_ratio=[1.0, 0.98]), "one ratio per gate"),
+    (dict(trim_gate_ratio=[1.01, 0.995, 0.98]), "1 at gate 0"),
+    (dict(trim_gate_ratio=[1.0, 1.0, 1.01]), "speed the ring up"),
+    (dict(trim_gate_v=[0.1, 0.35, 0.7]), "from 0"),
+    (dict(trim_gate_v=[0.0, 0.7, 0.35]), "ascending"),
+    (dict(slew_gate_v=[0.0, "x", 0.6]), "not a regular table"),
+    (dict(slew_time_s=[1e-9, 1e-6, 2e-6]), "line step"),
+    (dict(slew_gate_v=[0.6, 0.44, 0.0]), "must rise"),
+    (dict(slew_gate_v=[0.0, 0.44]), "one voltage per time"),
+])
+def test_garbled_move_tables_fail(changes, message):
+    with pytest.raises(ParamsError, match=message):
+        synthetic.params(**move_fields(**changes))

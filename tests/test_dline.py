@@ -245,9 +245,9 @@ def test_period_at_control_voltage():
 
 def test_trim_guess_covers_the_slow_trims():
     assert dline.trim_guess(250e-12, dline.TRIM_MID) == 250e-12
-    assert dline.trim_guess(250e-12, 63) == 250e-12
-    # trim 0 runs up to 6.8 % slower than mid (ff, 5 GHz code)
-    assert dline.trim_guess(250e-12, 0) >= 250e-12 * 1.068
+    assert dline.trim_guess(250e-12, 32) == 250e-12
+    # trim 0 runs up to 102 % slower than mid (ff, 5 GHz code)
+    assert dline.trim_guess(250e-12, 0) >= 250e-12 * 2.02
     assert dline.trim_guess(250e-12, 1) < dline.trim_guess(250e-12, 0)
 
 
@@ -262,43 +262,95 @@ def test_band_groups_by_step():
 
 # TRIM AND SENSITIVITY
 
-def test_stage_codes():
-    assert dline.stage_codes(32) == [8, 8, 8, 8]
-    assert dline.stage_codes(1) == [0, 0, 0, 1]
-    assert dline.stage_codes(63) == [15, 16, 16, 16]
-    assert all(sum(dline.stage_codes(trim)) == trim for trim in range(64))
+def test_trim_levels_turn_on_units_in_order():
+    levels = dline.trim_levels(17, 0.7)
+    assert sorted(unit for unit, level in levels.items() if level > 0) == list(range(17))
+    assert len(levels) == dline.UNITS
+    # stage j mod 4 holds unit j, so the stages differ by at most one unit
+    counts = [sum(1 for unit in range(17) if unit % 4 == stage) for stage in range(4)]
+    assert counts == [5, 4, 4, 4]
 
 
-def test_trim_levels_bit_order():
-    levels = dline.trim_levels(33, 0.7)
-    # stage 4 holds 9 (bits 15 and 18), the others 8 (bit 3 of their group)
-    high = sorted(bit for bit, level in levels.items() if level > 0)
-    assert high == [3, 8, 13, 15, 18]
-
-
-@pytest.mark.parametrize('where', [1, 30])
-def test_trim_step_largest_either_order(where):
-    periods = {trim: 250e-12 * (1 - 0.002 * trim) for trim in range(0, 40)}
-    # one step of 0.5 % placed early or late
-    periods = {trim: value * (0.995 if trim > where else 1.0) for trim, value in periods.items()}
-    ratio = (1 - 0.002 * where) / (0.995 * (1 - 0.002 * (where + 1)))
-    step = dline.trim_step_max_pct(periods)
-    assert step == pytest.approx((ratio - 1) * 100, rel=1e-6)
-    assert 0.6 < step < 0.8
-
-
-def test_trim_step_skips_gaps():
-    periods = {0: 250e-12, 1: 249.5e-12, 30: 230e-12, 31: 229.6e-12}
-    assert dline.trim_step_max_pct(periods) == pytest.approx(0.5 / 249.5 * 100)
+def test_trim_levels_partial_gate():
+    levels = dline.trim_levels(16, 0.7, 0.35)
+    assert levels[16] == 0.35 and levels[15] == 0.7 and levels[17] == 0.0
+    assert dline.trim_levels(32, 0.7, 0.35)[31] == 0.7
+    with pytest.raises(MeasurementError, match='outside'):
+        dline.trim_levels(33, 0.7)
 
 
 def test_trim_range():
-    periods = {0: 260e-12, 32: 250e-12, 63: 240e-12}
-    assert dline.trim_range_pct(periods) == pytest.approx(8.0)
+    up, down = dline.trim_range_pct({0: 400e-12, 16: 250e-12, 32: 200e-12})
+    assert up == pytest.approx(20.0)
+    assert down == pytest.approx(60.0)
     with pytest.raises(MeasurementError, match='speed'):
-        dline.trim_range_pct({0: 240e-12, 32: 250e-12, 63: 260e-12})
+        dline.trim_range_pct({0: 240e-12, 16: 250e-12, 32: 260e-12})
     with pytest.raises(MeasurementError, match='missing'):
-        dline.trim_range_pct({0: 260e-12, 63: 240e-12})
+        dline.trim_range_pct({0: 260e-12, 32: 240e-12})
+
+
+# SLEW
+
+LEVELS = [0.7 * index / 8 for index in range(9)]
+RATIOS = [1 - 0.02 * index / 8 for index in range(9)]        # linear in the gate, 2 % in all
+
+
+def rc_wave(tau, stop, rising=True):
+    time = np.linspace(0.0, stop, 20001)
+    gate = 0.7 * (1 - np.exp(-time / tau)) if rising else 0.7 * np.exp(-time / tau)
+    return time, gate
+
+
+@pytest.mark.parametrize('rising', [True, False])
+def test_slew_of_a_linear_unit_is_the_rc_time(rising):
+    tau = 1e-6
+    cycles, settle, step = dline.slew_figures(LEVELS, RATIOS, *rc_wave(tau, 10 * tau, rising), rising=rising)
+    assert cycles == pytest.approx(math.log(9) * tau / dline.T_REF, rel=2e-3)
+    assert settle == pytest.approx(math.log(100) * tau / dline.T_REF, rel=2e-3)
+    # steepest at the start: 2 % times T_REF / tau, over the smallest ratio
+    assert step == pytest.approx(2 * (1 - math.exp(-dline.T_REF / tau)) / 0.98, rel=1e-2)
+
+
+def test_slew_threshold_unit_falls_faster_than_it_rises():
+    ratios = [1.0, 1.0, 1.0, 1.0, 0.996, 0.99, 0.985, 0.982, 0.98]
+    on = dline.slew_figures(LEVELS, ratios, *rc_wave(1e-6, 10e-6, True), rising=True)
+    off = dline.slew_figures(LEVELS, ratios, *rc_wave(1e-6, 10e-6, False), rising=False)
+    assert off[0] < on[0]
+
+
+def test_slew_unfinished_or_garbled_fails():
+    with pytest.raises(MeasurementError, match='only'):
+        dline.slew_figures(LEVELS, RATIOS, *rc_wave(1e-6, 3e-6), rising=True)
+    time, gate = rc_wave(1e-6, 10e-6)
+    with pytest.raises(MeasurementError, match='garbled'):
+        dline.slew_figures(LEVELS, RATIOS, time[::-1], gate, rising=True)
+    with pytest.raises(MeasurementError, match='garbled'):
+        dline.slew_figures(LEVELS, RATIOS, time, gate[:-5], rising=True)
+    with pytest.raises(MeasurementError, match='non-finite'):
+        dline.slew_figures(LEVELS, RATIOS, time, np.where(time > 5e-6, np.nan, gate), rising=True)
+
+
+def test_slew_waves_split_at_the_switch():
+    time = np.linspace(0, 2e-6, 201)
+    gate = np.where(time < 1e-6, time, 2e-6 - time)
+    (up_time, up_gate), (down_time, down_gate) = dline.slew_waves(time, gate, 1e-6)
+    assert up_time[0] == 0 and up_time[-1] < 1e-6
+    assert down_time[0] > 0 and down_time[-1] == pytest.approx(1e-6)
+    with pytest.raises(MeasurementError, match='shorter'):
+        dline.slew_waves(time, gate, 3e-6)
+
+
+def test_gate_ratios():
+    periods = [250e-12 * ratio for ratio in RATIOS]
+    assert dline.gate_ratios(LEVELS, periods) == pytest.approx(RATIOS)
+    with pytest.raises(MeasurementError, match='speed'):
+        dline.gate_ratios(LEVELS, periods[::-1])
+    with pytest.raises(MeasurementError, match='one period'):
+        dline.gate_ratios(LEVELS, periods[:-1])
+    with pytest.raises(MeasurementError, match='invalid'):
+        dline.gate_ratios(LEVELS, [math.nan] + periods[1:])
+    with pytest.raises(MeasurementError, match='unit off'):
+        dline.gate_ratios([0.05] + LEVELS[1:], periods)
 
 
 def test_fine_sensitivity_sign_and_size():

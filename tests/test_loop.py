@@ -308,11 +308,12 @@ def test_period_at_a_voltage():
 
 # CODE LEVELS AND PINS
 
-def test_trim_mid_sets_eight_in_each_stage():
+def test_trim_mid_sets_four_units_in_each_stage():
     word = loop.trim_mid()
     for stage in range(4):
-        assert (word >> (5 * stage)) & 0b11111 == 8
-    assert loop.trim_sum(word) == 32
+        assert sum(word >> unit & 1 for unit in range(stage, 32, 4)) == 4
+    assert loop.trim_sum(word) == 16
+    assert loop.trim_sum(0) == 0
 
 
 def test_code_levels_msb_first():
