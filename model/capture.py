@@ -23,8 +23,11 @@ CYCLES_AFTER = 2                                  # injected edge read this many
 
 # Reference against the ring's own edge, in ring periods. The ends sit T/64 outside the window
 # because the placement comes from the launch, which can differ from an injection by a few ps.
-STEPS = (-9 / 64, -1 / 16, 0.0, 1 / 16, 9 / 64)
+# The early reference comes last, because a ring late by T/8 is pulled past the reference by up to
+# 0.07 T and every later step would inherit that shift.
+STEPS = (9 / 64, 1 / 16, 0.0, -1 / 16, -9 / 64)
 WINDOW = 1 / 8
+REACH_MARGIN = 1 / 128                            # the ends must land this far outside the window
 
 TRACES = ("v(ring)", "v(ref_in)", "v(ref_inj)", "v(sel)", "v(fb)", "v(mux_out)")
 
@@ -194,12 +197,12 @@ def schedule(period, delay, n, steps=STEPS):
     return rises
 
 
-def capture_run(corner, n, code, period, delay):
+def capture_run(corner, n, code, period, delay, steps=STEPS, name=None):
     vdd = corner.vdd
-    rises = schedule(period, delay, n)
+    rises = schedule(period, delay, n, steps)
     stop = rises[-1] + (CYCLES_AFTER + 1.5) * period
     body = controls(corner) + [reference_source(vdd, rises, n * period / 2)]
-    return run_deck(corner, f"capture_n{n}", lambda step: deck(corner, n, code, body + transient(stop, step)))
+    return run_deck(corner, name or f"capture_n{n}", lambda step: deck(corner, n, code, body + transient(stop, step)))
 
 
 # MEASUREMENT
@@ -293,6 +296,19 @@ def shift_curve(result):
     return errors.tolist(), (shifts[::-1] / result.period).tolist()
 
 
+def reaches(result, window=WINDOW + REACH_MARGIN):
+    offsets = result.offsets / result.period
+    return bool(np.min(offsets) <= -window and np.max(offsets) >= window)
+
+
+def placed(steps, result):
+    """Steps for a second run, each moved by the amount its injection missed by in the first."""
+    landed = result.offsets / result.period
+    if len(landed) != len(steps):
+        raise CaptureError(f"{len(landed)} injections for {len(steps)} steps")
+    return tuple(float(2 * step - value) for step, value in zip(steps, landed))
+
+
 def read(raw, vdd, centre=None):
     return analyse(read_raw(raw, list(TRACES)), vdd, centre)
 
@@ -310,6 +326,15 @@ def measure(corner, n=16, code=None):
     period, delay = probe(corner, n, code)
     raw = capture_run(corner, n, code, period, delay)
     result = read(raw, corner.vdd, centre=STEPS.index(0.0))
+
+    # Each injection's shift carries into the next, so the steps can land short of the window's ends.
+    # They are then placed once more, each corrected by its own miss in the first run.
+    if not reaches(result):
+        steps = placed(STEPS, result)
+        print(f"capture_n{n}: steps landed at {', '.join(f'{value:+.4f}' for value in result.offsets / result.period)} T, "
+              f"rerun from {', '.join(f'{value:+.4f}' for value in steps)} T")
+        raw = capture_run(corner, n, code, period, delay, steps, f"capture_n{n}_placed")
+        result = read(raw, corner.vdd, centre=STEPS.index(0.0))
     shares = window_shares(result)
     errors, shifts = shift_curve(result)
     return {
@@ -317,7 +342,7 @@ def measure(corner, n=16, code=None):
         "sel_rise_t": result.sel_rise_t,
         "sel_fall_t": result.sel_fall_t,
         "fb_delay_s": result.fb_delay_s,
-        "run": f"capture_n{n} at {corner.name}, coarse {code}, {1e-9 / result.period:.3f} GHz, schematic",
+        "run": f"{Path(raw).stem} at {corner.name}, coarse {code}, {1e-9 / result.period:.3f} GHz, schematic",
         "capture_min": float(np.min(shares)),
         "capture_max": float(np.max(shares)),
         "reach_early_t": float(np.min(result.offsets) / result.period),

@@ -122,7 +122,7 @@ def test_shift_curve_of_a_known_capture(share):
     errors, shifts = capture.shift_curve(result)
     errors, shifts = np.array(errors) * T, np.array(shifts) * T
     assert np.all(np.diff(errors) > 0)
-    assert np.allclose(errors, -np.array(OFFSETS[::-1]), atol=0.05e-12)
+    assert np.allclose(errors, np.sort(-np.array(OFFSETS)), atol=0.05e-12)
     assert np.allclose(shifts, (1 - share) * errors, atol=0.1e-12)
 
 
@@ -223,3 +223,25 @@ def test_run_that_stalls_at_every_step_fails(monkeypatch, tmp_path):
     with pytest.raises(capture.CaptureError, match="too small"):
         capture.run_deck(SimpleNamespace(folder=tmp_path), "capture_n16", build)
     assert steps == [capture.STEP_TIME, *capture.STALL_STEPS]
+
+
+# PLACEMENT
+
+def landed(offsets_t, period=250e-12):
+    return capture.Injections(offsets=np.array(offsets_t) * period, moves=np.zeros(len(offsets_t)),
+                              shares=np.ones(len(offsets_t) - 1), period=period, sel_rise_t=-0.2, sel_fall_t=0.2,
+                              fb_delay_s=0.0)
+
+
+def test_steps_that_miss_the_window_end_are_placed_again():
+    first = landed([0.14, 0.07, 0.01, -0.05, -0.12])
+    assert not capture.reaches(first)
+    steps = capture.placed(capture.STEPS, first)
+    assert steps == pytest.approx([0.14125, 0.055, -0.01, -0.075, -0.16125])
+    assert capture.reaches(landed([0.14, 0.05, 0.0, -0.06, -0.14]))
+    assert not capture.reaches(landed([0.12, 0.05, 0.0, -0.06, -0.14]))
+
+
+def test_placement_needs_one_injection_a_step():
+    with pytest.raises(capture.CaptureError, match="4 injections for 5 steps"):
+        capture.placed(capture.STEPS, landed([0.14, 0.07, 0.01, -0.05]))
