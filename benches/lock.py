@@ -72,6 +72,24 @@ def lock_figures(records):
     return figures, misses
 
 
+def random_jitter(corner, params):
+    """rj_ps and its sources, with the phase noise by source saved for the plot."""
+    from model import jitter
+
+    inputs = jitter.measure_inputs(corner, params)
+    total, figures, frequency, spectra = jitter.estimate(inputs)
+    print(f"rj estimate from .noise and impulse sensitivity (model), runs {', '.join(inputs.runs)} at "
+          f"{corner.name}, {jitter.BAND_LOW / 1e3:g} kHz to {jitter.BAND_HIGH / 1e6:g} MHz")
+    print(f"rj_ps = {total * 1e12:.4g}")
+    for name, value in figures.items():
+        print(f"rj_{name}_ps = {value * 1e12:.4g}")
+    names = list(spectra)
+    with open(corner.folder / "phase_noise.csv", "w") as stream:
+        stream.write("frequency_hz," + ",".join(f"{name}_s2_per_hz" for name in names) + "\n")
+        for index, value in enumerate(frequency):
+            stream.write(f"{value:.6g}," + ",".join(f"{spectra[name][index]:.6g}" for name in names) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Lock from reset at every N, the RTL with the loop model")
     parser.add_argument("--write-params", metavar="PATH", default=os.environ.get(WRITE_VARIABLE),
@@ -114,6 +132,10 @@ def main():
         print(f"{name} = {value:.6g}")
     for miss in misses:
         print(f"miss: {miss}")
+
+    # RANDOM JITTER
+    if not arguments.params:
+        random_jitter(corner, params)
     if not all(result["passed"] for result in found):
         raise BenchError("the co-simulation did not finish; see cosim/sim.log")
 

@@ -74,6 +74,32 @@ def lock_transient(folder, corner, out):
     figure.savefig(out, dpi=110)
 
 
+def phase_noise(folder, corner, out):
+    rows = read_csv(folder / "phase_noise.csv")
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    sources = [name[:-len("_s2_per_hz")] for name in rows[0] if name.endswith("_s2_per_hz")]
+    # L(f) of the 4 GHz clock from the edge-time PSD, S_phi = (2 pi f0)^2 S_x and L = S_phi / 2
+    carrier = 4e9
+    figure, axes = plt.subplots(figsize=(6, 4))
+    total = np.zeros_like(frequency)
+    for name in sources:
+        psd = np.array([float(row[f"{name}_s2_per_hz"]) for row in rows])
+        total += psd
+        axes.semilogx(frequency, 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(psd, 1e-40) / 2),
+                      linewidth=0.9, label=name)
+    axes.semilogx(frequency, 10 * np.log10((2 * np.pi * carrier) ** 2 * total / 2), color="black",
+                  linewidth=1.2, label="sum")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 4 GHz (dBc/Hz)")
+    axes.set_title(f"Phase noise of the fabric clock by source, {corner}")
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.text(0.01, 0.01, f"made by doc/plots.py from the model bench at {corner} (model, from .noise and "
+                "impulse-sensitivity runs)", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from the bench runs left under build/.")
     parser.add_argument("--config", default="onefold")
@@ -86,6 +112,8 @@ def main():
                   out / f"tuning_{arguments.corner}.png")
     lock_transient(run_folder(arguments.config, "loop", arguments.corner, arguments.whole), arguments.corner,
                    out / f"lock_{arguments.corner}.png")
+    phase_noise(run_folder(arguments.config, "model", arguments.corner, arguments.whole), arguments.corner,
+                out / f"phase_noise_{arguments.corner}.png")
 
 
 if __name__ == "__main__":

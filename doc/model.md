@@ -49,3 +49,35 @@ With inj_en low the ring runs at T and the count wraps every N periods. Every wr
 ## Comparison with the transistor loop
 
 `model_error_pct` normalises both error sequences as (e(k) − e_settled)/(e(0) − e_settled) over the first 20 injections and returns the largest difference in percent. By default e_settled is the mean of the last eight errors, which must follow the first 20. Fewer injections, a missing injection or a start within 0.1 ps of the settled error is an error.
+
+## Random jitter estimate
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the random jitter is estimated from the impulse sensitivity of the ring and from `.noise` runs at frozen bias points (`model/jitter.py`). The model bench makes the runs at every corner, at the band that `band_near` picks for 4 GHz with trim mid and vctrl at the free-running lock point. The figure is the rms time error of the fabric clock's rising edges, integrated over 100 kHz to 125 MHz offset. It is a model figure and is labelled as such in the bench output.
+
+We make four runs:
+
+- `rj_pilot` is the ring as the characterisation builds it, run until it has settled. It gives the period and the phase of each stage node's two crossings. The delay line is swapped for a copy with its two inner stage nodes brought out as ports, so that they can be kicked and held.
+- `rj_kicks` continues the same ring and puts 20 charge kicks of 0.2 fC on it, 0.03 T before and after each crossing of each of the five stage nodes, two periods apart. One least-squares fit of all rising ring edges, with a step at each kick, gives the edge shift per unit charge h(phase) of every node. The first edge after a kick is left out of the fit because it has not settled. A second circuit in the same run drives the reference buffer and a mux in its window state with one reference edge, and the output buffer hangs on the ring node.
+- `rj_ring_noise` holds all five stage nodes with voltage sources at each of the ten crossing instants of a clean cycle. One `.noise` run at each instant reads the sum of the holding currents weighted by h, which is the phase slope at that instant. The white part is averaged over the cycle by the trapezoid rule between crossings.
+- `rj_buffer_noise` holds every node of the reference path (refbuf stages and mux output) and of the output buffer at the instant each node crosses mid-rail, and reads the noise current into that node and its DC current I. A stage adds a timing variance of S_i/2 · t_w / I², where t_w is the node's transition time.
+- `rj_pump_noise` holds vctrl and reads the noise current of pump and bias into it with up and dn off, and with both on for the 40 ps overlap of the PFD reset.
+
+Every `.noise` run uses the sparse solver, since KLU fails in `.noise`, and a separate AC source as its input, since `.noise` needs one. Each spectrum is fitted as white + flicker/f through points at 100 kHz to 1 GHz.
+
+### Transfer to the output
+
+| Source | Error at the output edges | Transfer |
+|---|---|---|
+| ring | accumulates over the cycles since the last injection | cleared at every injection, edge p = 1..N carries p periods of ring jitter |
+| reference path | the injected edge's error | held on all N edges of its reference period |
+| pump and bias | vctrl error times the period slope, accumulated over p cycles | first-order loop, v(m+1) = (1 − β)·v(m) + q(m)/C |
+| output buffer | its own timing error | added to every edge |
+
+β is N times the period slope against vctrl (band table) times the charge slope at the pin offset (charge curve) over the loop capacitance. It lies between 0.3 and 0.5 at the corners. Because the cleared and held transfers are periodic in N, their time-averaged spectra are summed over the N harmonic transfers, so the noise that the injection folds into the band is kept. Sources are independent and add in power.
+
+### What the estimate leaves out
+
+- The ring's flicker noise is taken as fully correlated across the cycle and of one sign, which is an upper bound on its upconversion. The flicker corner is below a few MHz at every corner.
+- The noise of the ring that reaches vctrl through the PFD and pump is left out. At β near 0.4 it adds a few percent in power to the ring figure.
+- The reference's own jitter at the pad, the supply and the substrate are not included, and the PFD's noise on the pulse width is included only through the pump's overlap current.
+- The cycle count of an edge runs 1..N, so the ring edge just after the injection is given a whole cycle of ring jitter rather than the part of a cycle from the mux to the ring node.
