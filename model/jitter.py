@@ -59,9 +59,6 @@ class Spectrum:
     white: float
     flicker: float
 
-    def at(self, frequency):
-        return self.white + self.flicker / np.abs(frequency)
-
 
 @dataclass
 class Inputs:
@@ -276,18 +273,15 @@ def crossing_phases(waves, level, period, edge):
 
 
 def kick_plan(edge, period, crossings):
-    """Node and time of every kick, around both crossings of every node.
+    """Node and time of every kick, either side of both crossings of every node, in order of phase.
 
     The kick run repeats the pilot exactly up to its first kick, so the pilot's last ring edge and
-    period place every kick at its phase."""
-    plan = []
-    index = 1
-    for offset in KICK_OFFSETS:
-        for side in (0, 1):
-            for node in RING_NODES:
-                plan.append((node, edge + (index * KICK_SPACING + crossings[node][side] + offset) * period))
-                index += 1
-    return plan
+    period place every kick at its phase. In phase order each kick comes over two periods after the
+    last, which leaves one settled edge between them."""
+    kicks = sorted(((crossing + offset) % 1, node) for node in RING_NODES for crossing in crossings[node]
+                   for offset in KICK_OFFSETS)
+    return [(node, edge + ((index + 1) * KICK_SPACING + phase) * period)
+            for index, (phase, node) in enumerate(kicks)]
 
 
 def kick_deck(corner, coarse, vctrl, period, plan):
