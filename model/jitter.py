@@ -35,6 +35,7 @@ STEP = characterise.RING_STEP
 # BUFFER CHAINS
 REF_CHAIN = ("xrefbuf.ref_a", "xrefbuf.ref_b", "xrefbuf.inj_c", "ref_inj", "ref_out")
 OUT_CHAIN = ("xoutbuf.o1", "xoutbuf.o2", "xoutbuf.o3", "clk_fabric")
+HELD = RING_NODES + ("ref_in",) + REF_CHAIN + OUT_CHAIN
 REF_EDGE = 0.6e-9
 REF_RAMP = 20e-12
 
@@ -253,7 +254,8 @@ def reference_edge(vdd):
 
 def pilot_deck(corner, coarse, vctrl):
     lines = characterise.header(corner, "ring pilot for the kicks") + probed_ring(corner, coarse, vctrl)
-    saves = " ".join(f"v({node})" for node in RING_NODES)
+    lines += ["", *buffers(corner.vdd, "ring")]
+    saves = " ".join(f"v({node})" for node in HELD)
     lines += [".options method=trap", f".save {saves}", f".tran {STEP:g} {KICK_START:g} 0 {STEP:g} uic", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -295,10 +297,8 @@ def kick_deck(corner, coarse, vctrl, period, plan):
                 half = round(KICK_WIDTH / 2 * 1e15)
                 points.append(f"{start}f 0 {start + half}f {2 * KICK_CHARGE / KICK_WIDTH:.6g} {start + 2 * half}f 0")
         lines.append(f"ikick{index} 0 {node} pwl({' '.join(points)})")
-    lines += ["", *buffers(corner.vdd, "ring")]
     stop = plan[-1][1] + KICK_SPACING * period
-    saves = " ".join(f"v({node})" for node in RING_NODES + ("ref_in",) + REF_CHAIN + OUT_CHAIN)
-    lines += [".options method=trap", f".save {saves}", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", ".end"]
+    lines += [".options method=trap", ".save v(ring)", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -350,9 +350,9 @@ def ring_noise_deck(corner, coarse, vctrl, freezes, weights):
     lines += [f"vweight{index} weight{index} 0 dc 0" for index in range(count)]
     lines += ["bsense sense 0 v=" + " + ".join(f"v(weight{index})*i(vhold{index})" for index in range(count))]
     # Without a shunt on every node the held ring does not converge at some instants at ff. The 1 Gohm
-    # shunts add 4 fA/sqrt(Hz), three decades under the stage noise. The buffer deck takes them too,
-    # because they spare its gmin stepping.
-    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9"]
+    # shunts add 4 fA/sqrt(Hz), three decades under the stage noise. Going straight to gmin stepping
+    # (noopiter) gives the same densities in a quarter of the time at tt.
+    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9 noopiter"]
     points = []
     for levels, weight in zip(freezes, weights):
         point = {f"vhold{index}": levels[node] for index, node in enumerate(RING_NODES)}
@@ -373,7 +373,7 @@ def buffer_noise_deck(corner, freezes):
     for index, node in enumerate(held):
         name = "ring_held" if node == "ring" else node
         lines += [f"vhold{index} {name} 0 dc 0", f"hsense{index} sense{index} 0 vhold{index} 1"]
-    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9"]
+    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9 noopiter"]
     points = [{f"vhold{index}": levels[node] for index, node in enumerate(held)} for _, levels in freezes]
 
     def read(point):
@@ -508,25 +508,22 @@ def measure_inputs(corner, params):
 
     # PILOT
     raw = characterise.run_spice(folder, "rj_pilot", pilot_deck(corner, coarse, vctrl))
-    waves = measure.read_raw(raw, [f"v({node})" for node in RING_NODES])
+    waves = measure.read_raw(raw, [f"v({node})" for node in HELD])
     edges = measure.crossings(waves["time"], waves["v(ring)"], level, "rise")
     edges = edges[edges > KICK_START / 2]
     if len(edges) < 3:
         raise JitterError(f"the pilot holds {len(edges)} settled ring edges, fewer than three")
     guess = float(np.mean(np.diff(edges)))
-    crossings = crossing_phases(waves, level, guess, edges[-2])
+    cycle = edges[-2]
+    crossings = crossing_phases(waves, level, guess, cycle)
 
     # IMPULSE SENSITIVITY
     plan = kick_plan(edges[-1], guess, crossings)
     raw = characterise.run_spice(folder, "rj_kicks", kick_deck(corner, coarse, vctrl, guess, plan))
-    waves = measure.read_raw(raw, [f"v({node})" for node in RING_NODES + ("ref_in",) + REF_CHAIN + OUT_CHAIN])
-    edges = measure.crossings(waves["time"], waves["v(ring)"], level, "rise")
-    period, phases, shifts = kick_shifts(edges, plan, guess)
+    kicked = measure.read_raw(raw, ["v(ring)"])
+    period, phases, shifts = kick_shifts(measure.crossings(kicked["time"], kicked["v(ring)"], level, "rise"),
+                                         plan, guess)
     sensitivity = shifts / KICK_CHARGE
-    clean = edges[(edges > KICK_START / 2) & (edges < plan[0][1])]
-    if len(clean) < 2:
-        raise JitterError("no clean ring cycle before the first kick")
-    cycle = clean[-2]
     print(f"rj kicks: period {period * 1e12:.2f} ps, coarse {coarse}, vctrl {vctrl:.4f} V, "
           f"{len(plan)} kicks of {KICK_CHARGE * 1e15:g} fC, edge shift per charge by phase (T):")
     for node in RING_NODES:

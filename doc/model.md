@@ -56,8 +56,8 @@ ngspice has no periodic noise analysis and its devices make no noise in a transi
 
 We make four runs:
 
-- `rj_pilot` is the ring as the characterisation builds it, run until it has settled. It gives the period and the phase of each stage node's two crossings. The delay line is swapped for a copy with its two inner stage nodes brought out as ports, so that they can be kicked and held.
-- `rj_kicks` continues the same ring and puts 20 charge kicks of 0.2 fC on it, 0.03 T before and after each crossing of each of the five stage nodes, two periods apart. One least-squares fit of all rising ring edges, with a step at each kick, gives the edge shift per unit charge h(phase) of every node. The first edge after a kick is left out of the fit because it has not settled. A second circuit in the same run drives the reference buffer and a mux in its window state with one reference edge, and the output buffer hangs on the ring node.
+- `rj_pilot` is the ring as the characterisation builds it, run until it has settled. It gives the period, the phase of each stage node's two crossings and the node voltages of a clean cycle. The delay line is swapped for a copy with its two inner stage nodes brought out as ports, so that they can be kicked and held. A second circuit in the same run drives the reference buffer and a mux in its window state with one reference edge, and the output buffer hangs on the ring node as one of its loads.
+- `rj_kicks` continues the same ring and puts 20 charge kicks of 0.2 fC on it, 0.03 T before and after each crossing of each of the five stage nodes. They are placed in order of phase, each over two periods after the last. One least-squares fit of all rising ring edges, with a step at each kick, gives the edge shift per unit charge h(phase) of every node. The first edge after a kick is left out of the fit because it has not settled. At tt, kicks of 0.2 and 0.4 fC give the same shift per charge within 3 % of the peak.
 - `rj_ring_noise` holds all five stage nodes with voltage sources at each of the ten crossing instants of a clean cycle. One `.noise` run at each instant reads the sum of the holding currents weighted by h, which is the phase slope at that instant. The white part is averaged over the cycle by the trapezoid rule between crossings.
 - `rj_buffer_noise` holds every node of the reference path (refbuf stages and mux output) and of the output buffer at the instant each node crosses mid-rail, and reads the noise current into that node and its DC current I. A stage adds a timing variance of S_i/2 · t_w / I², where t_w is the node's transition time.
 - `rj_pump_noise` holds vctrl and reads the noise current of pump and bias into it with up and dn off, and with both on for the 40 ps overlap of the PFD reset.
@@ -73,11 +73,11 @@ Every `.noise` run uses the sparse solver, since KLU fails in `.noise`, and a se
 | pump and bias | vctrl error times the period slope, accumulated over p cycles | first-order loop, v(m+1) = (1 − β)·v(m) + q(m)/C |
 | output buffer | its own timing error | added to every edge |
 
-β is N times the period slope against vctrl (band table) times the charge slope at the pin offset (charge curve) over the loop capacitance. It lies between 0.3 and 0.5 at the corners. Because the cleared and held transfers are periodic in N, their time-averaged spectra are summed over the N harmonic transfers, so the noise that the injection folds into the band is kept. Sources are independent and add in power.
+β is N times the period slope against vctrl (band table) times the charge slope at the pin offset (charge curve) over the loop capacitance. It is 0.17 at ss, 0.24 at tt and 0.42 at ff. Because the cleared and held transfers are periodic in N, their time-averaged spectra are summed over the N harmonic transfers, so the noise that the injection folds into the band is kept. Sources are independent and add in power.
 
 ### What the estimate leaves out
 
-- The ring's flicker noise is taken as fully correlated across the cycle and of one sign, which is an upper bound on its upconversion. The flicker corner is below a few MHz at every corner.
+- The ring's flicker noise is taken as fully correlated across the cycle and of one sign, which is an upper bound on its upconversion. The ring's flicker corner is near 1 MHz.
 - The noise of the ring that reaches vctrl through the PFD and pump is left out. At β near 0.4 it adds a few percent in power to the ring figure.
 - The reference's own jitter at the pad, the supply and the substrate are not included, and the PFD's noise on the pulse width is included only through the pump's overlap current.
 - The cycle count of an edge runs 1..N, so the ring edge just after the injection is given a whole cycle of ring jitter rather than the part of a cycle from the mux to the ring node.
