@@ -351,8 +351,8 @@ def ring_noise_deck(corner, coarse, vctrl, freezes, weights):
     lines += ["bsense sense 0 v=" + " + ".join(f"v(weight{index})*i(vhold{index})" for index in range(count))]
     # Without a shunt on every node the held ring does not converge at some instants at ff. The 1 Gohm
     # shunts add 4 fA/sqrt(Hz), three decades under the stage noise. Going straight to gmin stepping
-    # (noopiter) gives the same densities in a quarter of the time at tt.
-    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9 noopiter"]
+    # in coarse steps (noopiter, gminfactor) gives the same densities in a tenth of the time.
+    lines += NOISE_INPUT + [".options sparse itl1=500 itl2=500 rshunt=1e9 noopiter gminfactor=100"]
     points = []
     for levels, weight in zip(freezes, weights):
         point = {f"vhold{index}": levels[node] for index, node in enumerate(RING_NODES)}
