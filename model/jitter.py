@@ -497,7 +497,7 @@ def charge_slope(params):
 
 
 def measure_inputs(corner, params):
-    """Every input of the estimate from four runs at the corner: kicks, ring noise, buffer noise and pump noise."""
+    """Every input of the estimate from five runs at the corner: pilot, kicks, ring, buffer and pump noise."""
     bands = characterise.Bands(temps=params.band_temps_c, codes=params.band_codes, vctrl=params.band_vctrl,
                                period=params.band_period)
     coarse, vctrl = characterise.band_near(bands, corner.temp)
@@ -576,7 +576,8 @@ def measure_inputs(corner, params):
                   reference_white=chains["reference"][0], reference_flicker=chains["reference"][1],
                   output_white=chains["output"][0], output_flicker=chains["output"][1],
                   pump_charge_white=charge_white, pump_charge_flicker=charge_flicker, c_loop=params.c_loop,
-                  gain=gain, beta=float(beta), runs=["rj_kicks", "rj_ring_noise", "rj_buffer_noise", "rj_pump_noise"])
+                  gain=gain, beta=float(beta),
+                  runs=["rj_pilot", "rj_kicks", "rj_ring_noise", "rj_buffer_noise", "rj_pump_noise"])
 
 
 def noise_log(folder, name, text):
