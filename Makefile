@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= loop
 PYTHON ?= python3
 
-.PHONY: setup loop sim test signoff plots clean
+.PHONY: setup loop sim test signoff crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -22,6 +22,10 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 plots: setup
 	$(PYTHON) doc/plots.py

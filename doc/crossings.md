@@ -1,0 +1,100 @@
+# Crossings
+
+The corners tt, ss and ff move process, supply, temperature and passives together. The specification's ranges also allow them apart, so we run each block's shortest bench once, outside CI, at four crossings of those ranges. The process keeps its own model file and the other three move.
+
+| Crossing | Process | vdd | Temperature | rscale and cscale |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -40 °C | 1.2 |
+| ff_hot_low | ff | 0.665 V | 125 °C | 0.8 |
+| ss_fast_passives | ss | 0.665 V | 125 °C | 0.8 |
+| ff_slow_passives | ff | 0.735 V | -40 °C | 1.2 |
+
+The constant-gm bias sets I_CP by 1/R of an ideal resistor and by temperature, so the passives move the pump's current and headroom as well as its wire loads. I_CP at code 10 is 25 µA at ss_cold and ff_slow_passives, and 66 to 68 µA at ff_hot_low and ss_fast_passives, against 40 µA at tt.
+
+## Running
+
+`make crossings` runs `benches/crossings.py`. It writes a configuration in `build/crossings/` that includes `signoff/onefold.toml` and adds one corner for each crossing, then runs `signoff sim` for every bench and crossing on one core, three at a time. A single bench or crossing can be rerun with `--bench` and `--crossing`, and `--report-only` judges the saved logs again.
+
+`signoff sim --at` was not used, because it cannot reach every bench. It sets vdd, temp or a corner parameter, and several `--at` can be given together. For a deck bench (refbuf, pfd, outbuf, counter) it refuses rscale and cscale, since only the bench deck itself is searched for the parameter and our decks use it inside the cells. A corner of our own reaches the command benches and the deck benches alike.
+
+The script reads the figures from each bench's own log and judges them against the rows of the configuration and the limits file, taking the worst value where a figure is printed more than once. Rows held at named corners alone are left out, and stretch rows are shown but gate nothing. A run that fails, or a row whose figure is missing, is recorded as a failure. The script exits non-zero while any run has failed or any row is missed.
+
+## Results
+
+<!-- crossings table -->
+Schematic runs of commit 71c8ae2, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
+
+| Bench | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|---|
+| pump | pump_mismatch | ≤ 2 % | 1.431 | 1.5 | **4.796 missed** | 1.843 |
+| pump | pump_mismatch_stretch (stretch) | ≤ 1 % | **1.431 missed** | **1.5 missed** | **4.796 missed** | **1.843 missed** |
+| pump | pump_samples | ≥ 30 | 30 | 30 | 30 | 30 |
+| pump | pump_leakage | ≤ 5 nA | 0.0333 | 0.3787 | 0.4958 | 0.0656 |
+| pump_settle | pump_settling | ≤ 200 ns | 94.8 | 70.28 | 73.08 | 67.02 |
+| pump_settle | pump_drift | ≤ 0.2 % | 0.001 | 0.0009 | 0.0003 | 0.1944 |
+| pump_overlap | pump_overlap_275 | -1 to 1 ps | 0.0208 | 0.4061 | 0.6382 | 0.4954 |
+| pump_overlap | pump_overlap_390 | -1 to 1 ps | -0.2885 | -0.5953 | **-1.676 missed** | 0.1173 |
+| refbuf | refbuf_skew | -0.5 to 0.5 ps | 0.00281 | -0.0005303 | 0.0005827 | 0.0003978 |
+| pfd | pfd_gate_skew | -0.5 to 0.5 ps | 8.42e-05 | 2.376e-05 | 7.446e-05 | 7.466e-05 |
+| pfd | pfd_reset | 20 to 30 ps | **32.18 missed** | 23.15 | **31.63 missed** | 20.09 |
+| pfd_late | pfd_late_charge | ≤ 1 | **failed** | 0.7216 | 0.8094 | **failed** |
+| pfd_late | pfd_late_sign | -1 | **failed** | -1 | -1 | **failed** |
+| outbuf | outbuf_edge | ≤ 20 ps | 14.15 | 11.65 | 18.2 | 8.086 |
+| counter | sel_rise_window | -0.375 to -0.125 T | -0.2434 | -0.263 | -0.2206 | -0.2887 |
+| counter | sel_fall_window | 0.125 to 0.375 T | 0.2736 | 0.2484 | 0.2928 | 0.2192 |
+| counter | sel_rise_window_n16_3g0 | -0.375 to -0.125 T | -0.2729 | -0.2871 | -0.256 | -0.3065 |
+| counter | sel_fall_window_n16_3g0 | 0.125 to 0.375 T | 0.2352 | 0.2164 | 0.2497 | 0.1945 |
+| counter | sel_rise_window_n16_5g0 | -0.375 to -0.125 T | -0.214 | -0.2387 | -0.1824 | -0.2714 |
+| counter | sel_fall_window_n16_5g0 | 0.125 to 0.375 T | 0.3118 | 0.2801 | 0.3349 | 0.2439 |
+| counter | sel_rise_window_n20_5g5 | -0.375 to -0.125 T | -0.1983 | -0.2264 | -0.1617 | -0.2624 |
+| counter | sel_fall_window_n20_5g5 | 0.125 to 0.375 T | 0.3305 | 0.2962 | 0.3555 | 0.2558 |
+| counter | counter_ratio_12 | 12 | 12 | 12 | 12 | 12 |
+| counter | counter_ratio_20 | 20 | 20 | 20 | 20 | 20 |
+| counter | inj_release | ≤ 100 ps | 40.78 | 34.17 | 45.29 | 28.14 |
+| counter | inj_release_stalled | ≤ 0 | 0 | 0 | 0 | 0 |
+| counter | inj_release_free_run | ≥ 3 | 6 | 7 | 5 | 10 |
+| counter | inj_release_sel_low | ≤ 0.1 | 0.003839 | 0.005446 | 0.004795 | 0.005365 |
+| vmon | vmon_vhi_threshold | 0.25 to 0.45 V | 0.3896 | 0.3894 | 0.3894 | 0.4306 |
+| vmon | vmon_vlo_threshold | 0.25 to 0.45 V | 0.2755 | 0.2755 | 0.274 | 0.3048 |
+| vmon | vmon_threshold_order | ≥ 0 mV | 114.1 | 113.9 | 115.4 | 125.8 |
+| vmon | vmon_step | ≤ 0.1 mV | 0.000255 | 0.000534 | 0.000425 | 0.000316 |
+| capture | capture_share | ≥ 0.98 | 1.018 | 1.024 | 1.018 | 1.024 |
+| capture | capture_reach_early | ≤ -0.125 T | -0.141 | -0.1381 | -0.1408 | -0.1394 |
+| capture | capture_reach_late | ≥ 0.125 T | 0.1421 | 0.145 | 0.1433 | 0.1435 |
+| dline | band_overlap | ≥ 20 % | **failed** | 48.9 | 56.27 | 53.82 |
+| dline | reach_low | ≤ 3 GHz | **failed** | 2.011 | 1.319 | 2.081 |
+| dline | reach_high | ≥ 5 GHz | **failed** | 8.361 | 6.166 | 10.95 |
+| dline | trim_step | ≤ 0.25 % | **failed** | 0.1726 | 0.1573 | 0.2262 |
+
+| Bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| pump | 1.02 | 0.30 | 0.29 | 1.13 |
+| pump_settle | 3.86 | 4.27 | 4.21 | 4.46 |
+| pump_overlap | 0.84 | 0.98 | 0.89 | 1.06 |
+| refbuf | 0.42 | 0.46 | 0.48 | 0.39 |
+| pfd | 1.75 | 1.82 | 1.78 | 1.71 |
+| pfd_late | 0.75 (failed) | 1.48 | 1.53 | 0.07 (failed) |
+| outbuf | 0.08 | 0.08 | 0.08 | 0.07 |
+| counter | 4.90 | 6.07 | 5.78 | 5.88 |
+| vmon | 0.85 | 0.76 | 0.79 | 0.77 |
+| capture | 2.54 | 2.48 | 2.44 | 2.87 |
+| dline | 2.27 (failed) | 8.59 | 5.93 | 8.02 |
+| Sum | 19.3 | 27.3 | 24.2 | 26.4 |
+
+Runs that failed:
+
+- pfd_late at ss_cold: pfd_late bench failed: late: ngspice reports 'Error: Transient op failed, timestep too small'
+- pfd_late at ff_slow_passives: pfd_late bench failed: settle: ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 1.23e-09, timestep = 2.5e-23: trouble with node "xpfd.sel_b"'
+- dline at ss_cold: dline bench failed: bands_slow: ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 5.61147e-10, timestep = 6.25e-24: trouble with node "xmux.selb"'
+<!-- end of crossings table -->
+
+## Failures
+
+We found four cases that fail at a crossing. None of them is mended in this tree.
+
+- **Pump at ss_fast_passives.** Mismatch is 4.80 % against 2 % and the overlap offset at 0.39 V is -1.68 ps against 1 ps. The up stack runs out of headroom at high vctrl, because I_CP rises to 68 µA while the drop across the drain reference stays near its ss value. The note on the pump at fast passives in the failures folder gives the sizings tried.
+- **PFD reset pulse at ss_cold and ss_fast_passives.** The pulse is 32.2 and 31.6 ps against 20 to 30 ps. This has the same cause as the open pfd_reset row at ss (34.4 ps), where a gate delay moves more between the corners than the budget allows.
+- **pfd_late at ss_cold and ff_slow_passives.** ngspice stops with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The settling deck of ff_slow_passives converges when its largest step is cut from 20 ps to 5 ps, but then takes 3.4 CPU minutes. The time steps belong to the bench, so this is a numerical failure and not a circuit one.
+- **dline at ss_cold.** The slow-band run stops with a time step too small on `xmux.selb`. The bench picks its 5 ps slow-band step by process alone, and its own comment records the same stall at 6 ps at ss. The delay-line bench is being rebuilt with the trim, so it is rerun then.
+
+Note that pump_drift at ff_slow_passives is 0.194 % against 0.2 %, and trim_step at ff_slow_passives is 0.226 % against 0.25 %. Both are met, with little margin.
