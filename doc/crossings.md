@@ -94,7 +94,7 @@ We found four cases that fail at a crossing. None of them is mended in this tree
 
 - **Pump at ss_fast_passives.** Mismatch is 4.80 % against 2 % and the overlap offset at 0.39 V is -1.68 ps against 1 ps. I_CP rises to 68 µA while the drop across the drain reference stays near its ss value, so the up stack runs out of headroom at high vctrl and its current follows the dump follower's offset. A larger up stack (1.51 % here) with wider follower loads (0.76 and -0.83 ps here) improves mismatch at every corner, but it makes the operating point of the pfd_late bench fail at ff and it takes overlap margin at tt and ff. The note on the pump at fast passives in the failures folder gives the sizings and their figures.
 - **PFD reset pulse at ss_cold and ss_fast_passives.** The pulse is 32.2 and 31.6 ps against 20 to 30 ps. This has the same cause as the open pfd_reset row at ss (34.4 ps), where a gate delay moves more between the corners than the budget allows.
-- **pfd_late at ss_cold and ff_slow_passives.** ngspice stops with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The settling deck of ff_slow_passives converges when its largest step is cut from 20 ps to 5 ps, but then takes 3.4 CPU minutes. The time steps belong to the bench, so this is a numerical failure and not a circuit one.
+- **pfd_late at ss_cold and ff_slow_passives.** ngspice stops with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The settling deck of ff_slow_passives converges when its largest step is cut from 20 ps to 5 ps, but then takes 3.4 CPU minutes, so that case is numerical. The ss_cold case was not rerun. Both decks and their time steps belong to the bench.
 - **dline at ss_cold.** The slow-band run stops with a time step too small on `xmux.selb`. The bench picks its 5 ps slow-band step by process alone, and its own comment records the same stall at 6 ps at ss. The delay-line bench is being rebuilt with the trim, so it is rerun then.
 
 Note that pump_drift at ff_slow_passives is 0.194 % against 0.2 %, and trim_step at ff_slow_passives is 0.226 % against 0.25 %. Both are met, with little margin.
