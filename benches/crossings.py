@@ -17,16 +17,12 @@ BEGIN = "<!-- crossings table -->"
 END = "<!-- end of crossings table -->"
 
 # CROSSINGS
-# The process keeps its own corner's name, and supply, temperature and passives move away from it.
+# A crossing keeps its process corner's other parameters and moves supply, temperature and passives.
 CROSSINGS = {
-    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": -40, "passives": 1.2,
-                "about": "slow process and cold, low supply, passives high"},
-    "ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "passives": 0.8,
-                   "about": "fast process and hot at low supply, passives low"},
-    "ss_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125, "passives": 0.8,
-                         "about": "slow process, low supply and hot, passives low"},
-    "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40, "passives": 1.2,
-                         "about": "fast process, high supply and cold, passives high"},
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": -40, "passives": 1.2},
+    "ff_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "passives": 0.8},
+    "ss_fast_passives": {"process": "ss", "vdd": 0.665, "temp": 125, "passives": 0.8},
+    "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40, "passives": 1.2},
 }
 
 BENCHES = ["pump", "pump_settle", "pump_overlap", "refbuf", "pfd", "pfd_late", "outbuf", "counter", "vmon",
