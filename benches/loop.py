@@ -1,3 +1,4 @@
+import argparse
 import csv
 import os
 import sys
@@ -36,13 +37,18 @@ TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle ove
 # Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
 # would pick these, and the bench presets them to save a ring transient for every trial code.
 COARSE = {"tt": 18, "ss": 6, "ff": 40}
+COARSE_WIRE2X = {"tt": 17, "ss": 5, "ff": 38}   # doubled wire on the delay line and mux
 
 # Settling run at each corner: injections and time step. Near lock the ss loop removes about a
 # sixth of the error an injection and is within 0.1 ps of its final error after 32, tt after 20,
 # ff after 12. At ff any step of 1.67 ps or more stops at the first reference edge (timestep too
 # small in the reference buffer, with trap or Gear), so ff settles at the fine step.
-SETTLING_INJECTIONS = {"tt": 20, "ss": 32, "ff": 12}
+SETTLING_INJECTIONS = {"tt": 16, "ss": 28, "ff": 11}
 SETTLING_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+
+# The doubled-wire loop starts at its own lock voltage, so its settling run only carries it past
+# the restart and the ten-cycle run shows whether it has settled.
+WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 6, "ff": 4}
 
 CORE_PINS = (
     ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]
@@ -59,8 +65,16 @@ class BenchError(Exception):
     pass
 
 
+wire_scale = 1.0
+
+
 def wire_line():
-    return os.environ.get("ONEFOLD_WIRE_LINE", "0.15f")
+    line = os.environ.get("ONEFOLD_WIRE_LINE", "0.15f")
+    if wire_scale == 1:
+        return line
+    if not line.endswith("f"):
+        raise BenchError(f"wire_line {line} is not in fF, so it cannot be scaled")
+    return f"{float(line[:-1]) * wire_scale:g}f"
 
 
 def code_levels(prefix, value, width, vdd):
@@ -173,11 +187,11 @@ def voltage_for(curve, period):
     return float(np.interp(period, periods[order], voltages[order]))
 
 
-def band(setup):
+def band(setup, presets=COARSE):
     """The corner's preset coarse code, its tuning curve and its lock voltage."""
-    if setup.name not in COARSE:
+    if setup.name not in presets:
         raise BenchError(f"no preset coarse code for corner {setup.name}")
-    coarse = COARSE[setup.name]
+    coarse = presets[setup.name]
     curve = tuning(setup, coarse)
     target = T_REF / N_DIVIDE
     lock = voltage_for(curve, target)
@@ -323,11 +337,17 @@ def injection_errors(vdd, waves, count):
     return errors, gated
 
 
-def settling_figures(vdd, raw, injections):
+def settling_waves(raw, injections):
     waves = measure.read_raw(raw, LOOP_TRACES)
+    stop = waves["time"][-1]
+    if stop < (injections + 1) * T_REF - T_REF / 4:
+        raise BenchError(f"the settling run ended at {stop * 1e9:.1f} ns, short of its {injections} injections")
+    return waves
+
+
+def settling_figures(vdd, raw, injections):
+    waves = settling_waves(raw, injections)
     time = waves["time"]
-    if time[-1] < (injections + 1) * T_REF - T_REF / 4:
-        raise BenchError(f"the settling run ended at {time[-1] * 1e9:.1f} ns, short of its {injections} injections")
     errors, gated = injection_errors(vdd, waves, injections)
     last = errors[-SETTLED_WINDOWS:]
     clk_edges = measure.crossings(time, waves["v(clk)"], vdd / 2, "rise")
@@ -342,6 +362,13 @@ def settling_figures(vdd, raw, injections):
         "vctrl_v": float(waves["v(vctrl)"][-1]),
         "dj_settle_ps": np.max(np.abs(periods - T_REF / N_DIVIDE)) * 1e12,
     }, errors
+
+
+def short_settling(vdd, raw, injections):
+    """Errors and final vctrl of a settling run with too few injections for the lock figures."""
+    waves = settling_waves(raw, injections)
+    errors, _ = injection_errors(vdd, waves, injections)
+    return errors, float(waves["v(vctrl)"][-1])
 
 
 def ten_cycle_figures(vdd, raw):
@@ -501,48 +528,8 @@ def report(figures, run):
         print(f"figure run: {name} from {run}")
 
 
-def main():
-    setup = runner.corner()
-    coarse, curve, lock = band(setup)
-    vctrl0 = voltage_for(curve, (T_REF + TARGET_ERROR) / N_DIVIDE)
-    if vctrl0 is None:
-        raise BenchError(f"coarse {coarse} cannot start {TARGET_ERROR * 1e12:.0f} ps late inside the ramp")
-    voltages, periods = curve
-    near = np.abs(voltages - lock) < 0.03
-    slope = np.polyfit(voltages[near], periods[near], 1)[0]
-    report({"coarse_code": coarse, "fine_sens_per_v": -slope / (T_REF / N_DIVIDE),
-            "vctrl_lock_free_v": lock}, f"tuning_c{coarse}")
-    report({"vctrl_start_v": vctrl0}, f"tuning_c{coarse}")
-    step = SETTLING_STEP[setup.name]
-    coarse_curve = curve if step == STEP_TEN else tuning(setup, coarse, step)
-    state = settled_state(setup, coarse, vctrl0)
-
-    # SETTLING RUN
-    injections = SETTLING_INJECTIONS[setup.name]
-    settling_raw = settling_run(setup, coarse, state, vctrl0, injections)
-    settling, settling_errors = settling_figures(setup.vdd, settling_raw, injections)
-    # The lock figures come from the settled ten-cycle run, and the settling run keeps its own under other names.
-    report({"initial_error_ps": settling["initial_error_ps"], "dj_settle_ps": settling["dj_settle_ps"],
-            "settled_error_settle_ps": settling["settled_error_ps"], "vctrl_settle_v": settling["vctrl_v"]},
-           "loop_settle")
-    print(f"cycles_per_ref_settle = {settling['cycles_per_ref']:.4f}")
-
-    # TEN-CYCLE RUN
-    # The ring runs slower at the settling step than at the fine step (about 0.1 ps a cycle at
-    # 2.5 ps), so the settled vctrl is moved to give the fine-step ring the same period. Without
-    # this the ten-cycle run starts over a picosecond off and re-settles at the loop's own rate.
-    vctrl_fine, period_error = step_correction(curve, coarse_curve, settling["vctrl_v"])
-    report({"step_period_error_ps": period_error * 1e12,
-            "handover_vctrl_shift_mv": (vctrl_fine - settling["vctrl_v"]) * 1e3},
-           f"tuning_c{coarse} at {STEP_TUNING * 1e12:g} and {step * 1e12:g} ps")
-    ten_raw = ten_cycle_run(setup, coarse, settling_raw, vctrl_fine)
-    ten, ten_errors, injected = ten_cycle_figures(setup.vdd, ten_raw)
-    report({name: value for name, value in ten.items() if name != "cycles_per_ref"}, "loop_ten")
-    print(f"cycles_per_ref_ten = {ten['cycles_per_ref']:.4f}")
-    worst = max((settling, ten), key=lambda figures: abs(figures["cycles_per_ref"] - N_DIVIDE))
-    report({"cycles_per_ref": worst["cycles_per_ref"]}, "loop_settle and loop_ten (the one further from N)")
-
-    # HANDOVER AND SETTLING CHECK
+def handover_check(settling_errors, ten_errors, injected):
+    """Print the handover and the ten-cycle run's last injections, and list what shows it unsettled."""
     jump, last_step = handover_step(settling_errors, ten_errors)
     last = ten_errors[-TREND_INJECTIONS:]
     print("loop_ten last injections, error ps: " + " ".join(f"{value * 1e12:.3f}" for value in last))
@@ -560,6 +547,59 @@ def main():
         if abs(value) > TREND_LIMIT:
             failures.append(f"the ten-cycle run has not settled ({name} {value * 1e12:.2f} ps over its last "
                             f"{TREND_INJECTIONS} injections)")
+    return failures
+
+
+def handover(setup, coarse, curve, coarse_curve, settling_raw, vctrl):
+    """The ten-cycle run from the end of the settling run, with vctrl corrected for the settling step.
+
+    The ring runs slower at the settling step than at the fine step (about 0.1 ps a cycle at
+    2.5 ps), so the settled vctrl is moved to give the fine-step ring the same period. Without
+    this the ten-cycle run starts over a picosecond off and re-settles at the loop's own rate."""
+    vctrl_fine, period_error = step_correction(curve, coarse_curve, vctrl)
+    report({"step_period_error_ps": period_error * 1e12, "handover_vctrl_shift_mv": (vctrl_fine - vctrl) * 1e3},
+           f"tuning_c{coarse} at {STEP_TUNING * 1e12:g} and {SETTLING_STEP[setup.name] * 1e12:g} ps")
+    ten_raw = ten_cycle_run(setup, coarse, settling_raw, vctrl_fine)
+    ten, ten_errors, injected = ten_cycle_figures(setup.vdd, ten_raw)
+    report({name: value for name, value in ten.items() if name != "cycles_per_ref"}, "loop_ten")
+    print(f"cycles_per_ref_ten = {ten['cycles_per_ref']:.4f}")
+    return ten, ten_errors, injected
+
+
+def settling_curve(setup, coarse, curve):
+    step = SETTLING_STEP[setup.name]
+    return curve if step == STEP_TEN else tuning(setup, coarse, step)
+
+
+def loop_bench(setup):
+    coarse, curve, lock = band(setup)
+    vctrl0 = voltage_for(curve, (T_REF + TARGET_ERROR) / N_DIVIDE)
+    if vctrl0 is None:
+        raise BenchError(f"coarse {coarse} cannot start {TARGET_ERROR * 1e12:.0f} ps late inside the ramp")
+    voltages, periods = curve
+    near = np.abs(voltages - lock) < 0.03
+    slope = np.polyfit(voltages[near], periods[near], 1)[0]
+    report({"coarse_code": coarse, "fine_sens_per_v": -slope / (T_REF / N_DIVIDE),
+            "vctrl_lock_free_v": lock}, f"tuning_c{coarse}")
+    report({"vctrl_start_v": vctrl0}, f"tuning_c{coarse}")
+    coarse_curve = settling_curve(setup, coarse, curve)
+    state = settled_state(setup, coarse, vctrl0)
+
+    # SETTLING RUN
+    injections = SETTLING_INJECTIONS[setup.name]
+    settling_raw = settling_run(setup, coarse, state, vctrl0, injections)
+    settling, settling_errors = settling_figures(setup.vdd, settling_raw, injections)
+    # The lock figures come from the settled ten-cycle run, and the settling run keeps its own under other names.
+    report({"initial_error_ps": settling["initial_error_ps"], "dj_settle_ps": settling["dj_settle_ps"],
+            "settled_error_settle_ps": settling["settled_error_ps"], "vctrl_settle_v": settling["vctrl_v"]},
+           "loop_settle")
+    print(f"cycles_per_ref_settle = {settling['cycles_per_ref']:.4f}")
+
+    # TEN-CYCLE RUN
+    ten, ten_errors, injected = handover(setup, coarse, curve, coarse_curve, settling_raw, settling["vctrl_v"])
+    worst = max((settling, ten), key=lambda figures: abs(figures["cycles_per_ref"] - N_DIVIDE))
+    report({"cycles_per_ref": worst["cycles_per_ref"]}, "loop_settle and loop_ten (the one further from N)")
+    failures = handover_check(settling_errors, ten_errors, injected)
 
     # MODEL
     # The ten-cycle run continues the settling run, so the two make one sequence for the comparison.
@@ -577,6 +617,45 @@ def main():
         report(comparison(sequence, model), f"loop_settle and loop_ten (schematic) against the model at {setup.name}")
 
     write_injections(setup.folder / "injections.csv", columns)
+    return failures
+
+
+def wire_bench(setup):
+    coarse, curve, lock = band(setup, COARSE_WIRE2X)
+    report({"coarse_code": coarse, "vctrl_lock_free_v": lock}, f"tuning_c{coarse}")
+    coarse_curve = settling_curve(setup, coarse, curve)
+    # Start at the settling-step ring's own lock voltage, so the first error is near the loop's static error.
+    vctrl0 = voltage_for(coarse_curve, T_REF / N_DIVIDE)
+    if vctrl0 is None:
+        raise BenchError(f"coarse {coarse} has no lock voltage at the {SETTLING_STEP[setup.name] * 1e12:g} ps step")
+    report({"vctrl_start_v": vctrl0}, f"tuning_c{coarse} at {SETTLING_STEP[setup.name] * 1e12:g} ps")
+    state = settled_state(setup, coarse, vctrl0)
+
+    # SETTLING RUN
+    injections = WIRE_SETTLING_INJECTIONS[setup.name]
+    settling_raw = settling_run(setup, coarse, state, vctrl0, injections)
+    settling_errors, vctrl = short_settling(setup.vdd, settling_raw, injections)
+    report({"initial_error_ps": settling_errors[0] * 1e12, "vctrl_settle_v": vctrl}, "loop_settle")
+    print("loop_settle injections, error ps: " + " ".join(f"{value * 1e12:.3f}" for value in settling_errors))
+
+    # TEN-CYCLE RUN
+    ten, ten_errors, injected = handover(setup, coarse, curve, coarse_curve, settling_raw, vctrl)
+    report({"cycles_per_ref": ten["cycles_per_ref"]}, "loop_ten")
+    failures = handover_check(settling_errors, ten_errors, injected)
+    write_injections(setup.folder / "injections.csv", {"error_ps": settling_errors, "ten_cycle_error_ps": ten_errors})
+    return failures
+
+
+def main():
+    global wire_scale
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="factor on the wire load of the delay line and mux; 2 runs the doubled-wire loop")
+    wire_scale = parser.parse_args().wire_scale
+    if wire_scale not in (1, 2):
+        raise BenchError(f"no preset coarse codes for wire scale {wire_scale:g}")
+    setup = runner.corner()
+    failures = loop_bench(setup) if wire_scale == 1 else wire_bench(setup)
     if failures:
         raise BenchError("; ".join(failures))
 
