@@ -74,6 +74,27 @@ def test_missing_raw_fails(tmp_path):
         loop.settling_figures(VDD, tmp_path / "loop_settle.raw", 40)
 
 
+def test_short_settling_of_a_known_loop(late_raw):
+    errors, vctrl = loop.short_settling(VDD, late_raw, 40)
+    assert errors == pytest.approx(np.full(40, 5e-12), abs=1e-14)
+    assert vctrl == pytest.approx(0.33)
+
+
+def test_short_settling_cut_short_or_miscounted_fails(ten_raw, late_raw):
+    with pytest.raises(loop.BenchError, match="short of its 40 injections"):
+        loop.short_settling(VDD, ten_raw, 40)
+    with pytest.raises(loop.BenchError, match="40 sel windows where 4 "):
+        loop.short_settling(VDD, late_raw, 4)
+
+
+def test_short_settling_of_a_truncated_raw_fails(late_raw, tmp_path):
+    data = late_raw.read_bytes()
+    cut = tmp_path / "loop_settle.raw"
+    cut.write_bytes(data[: len(data) // 3])
+    with pytest.raises(measure.MeasureError):
+        loop.short_settling(VDD, cut, 40)
+
+
 # TEN-CYCLE RUN
 
 def test_ten_cycle_figures_of_a_known_loop(ten_raw):
@@ -264,6 +285,10 @@ def test_gap_counts_only_the_first_twenty():
     assert loop.comparison(transistor, model)["model_error_restart_pct"] == pytest.approx(10, rel=1e-6)
 
 
+def test_settling_and_ten_cycle_runs_cover_the_compared_injections():
+    assert min(loop.SETTLING_INJECTIONS.values()) + loop.TEN_CYCLES > loop.COMPARED
+
+
 def test_comparison_with_a_missing_injection_fails():
     transistor = first_order(37e-12, 0.0, 0.2)
     model = transistor.copy()
@@ -304,6 +329,28 @@ def test_voltage_outside_the_curve_is_none():
 
 def test_period_at_a_voltage():
     assert loop.period_at(curve(), 0.30) == pytest.approx(265e-12)
+
+
+# WIRE LOAD
+
+def test_wire_line_follows_the_scale(monkeypatch):
+    monkeypatch.delenv("ONEFOLD_WIRE_LINE", raising=False)
+    assert loop.wire_line() == "0.15f"
+    monkeypatch.setattr(loop, "wire_scale", 2.0)
+    assert loop.wire_line() == "0.3f"
+    monkeypatch.setenv("ONEFOLD_WIRE_LINE", "0.2f")
+    assert loop.wire_line() == "0.4f"
+
+
+def test_wire_line_in_other_units_cannot_be_scaled(monkeypatch):
+    monkeypatch.setattr(loop, "wire_scale", 2.0)
+    monkeypatch.setenv("ONEFOLD_WIRE_LINE", "1e-16")
+    with pytest.raises(loop.BenchError, match="not in fF"):
+        loop.wire_line()
+
+
+def test_doubled_wire_codes_cover_the_loop_corners():
+    assert set(loop.COARSE_WIRE2X) == set(loop.COARSE) == set(loop.WIRE_SETTLING_INJECTIONS)
 
 
 # CODE LEVELS AND PINS
