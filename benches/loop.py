@@ -43,12 +43,19 @@ COARSE_WIRE2X = {"tt": 17, "ss": 5, "ff": 38}   # doubled wire on the delay line
 # sixth of the error an injection and is within 0.1 ps of its final error after 32, tt after 20,
 # ff after 12. At ff any step of 1.67 ps or more stops at the first reference edge (timestep too
 # small in the reference buffer, with trap or Gear), so ff settles at the fine step.
-SETTLING_INJECTIONS = {"tt": 16, "ss": 28, "ff": 11}
+SETTLING_INJECTIONS = {"tt": 16, "ss": 21, "ff": 11}
 SETTLING_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
+
+# At ss the error near lock falls by a steady ratio an injection (about 0.8), so the settling run
+# stops after the 21 injections the comparison needs and hands over vctrl moved by the change still
+# to come. At tt the last steps are not geometric, and ff settles within its 11.
+EXTRAPOLATED = {"ss"}
+EXTRAPOLATION_STEPS = 4
+RATIO_LIMIT = 0.9
 
 # The doubled-wire loop starts at its own lock voltage, so its settling run only carries it past
 # the restart and the ten-cycle run shows whether it has settled.
-WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 6, "ff": 4}
+WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 6, "ff": 3}
 
 CORE_PINS = (
     ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]
@@ -360,6 +367,7 @@ def settling_figures(vdd, raw, injections):
         "cycles_per_ref": measure.cycles_per_ref(time, waves["v(clk)"], waves["v(xcore.ref_pfd)"], vdd / 2,
                                                  SETTLED_WINDOWS),
         "vctrl_v": float(waves["v(vctrl)"][-1]),
+        "vctrl_step_v": float(waves["v(vctrl)"][-1] - np.interp(time[-1] - T_REF, time, waves["v(vctrl)"])),
         "dj_settle_ps": np.max(np.abs(periods - T_REF / N_DIVIDE)) * 1e12,
     }, errors
 
@@ -423,6 +431,21 @@ def injected_cycles(time, waves, level, count):
 def trend(values):
     """Change over a run of values, from the first to the last."""
     return float(values[-1] - values[0])
+
+
+def lock_extrapolation(errors, vctrl_step):
+    """Change of vctrl still to come after a settling run, and the error's ratio from one step to the next.
+
+    The ratio is fitted to the error's last EXTRAPOLATION_STEPS steps, and vctrl_step is the change
+    of vctrl over the last reference period."""
+    steps = np.diff(errors[-(EXTRAPOLATION_STEPS + 1):])
+    if len(steps) < EXTRAPOLATION_STEPS or not np.all(np.isfinite(steps)) or not np.any(steps[:-1]):
+        raise BenchError(f"no error ratio from the last {EXTRAPOLATION_STEPS} steps")
+    ratio = float(np.sum(steps[1:] * steps[:-1]) / np.sum(steps[:-1] ** 2))
+    if not 0 < ratio < RATIO_LIMIT:
+        raise BenchError(f"the error ratio {ratio:.2f} an injection is outside 0 to {RATIO_LIMIT}, "
+                         f"so the settling run cannot be extrapolated")
+    return vctrl_step * ratio / (1 - ratio), ratio
 
 
 def handover_step(settling_errors, ten_errors):
@@ -596,13 +619,19 @@ def loop_bench(setup):
     print(f"cycles_per_ref_settle = {settling['cycles_per_ref']:.4f}")
 
     # TEN-CYCLE RUN
-    ten, ten_errors, injected = handover(setup, coarse, curve, coarse_curve, settling_raw, settling["vctrl_v"])
+    vctrl = settling["vctrl_v"]
+    if setup.name in EXTRAPOLATED:
+        remaining, ratio = lock_extrapolation(settling_errors, settling["vctrl_step_v"])
+        report({"error_ratio": ratio, "lock_extrapolation_mv": remaining * 1e3}, "loop_settle")
+        vctrl += remaining
+    ten, ten_errors, injected = handover(setup, coarse, curve, coarse_curve, settling_raw, vctrl)
     worst = max((settling, ten), key=lambda figures: abs(figures["cycles_per_ref"] - N_DIVIDE))
     report({"cycles_per_ref": worst["cycles_per_ref"]}, "loop_settle and loop_ten (the one further from N)")
     failures = handover_check(settling_errors, ten_errors, injected)
 
     # MODEL
     # The ten-cycle run continues the settling run, so the two make one sequence for the comparison.
+    # Where vctrl is extrapolated, the settling run alone covers the compared injections.
     sequence = np.concatenate([settling_errors, ten_errors])
     columns = {"error_ps": settling_errors, "ten_cycle_error_ps": ten_errors}
     try:

@@ -42,6 +42,7 @@ def test_settling_figures_of_a_known_loop(error_ps, raw, request):
     assert figures["gated_error_ps"] == pytest.approx(abs(error_ps), abs=0.01)
     assert figures["cycles_per_ref"] == pytest.approx(16)
     assert figures["vctrl_v"] == pytest.approx(0.33)
+    assert figures["vctrl_step_v"] == pytest.approx(0, abs=1e-9)
     assert figures["dj_settle_ps"] == pytest.approx(0, abs=0.01)
 
 
@@ -164,6 +165,34 @@ def test_step_correction_moves_vctrl_against_a_slower_coarse_step():
     assert vctrl == pytest.approx(0.329, rel=1e-6)
     vctrl, difference = loop.step_correction(coarse, fine, 0.33)
     assert vctrl == pytest.approx(0.331, rel=1e-6)
+
+
+def test_lock_extrapolation_of_a_geometric_loop():
+    errors = -6e-12 + 30e-12 * 0.8 ** np.arange(21)
+    remaining, ratio = loop.lock_extrapolation(errors, 0.1e-3)
+    assert ratio == pytest.approx(0.8, rel=1e-9)
+    assert remaining == pytest.approx(0.4e-3, rel=1e-9)
+    remaining, _ = loop.lock_extrapolation(errors, -0.1e-3)
+    assert remaining == pytest.approx(-0.4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [
+    -6e-12 + 1e-12 * 1.1 ** np.arange(21),        # growing
+    -6e-12 + 30e-12 * (-0.5) ** np.arange(21),    # ringing
+    -6e-12 + 30e-12 * 0.95 ** np.arange(21),      # too slow to trust
+    np.full(21, -6e-12),                          # no steps
+    np.array([30e-12, 10e-12, 5e-12]),            # too short
+])
+def test_lock_extrapolation_refuses_other_sequences(errors):
+    with pytest.raises(loop.BenchError):
+        loop.lock_extrapolation(errors, 0.1e-3)
+
+
+def test_lock_extrapolation_with_a_missing_injection_fails():
+    errors = -6e-12 + 30e-12 * 0.8 ** np.arange(21)
+    errors[-2] = np.nan
+    with pytest.raises(loop.BenchError, match="no error ratio"):
+        loop.lock_extrapolation(errors, 0.1e-3)
 
 
 def test_handover_step_in_both_orders():
