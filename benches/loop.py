@@ -39,9 +39,10 @@ TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle ove
 COARSE = {"tt": 18, "ss": 6, "ff": 40}
 COARSE_WIRE2X = {"tt": 17, "ss": 5, "ff": 38}   # doubled wire on the delay line and mux
 
-# Settling run at each corner: injections and time step. Near lock the ss loop removes about a
-# sixth of the error an injection and is within 0.1 ps of its final error after 32, tt after 20,
-# ff after 12. At ff any step of 1.67 ps or more stops at the first reference edge (timestep too
+# Settling run at each corner: injections and time step. The settling run and the ten-cycle run
+# must give the model comparison 21 injections. Near lock tt and ff leave about 0.6 of the error an
+# injection, so the ten-cycle run takes up the last few tenths of a picosecond in its first
+# injections. At ff any step of 1.67 ps or more stops at the first reference edge (timestep too
 # small in the reference buffer, with trap or Gear), so ff settles at the fine step.
 SETTLING_INJECTIONS = {"tt": 16, "ss": 21, "ff": 11}
 SETTLING_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.25e-12}
