@@ -42,6 +42,7 @@ def test_settling_figures_of_a_known_loop(error_ps, raw, request):
     assert figures["gated_error_ps"] == pytest.approx(abs(error_ps), abs=0.01)
     assert figures["cycles_per_ref"] == pytest.approx(16)
     assert figures["vctrl_v"] == pytest.approx(0.33)
+    assert figures["vctrl_step_v"] == pytest.approx(0, abs=1e-9)
     assert figures["dj_settle_ps"] == pytest.approx(0, abs=0.01)
 
 
@@ -72,6 +73,27 @@ def test_truncated_raw_fails(late_raw, tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         loop.settling_figures(VDD, tmp_path / "loop_settle.raw", 40)
+
+
+def test_short_settling_of_a_known_loop(late_raw):
+    errors, vctrl = loop.short_settling(VDD, late_raw, 40)
+    assert errors == pytest.approx(np.full(40, 5e-12), abs=1e-14)
+    assert vctrl == pytest.approx(0.33)
+
+
+def test_short_settling_cut_short_or_miscounted_fails(ten_raw, late_raw):
+    with pytest.raises(loop.BenchError, match="short of its 40 injections"):
+        loop.short_settling(VDD, ten_raw, 40)
+    with pytest.raises(loop.BenchError, match="40 sel windows where 4 "):
+        loop.short_settling(VDD, late_raw, 4)
+
+
+def test_short_settling_of_a_truncated_raw_fails(late_raw, tmp_path):
+    data = late_raw.read_bytes()
+    cut = tmp_path / "loop_settle.raw"
+    cut.write_bytes(data[: len(data) // 3])
+    with pytest.raises(measure.MeasureError):
+        loop.short_settling(VDD, cut, 40)
 
 
 # TEN-CYCLE RUN
@@ -143,6 +165,34 @@ def test_step_correction_moves_vctrl_against_a_slower_coarse_step():
     assert vctrl == pytest.approx(0.329, rel=1e-6)
     vctrl, difference = loop.step_correction(coarse, fine, 0.33)
     assert vctrl == pytest.approx(0.331, rel=1e-6)
+
+
+def test_lock_extrapolation_of_a_geometric_loop():
+    errors = -6e-12 + 30e-12 * 0.8 ** np.arange(21)
+    remaining, ratio = loop.lock_extrapolation(errors, 0.1e-3)
+    assert ratio == pytest.approx(0.8, rel=1e-9)
+    assert remaining == pytest.approx(0.4e-3, rel=1e-9)
+    remaining, _ = loop.lock_extrapolation(errors, -0.1e-3)
+    assert remaining == pytest.approx(-0.4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [
+    -6e-12 + 1e-12 * 1.1 ** np.arange(21),        # growing
+    -6e-12 + 30e-12 * (-0.5) ** np.arange(21),    # ringing
+    -6e-12 + 30e-12 * 0.95 ** np.arange(21),      # too slow to trust
+    np.full(21, -6e-12),                          # no steps
+    np.array([30e-12, 10e-12, 5e-12]),            # too short
+])
+def test_lock_extrapolation_refuses_other_sequences(errors):
+    with pytest.raises(loop.BenchError):
+        loop.lock_extrapolation(errors, 0.1e-3)
+
+
+def test_lock_extrapolation_with_a_missing_injection_fails():
+    errors = -6e-12 + 30e-12 * 0.8 ** np.arange(21)
+    errors[-2] = np.nan
+    with pytest.raises(loop.BenchError, match="no error ratio"):
+        loop.lock_extrapolation(errors, 0.1e-3)
 
 
 def test_handover_step_in_both_orders():
@@ -264,6 +314,10 @@ def test_gap_counts_only_the_first_twenty():
     assert loop.comparison(transistor, model)["model_error_restart_pct"] == pytest.approx(10, rel=1e-6)
 
 
+def test_settling_and_ten_cycle_runs_cover_the_compared_injections():
+    assert min(loop.SETTLING_INJECTIONS.values()) + loop.TEN_CYCLES > loop.COMPARED
+
+
 def test_comparison_with_a_missing_injection_fails():
     transistor = first_order(37e-12, 0.0, 0.2)
     model = transistor.copy()
@@ -304,6 +358,28 @@ def test_voltage_outside_the_curve_is_none():
 
 def test_period_at_a_voltage():
     assert loop.period_at(curve(), 0.30) == pytest.approx(265e-12)
+
+
+# WIRE LOAD
+
+def test_wire_line_follows_the_scale(monkeypatch):
+    monkeypatch.delenv("ONEFOLD_WIRE_LINE", raising=False)
+    assert loop.wire_line() == "0.15f"
+    monkeypatch.setattr(loop, "wire_scale", 2.0)
+    assert loop.wire_line() == "0.3f"
+    monkeypatch.setenv("ONEFOLD_WIRE_LINE", "0.2f")
+    assert loop.wire_line() == "0.4f"
+
+
+def test_wire_line_in_other_units_cannot_be_scaled(monkeypatch):
+    monkeypatch.setattr(loop, "wire_scale", 2.0)
+    monkeypatch.setenv("ONEFOLD_WIRE_LINE", "1e-16")
+    with pytest.raises(loop.BenchError, match="not in fF"):
+        loop.wire_line()
+
+
+def test_doubled_wire_codes_cover_the_loop_corners():
+    assert set(loop.COARSE_WIRE2X) == set(loop.COARSE) == set(loop.WIRE_SETTLING_INJECTIONS)
 
 
 # CODE LEVELS AND PINS
