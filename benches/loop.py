@@ -37,7 +37,8 @@ TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle ove
 # Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
 # would pick these, and the bench presets them to save a ring transient for every trial code.
 COARSE = {"tt": 18, "ss": 6, "ff": 40}
-COARSE_WIRE2X = {"tt": 17, "ss": 5, "ff": 38}   # doubled wire on the delay line and mux
+COARSE_WIRE2X = {"tt": 12, "ss": 3, "ff": 28}   # doubled wire on the delay line and mux
+BAND_TRIES = 3
 
 # Settling run at each corner: injections and time step. The settling run and the ten-cycle run
 # must give the model comparison 21 injections. Near lock tt and ff leave about 0.6 of the error an
@@ -202,15 +203,24 @@ def band(setup, presets=COARSE):
     if setup.name not in presets:
         raise BenchError(f"no preset coarse code for corner {setup.name}")
     coarse = presets[setup.name]
-    curve = tuning(setup, coarse)
     target = T_REF / N_DIVIDE
-    lock = voltage_for(curve, target)
-    if lock is None or not LOCK_RANGE[0] <= lock <= LOCK_RANGE[1]:
+    tried = []
+    # A preset that misses the lock range is moved one code toward it, as the band search would.
+    for _ in range(BAND_TRIES):
+        curve = tuning(setup, coarse)
+        lock = voltage_for(curve, target)
+        if lock is not None and LOCK_RANGE[0] <= lock <= LOCK_RANGE[1]:
+            if tried:
+                print(f"preset coarse {presets[setup.name]} missed the lock range; coarse {coarse} used")
+            return coarse, curve, lock
         centre = period_at(curve, sum(RAMP) / 2)
         found = "no lock voltage in the ramp" if lock is None else f"lock at {lock:.3f} V"
-        raise BenchError(f"coarse {coarse} at {setup.name} gives {found} (period {centre * 1e12:.1f} ps at mid-ramp); "
-                         f"move the preset code")
-    return coarse, curve, lock
+        tried.append(f"coarse {coarse}: {found} (period {centre * 1e12:.1f} ps at mid-ramp)")
+        coarse += 1 if centre < target else -1
+        if not 0 <= coarse <= 63:
+            break
+    raise BenchError(f"no coarse code at {setup.name} locks inside {LOCK_RANGE[0]} to {LOCK_RANGE[1]} V: "
+                     + "; ".join(tried))
 
 
 # STATE HANDOVER
