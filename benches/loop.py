@@ -35,7 +35,7 @@ TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle ove
 
 # Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
 # would pick these, and the bench presets them to save a ring transient for every trial code.
-COARSE = {"tt": 18, "ss": 6, "ff": 40}
+COARSE = {"tt": 13, "ss": 4, "ff": 30}
 
 # Settling run at each corner: injections and time step. Near lock the ss loop removes about a
 # sixth of the error an injection and is within 0.1 ps of its final error after 32, tt after 20,
@@ -105,8 +105,11 @@ def deck(setup, coarse, body, ref_delay):
     ]
     lines += code_levels("coarse", coarse, 6, vdd)
     lines += code_levels("trim", trim_mid(), 32, vdd)
-    # The run starts from a preset, as in acquisition, so the slew is bypassed
+    # The runs start from a preset, as in acquisition, so the slew is bypassed. They also start with
+    # uic, and the 1 pF slew capacitors would take some 10 ns to charge through the bypass, so the
+    # gates start at their lines' levels.
     lines.append(f"vtrim_fast trim_fast 0 {vdd}")
+    lines += [f".ic v(xcore.gate{unit})={vdd if trim_mid() >> unit & 1 else 0}" for unit in range(32)]
     return "\n".join(lines + body + [".end"]) + "\n"
 
 
