@@ -46,6 +46,8 @@ cf1 tap vss {0.3f*cscale}
 * Bank of six binary bits. Each capacitor is one binary weight less the wire and switch load of its
 * own node. An unused capacitor is parked at ground because a floating bank node stops the
 * operating point from converging at ff.
+* Bit 0 is lighter than its weight, because with twice the wire load its node alone made the
+* step from code 0 to 1 too large for 20 % overlap at ss.
 Mbn1_5 tap coarse5 bank1_5 vss nmos_rvt l=20n nfin=24
 Mbp1_5 tap coarseb5 bank1_5 vdd pmos_rvt l=20n nfin=24
 Mpark1_5 bank1_5 coarseb5 vss vss nmos_rvt l=20n nfin=1
@@ -69,7 +71,7 @@ cb1_1 bank1_1 vss {0.42f*cscale}
 Mbn1_0 tap coarse0 bank1_0 vss nmos_rvt l=20n nfin=2
 Mbp1_0 tap coarseb0 bank1_0 vdd pmos_rvt l=20n nfin=2
 Mpark1_0 bank1_0 coarseb0 vss vss nmos_rvt l=20n nfin=1
-cb1_0 bank1_0 vss {0.05f*cscale}
+cb1_0 bank1_0 vss {0.02f*cscale}
 cw_tap tap vss {wire*cscale}
 cw_foot1 foot1 vss {wire*cscale}
 cw_bank1_5 bank1_5 vss {wire*cscale}
@@ -116,7 +118,7 @@ cb2_1 bank2_1 vss {0.42f*cscale}
 Mbn2_0 stage2 coarse0 bank2_0 vss nmos_rvt l=20n nfin=2
 Mbp2_0 stage2 coarseb0 bank2_0 vdd pmos_rvt l=20n nfin=2
 Mpark2_0 bank2_0 coarseb0 vss vss nmos_rvt l=20n nfin=1
-cb2_0 bank2_0 vss {0.05f*cscale}
+cb2_0 bank2_0 vss {0.02f*cscale}
 cw_stage2 stage2 vss {wire*cscale}
 cw_foot2 foot2 vss {wire*cscale}
 cw_bank2_5 bank2_5 vss {wire*cscale}
@@ -163,7 +165,7 @@ cb3_1 bank3_1 vss {0.42f*cscale}
 Mbn3_0 stage3 coarse0 bank3_0 vss nmos_rvt l=20n nfin=2
 Mbp3_0 stage3 coarseb0 bank3_0 vdd pmos_rvt l=20n nfin=2
 Mpark3_0 bank3_0 coarseb0 vss vss nmos_rvt l=20n nfin=1
-cb3_0 bank3_0 vss {0.05f*cscale}
+cb3_0 bank3_0 vss {0.02f*cscale}
 cw_stage3 stage3 vss {wire*cscale}
 cw_foot3 foot3 vss {wire*cscale}
 cw_bank3_5 bank3_5 vss {wire*cscale}
@@ -210,7 +212,7 @@ cb4_1 bank4_1 vss {0.42f*cscale}
 Mbn4_0 out coarse0 bank4_0 vss nmos_rvt l=20n nfin=2
 Mbp4_0 out coarseb0 bank4_0 vdd pmos_rvt l=20n nfin=2
 Mpark4_0 bank4_0 coarseb0 vss vss nmos_rvt l=20n nfin=1
-cb4_0 bank4_0 vss {0.05f*cscale}
+cb4_0 bank4_0 vss {0.02f*cscale}
 cw_out out vss {wire*cscale}
 cw_foot4 foot4 vss {wire*cscale}
 cw_bank4_5 bank4_5 vss {wire*cscale}
