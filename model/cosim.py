@@ -123,7 +123,9 @@ class Cosim:
         self.tracing = True
         self.trim_moves = []               # (period, old, new) while locked
         self.move_errors = []              # largest error change over the settle periods after each move
+        self.move_peaks = []               # periods from each move to its largest error change
         self.move_baseline = math.nan
+        self.move_start = 0
         self.move_left = 0
         self.last_error = math.nan
         self.due = []
@@ -222,8 +224,12 @@ class Cosim:
                     self.move = Move(self.slew, self.period, seen, controls.trim)
                 if locked:
                     self.trim_moves.append((self.period, self.previous.trim, controls.trim))
-                    self.move_baseline = self.last_error
+                    # A slewed move takes the first period played after the change as its baseline,
+                    # because its ring still runs at the old code there.
+                    self.move_baseline = math.nan if self.move is not None else self.last_error
                     self.move_errors.append(0.0)
+                    self.move_peaks.append(0)
+                    self.move_start = self.period
                     self.move_left = self.settle + (self.slew.length if self.move is not None else 0)
             elif self.previous is not None and controls.trim_fast and not self.previous.trim_fast:
                 self.move = None
@@ -303,8 +309,12 @@ class Cosim:
 
         self._remember(len(edges), count)
         error = float(cycle.error_s)
+        if self.move_left and math.isfinite(error) and not math.isfinite(self.move_baseline):
+            self.move_baseline = error
         if self.move_left and math.isfinite(error) and math.isfinite(self.move_baseline):
-            self.move_errors[-1] = max(self.move_errors[-1], abs(error - self.move_baseline))
+            if abs(error - self.move_baseline) > self.move_errors[-1]:
+                self.move_errors[-1] = abs(error - self.move_baseline)
+                self.move_peaks[-1] = self.period - self.move_start
         if math.isfinite(error):
             self.last_error = error
         self.move_left = max(0, self.move_left - count)
@@ -613,6 +623,8 @@ async def ramp_run(dut, settings, params):
                    lock_drops=resolved(dut.lock_falls) - falls, band_moves=len(cosim.trim_moves) - moves,
                    moves=[list(move) for move in cosim.trim_moves[moves:]],
                    trim_move_error_ps=max(cosim.move_errors[moves:], default=0.0) * 1e12,
+                   move_errors_ps=[error * 1e12 for error in cosim.move_errors[moves:]],
+                   move_peaks=cosim.move_peaks[moves:],
                    lock_at_end=resolved(dut.lock), steps=cosim.steps, advances=cosim.advances,
                    rewinds=cosim.rewinds)
     await cosim.close()
