@@ -29,7 +29,7 @@ STEP_TEN = 1.25e-12          # 200 points a cycle for the jitter figures
 STEP_TUNING = 1.25e-12       # a coarser step stalls at a reference edge at ff
 STEP_RAMP = 10e-12           # 20 ps stalls during the supply ramp at ff
 STEP_PRE = 200e-12
-RAMP_END = 3e-9
+RAMP_END = 6e-9             # the trim drive's bypass and gates still move until about 3.2 ns at ss
 HANDOVER_LIMIT = 2e-12       # largest step between the settling run's last error and the ten-cycle run's first
 TREND_INJECTIONS = 5
 TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle over the ten-cycle run's last 5
@@ -354,9 +354,15 @@ def injection_errors(vdd, waves, count):
                                  waves["v(xcore.sel)"], level)
     if len(errors) != count:
         raise BenchError(f"{len(errors)} sel windows where {count} injections were due")
-    missing = np.flatnonzero(np.isnan(errors) | np.isnan(gated))
+    missing = np.flatnonzero(np.isnan(errors))
     if len(missing):
         raise BenchError(f"injection {missing[0] + 1} of {count} has no ring or reference edge in its window")
+    # Far from lock the gated ring edge can come after sel has fallen (ff, ring 37 ps late), where the
+    # latches have already cleared. Only the settled injections must show both gated edges.
+    missing = np.flatnonzero(np.isnan(gated[-SETTLED_WINDOWS:]))
+    if len(missing):
+        raise BenchError(f"settled injection {count - SETTLED_WINDOWS + missing[0] + 1} of {count} "
+                         f"has no gated edge at the PFD")
     return errors, gated
 
 

@@ -19,7 +19,7 @@ The control logic runs on the reference clock. From reset it powers the pump, se
                                       ▼                         ▼               ▼
                                     logic (sequencer, band search, lock detector, drift tracking, registers)
                                       │
-                                      └─► pd, preset, en, inj_en, restart, nsel, icp, coarse, trim, lock, lol
+                                      └─► pd, preset, en, inj_en, restart, nsel, icp, coarse, trim, trim_fast, lock, lol
 ```
 
 ## Logic
@@ -34,15 +34,15 @@ The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is
 | ACQUIRE | restart, then inj_en and en | outw has stayed low for LOCKCNT cycles and a gate counted exactly 32 fb edges, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock | outw high for 4 cycles or a gate off count: back to SEARCH (or HOLD without relock), with LOL set |
 
-ref_lost clears lock, inj_en and the pump enable with no clock edge and sets LOL, and only its release is synchronised. fb is counted on its own edge and the count is sampled on ref_clk's falling edge, so a locked loop whose fb edge sits on the sampling edge never drops lock. In LOCKED, drift tracking moves the trim one step after vhi or vlo has held for 8 cycles, and then waits 256 cycles. The trim width is a parameter (`TRIM_BITS`).
+ref_lost clears lock, inj_en and the pump enable with no clock edge and sets LOL, and only its release is synchronised. fb is counted on its own edge and the count is sampled on ref_clk's falling edge, so a locked loop whose fb edge sits on the sampling edge never drops lock. In LOCKED, drift tracking moves the trim one unit after vhi or vlo has held for 8 cycles, and then waits 4096 cycles while the unit's gate slews. The trim is 32 equal units driven as thermometer lines, so every move turns exactly one unit on or off. trim_fast bypasses the slew cells everywhere except in drift tracking, so reset, band search and acquisition see each trim setting at once.
 
 | Address | Register | Access | Fields |
 |---|---|---|---|
-| 0 | CTRL | read/write | enable (bit 0, reset 1), track_en (1, reset 1), relock_en (2, reset 1), band_override (3, reset 0) |
+| 0 | CTRL | read/write | enable (bit 0, reset 1), track_en (1, reset 1), relock_en (2, reset 1), band_override (3, reset 0), trim_refused (7, read only, set by a TRIM write above 32 and cleared by a CTRL write) |
 | 1 | STATUS | read only | lock (0), state (3:1), cal_fail (4), track_limit (5), bad_nsel (6), ref_lost (7) |
 | 2 | LOL | read, write 1 to clear | lol (0), sticky |
 | 3 | COARSE | read, write with band_override | coarse code (5:0) |
-| 4 | TRIM | read, write with band_override | trim code |
+| 4 | TRIM | read, write with band_override | trim code, 0 to 32 (mid 16); a larger write is refused |
 | 5 | ICP | read/write | pump current code (1:0), reset 2 |
 | 6 | LOCKCNT | read/write | cycles of outw low needed for lock, reset 32 |
 

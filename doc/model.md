@@ -9,9 +9,20 @@ The period T(coarse, trim, vctrl, temperature) is read from the band table:
 - In vctrl it is piecewise linear between the sampled points. Beyond either end the end segment is extended by 10 % of the sampled span, and the period is held flat past that, because the straight extension soon reaches zero.
 - Between sampled coarse codes it is linear in the code, which suits the binary-weighted capacitor bank.
 - In temperature it is linear between the sampled curves. A table with one temperature has no temperature dependence, and with more than one a temperature outside them is an error.
-- The trim ratio, interpolated at the trim code (the sum of the four stage codes), multiplies the result.
+- The trim ratio, interpolated at the trim code (the number of units on), multiplies the result.
 
 A coarse or trim code outside the sampled codes is an error, never a clamp.
+
+## Trim moves
+
+In drift tracking a trim move reaches the ring through its slew cell, so the model never applies it at once. Two tables describe a move (`model/trim.py`):
+
+- the drive's gate voltage after a line step with the bypass open (`slew_time_s`, `slew_gate_v`), from a short run of one trimdrv cell
+- the ring period along the gate of the unit that turns on next above mid trim (`trim_gate_v`, `trim_gate_ratio`), from one ring run with that gate held at nine voltages
+
+Together they give the share p(t) of the move that the ring sees t reference periods after the line changed. A unit turned off follows the same wave mirrored, because the drive is a linear RC. While a move is under way the trim code seen by the ring tables is k + (k' − k)·p(t), stepped one reference period at a time, and the fast path waits until the move has finished. Every unit is equal, so one measured unit stands for every move, and the trim table's own slope sets the size of each.
+
+The `ramp` bench gives the injected-cycle error across a move in two ways: the largest change over every move that drift tracking makes during the ramp, taken against the first period after the change, and the model alone played through moves next to mid trim and at both ends of the trim at -40 and 125 °C from each code's own lock voltage. A move whose starting code has no lock voltage inside the band table at that temperature is printed as such and left out. `trim_move_error_ps` is the larger of the two.
 
 ## Injection
 
