@@ -21,12 +21,12 @@ The plan was reviewed before any design work by readers who had only the require
      - One band step moved the period by 1.2 to 1.8 % at ss, so a tracking move shifted the next injected edge by 48 to 70 ps against a 25 to 31 ps window, and lock dropped on the first drift move.
      - high
      - The band word is split into coarse (set by the search) and trim (moved by tracking), with a trim step of at most 0.25 % of the period at every corner and N.
-     - ``dline`` bench prints ``trim_step_max_pct``. The ``ramp`` bench (model) prints the injected-cycle error across a trim move in lock, ``trim_move_error_ps``, which is open until the trim is rebuilt (row 11).
+     - ``dline`` bench prints ``trim_step_max_pct``, the largest change of the period in one reference period during a slewed move: 0.004, 0.002 and 0.008 % at tt, ss and ff. The ``ramp`` bench (model with the logic) prints the injected-cycle error across a trim move in lock, ``trim_move_error_ps``: 1.82, 0.95 and 2.65 ps (row 11).
    * - 3
      - A 3:1 band family does not reach 3.0 GHz at ff, because the ring speed and the bank capacitors both spread with the corner.
      - high
      - Coarse spans about 4.6:1 at ss in 64 bands, reaching 5.5 GHz at ss and 2.8 GHz at ff at the window ends. Codes are clamped in the logic.
-     - ``dline`` bench (``fmin_ghz``, ``fmax_ghz``) at every corner, and the ``model`` bench's lock from reset at N = 12, 16 and 20 (``locked_modes``). ``dline2x``: *not yet*.
+     - ``dline`` bench (``fmin_ghz``, ``fmax_ghz``) at every corner, and the ``model`` bench's lock from reset at N = 12, 16 and 20 (``locked_modes``). ``dline2x`` (wire loads of the delay line and mux doubled): overlap 34.0, 24.0 and 34.4 %, 1.26, 0.77 and 2.12 GHz to 7.23, 5.14 and 10.18 GHz at tt, ss and ff.
    * - 4
      - The ring edge reached the PFD through two gates and the reference through one, so the loop nulled one NAND delay (11 to 15 ps) into the injected cycle.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - 11
      - A drift-tracking step of 0.25 % moves the next injected edge by 10 ps at 4 GHz, and at ss (8 % correction a cycle) about a dozen injected cycles exceed the 4 ps jitter limit. The loop run keeps its codes fixed, so the dj row does not see it.
      - high
-     - Each trim step is slewed over at least 250 reference cycles through an analog starving control, and the tracking wait is lengthened to match.
-     - ``ramp`` bench (model with the logic's drift tracking), ``trim_move_error_ps`` at every corner: open, because a move still reaches the ring at once. The slewed trim comes with the trim rebuild.
+     - Each trim unit's gate is slewed through 2.2 MΩ and 1 pF (``trimdrv``), so a move reaches the ring over 290 to 800 reference periods (10 to 90 %, unit turned off, ff to ss). A bypass closes the resistors during reset, band search and acquisition, and tracking waits 4096 cycles between moves.
+     - ``dline`` bench: the drive's slew from a run of one cell alone, and the ring period at nine gate voltages of the moving unit. ``ramp`` bench: the model takes both, and the worst injected-cycle error across a move is 1.82, 0.95 and 2.65 ps at tt, ss and ff, over the ramp's own moves and moves played on the model alone next to mid and at the trim's ends.
    * - 12
      - In lock, the Gray-coded fb count can be sampled as its bits change, so a gate reads 31 or 33 and the lock flag drops with no phase error.
      - medium
@@ -85,8 +85,8 @@ The plan was reviewed before any design work by readers who had only the require
    * - 15
      - A trim capacitor step shrinks three times at the fast corner, and a part locked at one temperature end must follow the whole drift one way from mid-range.
      - medium
-     - Trim is switched starving current, and each half of the trim range must cover the whole drift.
-     - ``dline`` bench prints ``trim_range_pct``. The ``ramp`` bench prints the drift at fixed codes against each half of the tracking range and runs the ramp both ways at every corner. Both stay open until the trim is rebuilt.
+     - Trim is switched starving current, and each half of the trim range must cover the whole drift. The stage foot is made weak, so that at mid trim the 16 units on carry about half of its current.
+     - ``dline`` bench prints the range from mid, up and down (18.5 / 83.0, 15.9 / 63.4 and 20.5 / 100.2 % at tt, ss and ff). The ``ramp`` bench prints the drift at fixed codes against each half of the tracking range (drift 18.3, 14.6 and 20.7 %, smaller half 23.6, 21.0 and 25.8 %, margin 5.3, 6.4 and 5.1 %) and runs the ramp both ways with no lock drop at every corner.
    * - 16
      - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Binary trim units cannot be slewed. At a carry up to 16 fins slew off while others slew on, and the stage loses several units in the middle of a one-unit move, which the loop lags by 3 to 8 ps at ss.
      - high
      - Equal trim units, so that every move turns exactly one unit on or off.
-     - The model's injected-cycle error across the worst move at every corner (``ramp`` bench, ``trim_move_error_ps``): *not yet*, the trim is still binary.
+     - The logic drives the 32 units as thermometer lines, so the register and the RTL benches check that every move changes one line. The model's injected-cycle error across the worst move is 1.82, 0.95 and 2.65 ps at tt, ss and ff (``ramp`` bench, ``trim_move_error_ps``).
    * - 18
      - A reference that stops low stalls the ring for good. Sel has risen before the Nth edge, the mux follows the stopped reference, tap never rises again, and inj_en reached sel only through the window flop that tap clocks.
      - high
@@ -121,13 +121,14 @@ The plan was reviewed before any design work by readers who had only the require
      - At the ss process 4 GHz needs coarse code 9 at −40 °C and code 6 at 125 °C, about 16 % of the period, while the trim spans 8.7 % in all. A part locked at one end runs out of trim and vctrl part way through the ramp, and a coarse move then shifts the next injected edge by about 200 ps.
      - high
      - Each half of the tracking range must cover the whole drift with margin at every corner and N, with a wider trim of equal units or a stage current that cancels part of the drift. A coarse move in lock must be as hitless as a trim move, or never happen.
-     - ``ramp`` bench, drift against each half of the tracking range and the ramp both ways, at every corner. The trim is not yet rebuilt, so the ramp rows stay open.
+     - ``ramp`` bench, drift against each half of the tracking range and the ramp both ways, at every corner: no lock drop, 14 to 19 trim moves and no coarse move, with each half at least 5.1 % of the period wider than the drift. The drift was read at N = 16; the range at 3 and 5 GHz bands comes from the ring runs behind the trim sizing, 4.3 to 8.8 % of margin, and is not yet a bench figure.
 
 Changes to the plan
 -------------------
 
-Three changes to blocks were made during the design and were read against the same cases.
+Four changes to blocks were made during the design and were read against the same cases.
 
 - The select counter takes a second clock input, ``tap``, the output of the first delay stage, and times both sel edges from it (row 13). The delay line gained the ``tap`` port.
 - The injection mux is a pair of tri-state inverters instead of an AOI gate, because the AOI's pull-up strength depended on the unselected reference and moved the ring period by 4 to 7 ps at f_ref. The ports and the glitch-free handover at both sel edges are unchanged.
 - The pump's master leg carries 40 µA in four unit legs so that the mirror gate lines settle within 200 ns of power-up. The settling bench ``pump_settle`` covers it.
+- The trim is 32 equal long slvt units (l = 400 nm, 3 fins), eight a stage, each with its own gate, in place of five binary devices a stage. A new block, ``trimdrv``, slews each gate through 2.2 MΩ and 1 pF, and the logic's new output trim_fast closes a bypass across every resistor except in drift tracking. The stage's base and fine devices were cut to 1 and 3 fins so that the units set enough of the falling edge for each half of the range to cover the drift. A ring late by T/8 at an injection is now pulled past the reference by up to 0.07 T, which the capture run and the model follow (see the note on the capture run).

@@ -52,41 +52,44 @@ The model (`model/`, Python with numba) follows the loop one reference period at
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/onefold.toml` of commit 84de957 in a clean clone (`.ci/run`, SIGNOFF OPEN, 456 tests passed). The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
+Every figure below comes from one `signoff run signoff/onefold.toml` of commit dbc7906 in a clean clone (`.ci/run`, 534 tests passed, SIGNOFF FAIL). That run failed two rows outside `signoff/pending`: the model's agreement with the transistor loop at tt (20.6 % against 20 %), and every loop row at ff, where the loop itself settled but the pump run for the model comparison stopped on a timestep too small, so the bench exited before printing its model figures. Both are described below and in `doc/failures/model-agreement-trim-rebuild.md`. The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
 
-The loop figures come from the `loop` bench (benches/loop.py), the whole transistor loop at N = 16, in two runs. The settling run (`loop_settle`, 2.5 ps step, 1.25 ps at ff) is launched by restart with a set start error and runs 20, 32 and 12 injections at tt, ss and ff. The ten-cycle run (`loop_ten`, 1.25 ps step) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. The same bench runs the model from the same codes and start error, with parameters from its own block runs at the corner.
+The loop figures come from the `loop` bench (benches/loop.py), the whole transistor loop at N = 16, in two runs. The settling run (`loop_settle`, 2.5 ps step, 1.25 ps at ff) is launched by restart with a set start error and runs 16, 21 and 11 injections at tt, ss and ff. At ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (`loop_ten`, 1.25 ps step) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. The same bench runs the model from the same codes and start error, with parameters from its own block runs at the corner.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 35.0 ps | 33.7 ps | 35.2 ps | 25 to 50 ps | schematic, loop_settle |
-| Largest error, last 8 injections | 6.87 ps | 6.38 ps | 5.53 ps | at most 10 ps | schematic, loop_ten |
+| Phase error at the first injection | 35.7 ps | 35.1 ps | 35.7 ps | 25 to 50 ps | schematic, loop_settle |
+| Largest error, last 8 injections | 6.39 ps | 5.85 ps | 6.37 ps | at most 10 ps | schematic, loop_ten |
 | Fabric cycles per reference period | 16 | 16 | 16 | 16 | schematic, both runs |
-| vctrl in lock | 0.330 V | 0.338 V | 0.321 V | 0.25 to 0.45 V | schematic, loop_ten |
-| Deterministic jitter of the injected cycle | 0.81 ps | 0.65 ps | 0.49 ps | at most 4 ps | schematic, loop_ten |
-| Supply power at 4 GHz | 0.51 mW | 0.44 mW | 0.62 mW | at most 7 mW (tt) | schematic, loop_ten |
-| Duty cycle at the spine (stretch) | 50.4 % | 51.1 % | 49.8 % | 45 to 55 % | schematic, loop_ten |
-| Model against transistors, normalised step response, 20 injections | 12.9 % | 9.5 % | 15.2 % | at most 20 % | loop bench, model and schematic |
-| Settled error, transistors and model | -6.73 / -6.63 ps | -6.33 / -6.49 ps | -5.53 / -5.92 ps | | loop bench, model and schematic |
+| vctrl in lock | 0.364 V | 0.363 V | 0.362 V | 0.25 to 0.45 V | schematic, loop_ten |
+| Deterministic jitter of the injected cycle | 0.69 ps | 1.07 ps | 1.68 ps | at most 4 ps | schematic, loop_ten |
+| Supply power at 4 GHz | 0.49 mW | 0.43 mW | 0.59 mW | at most 7 mW (tt) | schematic, loop_ten |
+| Duty cycle at the spine (stretch) | 50.6 % | 51.6 % | 49.8 % | 45 to 55 % | schematic, loop_ten |
+| Model against transistors, normalised step response, 20 injections | 20.6 % | 3.1 % | not measured | at most 20 % | loop bench, model and schematic |
+| Random jitter, 100 kHz to 125 MHz (estimate) | 0.83 ps | 1.17 ps | 0.61 ps | at most 5 ps (stretch 1 ps) | model from .noise and impulse sensitivity, model bench |
+| Random jitter by source: ring, reference path, pump and bias, output buffer | 0.79 / 0.21 / 0.13 / 0.042 ps | 1.10 / 0.40 / 0.09 / 0.064 ps | 0.57 / 0.12 / 0.17 / 0.029 ps | | model, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
-| Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.57 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
-| Lock drops over the 20 ms ramp, -40 to 125 °C and back | 1 | 0 | 1 | 0 | model with the RTL, ramp bench |
-| Ring drift at fixed codes over the ramp | 17.0 % | 13.4 % | 19.1 % | within each half of the tracking range | model, ramp bench |
-| Each half of the tracking range, up and down | 9.6 / 10.3 % | 8.8 / 9.2 % | 10.4 / 11.5 % | | model, ramp bench |
-| Injected-cycle error across a trim move | 12.6 ps | 10.2 ps | 13.4 ps | at most 4 ps | model, ramp bench |
-| Logic bench cases failed, of 12 | 0 | | | 0 | RTL with the model, logic bench (tt parameters) |
-| Outputs unknown after reset | 0 | | | 0 | RTL, logic bench |
-| Share of a reference move reaching the injected edge, ±T/8 | 1.023 | 1.018 | 1.029 | at least 0.98 | schematic, capture |
+| Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.75 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
+| Lock drops over the 20 ms ramp, -40 to 125 °C and back | 0 | 0 | 0 | 0 | model with the RTL, ramp bench |
+| Trim moves made by drift tracking in that ramp | 19 | 14 | 18 | at least 1 | model with the RTL, ramp bench |
+| Ring drift at fixed codes over the ramp | 18.3 % | 14.6 % | 20.7 % | within each half of the tracking range | model, ramp bench |
+| Each half of the tracking range, up and down (%) | 23.6 / 88.3 | 21.0 / 71.1 | 25.8 / 108.9 |  | model, ramp bench |
+| Smaller half less the drift | 5.3 % | 6.4 % | 5.1 % | at least 0 | model, ramp bench |
+| Injected-cycle error across a trim move, worst | 1.82 ps | 0.95 ps | 2.65 ps | at most 4 ps | model with the RTL and the model alone, ramp bench |
+| Logic bench cases failed, of 12 | 0 |  |  | 0 | RTL with the model, logic bench (tt parameters) |
+| Outputs unknown after reset | 0 |  |  | 0 | RTL, logic bench |
+| Share of a reference move reaching the injected edge, ±T/8 | 1.041 | 1.043 | 1.041 | at least 0.98 | schematic, capture |
 | vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.432 / 0.305 V | 0.25 to 0.45 V | schematic, vmon |
-| vmon's step on vctrl in one reference period | 0.0005 mV | 0.0003 mV | 0.0003 mV | at most 0.1 mV | schematic, vmon |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | schematic, pump |
-| Pump leakage into vctrl | 0.05 nA | 0.35 nA | 0.07 nA | at most 5 nA | schematic, pump |
-| Adjacent band overlap | 57.9 % | 50.2 % | 57.9 % | at least 20 % | schematic, dline |
-| Lowest band frequency | 1.62 GHz | 0.99 GHz | 2.70 GHz | at most 3.0 GHz | schematic, dline |
-| Highest band frequency | 8.21 GHz | 5.74 GHz | 11.61 GHz | at least 5.0 GHz | schematic, dline |
-| Largest trim step, 3 to 5 GHz | 0.186 % | 0.152 % | 0.227 % | at most 0.25 % | schematic, dline |
+| Adjacent band overlap | 51.9 % | 43.0 % | 49.5 % | at least 20 % | schematic, dline |
+| Lowest band frequency | 1.31 GHz | 0.80 GHz | 2.19 GHz | at most 3.0 GHz | schematic, dline |
+| Highest band frequency | 7.48 GHz | 5.38 GHz | 10.44 GHz | at least 5.0 GHz | schematic, dline |
+| Trim unit step at mid trim, 4 GHz | 1.89 % | 1.58 % | 2.12 % |  | schematic, dline |
+| Trim range from mid, up and down (%) | 18.5 / 83.0 | 15.9 / 63.4 | 20.5 / 100.2 |  | schematic, dline |
+| Slewed move, 10 to 90 % of the period change, unit turned off | 483 periods | 802 periods | 288 periods | at least 250 reference periods | schematic, dline (drive run and gate sweep) |
+| Largest period change in one reference period during a move | 0.0043 % | 0.0023 % | 0.0081 % | at most 0.25 % | schematic, dline |
 | sel rise from the ring edge, N = 16, 4 GHz | -0.263 T | -0.217 T | -0.290 T | -0.375 to -0.125 T | schematic, counter |
 | sel fall from the ring edge, N = 16, 4 GHz | 0.249 T | 0.300 T | 0.216 T | 0.125 to 0.375 T | schematic, counter |
-| sel low after inj_en drops, reference stopped low | 35.0 ps | 47.4 ps | 27.2 ps | | schematic, counter |
 | Reference buffer skew | 0.001 ps | 0.001 ps | 0.002 ps | within 0.5 ps | schematic, refbuf |
 | PFD reset pulse | 25.5 ps | 34.4 ps | 17.8 ps | 20 to 30 ps | schematic, pfd |
 | Late reference charge, share of a window | 0.74 | 0.85 | 0.67 | at most 1 | schematic, pfd_late |
@@ -94,38 +97,68 @@ The loop figures come from the `loop` bench (benches/loop.py), the whole transis
 | Pump settling after power-down | 68 ns | 74 ns | 62 ns | at most 200 ns | schematic, pump_settle |
 | Output edge at 50 fF | 11.9 ps | 18.2 ps | 8.1 ps | at most 20 ps | schematic, outbuf |
 
-The PFD reset pulse misses its 20 to 30 ps budget at ss and ff, because a gate delay moves by 1.9 to 1 between those corners and the budget allows 1.5 to 1. At every corner the loop settles with the ring 5.5 to 6.7 ps early at the PFD pins while the injected cycle stays within 0.81 ps, and the PFD's gated nodes settle 1.7 to 3.2 ps apart against a 1 ps budget (`doc/failures/ring-edge-rate.md`). The ramp loses lock once at tt and ff because the trim spans less than the ring's drift, and a trim move still reaches the ring at once. Both wait for the trim rebuild.
+The PFD reset pulse misses its 20 to 30 ps budget at ss and ff, because a gate delay moves by 1.9 to 1 between those corners and the budget allows 1.5 to 1. The PFD's gated nodes settle further apart in lock than their 1 ps budget, because the ring edge is slow (`doc/failures/ring-edge-rate.md`). Both are open in `signoff/pending`.
+
+The random jitter is an estimate and is labelled so. ngspice's devices are silent in transient, so it comes from the ring's impulse sensitivity (20 small charge kicks in one free-running transient) and `.noise` at frozen points of the cycle, with the reference path, the pump and bias and the output buffer from `.noise` at their own switching points. The model passes each source through the DLL's own transfer and integrates from 100 kHz to 125 MHz (`doc/model.md`).
+
+![Phase noise by source at tt (estimate)](doc/plots/phase_noise_tt.png)
+
+### Trim
+
+The trim is 32 equal units of starving current, eight a stage, and the logic drives them as thermometer lines, so every move turns exactly one unit on or off. Each unit's gate is slewed by its own cell in `trimdrv` (2.2 MΩ and 1 pF, a bypass that the logic closes outside drift tracking). The `dline` bench measures the drive's slew in a run of one cell alone and the ring period at nine voltages of the moving unit's gate, and the model plays every move through both. A move reaches the ring over several hundred reference periods, so the loop follows it with an error of 1 to 3 ps.
+
+### Doubled wire loads
+
+On ASAP7 no analog block is drawn, so the delay line and the mux are rerun with every wire load doubled (`wire` = 0.3 fF on their nets, every other block as it is). `dline2x` is the delay-line bench with that load, and `loop2x` the whole transistor loop, which picks its own band, starts at its own lock voltage and runs a short settling run and ten reference periods at 200 points a cycle. The injection capture was not rerun with the doubled load.
+
+| Margin | tt, wire / 2 × wire | ss, wire / 2 × wire | ff, wire / 2 × wire | Runs |
+|---|---|---|---|---|
+| Band overlap | 51.9 / 34.0 % | 43.0 / 24.0 % | 49.5 / 34.4 % | dline, dline2x |
+| Lowest band frequency | 1.31 / 1.26 GHz | 0.80 / 0.77 GHz | 2.19 / 2.12 GHz | dline, dline2x |
+| Highest band frequency | 7.48 / 7.23 GHz | 5.38 / 5.14 GHz | 10.44 / 10.18 GHz | dline, dline2x |
+| Trim unit step at mid trim | 1.89 / 1.87 % | 1.58 / 1.55 % | 2.12 / 2.11 % | dline, dline2x |
+| Trim range up from mid | 18.5 / 18.4 % | 15.9 / 15.7 % | 20.5 / 20.4 % | dline, dline2x |
+| vctrl sensitivity | 0.803 / 0.795 /V | 0.689 / 0.675 /V | 0.848 / 0.844 /V | dline, dline2x |
+| Deterministic jitter | 0.69 / 0.35 ps | 1.07 / 1.65 ps | 1.68 / 1.16 ps | loop_ten of loop and loop2x |
+| Settled error | 6.39 / 6.41 ps | 5.85 / 5.72 ps | 6.37 / 6.00 ps | loop_ten of loop and loop2x |
+| vctrl at lock | 0.364 / 0.381 V | 0.363 / 0.387 V | 0.362 / 0.351 V | loop_ten of loop and loop2x |
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at slow process and cold, fast process and hot at the low supply, and ss against ff passives both ways. The results, failures included, are in `doc/crossings.md`. The pump misses its mismatch and overlap rows with ss transistors and fast passives, where I_CP rises to 68 µA, the PFD reset pulse misses where the ss corner does, and pfd_late does not converge at two crossings. These stand in `signoff/pending`.
 
 ![Lock from restart at tt, transistors and model](doc/plots/lock_tt.png)
 
 ![Coarse bands at tt](doc/plots/tuning_tt.png)
 
-`doc/plots.py --whole` draws the plots from the dline and loop runs of a whole sign-off run at tt.
+`doc/plots.py --whole` draws the plots from the dline, loop and model runs of a whole sign-off run at tt.
 
 ### Bench run time
 
-CPU minutes of each bench at each corner in the same whole run, on an 8-core machine with eight benches side by side. The command benches print their own CPU time (the script and every ngspice and Icarus run it waited for), and for the four deck benches the figure is the run's wall time, which equals its CPU time on one core.
+CPU minutes of each bench at each corner in the same whole run, on an 8-core machine with eight benches side by side. The command benches print their own CPU time (the script and every ngspice, Icarus and Verilator run it waited for), and for the four deck benches the figure is the run's wall time, which equals its CPU time on one core.
 
-| Bench | tt | ss | ff | Longest runs |
+| Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| loop | 32.2 | 37.6 | 34.2 | settling run 12 to 18 min, ten-cycle run 7 to 9, block runs for the model 2.5 to 3.5 |
-| ramp | 9.3 | 10.8 | 10.9 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
-| model | 5.3 | 5.3 | 6.2 | block runs (capture 2.5, charge 2 to 3), then lock from reset at three N |
-| dline | 4.4 | 4.7 | 6.1 | band and trim sweeps of the ring |
-| counter | 4.5 | 4.5 | 5.6 | window runs at four frequencies and the stall case |
-| pump_settle | 4.4 | 4.4 | 4.5 | 1 µs at 20 ps for the pd release |
-| capture | 2.7 | 2.7 | 2.5 |  |
-| pfd_late | 1.7 | 1.8 | 1.9 |  |
-| pfd | 1.8 | 1.6 | 1.7 |  |
-| pump | 0.5 | 0.4 | 1.6 |  |
-| pump_overlap | 0.8 | 0.9 | 1.0 |  |
-| vmon | 0.7 | 0.6 | 0.7 |  |
-| refbuf | 0.3 | 0.4 | 0.5 |  |
+| loop | 35.2 | 37.8 | 37.0 | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
+| loop2x | 21.9 | 22.9 | 22.6 | tuning, pre-run, short settling run, ten-cycle run |
+| ramp | 12.6 | 10.9 | 11.8 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
+| model | 10.2 | 9.0 | 9.7 | block runs, noise and kick runs, lock from reset at three N |
+| dline | 4.3 | 4.4 | 5.5 | band, trim and gate sweeps of the ring, one drive run |
+| dline2x | 4.6 | 5.0 | 5.6 | the same with doubled wire loads |
+| counter | 4.7 | 4.4 | 5.3 |  |
+| pump_settle | 4.2 | 4.4 | 4.3 |  |
+| capture | 5.5 | 4.1 | 4.1 |  |
+| pfd_late | 1.7 | 1.8 | 1.8 |  |
+| pfd | 1.9 | 1.8 | 1.8 |  |
+| pump | 0.4 | 0.3 | 1.4 |  |
+| pump_overlap | 0.8 | 0.8 | 0.9 |  |
+| vmon | 0.7 | 0.7 | 0.7 |  |
+| refbuf | 0.4 | 0.4 | 0.4 |  |
 | outbuf | 0.05 | 0.05 | 0.03 |  |
-| logic | 1.0 |  |  | once, at no corner |
-| Sum | 68.6 | 75.8 | 77.3 | 223 in all, with the logic bench |
+| logic | 1.1 |  |  | once, at no corner |
+| Sum | 110.4 | 108.7 | 112.9 | 332 in all |
 
-The whole run took 41 minutes on 8 cores and 223 CPU minutes, against a budget of 150 at this stage and 200 for the finished specification. The same tree without vmon in the core took 194 CPU minutes in an earlier whole run, so a bench's CPU time moves by up to a third with the machine's load. The transistor loop alone takes 84 to 104 CPU minutes, because each of its runs is bounded by its time points (about 20 ms each) and the issue keeps both runs on transistors. That limit is open in `signoff/pending`.
+The whole run took 48 minutes on 8 cores and 332 CPU minutes, against 200 for the finished specification. The transistor loop benches take about 180 of them, because each run is bounded by its time points (20 to 30 ms each under load). The limit stays open in `signoff/pending`.
 
 The rows not yet met or built are listed in `signoff/pending`, which CI prints. The design review and the runs that cover it are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
 
@@ -145,7 +178,7 @@ On a fresh machine, two commands do all the set-up:
 - `make loop` installs the Python packages and runs the main job, the whole transistor loop at the typical corner, printing its figures (about 30 minutes).
 - `make test` installs the same packages and runs the tests of the measurements, the model and the logic.
 
-Other targets: `make sim BENCH=pump CORNER=ss` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make plots` redraws `doc/plots/` from the runs left under `build/`.
+Other targets: `make sim BENCH=pump CORNER=ss` runs one bench at one corner, `make signoff` runs the whole sign-off, `make crossings` runs the block benches at the crossings outside CI and rewrites the table in `doc/crossings.md`, and `make plots` redraws `doc/plots/` from the runs left under `build/`.
 
 ## Layout
 
