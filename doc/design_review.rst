@@ -91,7 +91,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
      - high
      - The trim move is checked quasi-statically (the drive's slew alone, the period at points along it), the block benches are trimmed, the loop is split (row 19), and the table is rebuilt from measured times.
-     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README. That run took 223 CPU minutes against 150 at this stage, and the limit stays open.
+     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README. The whole run of the README, with the doubled-wire benches and the random-jitter runs, took 332 CPU minutes against 200, and the limit stays open.
    * - 17
      - Binary trim units cannot be slewed. At a carry up to 16 fins slew off while others slew on, and the stage loses several units in the middle of a one-unit move, which the loop lags by 3 to 8 ps at ss.
      - high
@@ -106,12 +106,12 @@ The plan was reviewed before any design work by readers who had only the require
      - Shortening the loop run to save time makes dj fail at ss. The injected cycle starts about 43 ps off and is corrected about 8 % an injection, so after 20 injections the last eight are still 14 to 16 ps off while the settled error passes.
      - high
      - A settling run at about 100 points a cycle until the error has settled, then ten reference cycles at 200 points a cycle from the settled node voltages for dj, duty and power. Each figure names its run.
-     - ``loop`` bench at every corner. In the whole run of the README, dj is 0.81, 0.65 and 0.49 ps and the settled error 6.9, 6.4 and 5.5 ps at tt, ss and ff, both from the ten-cycle run.
+     - ``loop`` bench at every corner. In the whole run of the README, dj is 0.69, 1.07 and 1.68 ps and the settled error 6.39, 5.85 and 6.37 ps at tt, ss and ff, both from the ten-cycle run (at ff the bench then stopped in its model comparison).
    * - 20
      - Comparing raw error sequences spends most of the 20 % agreement on the 6.6 ps pin offset, which no block bench carries.
      - medium
      - The model and transistor responses are compared normalised, (e(k) − e_settled)/(e(0) − e_settled), with both settled errors printed. The model takes the PFD and pump as measured charge against input error.
-     - ``model_error_pct`` and both settled errors in the ``loop`` bench at every corner: 12.9, 9.5 and 15.2 % at tt, ss and ff in the whole run of the README, with settled errors within 0.4 ps.
+     - ``model_error_pct`` and both settled errors in the ``loop`` bench at every corner: 20.6 % at tt and 3.1 % at ss in the whole run of the README, so the row fails at tt after the trim rebuild, and ff was not measured (see the note on model agreement after the trim rebuild).
    * - 21
      - Started with the ring 37 ps late at ss, sel rose only 5 ps before the reference edge and the error then added up as a free-running ring's does (37, 57, 71, 80, 85 ps). At tt the first correction was 1 ps against about 9 ps expected, and at ff the error went 37, 13, 13 ps. The settled rows passed while the capture that the loop relies on did not hold.
      - high
