@@ -84,11 +84,11 @@ def main():
     # Each move is also played on the model alone, next to mid and at both ends of the trim, at both
     # ends of the temperature range, so that the figure does not hang on the moves the ramp happened to make.
     from model import trim
-    worst, tried = trim.worst_move(params, record["coarse"], [TEMPS[0], TEMPS[-1]])
+    slew = trim.Slew(params)
+    worst, tried = trim.worst_move(params, slew, record["coarse"], [TEMPS[0], TEMPS[-1]])
     for temp_c, old, new, error in tried:
         shown = "no lock voltage in the band table" if error is None else f"{error * 1e12:.3f} ps"
         print(f"move {old} to {new} at {temp_c:g} C, coarse {record['coarse']}: {shown}")
-    slew = trim.Slew(params)
     print(f"trim drive: 10 to 90 % of a move in {slew.span():.0f} reference periods, "
           f"largest share in one period {slew.largest_step() * 100:.2f} %")
 

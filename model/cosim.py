@@ -123,9 +123,7 @@ class Cosim:
         self.tracing = True
         self.trim_moves = []               # (period, old, new) while locked
         self.move_errors = []              # largest error change over the settle periods after each move
-        self.move_peaks = []               # periods from each move to its largest error change
         self.move_baseline = math.nan
-        self.move_start = 0
         self.move_left = 0
         self.last_error = math.nan
         self.due = []
@@ -228,8 +226,6 @@ class Cosim:
                     # because its ring still runs at the old code there.
                     self.move_baseline = math.nan if self.move is not None else self.last_error
                     self.move_errors.append(0.0)
-                    self.move_peaks.append(0)
-                    self.move_start = self.period
                     self.move_left = self.settle + (self.slew.length if self.move is not None else 0)
             elif self.previous is not None and controls.trim_fast and not self.previous.trim_fast:
                 self.move = None
@@ -312,9 +308,7 @@ class Cosim:
         if self.move_left and math.isfinite(error) and not math.isfinite(self.move_baseline):
             self.move_baseline = error
         if self.move_left and math.isfinite(error) and math.isfinite(self.move_baseline):
-            if abs(error - self.move_baseline) > self.move_errors[-1]:
-                self.move_errors[-1] = abs(error - self.move_baseline)
-                self.move_peaks[-1] = self.period - self.move_start
+            self.move_errors[-1] = max(self.move_errors[-1], abs(error - self.move_baseline))
         if math.isfinite(error):
             self.last_error = error
         self.move_left = max(0, self.move_left - count)
@@ -624,7 +618,6 @@ async def ramp_run(dut, settings, params):
                    moves=[list(move) for move in cosim.trim_moves[moves:]],
                    trim_move_error_ps=max(cosim.move_errors[moves:], default=0.0) * 1e12,
                    move_errors_ps=[error * 1e12 for error in cosim.move_errors[moves:]],
-                   move_peaks=cosim.move_peaks[moves:],
                    lock_at_end=resolved(dut.lock), steps=cosim.steps, advances=cosim.advances,
                    rewinds=cosim.rewinds)
     await cosim.close()

@@ -125,12 +125,11 @@ def move_error(params, slew, coarse, old, new, temp_c, divide=16, nsel=1, icp=2)
     return worst
 
 
-def worst_move(params, coarse, temps_c, divide=16):
+def worst_move(params, slew, coarse, temps_c, divide=16):
     """Largest injected-cycle error change over the moves next to mid and at both ends of the trim, at each temperature.
 
     Returns the worst error in s and a list of (temperature, old, new, error or None) for every move tried;
     None marks a move whose old code has no lock voltage inside the band table at that temperature."""
-    slew = Slew(params)
     top = int(params.trim_codes[-1])
     mid = int(params.trim_mid)
     moves = [(mid, mid + 1), (mid + 1, mid), (mid, mid - 1), (mid - 1, mid), (top - 1, top), (1, 0)]
