@@ -980,7 +980,9 @@ def pump_deck(corner, vctrl, temp):
     for pin, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd)):
         lines += [f"v{pin}src {pin}src 0 {level}", f"x{pin}inv {pin}src vdd 0 {pin}mid {DRIVER_SMALL}",
                   f"x{pin}buf {pin}mid vdd 0 {pin} {DRIVER_SMALL}"]
-    lines += [".options itl1=500 itl2=500", ".control"]
+    # At ff one of these operating points needs over 500 Newton iterations from the zero start; with
+    # 2000 it converges to the same currents without gmin or source stepping.
+    lines += [".options itl1=2000 itl2=500", ".control"]
     cases = [(code, state) for code in ICP_CODES for state in ("up", "dn")] + [(ICP_DEFAULT, "off")]
     for code, state in cases:
         lines += [f"alter vicp1 dc={vdd if code >> 1 & 1 else 0}", f"alter vicp0 dc={vdd if code & 1 else 0}",
