@@ -450,15 +450,30 @@ def band_groups(expected, corner):
 def measure_bands(directory, segments, expected, corner, level, wire_scale=1.0):
     """Every band, up the codes at the low end and back down at the high end, in one run per step."""
     measured = [None] * len(segments)
+    fine = step_of(corner)
     for tmax, name, indices in band_groups(expected, corner):
         guesses = [expected[index] for index in indices]
-        either = [guess >= STEPS_PER_PERIOD * tmax for guess in guesses]
         settles = [START_SETTLE] + [SETTLE] * (len(indices) - 1)
-        durations = windows(guesses, settles, [BAND_PERIODS] * len(indices), GUESS_MARGIN['bands'],
-                            [HIGH_SHARE if flag else 1.0 for flag in either])
-        text, starts = sweep_deck('dline coarse bands', [segments[index] for index in indices], durations,
-                                  corner, name, tmax, wire_scale)
-        runner.run(directory, name, text, raw=False)
+
+        def run_group(step, label):
+            flags = [guess >= STEPS_PER_PERIOD * step for guess in guesses]
+            spans = windows(guesses, settles, [BAND_PERIODS] * len(indices), GUESS_MARGIN['bands'],
+                            [HIGH_SHARE if flag else 1.0 for flag in flags])
+            text, begins = sweep_deck('dline coarse bands', [segments[index] for index in indices], spans,
+                                      corner, label, step, wire_scale)
+            runner.run(directory, label, text, raw=False)
+            return flags, spans, begins
+
+        # The slow step can stall the mux's select node at a crossing (ss process at -40 C), so the
+        # slow bands are then run again at the corner's own step.
+        try:
+            either, durations, starts = run_group(tmax, name)
+        except runner.SpiceError as error:
+            if tmax == fine or 'timestep too small' not in str(error).lower():
+                raise
+            print(f"{name} stalled at the {tmax * 1e12:g} ps step; run again at {fine * 1e12:g} ps")
+            name = name + '_fine'
+            either, durations, starts = run_group(fine, name)
         time, values = read_wave(os.path.join(directory, name + '.raw'))
         rising = rising_crossings(time, values, level)
         falling = rising_crossings(time, -values, -level)

@@ -23,9 +23,12 @@ CYCLES_AFTER = 2                                  # injected edge read this many
 
 # Reference against the ring's own edge, in ring periods. The ends sit T/64 outside the window
 # because the placement comes from the launch, which can differ from an injection by a few ps.
-# The early reference comes last, because a ring late by T/8 is pulled past the reference by up to
-# 0.07 T and every later step would inherit that shift.
-STEPS = (9 / 64, 1 / 16, 0.0, -1 / 16, -9 / 64)
+# The early references come last, because a ring late by T/8 is pulled past the reference by up to
+# 0.07 T and every later step inherits that shift. The last step is aimed beyond the window so that,
+# after that inherited shift (-9/64 lands near -0.12 T), it still lands outside it (about -0.15 T):
+# the early end then reaches the window in one run, and the model's shift curve covers a ring late
+# by up to 0.15 T instead of extrapolating there.
+STEPS = (9 / 64, 1 / 16, 0.0, -1 / 16, -9 / 64, -13 / 64)
 WINDOW = 1 / 8
 REACH_MARGIN = 1 / 128                            # the ends must land this far outside the window
 

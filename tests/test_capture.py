@@ -111,8 +111,13 @@ def test_worst_step_on_either_side(at):
     shares = capture.window_shares(result)
     assert np.min(shares) == pytest.approx(0.4, abs=0.005)
     assert np.max(shares) == pytest.approx(1.0, abs=0.005)
+    # the worst share lies on the far side of the knee, whichever of the low-share steps it is
+    ordered = np.sort(result.offsets)
     worst = int(np.argmin(result.shares))
-    assert worst == (0 if at < 0 else len(result.shares) - 1)
+    if at < 0:
+        assert ordered[worst] < at
+    else:
+        assert ordered[worst + 1] > at
 
 
 @pytest.mark.parametrize("share", [1.0, 0.5])
@@ -234,14 +239,14 @@ def landed(offsets_t, period=250e-12):
 
 
 def test_steps_that_miss_the_window_end_are_placed_again():
-    first = landed([0.14, 0.07, 0.01, -0.05, -0.12])
+    first = landed([0.14, 0.07, 0.01, -0.05, -0.12, -0.13])
     assert not capture.reaches(first)
     steps = capture.placed(capture.STEPS, first)
-    assert steps == pytest.approx([0.14125, 0.055, -0.01, -0.075, -0.16125])
-    assert capture.reaches(landed([0.14, 0.05, 0.0, -0.06, -0.14]))
-    assert not capture.reaches(landed([0.12, 0.05, 0.0, -0.06, -0.14]))
+    assert steps == pytest.approx([0.14125, 0.055, -0.01, -0.075, -0.16125, -0.27625])
+    assert capture.reaches(landed([0.14, 0.05, 0.0, -0.06, -0.12, -0.15]))
+    assert not capture.reaches(landed([0.12, 0.05, 0.0, -0.06, -0.12, -0.15]))
 
 
 def test_placement_needs_one_injection_a_step():
-    with pytest.raises(capture.CaptureError, match="4 injections for 5 steps"):
-        capture.placed(capture.STEPS, landed([0.14, 0.07, 0.01, -0.05]))
+    with pytest.raises(capture.CaptureError, match="5 injections for 6 steps"):
+        capture.placed(capture.STEPS, landed([0.14, 0.07, 0.01, -0.05, -0.12]))
