@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -7,11 +8,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import runner  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import capture  # noqa: E402
+from loop import COARSE_WIRE2X  # noqa: E402
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="factor on the wire load of the delay line and mux; 2 runs the doubled-wire capture")
+    wire_scale = parser.parse_args().wire_scale
     corner = runner.corner()
-    result = capture.measure(corner, 16)
+    # With doubled wire loads the slowest band can run below 1 GHz at ss, too slow for the band
+    # search, so the capture is measured at the band that the doubled-wire loop locks on.
+    code = None if wire_scale == 1 else COARSE_WIRE2X.get(corner.name)
+    if wire_scale != 1 and code is None:
+        raise capture.CaptureError(f"no doubled-wire coarse code for corner {corner.name}")
+    result = capture.measure(corner, 16, code=code, wire_scale=wire_scale)
 
     for offset, move in zip(result["offsets_s"], result["moves_s"]):
         print(f"reference {offset * 1e12:+.1f} ps from the ring edge: injected edge {move * 1e12:.2f} ps after it")

@@ -18,11 +18,12 @@ NSEL = 1
 ICP = 2
 LAUNCH = 1e-9                # ref rising edge that launches the ring after restart
 SETTLE = 200e-9              # pre-run with restart held and the reference low
-TARGET_ERROR = 37e-12        # start error aimed at, inside the 25 to 50 ps the row asks
+TARGET_ERROR = 30e-12        # start error aimed at, inside the 25 to 50 ps the row asks (see the model note)
 SETTLED_WINDOWS = 8
 TEN_CYCLES = 10
 COMPARED = 20
 MODEL_INJECTIONS = 60
+MODEL_FIT_DEGREE = 4
 RAMP = (0.25, 0.45)
 LOCK_RANGE = (0.28, 0.42)    # lock voltage wanted for the chosen band
 STEP_TEN = 1.25e-12          # 200 points a cycle for the jitter figures
@@ -491,9 +492,13 @@ def write_injections(path, columns):
 # MODEL COMPARISON
 
 def model_curve(curve, grid):
-    """Tuning curve of the transistor run on a vctrl grid, from a quadratic fit."""
+    """Tuning curve of the transistor run on a vctrl grid, from a quartic fit.
+
+    A quadratic left up to 0.2 ps a cycle (3 ps a count) between the curve and the fit inside the
+    ramp, so the model's ring drifted differently from the transistors' at the same vctrl; a quartic
+    leaves about 5 fs rms, the spread of the ramp's own periods."""
     voltages, periods = curve
-    return np.polyval(np.polyfit(voltages, periods, 2), grid)
+    return np.polyval(np.polyfit(voltages, periods, MODEL_FIT_DEGREE), grid)
 
 
 def model_params(setup, coarse, curve, parts):

@@ -11,6 +11,7 @@ RAMP = 2e-9
 # from a state settled for 120 ns.
 SETTLE = 150e-9
 SETTLE_STEP = 20e-12
+SETTLE_STEP_STALLED = 5e-12
 SETTLE_SAMPLE = 1e-9
 STEP = 2e-12                            # 4 ps stalls at ff
 EDGE = 20e-12
@@ -187,14 +188,14 @@ def circuit(corner, drivers, supply, sources):
     return "\n".join(lines)
 
 
-def settle_deck(corner, drivers):
+def settle_deck(corner, drivers, step=SETTLE_STEP):
     supply = f"pwl(0 0 {RAMP} {corner.vdd})"
     body = circuit(corner, drivers, supply, {"ring": "0", "sel": "0", "ref": "0"})
     return f"""* pfd and pump settling for the late-reference bench
 {body}
 .options method=trap
 .control
-tran {SETTLE_SAMPLE} {SETTLE} 0 {SETTLE_STEP} uic
+tran {SETTLE_SAMPLE} {SETTLE} 0 {step} uic
 linearize
 write settle.raw
 .endc
@@ -206,19 +207,28 @@ def nodeset(values):
     return "\n".join(f".nodeset {name}={value:.9g}" for name, value in sorted(values.items()))
 
 
-def late_deck(corner, drivers, settled):
+def late_deck(corner, drivers, settled, from_state=False):
+    """The switching run, its operating point guided by the settled state.
+
+    With from_state the run skips the operating point and starts at the settled node voltages."""
     body = circuit(corner, drivers, f"{corner.vdd}", stimulus(corner.vdd))
+    start = "\n".join(f".ic {name}={value:.9g}" for name, value in sorted(settled.items())) if from_state \
+        else nodeset(settled)
     return f"""* pfd and pump with a reference that misses the sel window
 {body}
 * The latches and the pump start from the state the settling run reached
-{nodeset(settled)}
+{start}
 .options method=trap
 .control
-tran {STEP} {STOP} 0 {STEP}
+tran {STEP} {STOP} 0 {STEP}{" uic" if from_state else ""}
 write late.raw {" ".join(TRACES)}
 .endc
 .end
 """
+
+
+def stalled(error):
+    return "timestep too small" in str(error).lower()
 
 
 # SETTLED STATE
@@ -241,9 +251,24 @@ def main():
 
     # Settle with nothing switching, then start the switching run from that state. A plain
     # operating point finds a dead pump and leaves the PFD latches undecided.
-    runner.run(work, "settle", settle_deck(corner, drivers), raw=False)
+    # Either run can stall where a crossing moves the operating point (ff process with slow passives,
+    # ss process at -40 C). The settling run is then made at a quarter of its step, and the switching
+    # run starts at the settled node voltages instead of from an operating point.
+    try:
+        runner.run(work, "settle", settle_deck(corner, drivers), raw=False)
+    except runner.SpiceError as error:
+        if not stalled(error):
+            raise
+        print(f"settle stalled at the {SETTLE_STEP * 1e12:g} ps step; run again at {SETTLE_STEP_STALLED * 1e12:g} ps")
+        runner.run(work, "settle", settle_deck(corner, drivers, SETTLE_STEP_STALLED), raw=False)
     settled = final_voltages(work / "settle.raw")
-    runner.run(work, "late", late_deck(corner, drivers, settled), raw=False)
+    try:
+        runner.run(work, "late", late_deck(corner, drivers, settled), raw=False)
+    except runner.SpiceError as error:
+        if not stalled(error):
+            raise
+        print("late run's operating point stalled; run again from the settled node voltages (uic)")
+        runner.run(work, "late", late_deck(corner, drivers, settled, from_state=True), raw=False)
 
     traces = read_raw(work / "late.raw", TRACES)
     for name, value in figures(traces, corner.vdd).items():

@@ -21,16 +21,16 @@ STEP_TIME = 2.5e-12
 STALL_STEPS = (1.25e-12, 1e-12)                   # reruns after a timestep-too-small stop
 CYCLES_AFTER = 2                                  # injected edge read this many ring cycles later
 
-# Reference against the ring's own edge, in ring periods. The ends sit T/64 outside the window
-# because the placement comes from the launch, which can differ from an injection by a few ps.
-# The early references come last, because a ring late by T/8 is pulled past the reference by up to
-# 0.07 T and every later step inherits that shift. The last step is aimed beyond the window so that,
-# after that inherited shift (-9/64 lands near -0.12 T), it still lands outside it (about -0.15 T):
-# the early end then reaches the window in one run, and the model's shift curve covers a ring late
-# by up to 0.15 T instead of extrapolating there.
-STEPS = (9 / 64, 1 / 16, 0.0, -1 / 16, -9 / 64, -13 / 64)
+# Reference against the ring's own edge, in ring periods. The early references come last, because a
+# ring late by T/8 is pulled past the reference by up to 0.07 T and every later step inherits that
+# shift. -9/64 lands near -0.12 T, just inside the window, where the loop bench's first injection
+# falls, so the model's shift curve is measured there and not interpolated across the knee. The last
+# step is aimed at -3/16 to land near -0.14 T, T/64 outside the window after the shift it inherits
+# from -9/64 (about 0.05 T). A step that still lands inside the window is placed again.
+STEPS = (9 / 64, 1 / 16, 0.0, -1 / 16, -9 / 64, -3 / 16)
 WINDOW = 1 / 8
 REACH_MARGIN = 1 / 128                            # the ends must land this far outside the window
+WIRE = 0.15e-15                                   # default wire load of a delay-line and mux net, F
 
 TRACES = ("v(ring)", "v(ref_in)", "v(ref_inj)", "v(sel)", "v(fb)", "v(mux_out)")
 
@@ -63,7 +63,7 @@ def inverter(output, node, flavour, fins):
             f"cl{output} {output} 0 1f"]
 
 
-def deck(corner, n, coarse, body):
+def deck(corner, n, coarse, body, wire=WIRE):
     vdd = corner.vdd
     _, nsel1, nsel0 = RATIOS[n]
     coarse_pins = " ".join(f"coarse{bit}" for bit in reversed(range(6)))
@@ -97,8 +97,8 @@ def deck(corner, n, coarse, body):
         *inverter("ref_clk", "clk_c", "rvt", 12),
         "",
         "* RING AND COUNTER",
-        "xmux vdd 0 ring ref_inj sel mux_out mux",
-        f"xdline vdd 0 mux_out vctrl {coarse_pins} {gate_pins} tap ring dline",
+        f"xmux vdd 0 ring ref_inj sel mux_out mux wire={wire:.4g}",
+        f"xdline vdd 0 mux_out vctrl {coarse_pins} {gate_pins} tap ring dline wire={wire:.4g}",
         "xcounter vdd 0 ring tap ref_clk nsel1 nsel0 restart inj_en sel fb counter",
         "",
         "* LOADS",
@@ -153,7 +153,7 @@ def ring_edges(raw, vdd):
     return rises[rises > launch[0]], launch[0]
 
 
-def band(corner, n):
+def band(corner, n, wire=WIRE):
     """Coarse code nearest the ring frequency for N, from a free run at two codes."""
     vdd = corner.vdd
     slow = BAND_CODES[1]
@@ -163,7 +163,7 @@ def band(corner, n):
     stop = switch + 0.3e-9 + BAND_CYCLES / 2e9
     body = controls(corner, inj_en=False) + [reference_source(vdd, [LAUNCH], stop)]
     raw = run_deck(corner, f"band_n{n}",
-                   lambda step: deck(corner, n, sources, body + transient(stop, step, ("v(ring)", "v(ref_inj)"))))
+                   lambda step: deck(corner, n, sources, body + transient(stop, step, ("v(ring)", "v(ref_inj)")), wire))
     rises, _ = ring_edges(raw, vdd)
 
     fast = np.diff(rises[(rises > LAUNCH + 1e-10) & (rises < switch)])
@@ -177,13 +177,13 @@ def band(corner, n):
     return code, periods
 
 
-def probe(corner, n, code):
+def probe(corner, n, code, wire=WIRE):
     """Free-running period at the chosen code, and the first ring edge after the launch less that period."""
     vdd = corner.vdd
     stop = LAUNCH + (PROBE_CYCLES + 1) / RATIOS[n][0] * 1.15
     body = controls(corner) + [reference_source(vdd, [LAUNCH], stop)]
     raw = run_deck(corner, f"probe_n{n}",
-                   lambda step: deck(corner, n, code, body + transient(stop, step, ("v(ring)", "v(ref_inj)", "v(sel)"))))
+                   lambda step: deck(corner, n, code, body + transient(stop, step, ("v(ring)", "v(ref_inj)", "v(sel)")), wire))
     rises, launch = ring_edges(raw, vdd)
     if len(rises) < PROBE_CYCLES:
         raise CaptureError(f"probe_n{n}: {len(rises)} ring cycles after the launch, {PROBE_CYCLES} expected")
@@ -200,12 +200,12 @@ def schedule(period, delay, n, steps=STEPS):
     return rises
 
 
-def capture_run(corner, n, code, period, delay, steps=STEPS, name=None):
+def capture_run(corner, n, code, period, delay, steps=STEPS, name=None, wire=WIRE):
     vdd = corner.vdd
     rises = schedule(period, delay, n, steps)
     stop = rises[-1] + (CYCLES_AFTER + 1.5) * period
     body = controls(corner) + [reference_source(vdd, rises, n * period / 2)]
-    return run_deck(corner, name or f"capture_n{n}", lambda step: deck(corner, n, code, body + transient(stop, step)))
+    return run_deck(corner, name or f"capture_n{n}", lambda step: deck(corner, n, code, body + transient(stop, step), wire))
 
 
 # MEASUREMENT
@@ -316,18 +316,21 @@ def read(raw, vdd, centre=None):
     return analyse(read_raw(raw, list(TRACES)), vdd, centre)
 
 
-def measure(corner, n=16, code=None):
+def measure(corner, n=16, code=None, wire_scale=1.0):
     """Capture figures of the mux, delay line and counter at one corner and division ratio.
 
     capture is the worst share over the steps that reach into the +-T/8 window. The model follows
     the whole shift curve. Without a coarse code the run picks the one nearest the ring frequency."""
     if n not in RATIOS:
         raise CaptureError(f"no ring frequency for N = {n}")
+    if wire_scale <= 0:
+        raise CaptureError(f"wire scale {wire_scale:g} must be positive")
+    wire = WIRE * wire_scale
     band_periods = None
     if code is None:
-        code, band_periods = band(corner, n)
-    period, delay = probe(corner, n, code)
-    raw = capture_run(corner, n, code, period, delay)
+        code, band_periods = band(corner, n, wire)
+    period, delay = probe(corner, n, code, wire)
+    raw = capture_run(corner, n, code, period, delay, wire=wire)
     result = read(raw, corner.vdd, centre=STEPS.index(0.0))
 
     # Each injection's shift carries into the next, so the steps can land short of the window's ends.
@@ -336,7 +339,7 @@ def measure(corner, n=16, code=None):
         steps = placed(STEPS, result)
         print(f"capture_n{n}: steps landed at {', '.join(f'{value:+.4f}' for value in result.offsets / result.period)} T, "
               f"rerun from {', '.join(f'{value:+.4f}' for value in steps)} T")
-        raw = capture_run(corner, n, code, period, delay, steps, f"capture_n{n}_placed")
+        raw = capture_run(corner, n, code, period, delay, steps, f"capture_n{n}_placed", wire)
         result = read(raw, corner.vdd, centre=STEPS.index(0.0))
     shares = window_shares(result)
     errors, shifts = shift_curve(result)
@@ -345,7 +348,8 @@ def measure(corner, n=16, code=None):
         "sel_rise_t": result.sel_rise_t,
         "sel_fall_t": result.sel_fall_t,
         "fb_delay_s": result.fb_delay_s,
-        "run": f"{Path(raw).stem} at {corner.name}, coarse {code}, {1e-9 / result.period:.3f} GHz, schematic",
+        "run": (f"{Path(raw).stem} at {corner.name}, coarse {code}, {1e-9 / result.period:.3f} GHz"
+                + (f", wire loads x{wire_scale:g}" if wire_scale != 1 else "") + ", schematic"),
         "capture_min": float(np.min(shares)),
         "capture_max": float(np.max(shares)),
         "reach_early_t": float(np.min(result.offsets) / result.period),

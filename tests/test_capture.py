@@ -242,9 +242,9 @@ def test_steps_that_miss_the_window_end_are_placed_again():
     first = landed([0.14, 0.07, 0.01, -0.05, -0.12, -0.13])
     assert not capture.reaches(first)
     steps = capture.placed(capture.STEPS, first)
-    assert steps == pytest.approx([0.14125, 0.055, -0.01, -0.075, -0.16125, -0.27625])
-    assert capture.reaches(landed([0.14, 0.05, 0.0, -0.06, -0.12, -0.15]))
-    assert not capture.reaches(landed([0.12, 0.05, 0.0, -0.06, -0.12, -0.15]))
+    assert steps == pytest.approx([0.14125, 0.055, -0.01, -0.075, -0.16125, -0.245])
+    assert capture.reaches(landed([0.14, 0.05, 0.0, -0.06, -0.12, -0.14]))
+    assert not capture.reaches(landed([0.12, 0.05, 0.0, -0.06, -0.12, -0.14]))
 
 
 def test_placement_needs_one_injection_a_step():

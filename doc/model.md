@@ -61,6 +61,10 @@ With inj_en low the ring runs at T and the count wraps every N periods. Every wr
 
 `model_error_pct` normalises both error sequences as (e(k) − e_settled)/(e(0) − e_settled) over the first 20 injections and returns the largest difference in percent. By default e_settled is the mean of the last eight errors, which must follow the first 20. Fewer injections, a missing injection or a start within 0.1 ps of the settled error is an error.
 
+The loop bench gives the model the tuning curve of its own transistor ramp as a quartic fit on an 11-point vctrl grid. A quadratic fit left up to 0.2 ps a cycle between fit and curve inside the ramp (3 ps over a count of 16), enough to make the model's ring drift differently from the transistors' at the same vctrl; the quartic leaves about 5 fs rms.
+
+The comparison holds only where the capture curve describes the first injections. The loop bench starts the ring 29 ps late (0.116 T). From the earlier start of 36 ps (0.146 T) the transistor ring is pulled well past the reference at the first injection and then drifts back more slowly than the model predicts, and the normalised gap was 29, 22 and 49 % at tt, ss and ff, even with the quartic fit and a capture curve measured out to 0.15 T (offline, on the loop runs of the clean-clone run of dbc7906). The model's static shift against error, read two ring cycles after each injection, does not follow that deep overshoot, so the model is not relied on for a ring late by more than about T/8 at an injection.
+
 ## Random jitter estimate
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the random jitter is estimated from the impulse sensitivity of the ring and from `.noise` runs at frozen bias points (`model/jitter.py`). The model bench makes the runs at every corner, at the band that `band_near` picks for 4 GHz with trim mid and vctrl at the free-running lock point. The figure is the rms time error of the fabric clock's rising edges, integrated over 100 kHz to 125 MHz offset. It is a model figure and is labelled as such in the bench output.
