@@ -227,6 +227,17 @@ write late.raw {" ".join(TRACES)}
 """
 
 
+def from_zero(traces):
+    """A run started from given node voltages (uic) writes its first point a few fs in; the state at
+    zero is that same state, so the first point is repeated at zero."""
+    first = float(traces["time"][0])
+    if first <= 0:
+        return traces
+    if first > STEP:
+        raise LateError(f"the run's record starts at {first * 1e12:.3f} ps, after its first step")
+    return {name: np.concatenate(([0.0 if name == "time" else values[0]], values)) for name, values in traces.items()}
+
+
 def stalled(error):
     return "timestep too small" in str(error).lower()
 
@@ -262,15 +273,19 @@ def main():
         print(f"settle stalled at the {SETTLE_STEP * 1e12:g} ps step; run again at {SETTLE_STEP_STALLED * 1e12:g} ps")
         runner.run(work, "settle", settle_deck(corner, drivers, SETTLE_STEP_STALLED), raw=False)
     settled = final_voltages(work / "settle.raw")
+    from_state = False
     try:
         runner.run(work, "late", late_deck(corner, drivers, settled), raw=False)
     except runner.SpiceError as error:
         if not stalled(error):
             raise
         print("late run's operating point stalled; run again from the settled node voltages (uic)")
+        from_state = True
         runner.run(work, "late", late_deck(corner, drivers, settled, from_state=True), raw=False)
 
     traces = read_raw(work / "late.raw", TRACES)
+    if from_state:
+        traces = from_zero(traces)
     for name, value in figures(traces, corner.vdd).items():
         print(f"{name} = {value:.4f}")
 
