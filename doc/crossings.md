@@ -22,7 +22,7 @@ The script reads the figures from each bench's own log and judges them against t
 ## Results
 
 <!-- crossings table -->
-Schematic runs of commit 71c8ae2, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
+Schematic runs of commit a6e37f6, commit eab53c3, commit edf9830, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Schematic runs of commit 71c8ae2, one `signoff sim` on one core for each bench a
 | refbuf | refbuf_skew | -0.5 to 0.5 ps | 0.00281 | -0.0005303 | 0.0005827 | 0.0003978 |
 | pfd | pfd_gate_skew | -0.5 to 0.5 ps | 8.42e-05 | 2.376e-05 | 7.446e-05 | 7.466e-05 |
 | pfd | pfd_reset | 20 to 30 ps | **32.18 missed** | 23.15 | **31.63 missed** | 20.09 |
-| pfd_late | pfd_late_charge | ≤ 1 | **failed** | 0.7216 | 0.8094 | **failed** |
-| pfd_late | pfd_late_sign | -1 | **failed** | -1 | -1 | **failed** |
+| pfd_late | pfd_late_charge | ≤ 1 | 0.8138 | 0.7216 | 0.8094 | 0.8183 |
+| pfd_late | pfd_late_sign | -1 | -1 | -1 | -1 | -1 |
 | outbuf | outbuf_edge | ≤ 20 ps | 14.15 | 11.65 | 18.2 | 8.086 |
 | counter | sel_rise_window | -0.375 to -0.125 T | -0.2434 | -0.263 | -0.2206 | -0.2887 |
 | counter | sel_fall_window | 0.125 to 0.375 T | 0.2736 | 0.2484 | 0.2928 | 0.2192 |
@@ -58,43 +58,39 @@ Schematic runs of commit 71c8ae2, one `signoff sim` on one core for each bench a
 | vmon | vmon_vlo_threshold | 0.25 to 0.45 V | 0.2755 | 0.2755 | 0.274 | 0.3048 |
 | vmon | vmon_threshold_order | ≥ 0 mV | 114.1 | 113.9 | 115.4 | 125.8 |
 | vmon | vmon_step | ≤ 0.1 mV | 0.000255 | 0.000534 | 0.000425 | 0.000316 |
-| capture | capture_share | ≥ 0.98 | 1.018 | 1.024 | 1.018 | 1.024 |
-| capture | capture_reach_early | ≤ -0.125 T | -0.141 | -0.1381 | -0.1408 | -0.1394 |
-| capture | capture_reach_late | ≥ 0.125 T | 0.1421 | 0.145 | 0.1433 | 0.1435 |
-| dline | band_overlap | ≥ 20 % | **failed** | 48.9 | 56.27 | 53.82 |
-| dline | reach_low | ≤ 3 GHz | **failed** | 2.011 | 1.319 | 2.081 |
-| dline | reach_high | ≥ 5 GHz | **failed** | 8.361 | 6.166 | 10.95 |
-| dline | trim_step | ≤ 0.25 % | **failed** | 0.1726 | 0.1573 | 0.2262 |
+| capture | capture_share | ≥ 0.98 | 1.03 | 1.057 | 1.04 | 1.047 |
+| capture | capture_reach_early | ≤ -0.125 T | -0.141 | -0.1338 | -0.1436 | -0.1372 |
+| capture | capture_reach_late | ≥ 0.125 T | 0.1455 | 0.1428 | 0.1417 | 0.1404 |
+| dline | band_overlap | ≥ 20 % | 54.11 | 44.04 | 54.4 | 42.84 |
+| dline | reach_low | ≤ 3 GHz | 0.9106 | 1.614 | 1.064 | 1.686 |
+| dline | reach_high | ≥ 5 GHz | 6.308 | 7.585 | 5.599 | 10.1 |
+| dline | trim_step | ≤ 0.25 % | 0.0032 | 0.00544 | 0.0051 | 0.00363 |
 
 | Bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| pump | 1.02 | 0.30 | 0.29 | 1.13 |
-| pump_settle | 3.86 | 4.27 | 4.21 | 4.46 |
-| pump_overlap | 0.84 | 0.98 | 0.89 | 1.06 |
-| refbuf | 0.42 | 0.46 | 0.48 | 0.39 |
-| pfd | 1.75 | 1.82 | 1.78 | 1.71 |
-| pfd_late | 0.75 (failed) | 1.48 | 1.53 | 0.07 (failed) |
-| outbuf | 0.08 | 0.08 | 0.08 | 0.07 |
-| counter | 4.90 | 6.07 | 5.78 | 5.88 |
-| vmon | 0.85 | 0.76 | 0.79 | 0.77 |
-| capture | 2.54 | 2.48 | 2.44 | 2.87 |
-| dline | 2.27 (failed) | 8.59 | 5.93 | 8.02 |
-| Sum | 19.3 | 27.3 | 24.2 | 26.4 |
-
-Runs that failed:
-
-- pfd_late at ss_cold: pfd_late bench failed: late: ngspice reports 'Error: Transient op failed, timestep too small'
-- pfd_late at ff_slow_passives: pfd_late bench failed: settle: ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 1.23e-09, timestep = 2.5e-23: trouble with node "xpfd.sel_b"'
-- dline at ss_cold: dline bench failed: bands_slow: ngspice reports 'doAnalyses: TRAN:  Timestep too small; time = 5.61147e-10, timestep = 6.25e-24: trouble with node "xmux.selb"'
+| pump | 1.58 | 0.39 | 0.41 | 1.28 |
+| pump_settle | 4.72 | 5.51 | 5.19 | 5.02 |
+| pump_overlap | 0.90 | 1.08 | 0.97 | 1.14 |
+| refbuf | 0.37 | 0.45 | 0.37 | 0.30 |
+| pfd | 1.86 | 1.84 | 1.54 | 1.80 |
+| pfd_late | 2.12 | 1.87 | 1.93 | 3.83 |
+| outbuf | 0.09 | 0.08 | 0.08 | 0.05 |
+| counter | 5.67 | 6.13 | 6.16 | 6.61 |
+| vmon | 0.68 | 0.73 | 0.84 | 0.67 |
+| capture | 3.99 | 2.02 | 2.01 | 1.98 |
+| dline | 4.45 | 6.56 | 3.47 | 7.22 |
+| Sum | 26.4 | 26.7 | 23.0 | 29.9 |
 <!-- end of crossings table -->
 
 ## Failures
 
-We found four cases that fail at a crossing. None of them is mended in this tree.
+The table comes from three trees. Every bench ran at commit a6e37f6, the tree with the rebuilt trim; capture was run again at eab53c3 for its new steps, and dline at ss_cold and pfd_late at ss_cold and ff_slow_passives were run again after they were mended (eab53c3 and edf9830). Four cases fail at a crossing, and two more were mended.
 
-- **Pump at ss_fast_passives.** Mismatch is 4.80 % against 2 % and the overlap offset at 0.39 V is -1.68 ps against 1 ps. I_CP rises to 68 µA while the drop across the drain reference stays near its ss value, so the up stack runs out of headroom at high vctrl and its current follows the dump follower's offset. A larger up stack (1.51 % here) with wider follower loads (0.76 and -0.83 ps here) improves mismatch at every corner, but it makes the operating point of the pfd_late bench fail at ff and it takes overlap margin at tt and ff. The note on the pump at fast passives in the failures folder gives the sizings and their figures.
-- **PFD reset pulse at ss_cold and ss_fast_passives.** The pulse is 32.2 and 31.6 ps against 20 to 30 ps. This has the same cause as the open pfd_reset row at ss (34.4 ps), where a gate delay moves more between the corners than the budget allows.
-- **pfd_late at ss_cold and ff_slow_passives.** ngspice stops with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The settling deck of ff_slow_passives converges when its largest step is cut from 20 ps to 5 ps, but then takes 3.4 CPU minutes, so that case is numerical. The ss_cold case was not rerun. Both decks and their time steps belong to the bench.
-- **dline at ss_cold.** The slow-band run stops with a time step too small on `xmux.selb`. The bench picks its 5 ps slow-band step by process alone, and its own comment records the same stall at 6 ps at ss. The delay-line bench is being rebuilt with the trim, so it is rerun then.
+- **Pump at ss_fast_passives.** Mismatch is 4.80 % against 2 % and the overlap offset at 0.39 V is -1.68 ps against 1 ps. I_CP rises to 68 µA while the drop across the drain reference stays near its ss value, so the up stack runs out of headroom at high vctrl and its current follows the dump follower's offset. A larger up stack (1.51 % here) with wider follower loads (0.76 and -0.83 ps here) improves mismatch at every corner, but it makes the operating point of the pfd_late bench fail at ff and it takes overlap margin at tt and ff. The note on the pump at fast passives in the failures folder gives the sizings and their figures. Not mended; listed under `crossings` in `signoff/pending`.
+- **PFD reset pulse at ss_cold and ss_fast_passives.** The pulse is 32.2 and 31.6 ps against 20 to 30 ps. This has the same cause as the open pfd_reset row at ss (34.4 ps), where a gate delay moves more between the corners than the budget allows. Not mended; listed.
+- **pfd_late at ss_cold and ff_slow_passives (mended).** ngspice stopped with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The bench now reruns a stalled settling run at a quarter of its step (5 ps) and, when the late run's operating point fails, starts that run from the settled node voltages (`uic`) instead. Both crossings then give a late ratio of 0.81 and 0.82. The `uic` start at ss_cold leaves -0.88 fC in the first, idle period (0.0003 fC from an operating point), because device-internal nodes start at zero; the late period that the rows read lies 8 ns later.
+- **dline at ss_cold (mended).** The slow-band run stopped with a time step too small on `xmux.selb` at its 5 ps step. The bench now reruns a stalled slow-band run at the corner's own step (3 ps), and every row is met there.
 
-Note that pump_drift at ff_slow_passives is 0.194 % against 0.2 %, and trim_step at ff_slow_passives is 0.226 % against 0.25 %. Both are met, with little margin.
+The capture run now has a step just inside the window's early end and one outside it, so its share at the window's early edge is measured over a short step. With the nominal wire load the worst share at a crossing is 1.03; with doubled wire loads at the ss corner it is 0.52 (the capture2x bench), which stands in `signoff/pending`.
+
+Note that pump_drift at ff_slow_passives is 0.194 % against 0.2 %. It is met, with little margin.
