@@ -66,7 +66,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A drift-tracking step of 0.25 % moves the next injected edge by 10 ps at 4 GHz, and at ss (8 % correction a cycle) about a dozen injected cycles exceed the 4 ps jitter limit. The loop run keeps its codes fixed, so the dj row does not see it.
      - high
      - Each trim unit's gate is slewed through 2.2 MΩ and 1 pF (``trimdrv``), so a move reaches the ring over 290 to 800 reference periods (10 to 90 %, unit turned off, ff to ss). A bypass closes the resistors during reset, band search and acquisition, and tracking waits 4096 cycles between moves.
-     - ``dline`` bench: the drive's slew from a run of one cell alone, and the ring period at nine gate voltages of the moving unit. ``ramp`` bench: the model takes both, and the worst injected-cycle error across a move is 1.82, 0.95 and 2.65 ps at tt, ss and ff, over the ramp's own moves and moves played on the model alone next to mid and at the trim's ends.
+     - ``dline`` bench: the drive's slew from a run of one cell alone, and the ring period at nine gate voltages of the moving unit. ``ramp`` bench: the model takes both, and the worst injected-cycle error across a move is 1.83, 0.94 and 2.73 ps at tt, ss and ff (whole run of the README), over the ramp's own moves and moves played on the model alone next to mid and at the trim's ends.
    * - 12
      - In lock, the Gray-coded fb count can be sampled as its bits change, so a gate reads 31 or 33 and the lock flag drops with no phase error.
      - medium
@@ -91,12 +91,12 @@ The plan was reviewed before any design work by readers who had only the require
      - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
      - high
      - The trim move is checked quasi-statically (the drive's slew alone, the period at points along it), the block benches are trimmed, the loop is split (row 19), and the table is rebuilt from measured times.
-     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README. The whole run of the README, with the doubled-wire benches and the random-jitter runs, took 332 CPU minutes against 200, and the limit stays open.
+     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README. The whole run of the README, with the doubled-wire benches and the random-jitter runs, took 305 CPU minutes against 200 (332 before the capture run was cut to one run), and the limit stays open.
    * - 17
      - Binary trim units cannot be slewed. At a carry up to 16 fins slew off while others slew on, and the stage loses several units in the middle of a one-unit move, which the loop lags by 3 to 8 ps at ss.
      - high
      - Equal trim units, so that every move turns exactly one unit on or off.
-     - The logic drives the 32 units as thermometer lines, so the register and the RTL benches check that every move changes one line. The model's injected-cycle error across the worst move is 1.82, 0.95 and 2.65 ps at tt, ss and ff (``ramp`` bench, ``trim_move_error_ps``).
+     - The logic drives the 32 units as thermometer lines, so the register and the RTL benches check that every move changes one line. The model's injected-cycle error across the worst move is 1.83, 0.94 and 2.73 ps at tt, ss and ff (``ramp`` bench, ``trim_move_error_ps``, whole run of the README).
    * - 18
      - A reference that stops low stalls the ring for good. Sel has risen before the Nth edge, the mux follows the stopped reference, tap never rises again, and inj_en reached sel only through the window flop that tap clocks.
      - high
@@ -106,17 +106,17 @@ The plan was reviewed before any design work by readers who had only the require
      - Shortening the loop run to save time makes dj fail at ss. The injected cycle starts about 43 ps off and is corrected about 8 % an injection, so after 20 injections the last eight are still 14 to 16 ps off while the settled error passes.
      - high
      - A settling run at about 100 points a cycle until the error has settled, then ten reference cycles at 200 points a cycle from the settled node voltages for dj, duty and power. Each figure names its run.
-     - ``loop`` bench at every corner. In the whole run of the README, dj is 0.69, 1.07 and 1.68 ps and the settled error 6.39, 5.85 and 6.37 ps at tt, ss and ff, both from the ten-cycle run (at ff the bench then stopped in its model comparison).
+     - ``loop`` bench at every corner. In the whole run of the README, dj is 0.70, 1.14 and 1.70 ps and the settled error 6.41, 5.82 and 6.39 ps at tt, ss and ff, both from the ten-cycle run.
    * - 20
      - Comparing raw error sequences spends most of the 20 % agreement on the 6.6 ps pin offset, which no block bench carries.
      - medium
      - The model and transistor responses are compared normalised, (e(k) − e_settled)/(e(0) − e_settled), with both settled errors printed. The model takes the PFD and pump as measured charge against input error.
-     - ``model_error_pct`` and both settled errors in the ``loop`` bench at every corner: 20.6 % at tt and 3.1 % at ss in the whole run of the README, so the row fails at tt after the trim rebuild, and ff was not measured (see the note on model agreement after the trim rebuild).
+     - ``model_error_pct`` and both settled errors in the ``loop`` bench at every corner: 3.4, 8.5 and 3.6 % at tt, ss and ff in the whole run of the README, with the model given a quartic fit of the tuning ramp and the ring started 29 ps late. From a 36 ps start, deep in the late ring's overshoot, the gap was 22 to 49 % (see the note on model agreement after the trim rebuild).
    * - 21
      - Started with the ring 37 ps late at ss, sel rose only 5 ps before the reference edge and the error then added up as a free-running ring's does (37, 57, 71, 80, 85 ps). At tt the first correction was 1 ps against about 9 ps expected, and at ff the error went 37, 13, 13 ps. The settled rows passed while the capture that the loop relies on did not hold.
      - high
      - A reference edge anywhere within ±T/8 of the ring edge must replace it completely at every corner and N. The model takes the measured capture.
-     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner. The share is 1.2 to 1.3 for a ring late by more than about 6 ps, and the model follows the measured curve (see the note on the first injection).
+     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner. The worst share in the window is 1.045, 0.988 and 1.040 at tt, ss and ff, and 1.043, 0.516 and 1.043 with doubled wire loads (``capture2x``, open at ss in ``signoff/pending``), in the whole run of the README. A late ring is pulled past the reference (share 1.3 to 2.1), and the model follows the measured curve (see the note on the first injection).
    * - 22
      - At the ss process 4 GHz needs coarse code 9 at −40 °C and code 6 at 125 °C, about 16 % of the period, while the trim spans 8.7 % in all. A part locked at one end runs out of trim and vctrl part way through the ramp, and a coarse move then shifts the next injected edge by about 200 ps.
      - high

@@ -52,20 +52,20 @@ The model (`model/`, Python with numba) follows the loop one reference period at
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/onefold.toml` of commit dbc7906 in a clean clone (`.ci/run`, 534 tests passed, SIGNOFF FAIL). That run failed two rows outside `signoff/pending`: the model's agreement with the transistor loop at tt (20.6 % against 20 %), and every loop row at ff, where the loop itself settled but the pump run for the model comparison stopped on a timestep too small, so the bench exited before printing its model figures. Both are described below and in `doc/failures/model-agreement-trim-rebuild.md`. The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
+Every figure below comes from one `signoff run signoff/onefold.toml` of commit e97a594 in a clean clone (`.ci/run`, 534 tests passed, SIGNOFF OPEN, exit 0). The column "From" says whether the figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout.
 
-The loop figures come from the `loop` bench (benches/loop.py), the whole transistor loop at N = 16, in two runs. The settling run (`loop_settle`, 2.5 ps step, 1.25 ps at ff) is launched by restart with a set start error and runs 16, 21 and 11 injections at tt, ss and ff. At ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (`loop_ten`, 1.25 ps step) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. The same bench runs the model from the same codes and start error, with parameters from its own block runs at the corner.
+The loop figures come from the `loop` bench (benches/loop.py), the whole transistor loop at N = 16, in two runs. The settling run (`loop_settle`, 2.5 ps step, 1.25 ps at ff) is launched by restart with the ring about 29 ps late (30 ps aimed, inside the measured capture curve; see `doc/model.md`) and runs 16, 21 and 11 injections at tt, ss and ff. At ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (`loop_ten`, 1.25 ps step) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. The same bench runs the model from the same codes and start vctrl, with parameters from its own block runs at the corner and a quartic fit of its own tuning ramp.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 35.7 ps | 35.1 ps | 35.7 ps | 25 to 50 ps | schematic, loop_settle |
-| Largest error, last 8 injections | 6.39 ps | 5.85 ps | 6.37 ps | at most 10 ps | schematic, loop_ten |
+| Phase error at the first injection | 29.0 ps | 28.1 ps | 28.8 ps | 25 to 50 ps | schematic, loop_settle |
+| Largest error, last 8 injections | 6.41 ps | 5.82 ps | 6.39 ps | at most 10 ps | schematic, loop_ten |
 | Fabric cycles per reference period | 16 | 16 | 16 | 16 | schematic, both runs |
 | vctrl in lock | 0.364 V | 0.363 V | 0.362 V | 0.25 to 0.45 V | schematic, loop_ten |
-| Deterministic jitter of the injected cycle | 0.69 ps | 1.07 ps | 1.68 ps | at most 4 ps | schematic, loop_ten |
+| Deterministic jitter of the injected cycle | 0.70 ps | 1.14 ps | 1.70 ps | at most 4 ps | schematic, loop_ten |
 | Supply power at 4 GHz | 0.49 mW | 0.43 mW | 0.59 mW | at most 7 mW (tt) | schematic, loop_ten |
 | Duty cycle at the spine (stretch) | 50.6 % | 51.6 % | 49.8 % | 45 to 55 % | schematic, loop_ten |
-| Model against transistors, normalised step response, 20 injections | 20.6 % | 3.1 % | not measured | at most 20 % | loop bench, model and schematic |
+| Model against transistors, normalised step response, 20 injections | 3.4 % | 8.5 % | 3.6 % | at most 20 % | loop bench, model and schematic |
 | Random jitter, 100 kHz to 125 MHz (estimate) | 0.83 ps | 1.17 ps | 0.61 ps | at most 5 ps (stretch 1 ps) | model from .noise and impulse sensitivity, model bench |
 | Random jitter by source: ring, reference path, pump and bias, output buffer | 0.79 / 0.21 / 0.13 / 0.042 ps | 1.10 / 0.40 / 0.09 / 0.064 ps | 0.57 / 0.12 / 0.17 / 0.029 ps | | model, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
@@ -75,10 +75,10 @@ The loop figures come from the `loop` bench (benches/loop.py), the whole transis
 | Ring drift at fixed codes over the ramp | 18.3 % | 14.6 % | 20.7 % | within each half of the tracking range | model, ramp bench |
 | Each half of the tracking range, up and down (%) | 23.6 / 88.3 | 21.0 / 71.1 | 25.8 / 108.9 |  | model, ramp bench |
 | Smaller half less the drift | 5.3 % | 6.4 % | 5.1 % | at least 0 | model, ramp bench |
-| Injected-cycle error across a trim move, worst | 1.82 ps | 0.95 ps | 2.65 ps | at most 4 ps | model with the RTL and the model alone, ramp bench |
+| Injected-cycle error across a trim move, worst | 1.83 ps | 0.94 ps | 2.73 ps | at most 4 ps | model with the RTL and the model alone, ramp bench |
 | Logic bench cases failed, of 12 | 0 |  |  | 0 | RTL with the model, logic bench (tt parameters) |
 | Outputs unknown after reset | 0 |  |  | 0 | RTL, logic bench |
-| Share of a reference move reaching the injected edge, ±T/8 | 1.041 | 1.043 | 1.041 | at least 0.98 | schematic, capture |
+| Share of a reference move reaching the injected edge, ±T/8 | 1.045 | 0.988 | 1.040 | at least 0.98 | schematic, capture |
 | vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.432 / 0.305 V | 0.25 to 0.45 V | schematic, vmon |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | schematic, pump |
 | Adjacent band overlap | 51.9 % | 43.0 % | 49.5 % | at least 20 % | schematic, dline |
@@ -109,7 +109,7 @@ The trim is 32 equal units of starving current, eight a stage, and the logic dri
 
 ### Doubled wire loads
 
-On ASAP7 no analog block is drawn, so the delay line and the mux are rerun with every wire load doubled (`wire` = 0.3 fF on their nets, every other block as it is). `dline2x` is the delay-line bench with that load, and `loop2x` the whole transistor loop, which picks its own band, starts at its own lock voltage and runs a short settling run and ten reference periods at 200 points a cycle. The injection capture was not rerun with the doubled load.
+On ASAP7 no analog block is drawn, so the delay line and the mux are rerun with every wire load doubled (`wire` = 0.3 fF on their nets, every other block as it is). `dline2x` is the delay-line bench with that load, and `loop2x` the whole transistor loop, which picks its own band, starts at its own lock voltage and runs a short settling run and ten reference periods at 200 points a cycle. `capture2x` is the capture run with that load, at the band that `loop2x` locks on. At ss its worst share is far below the nominal-wire figure: a ring late by 0.125 to 0.15 T gets its reference 10 to 17 ps after sel rises, inside the mux's handover, and the doubled load slows that handover further. The row stands in `signoff/pending`.
 
 | Margin | tt, wire / 2 × wire | ss, wire / 2 × wire | ff, wire / 2 × wire | Runs |
 |---|---|---|---|---|
@@ -119,13 +119,14 @@ On ASAP7 no analog block is drawn, so the delay line and the mux are rerun with 
 | Trim unit step at mid trim | 1.89 / 1.87 % | 1.58 / 1.55 % | 2.12 / 2.11 % | dline, dline2x |
 | Trim range up from mid | 18.5 / 18.4 % | 15.9 / 15.7 % | 20.5 / 20.4 % | dline, dline2x |
 | vctrl sensitivity | 0.803 / 0.795 /V | 0.689 / 0.675 /V | 0.848 / 0.844 /V | dline, dline2x |
-| Deterministic jitter | 0.69 / 0.35 ps | 1.07 / 1.65 ps | 1.68 / 1.16 ps | loop_ten of loop and loop2x |
-| Settled error | 6.39 / 6.41 ps | 5.85 / 5.72 ps | 6.37 / 6.00 ps | loop_ten of loop and loop2x |
+| Deterministic jitter | 0.70 / 0.35 ps | 1.14 / 1.65 ps | 1.70 / 1.16 ps | loop_ten of loop and loop2x |
+| Settled error | 6.41 / 6.41 ps | 5.82 / 5.72 ps | 6.39 / 6.00 ps | loop_ten of loop and loop2x |
 | vctrl at lock | 0.364 / 0.381 V | 0.363 / 0.387 V | 0.362 / 0.351 V | loop_ten of loop and loop2x |
+| Worst capture share, ±T/8 | 1.045 / 1.043 | 0.988 / 0.516 | 1.040 / 1.043 | capture, capture2x |
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at slow process and cold, fast process and hot at the low supply, and ss against ff passives both ways. The results, failures included, are in `doc/crossings.md`. The pump misses its mismatch and overlap rows with ss transistors and fast passives, where I_CP rises to 68 µA, the PFD reset pulse misses where the ss corner does, and pfd_late does not converge at two crossings. These stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench once, outside CI, at slow process and cold, fast process and hot at the low supply, and ss against ff passives both ways. The results, failures included, are in `doc/crossings.md`. The pump misses its mismatch and overlap rows with ss transistors and fast passives, where I_CP rises to 68 µA, and the PFD reset pulse misses where the ss corner does. These stand in `signoff/pending`. The pfd_late and delay-line benches stalled at three crossings; they now rerun a stalled run at a smaller step (or, for pfd_late's switching run, from the settled node voltages) and meet their rows there.
 
 ![Lock from restart at tt, transistors and model](doc/plots/lock_tt.png)
 
@@ -139,26 +140,27 @@ CPU minutes of each bench at each corner in the same whole run, on an 8-core mac
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| loop | 35.2 | 37.8 | 37.0 | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
-| loop2x | 21.9 | 22.9 | 22.6 | tuning, pre-run, short settling run, ten-cycle run |
-| ramp | 12.6 | 10.9 | 11.8 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
-| model | 10.2 | 9.0 | 9.7 | block runs, noise and kick runs, lock from reset at three N |
-| dline | 4.3 | 4.4 | 5.5 | band, trim and gate sweeps of the ring, one drive run |
-| dline2x | 4.6 | 5.0 | 5.6 | the same with doubled wire loads |
-| counter | 4.7 | 4.4 | 5.3 |  |
-| pump_settle | 4.2 | 4.4 | 4.3 |  |
-| capture | 5.5 | 4.1 | 4.1 |  |
-| pfd_late | 1.7 | 1.8 | 1.8 |  |
-| pfd | 1.9 | 1.8 | 1.8 |  |
-| pump | 0.4 | 0.3 | 1.4 |  |
-| pump_overlap | 0.8 | 0.8 | 0.9 |  |
-| vmon | 0.7 | 0.7 | 0.7 |  |
-| refbuf | 0.4 | 0.4 | 0.4 |  |
-| outbuf | 0.05 | 0.05 | 0.03 |  |
+| loop | 32.2 | 34.5 | 35.5 | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
+| loop2x | 18.4 | 19.6 | 19.5 | tuning, pre-run, short settling run, ten-cycle run |
+| ramp | 11.8 | 11.7 | 11.1 | block runs at three temperatures, then 2 × 20 ms of model with the RTL |
+| model | 9.2 | 9.4 | 10.3 | block runs, noise and kick runs, lock from reset at three N |
+| dline | 5.1 | 5.2 | 6.5 | band, trim and gate sweeps of the ring, one drive run |
+| dline2x | 4.3 | 5.7 | 6.1 | the same with doubled wire loads |
+| counter | 5.0 | 4.0 | 3.7 |  |
+| pump_settle | 3.2 | 3.2 | 3.3 |  |
+| capture | 2.0 | 2.0 | 2.1 |  |
+| capture2x | 1.8 | 1.7 | 1.6 | the capture run with doubled wire loads |
+| pfd_late | 1.1 | 1.4 | 1.2 |  |
+| pfd | 1.3 | 1.1 | 1.3 |  |
+| pump | 0.4 | 0.4 | 1.3 |  |
+| pump_overlap | 0.7 | 0.7 | 0.7 |  |
+| vmon | 0.5 | 0.5 | 0.5 |  |
+| refbuf | 0.3 | 0.3 | 0.3 |  |
+| outbuf | 0.03 | 0.03 | 0.03 |  |
 | logic | 1.1 |  |  | once, at no corner |
-| Sum | 110.4 | 108.7 | 112.9 | 332 in all |
+| Sum | 98.4 | 101.3 | 105.0 | 305 in all |
 
-The whole run took 48 minutes on 8 cores and 332 CPU minutes, against 200 for the finished specification. The transistor loop benches take about 180 of them, because each run is bounded by its time points (20 to 30 ms each under load). The limit stays open in `signoff/pending`.
+The whole run took 42 minutes on 8 cores and 305 CPU minutes, against 200 for the finished specification. The transistor loop benches take 160 of them, because each run is bounded by its time points (20 to 30 ms each under load). The limit stays open in `signoff/pending`.
 
 The rows not yet met or built are listed in `signoff/pending`, which CI prints. The design review and the runs that cover it are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
 

@@ -35,7 +35,7 @@ We take e as the error at the ring node, that is the ring node crossing minus th
 | late | reference high at the handover | the handover | UP from sel rise to the ring edge |
 | stalled | reference low at the handover | next reference rising edge | DN until that edge |
 
-The shift s(e) comes from the capture run, which moves the reference across the ring edge and reads where the injected edge lands (`capture_error_t` and `capture_shift_t`, both in ring periods). It is zero at zero error and piecewise linear between the measured errors, with the end segments extended. A share of one gives s = 0, and a table without the curve takes s = (1 − capture)·e. In the capture runs at tt, ss and ff the share is 1.22 to 1.31 for a ring late by 6 to 35 ps, against 1.02 to 1.05 for a ring early. A late ring's reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early (by 9.7 ps for a ring 34 ps late at tt). That is why the first injection from a large start error pulls the ring further than the later ones.
+The shift s(e) comes from the capture run, which moves the reference across the ring edge and reads where the injected edge lands (`capture_error_t` and `capture_shift_t`, both in ring periods). It is zero at zero error and piecewise linear between the measured errors, with the end segments extended. A share of one gives s = 0, and a table without the curve takes s = (1 − capture)·e. In the capture bench's runs at tt, ss and ff (the whole run of the README) the share is 1.33 to 1.42 for a ring late by 13 to 30 ps and 2.0 to 2.1 from 30 to 35 ps late at tt and ff, but 0.99 there at ss, against 1.04 to 1.09 for a ring early. A late ring's reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early; at ss, where sel rises only 0.19 T before the ring edge, a ring late by more than about T/8 starts to be captured only in part. That is why the first injection from a large start error pulls the ring further than the later ones.
 
 In the late case the mux follows the high reference. In the stalled case the mux holds the ring at the low reference, and because tap sits after the mux, sel cannot fall either, so the ring waits for the next rising edge. A passed edge leaves the error to add up as in a free-running ring. With the default handover of zero no edge passes, so an early ring beyond the window is always stalled. The next counted edge comes N·T after the start of the count, with T taken at the vctrl left by this injection.
 

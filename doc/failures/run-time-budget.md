@@ -13,3 +13,7 @@ A whole `signoff run` of the committed tree, with the logic, the model, vmon and
 - The characterisation keeps only vmon's ramp run, starts the ff charge run at its working step, and sizes the ramp's other temperatures from one pilot. The loop bench passes its own coarse code to the capture run.
 
 **Result.** The next whole run took 194 CPU minutes (33 minutes on 8 cores), with the block benches and characterisation at 110 and the loop at 84. A later whole run, with vmon added to the core, took 223 (loop 104), because a bench's CPU time moves by up to a third with the machine's load. This is the third round of cuts after the loop split and the characterisation note, and the run still misses 150. The loop's two transistor runs need 64,000 to 83,000 points a corner at the steps the jitter rows need, so the loop alone stays near 80 CPU minutes. The doubled-wire loop of the next stage would add as much again, so within 200 the settling run must move to the behavioural oscillator and dividers that the specification allows where the transistor loop takes over 30 minutes a corner.
+
+**Fourth round.** After the trim rebuild and the doubled-wire benches the clean-clone run of dbc7906 took 332 CPU minutes (48 minutes on 8 cores). The capture run then ran twice in each of the capture, model, ramp and loop benches, because its last step landed short of the window and was placed again. The steps are now aimed from the shift that each step inherits from the one before, with one more step just inside the window's early end, so one run reaches both ends at every corner (2.0 CPU minutes a corner for the capture bench, against 4.1 to 5.5). The clean-clone run of e97a594 took 305 CPU minutes (42 minutes on 8 cores), with the new capture2x bench (5 in all) included; the two transistor loop benches take 160 of them.
+
+A point of the whole core now costs about 22 ms even on an idle core (70.7 s for 3,220 points of the ten-cycle run at tt, with the rest of the machine idle), against 26 ms with eight benches side by side, and KLU and the sparse solver gave the same time. The loop's two transistor runs and loop2x's ten-cycle run are fixed in length by the rows, so the limit stays open until the settling runs move to the behavioural oscillator and dividers.
