@@ -469,7 +469,7 @@ def measure_bands(directory, segments, expected, corner, level, wire_scale=1.0):
         try:
             either, durations, starts = run_group(tmax, name)
         except runner.SpiceError as error:
-            if tmax == fine or 'timestep too small' not in str(error).lower():
+            if tmax == fine or not runner.stalled(error):
                 raise
             print(f"{name} stalled at the {tmax * 1e12:g} ps step; run again at {fine * 1e12:g} ps")
             name = name + '_fine'

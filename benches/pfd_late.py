@@ -238,10 +238,6 @@ def from_zero(traces):
     return {name: np.concatenate(([0.0 if name == "time" else values[0]], values)) for name, values in traces.items()}
 
 
-def stalled(error):
-    return "timestep too small" in str(error).lower()
-
-
 # SETTLED STATE
 
 def final_voltages(path):
@@ -268,7 +264,7 @@ def main():
     try:
         runner.run(work, "settle", settle_deck(corner, drivers), raw=False)
     except runner.SpiceError as error:
-        if not stalled(error):
+        if not runner.stalled(error):
             raise
         print(f"settle stalled at the {SETTLE_STEP * 1e12:g} ps step; run again at {SETTLE_STEP_STALLED * 1e12:g} ps")
         runner.run(work, "settle", settle_deck(corner, drivers, SETTLE_STEP_STALLED), raw=False)
@@ -277,7 +273,7 @@ def main():
     try:
         runner.run(work, "late", late_deck(corner, drivers, settled), raw=False)
     except runner.SpiceError as error:
-        if not stalled(error):
+        if not runner.stalled(error):
             raise
         print("late run's operating point stalled; run again from the settled node voltages (uic)")
         from_state = True

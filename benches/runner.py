@@ -69,6 +69,12 @@ def corner():
                   folder=folder, params=params)
 
 
+def stalled(error):
+    """True when a run failed only because ngspice's time step fell too small, which a smaller
+    largest step (or another start) can cure; every other failure is final."""
+    return "timestep too small" in str(error).lower()
+
+
 def check_log(text, name):
     found = LOG_ERRORS.search(text)
     if found:

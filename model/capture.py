@@ -127,7 +127,7 @@ def run_deck(corner, name, build):
         try:
             return runner.run(corner.folder, name, build(step))
         except runner.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+            if not runner.stalled(error) or step == steps[-1]:
                 raise CaptureError(str(error)) from None
             print(f"{name}: stalled at a {step * 1e12:g} ps step, rerun at the next")
 

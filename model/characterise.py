@@ -745,7 +745,7 @@ def run_charge(corner, name, build, steps=CHARGE_STEPS):
         try:
             return run_spice(corner.folder, name, build(step)), step
         except runner.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+            if not runner.stalled(error) or step == steps[-1]:
                 raise
             print(f"{name}: stalled at a {step * 1e12:g} ps step, rerun at the next")
 

@@ -311,7 +311,7 @@ def run(folder, name, build):
         try:
             return runner.run(folder, name, build(max_step)), max_step
         except runner.SpiceError as error:
-            if "timestep too small" not in str(error).lower():
+            if not runner.stalled(error):
                 raise
             failures.append(f"{max_step * 1e12:g} ps")
     raise runner.SpiceError(f"{name}: time step too small at every limit ({', '.join(failures)})")
