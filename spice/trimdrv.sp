@@ -1,8 +1,8 @@
 .subckt trimdrv vdd vss fast line31 line30 line29 line28 line27 line26 line25 line24 line23 line22 line21 line20 line19 line18 line17 line16 line15 line14 line13 line12 line11 line10 line9 line8 line7 line6 line5 line4 line3 line2 line1 line0 gate31 gate30 gate29 gate28 gate27 gate26 gate25 gate24 gate23 gate22 gate21 gate20 gate19 gate18 gate17 gate16 gate15 gate14 gate13 gate12 gate11 gate10 gate9 gate8 gate7 gate6 gate5 gate4 gate3 gate2 gate1 gate0 wire=0.15f
 
 * FAST ENABLE
-Mfastbp fastb fast vdd vdd pmos_rvt l=20n nfin=2
-Mfastbn fastb fast vss vss nmos_rvt l=20n nfin=2
+Mfastbp fastb fast vdd vdd pmos_rvt l=20n nfin=2   ; drives the 32 bypass pmos gates; it switches only at mode changes, so speed is not needed
+Mfastbn fastb fast vss vss nmos_rvt l=20n nfin=2   ; the same, matched to the pmos
 cw_fastb fastb vss {wire*cscale}
 
 * SLEW CELLS
@@ -12,7 +12,7 @@ cw_fastb fastb vss {wire*cscale}
 Rslew31 line31 gate31 {2.2meg*rscale}   ; 2.2 Mohm, 1 pF
 Cslew31 gate31 vss {1p*cscale}
 Mfastn31 line31 fast gate31 vss nmos_rvt l=20n nfin=2   ; closed for reset, band search and acquisition
-Mfastp31 line31 fastb gate31 vdd pmos_rvt l=20n nfin=2
+Mfastp31 line31 fastb gate31 vdd pmos_rvt l=20n nfin=2   ; with the nmos half, passes the line at either rail while fast is high
 cw_line31 line31 vss {wire*cscale}
 cw_gate31 gate31 vss {wire*cscale}
 

@@ -1,0 +1,23 @@
+# Bench runs that stalled at the crossings
+
+## Symptom
+
+`make crossings` on the rebuilt trim (commit a6e37f6) stopped three runs with "timestep too small":
+- The delay-line bench's slow-band run at ss_cold, on `xmux.selb`, at its 5 ps step.
+- The pfd_late settling run at ff_slow_passives, on `xpfd.sel_b`, at its 20 ps step.
+- The operating point of pfd_late's switching run at ss_cold. Gmin stepping, source stepping and 2000 iterations all failed there.
+
+In the same way, one of the operating points of the pump characterisation failed at the ff corner of the loop bench.
+
+## Cause
+
+The cause is numerical: the circuits work there. The step limits of those benches were set at the three corners alone, and at a crossing the operating point moves. The pump operating point needed more Newton iterations from the zero start.
+
+## Fix
+
+- The delay-line bench reruns a stalled slow-band run at the corner's own step.
+- pfd_late reruns a stalled settling run at 5 ps. When the switching run's operating point fails, it starts that run from the settled node voltages (`uic`), with the state repeated at time zero. That start leaves -0.88 fC in the first, idle period at ss_cold, because device-internal nodes start at zero. The late period that the rows read lies 8 ns later.
+- All these reruns now share one stall test, `runner.stalled`.
+- The pump characterisation allows 2000 iterations for each operating point.
+
+Every row of these benches is now met at the four crossings (doc/crossings.md).
