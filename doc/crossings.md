@@ -22,7 +22,7 @@ The script reads the figures from each bench's own log and judges them against t
 ## Results
 
 <!-- crossings table -->
-Schematic runs of commit a6e37f6, commit eab53c3, commit edf9830, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
+Schematic runs of commit a6e37f6, commit d07347b, commit eab53c3, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
 
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|
@@ -73,22 +73,22 @@ Schematic runs of commit a6e37f6, commit eab53c3, commit edf9830, one `signoff s
 | pump_overlap | 0.90 | 1.08 | 0.97 | 1.14 |
 | refbuf | 0.37 | 0.45 | 0.37 | 0.30 |
 | pfd | 1.86 | 1.84 | 1.54 | 1.80 |
-| pfd_late | 2.12 | 1.87 | 1.93 | 3.83 |
+| pfd_late | 1.96 | 1.87 | 1.93 | 4.15 |
 | outbuf | 0.09 | 0.08 | 0.08 | 0.05 |
 | counter | 5.67 | 6.13 | 6.16 | 6.61 |
 | vmon | 0.68 | 0.73 | 0.84 | 0.67 |
 | capture | 3.99 | 2.02 | 2.01 | 1.98 |
-| dline | 4.45 | 6.56 | 3.47 | 7.22 |
-| Sum | 26.4 | 26.7 | 23.0 | 29.9 |
+| dline | 6.50 | 6.56 | 3.47 | 7.77 |
+| Sum | 28.3 | 26.7 | 23.0 | 30.8 |
 <!-- end of crossings table -->
 
 ## Failures
 
-The table comes from three trees. Every bench ran at commit a6e37f6, the tree with the rebuilt trim; capture was run again at eab53c3 for its new steps, and dline at ss_cold and pfd_late at ss_cold and ff_slow_passives were run again after they were mended (eab53c3 and edf9830). Four cases fail at a crossing, and two more were mended.
+The table comes from three trees. Every bench ran at commit a6e37f6, the tree with the rebuilt trim; capture was run again at eab53c3 for its new steps, and dline and pfd_late at ss_cold and ff_slow_passives were run again at d07347b, after they were mended and their stall test moved into the runner. Four cases fail at a crossing, and two more were mended.
 
 - **Pump at ss_fast_passives.** Mismatch is 4.80 % against 2 % and the overlap offset at 0.39 V is -1.68 ps against 1 ps. I_CP rises to 68 µA while the drop across the drain reference stays near its ss value, so the up stack runs out of headroom at high vctrl and its current follows the dump follower's offset. A larger up stack (1.51 % here) with wider follower loads (0.76 and -0.83 ps here) improves mismatch at every corner, but it makes the operating point of the pfd_late bench fail at ff and it takes overlap margin at tt and ff. The note on the pump at fast passives in the failures folder gives the sizings and their figures. Not mended; listed under `crossings` in `signoff/pending`.
 - **PFD reset pulse at ss_cold and ss_fast_passives.** The pulse is 32.2 and 31.6 ps against 20 to 30 ps. This has the same cause as the open pfd_reset row at ss (34.4 ps), where a gate delay moves more between the corners than the budget allows. Not mended; listed.
-- **pfd_late at ss_cold and ff_slow_passives (mended).** ngspice stopped with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The bench now reruns a stalled settling run at a quarter of its step (5 ps) and, when the late run's operating point fails, starts that run from the settled node voltages (`uic`) instead. Both crossings then give a late ratio of 0.81 and 0.82. The `uic` start at ss_cold leaves -0.88 fC in the first, idle period (0.0003 fC from an operating point), because device-internal nodes start at zero; the late period that the rows read lies 8 ns later.
+- **pfd_late at ss_cold and ff_slow_passives (mended).** ngspice stopped with a time step too small, in the operating point of the late run at ss_cold and on node `xpfd.sel_b` in the settling run at ff_slow_passives. The bench now reruns a stalled settling run at a quarter of its step (5 ps) and, when the late run's operating point fails, starts that run from the settled node voltages (`uic`) instead; at ff_slow_passives the late run's operating point failed too once the settling run had passed, and takes the same start. Both crossings then give a late ratio of 0.81 and 0.82. The `uic` start at ss_cold leaves -0.88 fC in the first, idle period (0.0003 fC from an operating point), because device-internal nodes start at zero; the late period that the rows read lies 8 ns later.
 - **dline at ss_cold (mended).** The slow-band run stopped with a time step too small on `xmux.selb` at its 5 ps step. The bench now reruns a stalled slow-band run at the corner's own step (3 ps), and every row is met there.
 
 The capture run now has a step just inside the window's early end and one outside it, so its share at the window's early edge is measured over a short step. With the nominal wire load the worst share at a crossing is 1.03; with doubled wire loads at the ss corner it is 0.52 (the capture2x bench), which stands in `signoff/pending`.

@@ -5,7 +5,7 @@
 `make crossings` on the rebuilt trim (commit a6e37f6) stopped three runs with "timestep too small":
 - The delay-line bench's slow-band run at ss_cold, on `xmux.selb`, at its 5 ps step.
 - The pfd_late settling run at ff_slow_passives, on `xpfd.sel_b`, at its 20 ps step.
-- The operating point of pfd_late's switching run at ss_cold. Gmin stepping, source stepping and 2000 iterations all failed there.
+- The operating point of pfd_late's switching run at ss_cold. Gmin stepping, source stepping and 2000 iterations all failed there. At ff_slow_passives, once the settling run passed, the same operating point failed as well.
 
 In the same way, one of the operating points of the pump characterisation failed at the ff corner of the loop bench.
 
