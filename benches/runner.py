@@ -1,11 +1,7 @@
 import atexit
-import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -117,20 +113,7 @@ def run(folder, name, text, raw=True, timeout=None):
     deck = folder / f"{name}.sp"
     text = with_statistics(text)
     deck.write_text(text)
-    key = cache_key(folder, text, raw)
-    if key is None:
-        return simulate(folder, name, raw, timeout)
-    entry = CACHE / key
-    entry.mkdir(parents=True, exist_ok=True)
-    # Benches run side by side, so the first to take a deck runs it and the others wait for its result.
-    with open(entry / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        reused = reuse(entry, folder, name, raw)
-        if reused is not None:
-            return reused
-        result = simulate(folder, name, raw, timeout)
-        keep(entry, folder, name, raw)
-        return result
+    return simulate(folder, name, raw, timeout)
 
 
 def simulate(folder, name, raw, timeout):
@@ -159,140 +142,6 @@ def simulate(folder, name, raw, timeout):
             raise SpiceError(f"{name}: no raw file; see {log}")
         return output
     return log
-
-
-# SIMULATION CACHE
-# The model, ramp, capture and loop benches characterise the same blocks at the same corner, so a
-# run is kept under a digest of everything ngspice reads for it and taken again by the next bench
-# that asks for it. The digest covers the deck with comments dropped, the subcircuits that it
-# instantiates, every other line of its included files, the start-up file and the ngspice binary.
-# Only runs under signoff use it, and a deck that reads or writes files of its own is always run.
-
-CACHE = ROOT / "build" / "simcache"
-CACHE_LARGEST = 16 << 20          # whole-loop runs are larger, and no other bench repeats them
-UNCACHED = re.compile(r"^\s*(write|wrdata|wrs2p|source|load|shell|save\s+\S+\.raw)\b|\bfile\s*=", re.I | re.M)
-
-
-def logical_lines(text):
-    """Lines of a netlist with comments dropped and continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def netlist_parts(lines, folder, seen):
-    """Plain lines and subcircuits of netlist lines and of the files that they include.
-
-    An include leaves a bare .include among the plain lines where it stood."""
-    plain, subcircuits = [], {}
-    body = None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword in (".include", ".inc") and len(words) > 1:
-            more, definitions = included_parts(words[1].strip("'\""), folder, seen)
-            plain += more + [".include"]
-            subcircuits.update(definitions)
-        elif keyword == ".subckt":
-            body = [line]
-            subcircuits[words[1].lower()] = body
-        elif keyword == ".ends":
-            body = None
-        elif body is not None:
-            body.append(line)
-        else:
-            plain.append(line)
-    return plain, subcircuits
-
-
-def included_parts(path, folder, seen):
-    """netlist_parts of an included file, read once."""
-    path = Path(path)
-    if not path.is_absolute():
-        # ngspice looks beside the deck first and then in the project root (its sourcepath).
-        path = folder / path if (folder / path).is_file() else ROOT / path
-    if not path.is_file():
-        raise LookupError(path)
-    if path in seen:
-        return [], {}
-    seen.add(path)
-    return netlist_parts(logical_lines(path.read_text(errors="replace")), path.parent, seen)
-
-
-def instantiated(lines):
-    """Subcircuit names of the x lines among lines (the last word that is no parameter)."""
-    names = set()
-    for line in lines:
-        if line[0] in "xX":
-            words = [word for word in line.split()[1:] if "=" not in word]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def cache_key(folder, text, raw):
-    """Digest of everything a run reads, or None where the run must not be cached."""
-    if os.environ.get("ONEFOLD_SIM_CACHE", "1") == "0" or "SIGNOFF_DIR" not in os.environ:
-        return None
-    if UNCACHED.search(text) or re.search(r"^\s*\.lib\s", text, re.I | re.M):
-        return None
-    try:
-        own, subcircuits = netlist_parts(logical_lines(text), folder, set())
-    except LookupError:
-        return None
-    used, pending = set(), instantiated(own)
-    while pending:
-        name = pending.pop()
-        if name in used or name not in subcircuits:
-            continue
-        used.add(name)
-        pending |= instantiated(subcircuits[name][1:])
-    digest = hashlib.sha256()
-    digest.update(f"raw={raw}\n".encode())
-    digest.update("\n".join(own).encode())
-    for name in sorted(used):
-        digest.update("\n".join(subcircuits[name]).encode())
-    start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if start_up.is_file():
-        digest.update(start_up.read_bytes())
-    binary = shutil.which("ngspice")
-    if binary:
-        status = Path(binary).stat()
-        digest.update(f"{binary} {status.st_size} {status.st_mtime_ns}".encode())
-    return digest.hexdigest()
-
-
-def reuse(entry, folder, name, raw):
-    """Copy a kept run into FOLDER under NAME, or None where the entry holds none."""
-    about = entry / "run.json"
-    kept = [entry / "run.log"] + ([entry / "run.raw"] if raw else [])
-    if not about.is_file() or not all(path.is_file() for path in kept):
-        return None
-    origin = json.loads(about.read_text())["origin"]
-    targets = [folder / f"{name}.log"] + ([folder / f"{name}.raw"] if raw else [])
-    for source, target in zip(kept, targets):
-        target.unlink(missing_ok=True)
-        shutil.copyfile(source, target)
-    print(f"{name}: taken from the simulation cache, the same run as {origin}", flush=True)
-    return targets[-1]
-
-
-def keep(entry, folder, name, raw):
-    sources = [folder / f"{name}.log"] + ([folder / f"{name}.raw"] if raw else [])
-    if raw and sources[-1].stat().st_size > CACHE_LARGEST:
-        return
-    for source, target in zip(sources, [entry / "run.log", entry / "run.raw"]):
-        shutil.copyfile(source, target)
-    origin = f"{folder.parent.name}/{folder.name}/{name}" if folder.parent.name else name
-    (entry / "run.json").write_text(json.dumps({"origin": origin}) + "\n")
 
 
 def printed(text, names=None):

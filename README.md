@@ -244,7 +244,7 @@ CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and 
 
 The four faults took 37.5 CPU minutes (the model fault 23.6, the flow fault 10.2, the pump fault 2.7, the logic fault 1.0), and the whole `.ci/run` took 316 CPU minutes (user and system time, tests included) and 54 minutes on 8 cores, against 200. The limit stays open in `signoff/pending`. The loop's tuning, settling and ten-cycle runs took about a third fewer points than in the run of 09436de (45,800 against 66,200 at tt), but its CPU minutes fell by little, because a point of the whole core cost 22 ms there and 25 to 27 ms here with the machine fully loaded. The model fault took no runs from the cache, because the start-up file names the copy's own root, which enters the digest.
 
-runner.py keeps each ngspice run under a digest of the deck, the subcircuits that it instantiates, the other lines of its included files, the start-up file and the ngspice binary, in `build/simcache`, and a bench that asks for the same run takes it from there and says so in its log. Only runs made under `signoff` use it, and a deck that writes files of its own is always run.
+Every bench makes each run that it reads. The simulation cache that let benches take each other's runs was removed, because the sign-off judges each bench on its own runs.
 
 The rows not yet met or built are listed in `signoff/pending`, which CI prints. The design review and the runs that cover it are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
 
