@@ -354,3 +354,46 @@ async def harmonic_start(dut):
         await held(dut, run, 2 * GATE)
     finally:
         await run.close()
+
+
+# SEARCH ON THE FAST SIDE
+
+@cocotb.test()
+async def search_fast_side(dut):
+    """The search leaves the ring fast by its margin, one code short of losing it, at every N."""
+    settings, params = setup()
+    search = dut.dut.u_band_search
+    pulses = int(search.FINE_GATES.value) * int(search.GATE_CYCLES.value)
+    margin_pct = 100 * int(search.MARGIN_COUNTS.value) / pulses
+    step_pct = 100 / pulses
+    found = {}
+    for nsel, divide in DIVIDE.items():
+        run = await cosim.aligned(dut, settings, params)
+        try:
+            since = run.period
+            await cosim.reset_release(dut, nsel)
+            for _ in range(LOCK_LIMIT // GATE):
+                if resolved(dut.inj_en) == 1:
+                    break
+                await periods(GATE)
+            run.check()
+            trials, final = cosim.search_record(run, since)
+            expect(final is not None, f"no search result within {LOCK_LIMIT} periods at N = {divide}")
+            controls = next(c for p, c in run.changes if p >= since and c.coarse == final and (c.en or c.inj_en))
+        finally:
+            await run.close()
+
+        def residual(code):
+            period = ring.period(params, code, controls.trim, params.vdd / 2)
+            return 100 * (params.t_ref / (divide * period) - 1)
+
+        slower = residual(final + 1) if final < 63 else None
+        found[divide] = (final, residual(final), slower)
+        record(f"search_fast_n{divide}", final=final, trials=trials, residual_pct=residual(final),
+               slower_pct=slower, margin_pct=margin_pct)
+
+    for divide, (final, fast, slower) in found.items():
+        expect(fast > margin_pct, f"N = {divide}: code {final} leaves the ring {fast:+.3f} %, "
+                                  f"not over the {margin_pct:.3f} % margin")
+        expect(slower is None or slower < margin_pct + step_pct,
+               f"N = {divide}: code {final + 1} at {slower:+.3f} % also holds the margin")
