@@ -47,8 +47,10 @@ TREND_INJECTIONS = 5
 TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle over the ten-cycle run's last 5
 POWER_SUM_TOLERANCE = 0.01   # blocks' power against the whole supply's
 
-# Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
-# would pick these, and the bench presets them to save a ring transient for every trial code.
+# Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The bench presets them to
+# save a ring transient for every trial code. They are the codes nearest the target, while the band
+# search leaves the ring fast by its margin and picks one code lower at N = 16 (12, 3 and 29 in the
+# model bench).
 COARSE = {"tt": 13, "ss": 4, "ff": 30}
 COARSE_WIRE2X = {"tt": 12, "ss": 3, "ff": 28}   # doubled wire on the delay line and mux
 BAND_TRIES = 3
