@@ -33,7 +33,7 @@ The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is
 |---|---|---|
 | RESET | pd, preset | enabled with a valid nsel |
 | BIAS | preset, pump powered | 64 cycles have passed |
-| SEARCH | preset, injection off | the search ends on a code that leaves the ring fast by its margin, or CAL_FAIL at an end code |
+| SEARCH | preset, injection off | the search ends (successive approximation on coarse, then margin checks toward faster codes), or CAL_FAIL at an end code |
 | ACQUIRE | restart, then inj_en and en | outw has stayed low for LOCKCNT cycles and a gate counted exactly 32 fb edges, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock | outw high for 4 cycles or a gate off count: back to SEARCH (or HOLD without relock), with LOL set |
 
@@ -60,7 +60,7 @@ We ran the model bench with the RTL at each corner (`signoff sim`, model with th
 | Reset to lock flag, worst N | 2.13 µs | 2.13 µs | 2.69 µs |
 | Cycle slips before lock | 0 | 0 | 0 |
 
-Every first injection finds the ring early, by 127 to 217 ps over the three corners and three ratios, and the offset falls by a sixth to a fifth at each injection with no slip. At ss and N = 20 the search ends at code 0, the fastest band, which is only 2.01 % fast, so the search_fast_side row stays open there.
+Every first injection finds the ring early, by 79 to 217 ps over the three corners and three ratios, and the offset falls by 15 to 25 % at each injection with no slip (co-simulation traces of the model bench's parameter sets). At ss and N = 20 the search ends at code 0, the fastest band, which is only 2.01 % fast, so the search_fast_side row stays open there.
 
 Where the band step is large the residual reaches the margin plus one step. In the ramp bench at ss, which searches at -40 °C and N = 16, code 6 would run 3.02 % fast but its four gates counted under 132, and code 5 runs 8.39 % fast (band table at mid trim). The loop locks there at vctrl 0.212 V, below the 0.25 V end of the control window, and drift tracking then moves the trim (ramp bench at ss, model with the RTL, 0 lock drops and 9 trim moves). The same bench locks at 0.286 V at tt and 0.321 V at ff.
 
