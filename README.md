@@ -39,6 +39,16 @@ The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is
 
 ref_lost clears lock, inj_en and the pump enable with no clock edge and sets LOL, and only its release is synchronised. fb is counted on its own edge and the count is sampled on ref_clk's falling edge, so a locked loop whose fb edge sits on the sampling edge never drops lock. In LOCKED, drift tracking moves the trim one unit after vhi or vlo has held for 8 cycles, and then waits 4096 cycles while the unit's gate slews. The trim is 32 equal units driven as thermometer lines, so every move turns exactly one unit on or off. trim_fast bypasses the slew cells everywhere except in drift tracking, so reset, band search and acquisition see each trim setting at once.
 
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | read/write | enable (bit 0, reset 1), track_en (1, reset 1), relock_en (2, reset 1), band_override (3, reset 0), trim_refused (7, read only, set by a TRIM write above 32 and cleared by a CTRL write) |
+| 1 | STATUS | read only | lock (0), state (3:1), cal_fail (4), track_limit (5), bad_nsel (6), ref_lost (7) |
+| 2 | LOL | read, write 1 to clear | lol (0), sticky |
+| 3 | COARSE | read, write with band_override | coarse code (5:0) |
+| 4 | TRIM | read, write with band_override | trim code, 0 to 32 (mid 16); a larger write is refused |
+| 5 | ICP | read/write | pump current code (1:0), reset 2 |
+| 6 | LOCKCNT | read/write | cycles of outw low needed for lock, reset 32 |
+
 ### Band search
 
 The search leaves the ring on its fast side by design. After the search the ring starts with whatever frequency error the chosen band leaves. An early ring reaches its injection before the reference edge, and the mux stalls it onto that edge from the first injection. A late ring sees no reference edge inside sel, drifts and slips cycles before it is captured. The search runs with trim at mid and vctrl preset to vdd/2, in two steps:
@@ -48,7 +58,7 @@ The search leaves the ring on its fast side by design. After the search the ring
 
 A gate can hold one pulse more than the ring's true count, so a sum of 132 proves the ring faster than its target by more than 3 pulses in 128 (2.34 %). The code above the chosen one counted no more than the target, so it runs less than 3.13 % fast, and the search picks the slowest code that holds the margin to within one pulse. The band step adds to that, so the residual lies between 2.34 % and about 3.13 % plus one band step. The margin is the parameter MARGIN_COUNTS (3) of `band_search`, and FINE_GATES (4) sets the gates summed. It covers the error of the model's band table against the whole core's ring, which was about 2.2 % at tt when the whole core's ring at vdd/2 was set beside the model bench's table (schematic), so that a ring the model shows fast is fast on transistors too.
 
-Calibration fails when the search ends at code 0 or 63 with the four-gate sum more than 8 pulses from 128, the same 2 counts a gate as before. A search with one margin check takes about 400 reference cycles, and each further check adds 137.
+Calibration fails when the search ends at code 0 or 63 with the four-gate sum more than 8 pulses from 128, which is 2 counts a gate. A search with one margin check takes about 400 reference cycles, and each further check adds 137.
 
 We ran the model bench with the RTL at each corner (`signoff sim`, model with the RTL, schematic block runs). The residual is the ring's frequency error at vdd/2 and mid trim at the code the search left, positive for a fast ring.
 
@@ -63,16 +73,6 @@ We ran the model bench with the RTL at each corner (`signoff sim`, model with th
 Every first injection finds the ring early, by 79 to 217 ps over the three corners and three ratios, and the offset falls by 15 to 25 % at each injection with no slip (co-simulation traces of the model bench's parameter sets). At ss and N = 20 the search ends at code 0, the fastest band, which is only 2.01 % fast, so the search_fast_side row stays open there.
 
 Where the band step is large the residual reaches the margin plus one step. In the ramp bench at ss, which searches at -40 °C and N = 16, code 6 would run 3.02 % fast but its four gates counted under 132, and code 5 runs 8.39 % fast (band table at mid trim). The loop locks there at vctrl 0.212 V, below the 0.25 V end of the control window, and drift tracking then moves the trim (ramp bench at ss, model with the RTL, 0 lock drops and 9 trim moves). The same bench locks at 0.286 V at tt and 0.321 V at ff.
-
-| Address | Register | Access | Fields |
-|---|---|---|---|
-| 0 | CTRL | read/write | enable (bit 0, reset 1), track_en (1, reset 1), relock_en (2, reset 1), band_override (3, reset 0), trim_refused (7, read only, set by a TRIM write above 32 and cleared by a CTRL write) |
-| 1 | STATUS | read only | lock (0), state (3:1), cal_fail (4), track_limit (5), bad_nsel (6), ref_lost (7) |
-| 2 | LOL | read, write 1 to clear | lol (0), sticky |
-| 3 | COARSE | read, write with band_override | coarse code (5:0) |
-| 4 | TRIM | read, write with band_override | trim code, 0 to 32 (mid 16); a larger write is refused |
-| 5 | ICP | read/write | pump current code (1:0), reset 2 |
-| 6 | LOCKCNT | read/write | cycles of outw low needed for lock, reset 32 |
 
 ## Loop model
 
