@@ -5,6 +5,8 @@ import tempfile
 from dataclasses import fields
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -12,6 +14,7 @@ import runner  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 
 DIVIDES = {0: 12, 1: 16, 2: 20}
+FIT_CYCLES = 10
 WRITE_VARIABLE = "ONEFOLD_WRITE_PARAMS"
 
 
@@ -70,6 +73,42 @@ def lock_figures(records):
     if times and not misses:
         figures["lock_time_us"] = max(times)
     return figures, misses
+
+
+def band_fit(corner, params):
+    """The band table against the whole core's tuning ramp at the table's own 4 GHz band, over the
+    lock range, in bands (the period step of one coarse code there) and as a share of the period."""
+    import loop as loop_bench
+    from model import characterise, ring
+
+    table = characterise.Bands(temps=params.band_temps_c, codes=params.band_codes, vctrl=params.band_vctrl,
+                               period=params.band_period)
+    coarse, _ = characterise.band_near(table, corner.temp)
+    voltages, periods = loop_bench.tuning(corner, coarse)
+    low, high = loop_bench.LOCK_RANGE
+    inside = (voltages >= low) & (voltages <= high)
+    if np.count_nonzero(inside) < FIT_CYCLES:
+        raise BenchError(f"the tuning ramp holds {np.count_nonzero(inside)} cycles inside the lock range")
+
+    # One band is the step to the next code either side, and one side alone at the ends of the bank.
+    lower, upper = max(coarse - 1, params.band_codes[0]), min(coarse + 1, params.band_codes[-1])
+    model, band = [], []
+    for vctrl in voltages[inside]:
+        model.append(ring.period(params, coarse, params.trim_mid, vctrl))
+        band.append((ring.period(params, upper, params.trim_mid, vctrl)
+                     - ring.period(params, lower, params.trim_mid, vctrl)) / (upper - lower))
+    model, band, core = np.array(model), np.array(band), periods[inside]
+    miss = (model - core) / band
+    worst = int(np.argmax(np.abs(miss)))
+    run = f"bands_t{corner.temp:g} and tuning_c{coarse} at {corner.name}, schematic"
+    print(f"band table against the whole core at coarse {coarse}, {low:g} to {high:g} V "
+          f"({np.count_nonzero(inside)} cycles): worst at {voltages[inside][worst]:.3f} V, table "
+          f"{model[worst] * 1e12:.2f} ps, core {core[worst] * 1e12:.2f} ps, band {band[worst] * 1e12:.2f} ps")
+    figures = {"band_fit_bands": float(np.max(np.abs(miss))), "band_fit_mean_bands": float(np.mean(miss)),
+               "band_fit_pct": float(np.max(np.abs(model / core - 1))) * 100}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+        print(f"figure run: {name} from {run}")
 
 
 def random_jitter(corner, params):
@@ -133,8 +172,9 @@ def main():
     for miss in misses:
         print(f"miss: {miss}")
 
-    # RANDOM JITTER
+    # BAND TABLE AND RANDOM JITTER
     if not arguments.params:
+        band_fit(corner, params)
         random_jitter(corner, params)
     if not all(result["passed"] for result in found):
         raise BenchError("the co-simulation did not finish; see cosim/sim.log")

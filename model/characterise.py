@@ -28,14 +28,20 @@ RING_TARGET = T_REF / N_DIVIDE          # band the trim and charge runs use, 4 G
 VCTRL_MID = 0.35
 
 # RING SWEEPS
-# The period bends most below code 16, so the codes crowd there. Codes 16 and 48 fall within 0.6 %
-# of the line through their neighbours at every corner and temperature.
-BAND_CODES = (0, 8, 32, 63)
-BAND_VCTRL = (0.20, 0.275, 0.35, 0.425, 0.50)
+# The coarse bank is not exactly binary. Bit 0 steps the period less than the mean code step and
+# bit 1 more, and a carry into bit 3 steps it least, so the line through every eighth code misses the
+# codes between by up to half a band. Codes 4k and 4k + 3 keep the line within 0.08 of a band of
+# every code at tt, and every code near the three modes' bands is taken as well. Those codes are
+# taken at VCTRL_MID only, and each row takes its shape in vctrl from the full curves of BAND_CODES
+# on either side of it.
+BAND_CODES = (0, 8, 16, 32, 63)
+# The period bends by 0.7 ns/V^2 in the lock range at tt, so the points crowd there.
+BAND_VCTRL = (0.20, 0.275, 0.3125, 0.35, 0.3875, 0.425, 0.50)
+MID_CODES = tuple(sorted({*range(0, 64, 4), *range(3, 64, 4)}))
+MODE_PERIODS = (T_REF / 12, T_REF / 16, T_REF / 20)
+MODE_NEAR = 2                          # codes either side of the pilot's guess for each mode
 TRIM_CODES = (0, 16, 32)
-# The coarse bank is not exactly binary, so a code just below a carry sits off the line through the
-# sampled codes (code 7 at ss and 125 C is 1.6 % slow) however densely the codes are sampled.
-BAND_MISS = 0.02                       # largest miss of the band table against the trim run's period at mid
+BAND_MISS = 0.01                       # largest miss of the band table against the trim run's period at mid
 PILOT = ((0, "low", 0.6e-9), (0, "high", 0.6e-9), (63, "low", 2.6e-9))
 # A 2 ps step lengthens the fastest band by 0.08 % against 1 ps. Coarser steps stall ngspice at
 # ring edges.
@@ -275,7 +281,10 @@ def ring_circuit(corner, segments, starts, step):
 
 
 def ring_loads():
-    """Output buffer into the spine, and copies of the first gates of the PFD and counter on ring and tap."""
+    """Output buffer into the spine, and copies of the first gates of the PFD and counter on ring and tap.
+
+    Keep the copies' fins equal to the blocks' own gates. A two-fin copy of the counter's four-fin tap
+    gate made the ring 0.5 % fast at tt, which the model bench's band_fit row shows."""
     lines = ["* LOADS", "xoutbuf vdd 0 ring clk_fabric outbuf", "cspine clk_fabric 0 50f",
              "* PFD ring gate with sel low, and the latch input it drives",
              "NMpfdp1 pfd_gring ring vdd vdd pmos_lvt l=20n nfin=2",
@@ -285,11 +294,11 @@ def ring_loads():
              "NMpfdlp pfd_latch pfd_gring vdd vdd pmos_lvt l=20n nfin=2",
              "NMpfdln pfd_latch pfd_gring 0 0 nmos_lvt l=20n nfin=2",
              "* Counter clock and tap inverters, each with its next stage"]
-    for name, node, fins in (("clk", "ring", 4), ("tap", "tap", 2)):
-        lines += [f"NMcnt{name}1p cnt_{name}_a {node} vdd vdd pmos_rvt l=20n nfin=2",
-                  f"NMcnt{name}1n cnt_{name}_a {node} 0 0 nmos_rvt l=20n nfin=2",
-                  f"NMcnt{name}2p cnt_{name}_b cnt_{name}_a vdd vdd pmos_rvt l=20n nfin={fins}",
-                  f"NMcnt{name}2n cnt_{name}_b cnt_{name}_a 0 0 nmos_rvt l=20n nfin={fins}"]
+    for name, node, first, second in (("clk", "ring", 2, 4), ("tap", "tap", 4, 3)):
+        lines += [f"NMcnt{name}1p cnt_{name}_a {node} vdd vdd pmos_rvt l=20n nfin={first}",
+                  f"NMcnt{name}1n cnt_{name}_a {node} 0 0 nmos_rvt l=20n nfin={first}",
+                  f"NMcnt{name}2p cnt_{name}_b cnt_{name}_a vdd vdd pmos_rvt l=20n nfin={second}",
+                  f"NMcnt{name}2n cnt_{name}_b cnt_{name}_a 0 0 nmos_rvt l=20n nfin={second}"]
     for node in ("pfd_gring", "pfd_x", "pfd_latch", "cnt_clk_a", "cnt_clk_b", "cnt_tap_a", "cnt_tap_b"):
         lines.append(f"cw_{node} {node} 0 {{0.15f*cscale}}")
     return lines
@@ -374,27 +383,41 @@ def code_for(guide, period, vctrl=VCTRL_MID):
     return min(range(64), key=lambda code: abs(guess_period(guide, code, vctrl) - period))
 
 
-def bands(corner, temps=None, codes=BAND_CODES, vctrl_points=BAND_VCTRL):
-    """Free-running ring period at trim mid over coarse codes and vctrl, one run a temperature."""
+def bands(corner, temps=None, codes=BAND_CODES, vctrl_points=BAND_VCTRL, mid_codes=MID_CODES):
+    """Free-running ring period at trim mid over coarse codes and vctrl, one run a temperature.
+
+    codes are swept over every vctrl point. mid_codes, and the codes near each mode's band, are taken
+    at VCTRL_MID alone, each of those rows taking its shape in vctrl from the full curves on either
+    side of it."""
     temps = sorted(float(temp) for temp in (temps if temps is not None else [corner.temp]))
     codes = sorted(int(code) for code in codes)
     vctrl_points = sorted(float(value) for value in vctrl_points)
+    if VCTRL_MID not in vctrl_points:
+        raise CharacteriseError(f"the vctrl points must include {VCTRL_MID} V")
+
+    # The temperature nearest the corner's comes first, sized by its pilot, so that its table matches
+    # a run at that temperature alone. Every other run is sized from the table next to it.
+    first = min(temps, key=lambda temp: abs(temp - corner.temp))
+    guide = pilot(corner, first, vctrl_points[0], vctrl_points[-1])
+    offsets = range(-MODE_NEAR, MODE_NEAR + 1)
+    near = {code_for(guide, period) + offset for period in MODE_PERIODS for offset in offsets}
+    mid_only = sorted({int(code) for code in mid_codes} | {code for code in near if 0 <= code < 64})
+    mid_only = [code for code in mid_only if code not in codes]
+    if mid_only and not codes[0] < mid_only[0] <= mid_only[-1] < codes[-1]:
+        raise CharacteriseError("codes taken at mid vctrl alone must lie between the fully swept codes")
     segments = []
     # Up the vctrl points at one code and back down at the next, so every step is small.
     for index, code in enumerate(codes):
         points = vctrl_points if index % 2 == 0 else vctrl_points[::-1]
         segments += [(code, vctrl, TRIM_MID) for vctrl in points]
+    segments += [(code, VCTRL_MID, TRIM_MID) for code in mid_only]
 
-    # The temperature nearest the corner's comes first, sized by its pilot, so that its table matches
-    # a run at that temperature alone. Every other run is sized from the table next to it.
-    first = min(temps, key=lambda temp: abs(temp - corner.temp))
     colder = sorted((temp for temp in temps if temp < first), reverse=True)
     warmer = sorted(temp for temp in temps if temp > first)
     order = [(first, None)] + list(zip(colder, [first] + colder)) + list(zip(warmer, [first] + warmer))
     found, runs = {}, {}
     for temp, neighbour in order:
         if neighbour is None:
-            guide = pilot(corner, temp, vctrl_points[0], vctrl_points[-1])
             guesses = [guess_period(guide, code, vctrl) for code, vctrl, _ in segments]
         else:
             scale = max(1.0, 1 + RING_WARMING * (temp - neighbour))
@@ -406,13 +429,25 @@ def bands(corner, temps=None, codes=BAND_CODES, vctrl_points=BAND_VCTRL):
         found[temp] = {(code, vctrl): float(period) for (code, vctrl, _), period in zip(segments, measured)}
         runs[temp] = f"characterise {name}, {corner.name} at {temp:g} C, schematic"
 
-    table = [[[found[temp][code, vctrl] for vctrl in vctrl_points] for code in codes] for temp in temps]
+    every = sorted(codes + mid_only)
+    middle = vctrl_points.index(VCTRL_MID)
+    table = []
+    for temp in temps:
+        full = np.array([[found[temp][code, vctrl] for vctrl in vctrl_points] for code in codes])
+        shapes = full / full[:, [middle]]
+        block = [[float(found[temp][code, VCTRL_MID] * np.interp(code, codes, shapes[:, column]))
+                  for column in range(len(vctrl_points))] for code in every]
+        for code in codes:
+            block[every.index(code)] = [float(value) for value in full[codes.index(code)]]
+        table.append(block)
     for temp, block in zip(temps, table):
-        print(f"band table from bands_t{temp:g}, {temp:g} C, trim {TRIM_MID}, period in ps:")
+        print(f"band table from bands_t{temp:g}, {temp:g} C, trim {TRIM_MID}, period in ps "
+              f"(* taken at {VCTRL_MID:g} V, shaped from the full curves):")
         print("  code  " + " ".join(f"{vctrl:8.3f}V" for vctrl in vctrl_points))
-        for code, row in zip(codes, block):
-            print(f"  {code:4d}  " + " ".join(f"{period * 1e12:9.2f}" for period in row))
-    result = Bands(temps=temps, codes=codes, vctrl=vctrl_points, period=table, runs=runs)
+        for code, row in zip(every, block):
+            mark = "*" if code in mid_only else " "
+            print(f"  {code:4d}{mark} " + " ".join(f"{period * 1e12:9.2f}" for period in row))
+    result = Bands(temps=temps, codes=every, vctrl=vctrl_points, period=table, runs=runs)
     check_bands(result)
     return result
 

@@ -395,7 +395,7 @@ def test_band_period_is_linear_in_code_and_vctrl():
     assert characterise.band_period(band_case(), -40.0, 20, 0.35) == pytest.approx(267.5e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("measured, miss", [(290e-12, 295 / 290 - 1), (300e-12, 295 / 300 - 1)])
+@pytest.mark.parametrize("measured, miss", [(293e-12, 295 / 293 - 1), (297e-12, 295 / 297 - 1)])
 def test_band_miss_against_a_measured_period(measured, miss):
     trims = characterise.Trim(coarse=20, vctrl=0.35, codes=[0, 32, 63], ratio=[1.05, 1.0, 0.96],
                               period_mid=measured)
@@ -434,8 +434,10 @@ def fake_ring(monkeypatch, warm=0.001):
 
 
 def band_segments(found):
-    return [(code, vctrl) for index, code in enumerate(found.codes)
-            for vctrl in (found.vctrl if index % 2 == 0 else found.vctrl[::-1])]
+    full = list(characterise.BAND_CODES)
+    swept = [(code, vctrl) for index, code in enumerate(full)
+             for vctrl in (found.vctrl if index % 2 == 0 else found.vctrl[::-1])]
+    return swept + [(code, characterise.VCTRL_MID) for code in found.codes if code not in full]
 
 
 def test_bands_size_other_temperatures_from_their_neighbours(monkeypatch):
@@ -449,7 +451,25 @@ def test_bands_size_other_temperatures_from_their_neighbours(monkeypatch):
     assert guesses[-40.0] == pytest.approx([period(code, vctrl, 25.0) for code, vctrl in segments])
     scale = 1 + characterise.RING_WARMING * 50
     assert guesses[125.0] == pytest.approx([period(code, vctrl, 75.0) * scale for code, vctrl in segments])
-    assert found.period[0][1][2] == pytest.approx(period(8, 0.35, -40.0))
+    assert found.period[0][found.codes.index(8)][found.vctrl.index(0.35)] == pytest.approx(period(8, 0.35, -40.0))
+
+
+def test_bands_take_every_code_near_each_mode(monkeypatch):
+    fake_ring(monkeypatch)
+    found = characterise.bands(SimpleNamespace(name="tt", temp=25.0))
+    guide = characterise.pilot(None, 25.0, found.vctrl[0], found.vctrl[-1])
+    for period in characterise.MODE_PERIODS:
+        code = characterise.code_for(guide, period)
+        assert set(range(code - characterise.MODE_NEAR, code + characterise.MODE_NEAR + 1)) <= set(found.codes)
+
+
+def test_bands_shape_the_codes_taken_at_mid_from_the_full_curves(monkeypatch):
+    _, period = fake_ring(monkeypatch)
+    found = characterise.bands(SimpleNamespace(name="tt", temp=25.0))
+    assert set(found.codes) >= {*characterise.BAND_CODES, *characterise.MID_CODES}
+    for code in (7, 12, 59):
+        row = found.period[0][found.codes.index(code)]
+        assert row == pytest.approx([period(code, vctrl, 25.0) for vctrl in found.vctrl], rel=1e-12)
 
 
 def test_bands_start_from_the_temperature_nearest_the_corner(monkeypatch):

@@ -210,7 +210,7 @@ Four slips that a designer could make are planted by `signoff run` in a copy of 
 | lol_clear_any_write | LOL cleared by any write to its register (`rtl/registers.sv`) | logic_bench (logic bench) |
 | flow_no_derate | the derate left out of the flow's constraints (`flow/constraint.sdc`) | flow_derate (flow bench) |
 
-The faults check passed 4 of 4 in the clean-clone run of 1e45eee (956 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model samples the bands at four codes and does not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
+The faults check passed 4 of 4 in the clean-clone run of 1e45eee (956 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
 
 ### Release
 

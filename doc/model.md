@@ -7,12 +7,46 @@ The model follows the loop one reference period at a time. It keeps the time of 
 The period T(coarse, trim, vctrl, temperature) is read from the band table:
 
 - In vctrl it is piecewise linear between the sampled points. Beyond either end the end segment is extended by 10 % of the sampled span, and the period is held flat past that, because the straight extension soon reaches zero.
-- Between sampled coarse codes it is linear in the code, which suits the binary-weighted capacitor bank.
-- The bands are sampled at codes 0, 8, 32 and 63 only, so a bank whose bits are not weighted as drawn (a hole or a fold between two neighbouring codes) is invisible to the model. The delay-line bench's overlap row is the only guard against it. A capacitor of bit 1 given bit 2's value opened a hole between codes 1 and 2 at tt (overlap 4.5 % in the delay-line bench) while the model still locked every N.
+- Between sampled coarse codes it is linear in the code.
+- The table holds codes 4k and 4k + 3 and every code near the three modes' bands, so a hole or a fold between two other neighbouring codes is invisible to the model. The delay-line bench's overlap row is the only guard against it. A capacitor of bit 1 given bit 2's value opened a hole between codes 1 and 2 at tt (overlap 4.5 % in the delay-line bench) while the model still locked every N.
 - In temperature it is linear between the sampled curves. A table with one temperature has no temperature dependence, and with more than one a temperature outside them is an error.
 - The trim ratio, interpolated at the trim code (the number of units on), multiplies the result.
 
 A coarse or trim code outside the sampled codes is an error, never a clamp.
+
+### How the bands are taken
+
+The band run is one transient of the mux and the delay line at trim mid for each temperature, in which vctrl and the coarse code step from one segment to the next. The ring node and tap carry the loads that the whole core hangs on them: the output buffer into its 50 fF spine, the PFD's ring gate with its latch input, and the counter's clock and tap buffers, each copied with the fins of the block's own gates. The period of a segment is read from the rising or falling crossings at vdd/2 after the ring has settled.
+
+- Codes 0, 8, 16, 32 and 63 are swept over seven vctrl points from 0.2 to 0.5 V, which are 0.0375 V apart in the lock range.
+- Codes 4k and 4k + 3, and every code within two of the pilot's guess for the 3, 4 and 5 GHz bands, are taken at 0.35 V alone. Each of these rows is given the shape in vctrl (the period over its value at 0.35 V) of the full curves, interpolated in code.
+
+The bank is not exactly binary. Bit 0 steps the period by 8.2 to 8.6 ps at tt, less than the mean step of 9 ps, and a carry into bit 3 steps it by only 5 to 8 ps. A sweep of all 64 codes at 0.35 V (tt, schematic ring with the loads as they were before) puts the line through every eighth code up to 0.48 of a band off (code 7), and the line through codes 4k and 4k + 3 within 0.08 of a band of every code. One band is the period step of one coarse code at that code.
+
+### Band table against the whole core
+
+The model bench runs the loop bench's tuning ramp (the whole core on transistors, vctrl swept from 0.25 to 0.45 V in 4 ns with the pump off) at the code that the band table picks for 4 GHz. It compares the table's period with every ramp cycle whose vctrl lies in the lock range of 0.28 to 0.42 V. The row `band_fit` holds the largest miss below a tenth of a band. A miss of that size moves the model's lock voltage by at most a tenth of the vctrl span of one code.
+
+With the earlier table (codes 0, 8, 32 and 63, five vctrl points) the table at coarse 13 and 0.35 V was 1.13 % fast against the whole core at tt (249.98 against 252.83 ps, from the signoff sim runs of the model and loop benches at tt before the change, schematic). The gap had two parts of equal size:
+
+| Source | Share at coarse 13, 0.35 V, tt |
+|---|---|
+| tap gate copy with two fins against the counter's four | 0.54 % fast |
+| line between codes 8 and 32 | 0.59 % fast |
+| vctrl points (0.35 V is one of them) | none |
+| trim (units 0 to 15 on in both runs) | none |
+
+Between vctrl points the five-point table added up to 0.18 % at 0.40 V, where the curve bends by 0.7 ns/V² at tt. We took these shares from ring runs at coarse 13 and tt with vctrl held at 0.30, 0.35 and 0.40 V (schematic). The whole core with the pump off gave 252.85 ps at 0.35 V. The ring with the counter's own fins in the copies gave 253.00 ps, within 0.06 %, and with whole instances of the counter and the PFD in place of the copies 252.86 ps, within 0.01 %, at three times the cost a point. We keep the copies and let the row catch a copy that falls behind its block.
+
+The model bench gives the following with the table as now taken (signoff sim of the model bench at each corner, schematic band run and whole-core ramp). The mean is signed, positive where the table is slow.
+
+| Corner | Temperature | Code | band_fit (band) | Mean (band) | Largest miss (%) | One band (ps) |
+|---|---|---|---|---|---|---|
+| tt | 25 °C | 13 | 0.033 | +0.022 | 0.12 | 8.7 |
+| ss | 125 °C | 4 | 0.039 | +0.019 | 0.23 | 14.0 |
+| ff | -40 °C | 30 | 0.046 | +0.023 | 0.10 | 5.1 |
+
+The worst cycle lies at 0.41 V at every corner, between two vctrl points. The band run costs 102 to 217 CPU seconds at one temperature, against about 35 s before, and the model bench took 10.5 to 11.3 CPU minutes a corner with the tuning ramp. The row covers the 4 GHz band alone. Elsewhere the table's only check is the sweep of all codes at tt above.
 
 ## Trim moves
 
