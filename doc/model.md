@@ -46,7 +46,7 @@ The model bench gives the following with the table as now taken (signoff sim of 
 | ss | 125 °C | 4 | 0.039 | +0.019 | 0.23 | 14.0 |
 | ff | -40 °C | 30 | 0.046 | +0.023 | 0.10 | 5.1 |
 
-The worst cycle lies at 0.41 V at every corner, between two vctrl points. The band run costs 102 to 217 CPU seconds at one temperature, against about 35 s before, and the model bench took 10.5 to 11.3 CPU minutes a corner with the tuning ramp. The row covers the 4 GHz band alone. Elsewhere the table's only check is the sweep of all codes at tt above.
+The worst cycle lies at 0.41 V at every corner, between two vctrl points. The band run costs 102 to 217 CPU seconds at one temperature, against about 35 s before, and the model bench took 10.5 to 11.3 CPU minutes a corner with the tuning ramp. The ramp bench takes the table at -40, 25 and 125 °C and took 16.0, 19.2 and 16.8 CPU minutes at tt, ss and ff, of which the band runs were 7.0, 10.1 and 6.1. The row covers the 4 GHz band alone. Elsewhere the table's only check is the sweep of all codes at tt above.
 
 ## Trim moves
 
