@@ -55,6 +55,9 @@ xp40 vdd vss vdd up_p40 dn_p40 early_p40 outw_p40 gf_p40 gr_p40 ri_p40 rf_p40 ca
 * Reference 10 ps after sel falls, so only the ring edge is compared
 xmiss vdd vss vdd up_ms dn_ms early_ms outw_ms gf_ms gr_ms ri_ms rf_ms case err1=0 err2={-twin-10p}
 
+* Reference high 20 ps before sel rises, as for a ring that has drifted late
+xlate vdd vss vdd up_lt dn_lt early_lt outw_lt gf_lt gr_lt ri_lt rf_lt case err1=0 err2={twin+20p}
+
 * en low with a late ring
 xoff vdd vss 0 up_off dn_off early_off outw_off gf_off gr_off ri_off rf_off case err1=0 err2=40p
 
@@ -120,5 +123,14 @@ xoff vdd vss 0 up_off dn_off early_off outw_off gf_off gr_off ri_off rf_off case
 .meas tran v_early_ms find v(early_ms) at={t2+0.3n}
 .meas tran v_outw_ms  find v(outw_ms)  at={t2+0.3n}
 .meas tran miss_dn_ps param='miss_dn*1e12'
+
+* REFERENCE HIGH AT OPENING
+.meas tran up_late trig v(up_lt) val={vdd/2} rise=1 td={t2-0.5n} targ v(up_lt) val={vdd/2} fall=1 td={t2-0.5n}
+.meas tran dn_late trig v(dn_lt) val={vdd/2} rise=1 td={t2-0.5n} targ v(dn_lt) val={vdd/2} fall=1 td={t2-0.5n}
+.meas tran late_pull_ps param='(up_late-dn_late)*1e12'
+.meas tran v_outw_late find v(outw_lt) at={t2+0.3n}
+.meas tran v_outw_late_1 find v(outw_lt) at={t1+1.5n}
+.meas tran outw_inside_v param='max(max(v_outw_m10,v_outw_z),v_outw_p10)'
+.meas tran outw_outside_v param='min(min(v_outw_m40,v_outw_p40),min(v_outw_late,v_outw_ms))'
 
 .end

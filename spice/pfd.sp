@@ -151,6 +151,56 @@ Mpa4 idle_dummy ua ad_x vdd pmos_lvt l=20n nfin=2
 Mna3 idle_dummy da vss vss nmos_lvt l=20n nfin=1
 Mna4 idle_dummy ua vss vss nmos_lvt l=20n nfin=1
 
+* REFERENCE HIT
+* hit rises when the gated reference comes after arm, four inverters after the gates open. A NAND
+* arbiter decides which came first, so no setup time widens the dead zone. A reference already
+* high at opening reaches grefb two gates after sel_d, wins and leaves hit low, so outw rises for it
+* although its pulse is short. An edge within about two gates of the opening counts as late too.
+* The clear pulse between arm1 and arm drops hit when no reference reaches the gates, and hit then
+* holds past the gates closing until the next window. The clear hangs on arm1 and not on sel_b,
+* because the extra load on sel_b stretched the reset pulse by 0.3 ps at ss.
+Mpgb grefb gref vdd vdd pmos_lvt l=20n nfin=1
+Mngb grefb gref vss vss nmos_lvt l=20n nfin=1
+Mpgbd gringb gring vdd vdd pmos_lvt l=20n nfin=1    ; dummy, keeps gring loaded as gref
+Mngbd gringb gring vss vss nmos_lvt l=20n nfin=1
+Mpgbb grefbb grefb vdd vdd pmos_lvt l=20n nfin=1
+Mngbb grefbb grefb vss vss nmos_lvt l=20n nfin=1
+
+Mpar1 arm1 sel_d vdd vdd pmos_lvt l=20n nfin=1
+Mnar1 arm1 sel_d vss vss nmos_lvt l=20n nfin=1
+Mpar2 arm2 arm1 vdd vdd pmos_lvt l=20n nfin=1
+Mnar2 arm2 arm1 vss vss nmos_lvt l=20n nfin=1
+Mpar3 arm3 arm2 vdd vdd pmos_lvt l=40n nfin=1    ; long, sets the dead zone after opening
+Mnar3 arm3 arm2 vss vss nmos_lvt l=40n nfin=1
+Mpar4 arm arm3 vdd vdd pmos_lvt l=20n nfin=2
+Mnar4 arm arm3 vss vss nmos_lvt l=20n nfin=2
+
+Mpwr1 win_ref_b grefb vdd vdd pmos_lvt l=20n nfin=1
+Mpwr2 win_ref_b win_arm_b vdd vdd pmos_lvt l=20n nfin=1
+Mnwr1 win_ref_b grefb wr_x vss nmos_lvt l=20n nfin=2
+Mnwr2 wr_x win_arm_b vss vss nmos_lvt l=20n nfin=2
+Mpwa1 win_arm_b arm vdd vdd pmos_lvt l=20n nfin=1
+Mpwa2 win_arm_b win_ref_b vdd vdd pmos_lvt l=20n nfin=1
+Mnwa1 win_arm_b arm wa_x vss nmos_lvt l=20n nfin=2
+Mnwa2 wa_x win_ref_b vss vss nmos_lvt l=20n nfin=2
+
+Mpcl1 cl_p arm1 vdd vdd pmos_lvt l=20n nfin=2
+Mpcl2 clear arm cl_p vdd pmos_lvt l=20n nfin=2
+Mncl1 clear arm1 vss vss nmos_lvt l=20n nfin=1
+Mncl2 clear arm vss vss nmos_lvt l=20n nfin=1
+Mphs1 hs_p win_arm_b vdd vdd pmos_lvt l=20n nfin=2
+Mphs2 hit_set grefbb hs_p vdd pmos_lvt l=20n nfin=2
+Mnhs1 hit_set win_arm_b vss vss nmos_lvt l=20n nfin=1
+Mnhs2 hit_set grefbb vss vss nmos_lvt l=20n nfin=1
+Mphl1 hb_p hit_set vdd vdd pmos_lvt l=20n nfin=2
+Mphl2 hit_b hit hb_p vdd pmos_lvt l=20n nfin=2
+Mnhl1 hit_b hit_set vss vss nmos_lvt l=20n nfin=1
+Mnhl2 hit_b hit vss vss nmos_lvt l=20n nfin=1
+Mphl3 hq_p clear vdd vdd pmos_lvt l=20n nfin=2
+Mphl4 hit hit_b hq_p vdd pmos_lvt l=20n nfin=2
+Mnhl3 hit clear vss vss nmos_lvt l=20n nfin=1
+Mnhl4 hit hit_b vss vss nmos_lvt l=20n nfin=1
+
 * WINDOW DELAY
 * Sampling instant after the first edge, equal to the reset overlap plus the lock window.
 Mpwd_1 wdl1 idle vdd vdd pmos_lvt l=40n nfin=1
@@ -173,12 +223,15 @@ Mpwd_9 clk_p clk_n vdd vdd pmos_lvt l=20n nfin=2
 Mnwd_9 clk_p clk_n vss vss nmos_lvt l=20n nfin=2
 
 * WINDOW FLIP-FLOP
-* Static master-slave on clocked inverters, samples idle on the rising edge of clk_p. The forward
-* path is two fins against one-fin keepers because the sample lands within 20 ps of the reset.
+* Static master-slave on clocked gates, samples idle AND hit on the rising edge of clk_p, so outw
+* also rises for a comparison without a reference edge inside the open gates. The forward path is
+* two fins against one-fin keepers because the sample lands within 20 ps of the reset.
 Mpm1 m1_p idle vdd vdd pmos_lvt l=20n nfin=2
+Mpm1h m1_p hit vdd vdd pmos_lvt l=20n nfin=1
 Mpm2 m1 clk_p m1_p vdd pmos_lvt l=20n nfin=2
 Mnm2 m1 clk_n m1_n vss nmos_lvt l=20n nfin=2
-Mnm1 m1_n idle vss vss nmos_lvt l=20n nfin=2
+Mnm1 m1_n idle m1_h vss nmos_lvt l=20n nfin=2
+Mnm1h m1_h hit vss vss nmos_lvt l=20n nfin=4    ; steady at the sample, wide to keep the idle path's pull-down
 Mpm3 m2 m1 vdd vdd pmos_lvt l=20n nfin=2
 Mnm3 m2 m1 vss vss nmos_lvt l=20n nfin=2
 Mpm4 mf_p m2 vdd vdd pmos_lvt l=20n nfin=1
@@ -279,4 +332,24 @@ cw_s1_n       s1_n       vss {wire*cscale}
 cw_s2         s2         vss {wire*cscale}
 cw_sf_p       sf_p       vss {wire*cscale}
 cw_sf_n       sf_n       vss {wire*cscale}
+cw_grefb      grefb      vss {wire*cscale}
+cw_gringb     gringb     vss {wire*cscale}
+cw_grefbb     grefbb     vss {wire*cscale}
+cw_arm1       arm1       vss {wire*cscale}
+cw_arm2       arm2       vss {wire*cscale}
+cw_arm3       arm3       vss {wire*cscale}
+cw_arm        arm        vss {wire*cscale}
+cw_win_ref_b  win_ref_b  vss {wire*cscale}
+cw_win_arm_b  win_arm_b  vss {wire*cscale}
+cw_wr_x       wr_x       vss {wire*cscale}
+cw_wa_x       wa_x       vss {wire*cscale}
+cw_cl_p       cl_p       vss {wire*cscale}
+cw_clear      clear      vss {wire*cscale}
+cw_hs_p       hs_p       vss {wire*cscale}
+cw_hit_set    hit_set    vss {wire*cscale}
+cw_hb_p       hb_p       vss {wire*cscale}
+cw_hit_b      hit_b      vss {wire*cscale}
+cw_hq_p       hq_p       vss {wire*cscale}
+cw_hit        hit        vss {wire*cscale}
+cw_m1_h       m1_h       vss {wire*cscale}
 .ends pfd
