@@ -601,6 +601,7 @@ def model_params(setup, coarse, curve, parts):
         capture=capture["capture"], sel_rise_t=capture["sel_rise_t"], sel_fall_t=capture["sel_fall_t"],
         capture_error_t=capture["capture_error_t"], capture_shift_t=capture["capture_shift_t"],
         outw_window_s=charge.outw_window_s, pin_offset_s=charge.pin_offset_s, fb_delay_s=capture["fb_delay_s"],
+        gate_open_s=charge.gate_open_s,
         # The monitor thresholds only set flags, which this comparison leaves unread.
         vhi_v=0.45, vlo_v=0.25, vmon_step_v=0.0,
         runs={"band_period": f"tuning_c{coarse}", "pfd_charge": charge.run, "icp_a": pump.run,

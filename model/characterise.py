@@ -135,6 +135,7 @@ class Charge:
     vctrl: float
     ring_edge_s: float                 # 20 to 80 % rise of the ring node at the PFD
     ref_skew_s: float                  # ref_inj after ref_pfd, so the error at the mux is this much smaller
+    gate_open_s: float = 0.0           # sel rise until the PFD's gates open (sel_d rising), both at the pins
     run: str = ""
 
 
@@ -523,7 +524,7 @@ def slew(corner):
 SOURCED = {"vdd", "step", "vctrl", "vdline", "pd", "en", "preset", "icp1", "icp0", "ring_src", "sel_src", "ref_src"}
 TAIL_STAGES = 2                        # delay line stages copied to make the ring node's edge
 CHARGE_TRACES = ("v(ring)", "v(ref_pfd)", "v(ref_inj)", "v(sel)", "v(outw)", "v(xpfd.idle)", "v(xpfd.clk_p)",
-                 "i(vhold)")
+                 "v(xpfd.sel_d)", "v(xpfd.hit)", "i(vhold)")
 
 
 def pump_levels(vdd, icp):
@@ -815,6 +816,8 @@ def injections(waves, vdd, plan):
     ring_low = measure.crossings(time_axis, waves["v(ring)"], 0.2 * vdd, "rise")
     ring_high = measure.crossings(time_axis, waves["v(ring)"], 0.8 * vdd, "rise")
     falls = measure.crossings(time_axis, waves["v(sel)"], level, "fall")
+    gates = measure.crossings(time_axis, waves["v(xpfd.sel_d)"], level, "rise")
+    samples = measure.crossings(time_axis, waves["v(xpfd.clk_p)"], level, "rise")
     idle = integral(time_axis, current, plan.period_start(0), plan.period_start(1))
     rows = []
     for index, planned in enumerate(plan.errors, start=1):
@@ -830,8 +833,20 @@ def injections(waves, vdd, plan):
                                     f"planned {planned * 1e12:.2f} ps")
         outw = float(np.interp(end - 0.05e-9, time_axis, waves["v(outw)"])) > level
         edge = ring_high[ring_high > ring][0] - ring_low[ring_low < ring][-1]
+        gate = one_edge(gates, opens, closes, "sel_d rising")
+        # hit as the window flip-flop samples it, low for a reference that was not counted after arm
+        sample = samples[(samples > opens) & (samples < end)]
+        if not len(sample):
+            raise CharacteriseError(f"injection {index}: no window sample (clk_p rising) after sel rises")
+        hit = float(np.interp(sample[0], time_axis, waves["v(xpfd.hit)"])) > level
+        if not hit and not outw:
+            raise CharacteriseError(f"injection {index}: hit low at the window sample but outw low, "
+                                    f"error {error * 1e12:.2f} ps")
+        if ref < gate and hit:
+            raise CharacteriseError(f"injection {index}: the reference was high when the gates opened "
+                                    f"({(gate - ref) * 1e12:.2f} ps before), but hit rose")
         rows.append({"error": error, "charge": integral(time_axis, current, begin, end), "outw": outw, "edge": edge,
-                     "skew": mux_ref - ref,
+                     "skew": mux_ref - ref, "hit": hit, "gate_open": gate - opens,
                      "window": (opens - ring, closes - ring),
                      "tail": integral(time_axis, current, end - TAIL * plan.spacing, end)})
     return rows, idle
@@ -869,19 +884,26 @@ def zero_crossing(x, y, what):
     return float(x[low] + (0 - y[low]) * (x[high] - x[low]) / (y[high] - y[low]))
 
 
-def outw_thresholds(errors, outw, margins, centre):
+def outw_thresholds(errors, outw, margins, centre, hits=None):
     """Errors on either side of centre at which outw rises.
 
     The window flop flips at some margin between its last low and first high sample, the same on
     both sides. That margin is taken midway between the tightest bracket of the two sides, and the
     error that gives it is interpolated on each side. A side whose pulse the sel window clips short
-    of the flip never raises outw, and its threshold is taken as its largest error."""
+    of the flip never raises outw, and its threshold is taken as its largest error. Injections with
+    hit low raise outw whatever their margin; they are left out, must lie beyond the others of their
+    side, and close that side's window at its largest error left in if it has not flipped before."""
     errors, outw, margins = (np.asarray(values) for values in (errors, outw, margins))
+    hits = np.ones(errors.shape, dtype=bool) if hits is None else np.asarray(hits, dtype=bool)
     sides = []
     for side in (errors < centre, errors > centre):
+        missed = side & ~hits
+        side = side & hits
+        if np.any(missed) and np.any(np.abs(errors[missed] - centre) < np.max(np.abs(errors[side] - centre))):
+            raise CharacteriseError("hit is low at an error closer to the pin offset than one with hit high")
         order = np.argsort(np.abs(errors[side] - centre))
         x, flag, y = errors[side][order], outw[side][order], margins[side][order]
-        clipped = len(y) > 2 and abs(y[-1] - y[-2]) < CLIPPED
+        clipped = (len(y) > 2 and abs(y[-1] - y[-2]) < CLIPPED) or bool(np.any(missed))
         if flag[0] or not (flag[-1] or clipped):
             raise CharacteriseError("outw must be low near the pin offset and high at the ends of the error range")
         first = int(np.argmax(flag)) if flag[-1] else len(flag)
@@ -902,8 +924,8 @@ def outw_thresholds(errors, outw, margins, centre):
     thresholds = []
     for x, y, first in sides:
         if first == len(x):
-            print(f"outw stays low up to {x[-1] * 1e12:.2f} ps, where the sel window holds the sample margin "
-                  f"at {y[-1] * 1e12:.2f} ps against a flip at {flip * 1e12:.2f} ps")
+            print(f"outw stays low up to {x[-1] * 1e12:.2f} ps, where hit falls or the sel window holds the "
+                  f"sample margin at {y[-1] * 1e12:.2f} ps against a flip at {flip * 1e12:.2f} ps")
             thresholds.append(float(x[-1]))
             continue
         a, b = first - 1, first
@@ -940,6 +962,7 @@ def charge(corner, coarse, vctrl, temp=None, errors_ps=ERRORS_PS, sel_rise_t=SEL
     errors = np.array([rows[k]["error"] for k in order])
     charges = np.array([rows[k]["charge"] - idle for k in order])
     outw = np.array([rows[k]["outw"] for k in order])
+    hits = np.array([rows[k]["hit"] for k in order])
     margins = margins[order]
     if np.any(np.diff(errors) <= 0):
         raise CharacteriseError("two injections landed on the same error")
@@ -949,8 +972,9 @@ def charge(corner, coarse, vctrl, temp=None, errors_ps=ERRORS_PS, sel_rise_t=SEL
     if np.any(np.diff(charges) < -0.02 * np.max(np.abs(charges))):
         raise CharacteriseError("charge does not grow with the error")
     offset = zero_crossing(errors, charges, "charge against error")
-    low, high = outw_thresholds(errors, outw, margins, offset)
+    low, high = outw_thresholds(errors, outw, margins, offset, hits)
     edge = float(np.median([row["edge"] for row in rows]))
+    gate_open = float(np.median([row["gate_open"] for row in rows]))
     skew = float(np.mean([row["skew"] for row in rows]))
 
     tails = np.array([rows[k]["tail"] - idle * TAIL for k in order])
@@ -958,14 +982,14 @@ def charge(corner, coarse, vctrl, temp=None, errors_ps=ERRORS_PS, sel_rise_t=SEL
     for k, charge_k, tail in zip(order, charges, tails):
         row = rows[k]
         print(f"  injection {k + 1:2d}: error {row['error'] * 1e12:7.2f} ps, charge {charge_k * 1e15:8.4f} fC, "
-              f"last {TAIL * 100:.0f} % {tail * 1e18:6.2f} aC, outw {int(row['outw'])}, "
+              f"last {TAIL * 100:.0f} % {tail * 1e18:6.2f} aC, outw {int(row['outw'])}, hit {int(row['hit'])}, "
               f"sel {row['window'][0] * 1e12:.1f} to {row['window'][1] * 1e12:.1f} ps from the ring edge")
     if np.max(np.abs(tails)) > TAIL_LIMIT * np.max(np.abs(charges)):
         raise CharacteriseError("the pump is still moving charge at the end of an injection's period")
     return Charge(error=[float(value) for value in errors], charge=[float(value) for value in charges],
                   outw=[bool(value) for value in outw], pin_offset_s=offset, outw_window_s=(high - low) / 2,
                   outw_low_s=low, outw_high_s=high, leak_a=idle / plan.spacing, coarse=coarse, vctrl=vctrl,
-                  ring_edge_s=edge, ref_skew_s=skew,
+                  ring_edge_s=edge, ref_skew_s=skew, gate_open_s=gate_open,
                   run=label(corner, "charge", temp, f"coarse {coarse}, vctrl {vctrl:.3f} V, {step * 1e12:g} ps step"))
 
 
@@ -1161,7 +1185,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
 
     runs["band_period"] = "; ".join(ring.runs[temp] for temp in ring.temps)
     runs.update({"trim_ratio": trims.run, "trim_gate_ratio": trims.run, "slew_gate_v": drive.run, "pfd_charge": pfd.run, "pin_offset_s": pfd.run,
-                 "outw_window_s": pfd.run, "outw_centre_s": pfd.run, "icp_a": currents.run, "leak_a": currents.run,
+                 "outw_window_s": pfd.run, "outw_centre_s": pfd.run, "gate_open_s": pfd.run, "icp_a": currents.run, "leak_a": currents.run,
                  "c_loop": f"netlist lf {' + '.join(capacitors)} x cscale {corner.params.get('cscale', 1.0):g}"})
     runs.update({name: capture_run for name in CAPTURE_FIELDS})
     runs.update({name: vmon_run for name in VMON_FIELDS})
@@ -1175,7 +1199,8 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                     slew_time_s=list(drive.time), slew_gate_v=list(drive.gate),
                     pfd_error=list(pfd.error), pfd_charge=list(pfd.charge), c_loop=c_loop, leak_a=currents.leak_a,
                     icp_a=list(currents.icp_a), outw_window_s=pfd.outw_window_s, pin_offset_s=pfd.pin_offset_s,
-                    **capture, **vmon, runs=runs, outw_centre_s=(pfd.outw_low_s + pfd.outw_high_s) / 2)
+                    **capture, **vmon, runs=runs, outw_centre_s=(pfd.outw_low_s + pfd.outw_high_s) / 2,
+                    gate_open_s=pfd.gate_open_s)
 
     # FIGURES
     print("trim ratio (" + trims.run + "): " + ", ".join(f"{code}: {ratio:.5f}"
@@ -1187,7 +1212,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     figures = [("c_loop_f", c_loop, runs["c_loop"]), ("leak_a", currents.leak_a, currents.run),
                ("pin_offset_s", pfd.pin_offset_s, pfd.run), ("outw_window_s", pfd.outw_window_s, pfd.run),
                ("outw_early_s", pfd.outw_low_s, pfd.run), ("outw_late_s", pfd.outw_high_s, pfd.run),
-               ("outw_centre_s", result.outw_centre_s, pfd.run),
+               ("outw_centre_s", result.outw_centre_s, pfd.run), ("gate_open_s", pfd.gate_open_s, pfd.run),
                ("ring_edge_s", pfd.ring_edge_s, pfd.run), ("ref_skew_s", pfd.ref_skew_s, pfd.run),
                ("idle_current_a", pfd.leak_a, pfd.run),
                ("trim_ratio_0", trims.ratio[0], trims.run), ("trim_ratio_32", trims.ratio[-1], trims.run),

@@ -55,7 +55,7 @@ OUT_SIZE = OUT_VCTRL + 1
 PD, PRESET, EN, INJ_EN, RESTART, DIVIDER = range(6)
 
 (T_REF, VDD, C_LOOP, LEAK, CAPTURE, SEL_RISE, SEL_FALL, WINDOW, SHIFT, FB_DELAY, VHI, VLO, REACH,
- I_NOMINAL, HANDOVER, OUTW_CENTRE) = range(16)
+ I_NOMINAL, HANDOVER, OUTW_CENTRE, GATE_OPEN) = range(17)
 
 CAPTURED, PASSED, LATE, STALLED = range(4)
 
@@ -64,10 +64,12 @@ CAPTURED, PASSED, LATE, STALLED = range(4)
 
 @njit(cache=True)
 def injection(edge, ring_period, settings, capture_error, capture_shift_t):
-    """Launch of the next count, error at the ring node, the error the PFD's pulse stands for, and the rule."""
+    """Launch of the next count, error at the ring node, the error the PFD's pulse stands for, the rule,
+    and whether a reference edge reached the open gates."""
     t_ref = settings[T_REF]
     rise = edge + settings[SEL_RISE] * ring_period
     fall = edge + settings[SEL_FALL] * ring_period
+    opening = rise + settings[GATE_OPEN]
     reference = math.ceil(rise / t_ref) * t_ref
     previous = reference - t_ref
     high = rise - previous < t_ref / 2
@@ -78,20 +80,23 @@ def injection(edge, ring_period, settings, capture_error, capture_shift_t):
         error = edge - reference
         # The capture curve is in ring periods, with its end segments extended.
         shift = along(capture_shift_t, capture_error, error / ring_period) * ring_period
-        return reference + shift, error, error, CAPTURED
+        # A reference between sel rise and the gates opening is counted at the opening.
+        if reference < opening:
+            return reference + shift, error, edge - opening, CAPTURED, False
+        return reference + shift, error, error, CAPTURED, True
 
     # ring edge ahead of the handover: it passes, and the PFD pulse ends at the window edge
     if edge < handed:
         if high:
-            return edge, edge - previous, edge - rise, PASSED
-        return edge, edge - reference, edge - fall, PASSED
+            return edge, edge - previous, edge - opening, PASSED, False
+        return edge, edge - reference, edge - fall, PASSED, False
 
-    # reference high at the handover: the mux follows it, and UP runs from sel rise to the ring edge
+    # reference high at the handover: the mux follows it, and UP runs from the gates opening to the ring edge
     if high:
-        return handed, edge - previous, edge - rise, LATE
+        return handed, edge - previous, edge - opening, LATE, False
 
     # reference low: the mux holds the ring, and DN runs until the reference rises
-    return reference, edge - reference, edge - reference, STALLED
+    return reference, edge - reference, edge - reference, STALLED, True
 
 
 @njit(cache=True)
@@ -140,13 +145,16 @@ def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error,
     if state[HELD] == 0 and controls[INJ_EN] != 0:
         ring_period = period_at(curves, temps, grid, reach, temp_c, vctrl)
         while state[EDGE] + settings[SEL_RISE] * ring_period < t_ref / 2:
-            launch, error, pulse, rule = injection(state[EDGE], ring_period, settings, capture_error, capture_shift_t)
+            launch, error, pulse, rule, inside = injection(state[EDGE], ring_period, settings, capture_error,
+                                                           capture_shift_t)
             pfd_input = pulse - settings[SHIFT]
             if pumping:
                 q = charge(pfd_input, rule, pfd_error, pfd_charge, settings)
                 vctrl = min(max(vctrl + pump_scale * q / settings[C_LOOP], 0.0), settings[VDD])
             state[EARLY] = 1.0 if pfd_input < 0 else 0.0
-            state[OUTW] = 1.0 if abs(pfd_input - settings[OUTW_CENTRE]) > settings[WINDOW] else 0.0
+            # The PFD flags a comparison without a reference edge at its open gates, whatever the pulse.
+            outside = abs(pfd_input - settings[OUTW_CENTRE]) > settings[WINDOW]
+            state[OUTW] = 1.0 if outside or not inside else 0.0
             if not add_fb(state, launch + settings[FB_DELAY]):
                 return False
             ring_period = period_at(curves, temps, grid, reach, temp_c, vctrl)
@@ -277,7 +285,7 @@ class Loop:
             params.t_ref, params.vdd, params.c_loop, params.leak_a, params.capture, params.sel_rise_t,
             params.sel_fall_t, params.outw_window_s, shift, params.fb_delay_s, params.vhi_v, params.vlo_v,
             VCTRL_REACH * (self.grid[-1] - self.grid[0]), self.icp_a[ICP_NOMINAL], params.handover_s,
-            params.outw_centre_s])
+            params.outw_centre_s, params.gate_open_s])
         self.temperature_range = temperature_range(params)
         self.prepared = {}
 

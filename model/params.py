@@ -52,6 +52,7 @@ class Params:
     trim_mid: int = TRIM_MID
     runs: dict = field(default_factory=dict)   # field name -> run that measured it
     handover_s: float = 0.0            # sel rise until the mux follows the reference, s
+    gate_open_s: float = 0.0           # sel rise until the PFD's gates open, both at the pins, s
     outw_centre_s: float = 0.0         # PFD input error midway between the two outw thresholds, s
     capture_error_t: list = field(default_factory=list)   # ring-node error at an injection, in ring periods, ascending
     capture_shift_t: list = field(default_factory=list)   # next count's start less the reference edge, in ring periods
@@ -124,9 +125,10 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ParamsError(f"{name}: must be a number, got {value!r}")
-        if not (isinstance(self.handover_s, (int, float)) and math.isfinite(self.handover_s)
-                and self.handover_s >= 0):
-            raise ParamsError(f"handover_s: must be a non-negative number, got {self.handover_s!r}")
+        for name in ("handover_s", "gate_open_s"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ParamsError(f"{name}: must be a non-negative number, got {value!r}")
         if not self.sel_rise_t < 0 < self.sel_fall_t:
             raise ParamsError("sel_rise_t and sel_fall_t must straddle the ring edge")
         if not self.vlo_v < self.vhi_v < self.vdd:

@@ -18,7 +18,8 @@ UA = 1e-6
 CASE_ERRORS = [20 * PS, -10 * PS, 5 * PS]
 CASE_PLAN = Plan(start=0.5 * NS, errors=CASE_ERRORS, ring_period=250 * PS, sel_rise_t=-0.25, sel_fall_t=0.25,
                  spacing=1.25 * NS)
-CASE_TRACES = ("v(ring)", "v(ref_pfd)", "v(ref_inj)", "v(sel)", "v(outw)", "i(vhold)")
+CASE_TRACES = ("v(ring)", "v(ref_pfd)", "v(ref_inj)", "v(sel)", "v(outw)", "v(xpfd.sel_d)", "v(xpfd.clk_p)",
+               "v(xpfd.hit)", "i(vhold)")
 
 
 @pytest.fixture(scope="session")
@@ -41,6 +42,15 @@ def test_charge_of_known_pulses(pulses_raw):
     assert [row["outw"] for row in rows] == [True, False, False]
     assert rows[0]["window"] == pytest.approx((-62.5 * PS, 62.5 * PS), abs=0.1 * PS)
     assert [row["skew"] for row in rows] == pytest.approx([0.4 * PS] * 3, abs=0.02 * PS)
+    assert [row["gate_open"] for row in rows] == pytest.approx([10 * PS] * 3, abs=0.1 * PS)
+    assert all(row["hit"] for row in rows)
+
+
+def test_charge_refuses_outw_low_without_a_hit(pulses_raw):
+    waves = dict(characterise.read_charge(pulses_raw, CASE_TRACES))
+    waves["v(xpfd.hit)"] = np.zeros_like(waves["time"])
+    with pytest.raises(CharacteriseError, match="hit low"):
+        characterise.injections(waves, VDD, CASE_PLAN)
 
 
 def test_charge_refuses_a_misplaced_edge(pulses_raw):
@@ -146,6 +156,28 @@ def test_outw_thresholds_with_one_side_clipped_short_of_the_flip():
     low, high = characterise.outw_thresholds(errors, outw, margins, -6 * PS)
     assert low == pytest.approx(-46 * PS, abs=1 * PS)
     assert high == pytest.approx(60 * PS)
+
+
+def test_outw_thresholds_leave_out_references_without_a_hit():
+    errors = np.array([-60, -48, -36, -24, -14, -9, -3, 7, 15, 25, 45, 60]) * PS
+    errors, outw, margins = window_case(-6 * PS, 40 * PS, -27 * PS, errors)
+    # The late side's pulse is clipped short of the flip, and hit falls for the two latest references.
+    margins = np.where(errors > 30 * PS, -27.2 * PS - 0.01 * (errors - 45 * PS), margins)
+    hits = errors < 40 * PS
+    outw = (margins > -27 * PS) | ~hits
+    low, high = characterise.outw_thresholds(errors, outw, margins, -6 * PS, hits)
+    # Only the early side brackets the flip, from -37 to -25 ps of margin.
+    assert low == pytest.approx(-42.5 * PS, abs=0.5 * PS)
+    assert high == pytest.approx(25 * PS)
+
+
+def test_outw_thresholds_refuse_a_missed_reference_inside_the_others():
+    errors = np.array([-60, -48, -36, -24, -14, -9, -3, 7, 15, 25, 45, 60]) * PS
+    errors, outw, margins = window_case(-6 * PS, 30 * PS, -18 * PS, errors)
+    hits = errors != 15 * PS
+    outw = outw | ~hits
+    with pytest.raises(CharacteriseError, match="hit is low"):
+        characterise.outw_thresholds(errors, outw, margins, -6 * PS, hits)
 
 
 def test_outw_thresholds_refuse_a_side_that_never_rises():

@@ -526,7 +526,7 @@ def test_core_pins_follow_the_subcircuit():
 def fake_parts(pin_offset):
     errors = np.linspace(-60e-12, 60e-12, 13)
     charge = SimpleNamespace(error=list(errors), charge=list((errors - pin_offset) * 2e-5), leak_a=0.0,
-                             outw_window_s=25e-12, pin_offset_s=pin_offset, run="charge")
+                             outw_window_s=25e-12, pin_offset_s=pin_offset, gate_open_s=10e-12, run="charge")
     pump = SimpleNamespace(icp_a=[10e-6, 20e-6, 30e-6, 40e-6], run="pump")
     capture = {"capture": 1.0, "sel_rise_t": -0.25, "sel_fall_t": 0.25, "fb_delay_s": 50e-12, "run": "capture",
                "capture_error_t": [-0.14, 0.0, 0.14], "capture_shift_t": [0.0, 0.0, -0.04]}

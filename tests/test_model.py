@@ -324,6 +324,45 @@ def test_late_ring_gets_a_window_limited_pulse():
     assert late.vctrl - vctrl == pytest.approx(synthetic.GAIN * width / params.c_loop, rel=1e-9)
 
 
+def test_late_ring_pulse_starts_when_the_gates_open():
+    params = synthetic.params(gate_open_s=10e-12)
+    period = (T_REF + 100e-12) / 16
+    vctrl = vctrl_for(16, period)
+    loop = Loop(params, vctrl=vctrl)
+    loop.step(controls(restart=True, en=False))
+    loop.step(controls(en=False))
+    late = loop.step(controls())
+    width = -params.sel_rise_t * period - params.gate_open_s
+    assert late.vctrl - vctrl == pytest.approx(synthetic.GAIN * width / params.c_loop, rel=1e-9)
+
+
+def test_late_ring_with_a_short_pulse_is_out_of_window():
+    # sel leads the ring edge by 12.5 ps, so the late ring's pulse is well inside the 30 ps window.
+    params = synthetic.params(sel_rise_t=-0.05)
+    period = (T_REF + 100e-12) / 16
+    loop = Loop(params, vctrl=vctrl_for(16, period))
+    loop.step(controls(restart=True, en=False))
+    loop.step(controls(en=False))
+    late = loop.step(controls())
+    assert -params.sel_rise_t * period < params.outw_window_s
+    assert late.outw and not late.early
+
+
+def test_reference_before_the_gates_open_is_out_of_window():
+    # The reference comes 5 ps after sel rises and 5 ps before the gates open, and is counted there.
+    params = synthetic.params(sel_rise_t=-0.1, gate_open_s=10e-12)
+    period = (T_REF + 20e-12) / 16
+    vctrl = vctrl_for(16, period)
+    loop = Loop(params, vctrl=vctrl)
+    loop.step(controls(restart=True, en=False))
+    loop.step(controls(en=False))
+    cycle = loop.step(controls())
+    assert cycle.error_s == pytest.approx(20e-12, rel=1e-9)
+    assert cycle.outw and not cycle.early
+    width = -params.sel_rise_t * period - params.gate_open_s
+    assert cycle.vctrl - vctrl == pytest.approx(synthetic.GAIN * width / params.c_loop, rel=1e-9)
+
+
 @pytest.mark.parametrize("start", [-100e-12, 100e-12])
 def test_ring_ahead_of_the_handover_passes(start):
     # sel leads the ring edge by 62.5 ps here, so an 80 ps handover lets the ring through.

@@ -15,6 +15,13 @@ vref ref_pfd 0 pwl(0.0p 0 1115.0p 0 1135.0p 0.7 1740.0p 0.7 1760.0p 0 2345.0p 0 
 vrefinj ref_inj 0 pwl(0.0p 0 1115.4p 0 1135.4p 0.7 1740.4p 0.7 1760.4p 0 2345.4p 0 2365.4p 0.7 2970.4p 0.7 2990.4p 0
 + 3625.4p 0 3645.4p 0.7 4250.4p 0.7 4270.4p 0 4860.4p 0 4880.4p 0.7 5485.4p 0.7 5505.4p 0)
 voutw outw 0 pwl(0.0p 0 2465.0p 0 2485.0p 0.7 3715.0p 0.7 3735.0p 0)
+* The gates open 10 ps after sel, the window flip-flop samples 60 ps after each ring edge, and
+* every reference is counted after arm.
+vseld xpfd.sel_d 0 pwl(0.0p 0 2312.5p 0 2332.5p 0.7 2437.5p 0.7 2457.5p 0 3562.5p 0 3582.5p 0.7 3687.5p 0.7 3707.5p 0
++ 4812.5p 0 4832.5p 0.7 4937.5p 0.7 4957.5p 0)
+vclkp xpfd.clk_p 0 pwl(0.0p 0 2425.0p 0 2445.0p 0.7 2525.0p 0.7 2545.0p 0 3675.0p 0 3695.0p 0.7 3775.0p 0.7 3795.0p 0
++ 4925.0p 0 4945.0p 0.7 5025.0p 0.7 5045.0p 0)
+vhit xpfd.hit 0 0.7
 
 * PUMP
 * 40 uA between the two edges, into vctrl with the ring late, on top of a 1 nA leak

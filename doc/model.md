@@ -27,13 +27,13 @@ The `ramp` bench gives the injected-cycle error across a move in two ways: the l
 
 ## Injection
 
-We take e as the error at the ring node, that is the ring node crossing minus the reference crossing, positive when the ring is late. The sel window runs from `sel_rise_t`·T to `sel_fall_t`·T around each counted edge, and the mux output follows the reference `handover_s` after sel rises. The rules are tried in this order:
+We take e as the error at the ring node, that is the ring node crossing minus the reference crossing, positive when the ring is late. The sel window runs from `sel_rise_t`·T to `sel_fall_t`·T around each counted edge, the PFD's gates open `gate_open_s` after sel rises (two inverters, taken from the charge run), and the mux output follows the reference `handover_s` after sel rises. The rules are tried in this order:
 
 | Rule | Condition | Next count starts at | PFD pulse |
 |---|---|---|---|
-| captured | a reference rising edge lies inside the window | reference edge + s(e) | e |
-| passed | the ring edge comes before the handover | the ring edge | to the window edge (UP from sel rise, or DN until sel falls) |
-| late | reference high at the handover | the handover | UP from sel rise to the ring edge |
+| captured | a reference rising edge lies inside the window | reference edge + s(e) | e, or UP from the gates opening to the ring edge for a reference before the opening |
+| passed | the ring edge comes before the handover | the ring edge | to the window edge (UP from the gates opening, or DN until sel falls) |
+| late | reference high at the handover | the handover | UP from the gates opening to the ring edge |
 | stalled | reference low at the handover | next reference rising edge | DN until that edge |
 
 The shift s(e) comes from the capture run, which moves the reference across the ring edge and reads where the injected edge lands (`capture_error_t` and `capture_shift_t`, both in ring periods). It is zero at zero error and piecewise linear between the measured errors, with the end segments extended. A share of one gives s = 0, and a table without the curve takes s = (1 − capture)·e. In the capture bench's runs at tt, ss and ff (the whole run of the README) the share is 1.33 to 1.42 for a ring late by 13 to 30 ps and 2.0 to 2.1 from 30 to 35 ps late at tt and ff, but 0.99 there at ss, against 1.04 to 1.09 for a ring early. A late ring's reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early; at ss, where sel rises only 0.19 T before the ring edge, a ring late by more than about T/8 starts to be captured only in part. That is why the first injection from a large start error pulls the ring further than the later ones.
@@ -48,7 +48,7 @@ The loop nulls the charge at the PFD, not the error at the mux. The charge curve
 
 Each injection adds Q·I(icp)/I(2) to the loop capacitor, with Q interpolated in the charge curve and held at its end values outside it. A stalled pulse is not ended by sel, so its charge is at least the pump current times the stall. Leakage adds `leak_a`·T_ref each period. Both act only with en high. pd high removes the pump charge but not the leakage, preset holds vctrl at vdd/2, and vctrl is clamped to the rails. The comparators' kick on vctrl (`vmon_step_v`) is not modelled.
 
-The flags come from the PFD's own input, which is the pulse of the table above minus the shift. early is set when it is negative, and outw when its magnitude exceeds `outw_window_s`. They hold their value through periods without an injection. vhi and vlo compare vctrl at the end of the period with the thresholds.
+The flags come from the PFD's own input, which is the pulse of the table above minus the shift. early is set when it is negative, and outw when its distance from `outw_centre_s` exceeds `outw_window_s`. outw is also set for every passed or late injection and for a reference that rises before the gates open, because the PFD raises it whenever no reference edge reaches its open gates. A late ring's short UP pulse would otherwise read as inside the window while the ring drifts. They hold their value through periods without an injection. vhi and vlo compare vctrl at the end of the period with the thresholds.
 
 ## Free run, restart and fb
 
