@@ -60,7 +60,9 @@ def test_lock_follows_a_known_decay(decay_runs):
     for record in decay_runs:
         assert record["locked"]
         taken = record["lock_period"] - record["first_injection"]
-        assert taken == record["expected_window"] + LOCK_CYCLES + SYNC_STAGES, record
+        # Lock also waits for the end of the first gate with outw low throughout.
+        earliest = record["expected_window"] + LOCK_CYCLES + SYNC_STAGES
+        assert earliest <= taken < earliest + cosim.GATE, record
 
 
 def test_fast_path_matches_period_by_period(tmp_path):

@@ -326,6 +326,40 @@ async def register_access(dut):
         await run.close()
 
 
+# LATE RING AFTER THE SEARCH
+
+@cocotb.test()
+async def late_ring_start(dut):
+    """The ring runs 2 % slower than the target from the search's code at N = 20, so no reference edge
+    falls inside sel until the pump has pulled it back; lock must come only after capture."""
+    settings, params = setup()
+    nsel = 2
+    run = await cosim.aligned(dut, {**settings, "loop": "loops:LateRingLoop"}, params, fast=False)
+    try:
+        since = run.period
+        await cosim.reset_release(dut, nsel)
+        lock_ps = await cosim.wait_lock(dut, run)
+        locked_at = run.period
+        expect(lock_ps is not None, f"no lock within {LOCK_LIMIT} periods at N = {DIVIDE[nsel]}")
+
+        # Captured from the first injection after which every error stays within the window.
+        start = next(period for period, controls in run.changes if period >= since and cosim.injecting(controls))
+        window = params.t_ref / DIVIDE[nsel] / 8
+        injected = [(period, error) for period, _, error, _ in run.trace
+                    if start <= period < locked_at and math.isfinite(error)]
+        outside = [period for period, error in injected if abs(error - params.pin_offset_s) > window]
+        captured = max(outside) + 1 if outside else start
+        drift = max(abs(error) for _, error in injected)
+        record("late_ring_start", first_injection=start, captured=captured, lock_period=locked_at,
+               outside=len(outside), drift_ps=drift * 1e12, slips=cosim.slips(run, DIVIDE[nsel], since, locked_at))
+        expect(len(outside) >= 4, f"only {len(outside)} injections outside the window, the ring was not late enough")
+        expect(locked_at - captured >= GATE,
+               f"lock {locked_at - captured} periods after capture, under the {GATE}-period quiet run")
+        await held(dut, run, 2 * GATE)
+    finally:
+        await run.close()
+
+
 # START NEAR TWICE THE PERIOD
 
 @cocotb.test()

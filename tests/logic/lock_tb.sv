@@ -57,8 +57,10 @@ module lock_tb;
 
     cycles(100);
     check(!lock && state() == 3, "no lock while outw is high");
+    // Lock also needs a whole gate with outw low, so it comes at the first gate that starts after the fall.
     quiet_to_lock(seen);
-    check(seen == 32 + SYNC, $sformatf("lock %0d edges after outw fell, expected %0d", seen, 32 + SYNC));
+    check(seen >= 32 + SYNC && seen < 64 + SYNC,
+          $sformatf("lock %0d edges after outw fell, expected %0d to %0d", seen, 32 + SYNC, 63 + SYNC));
     check(state() == 4 && lol == 1'b0, "LOCKED, LOL clear");
 
     // SHORT BURSTS KEEP LOCK
@@ -86,7 +88,7 @@ module lock_tb;
     wait_state(3, 20);
     cycles(60);
     quiet_to_lock(seen);
-    check(seen == 40 + SYNC, $sformatf("lock %0d edges after outw fell with LOCKCNT 40", seen));
+    check(seen >= 40 + SYNC && seen < 64 + SYNC, $sformatf("lock %0d edges after outw fell with LOCKCNT 40", seen));
 
     // A GATE WITH ANOTHER COUNT DROPS LOCK
     extra_pulses = 1;

@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # The simulator's Python puts benches/ first, whose model.py would hide the model package.
@@ -8,9 +8,10 @@ ROOT = str(Path(__file__).resolve().parents[2])
 sys.path[:] = [ROOT] + [entry for entry in sys.path if entry != ROOT]
 
 import cocotb  # noqa: E402
+import numpy as np  # noqa: E402
 
-from model import cosim  # noqa: E402
-from model.loop import Controls, Cycle  # noqa: E402
+from model import cosim, ring  # noqa: E402
+from model.loop import Controls, Cycle, Loop  # noqa: E402
 
 T_REF = 4e-9
 FB_DELAY = 100e-12
@@ -117,6 +118,34 @@ class DriftLoop(DecayLoop):
                 break
             count += 1
         return count, first
+
+
+class LateRingLoop(Loop):
+    """The model loop whose ring runs slow of the target by a fixed share from the first injection on,
+    at whatever code the band search left, as if the search had ended on the slow side."""
+
+    slow = 1.02
+
+    def __init__(self, params, temp_c=None, vctrl=None, seed=0):
+        super().__init__(params, temp_c=temp_c, vctrl=vctrl, seed=seed)
+        self.slow_params = None
+
+    def prepare(self, controls):
+        # The cache key holds inj_en, so the slowed curves never mix with the search's.
+        if not controls.inj_en:
+            return super().prepare(controls)
+        if self.slow_params is None:
+            target = self.params.t_ref / cosim.DIVIDE[controls.nsel]
+            period = ring.period(self.params, controls.coarse, controls.trim, self.params.vdd / 2, self.temp_c)
+            scale = self.slow * target / period
+            self.slow_params = replace(self.params,
+                                       band_period=(np.asarray(self.params.band_period) * scale).tolist())
+        searched = self.params
+        self.params = self.slow_params
+        try:
+            return super().prepare(controls)
+        finally:
+            self.params = searched
 
 
 def injections_to_window(decay):

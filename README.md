@@ -34,7 +34,7 @@ The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is
 | RESET | pd, preset | enabled with a valid nsel |
 | BIAS | preset, pump powered | 64 cycles have passed |
 | SEARCH | preset, injection off | the search ends (successive approximation on coarse, fb counted over 32-cycle gates), or CAL_FAIL at an end code |
-| ACQUIRE | restart, then inj_en and en | outw has stayed low for LOCKCNT cycles and a gate counted exactly 32 fb edges, or CAL_FAIL after 512 cycles |
+| ACQUIRE | restart, then inj_en and en | outw has stayed low for LOCKCNT cycles and a gate with outw low throughout counted exactly 32 fb edges, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock | outw high for 4 cycles or a gate off count: back to SEARCH (or HOLD without relock), with LOL set |
 
 ref_lost clears lock, inj_en and the pump enable with no clock edge and sets LOL, and only its release is synchronised. fb is counted on its own edge and the count is sampled on ref_clk's falling edge, so a locked loop whose fb edge sits on the sampling edge never drops lock. In LOCKED, drift tracking moves the trim one unit after vhi or vlo has held for 8 cycles, and then waits 4096 cycles while the unit's gate slews. The trim is 32 equal units driven as thermometer lines, so every move turns exactly one unit on or off. trim_fast bypasses the slew cells everywhere except in drift tracking, so reset, band search and acquisition see each trim setting at once.

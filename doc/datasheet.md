@@ -61,7 +61,7 @@ The register port runs on ref_clk, which is the reference after the core's buffe
 |---|---|---|---|
 | ref_clk | core | logic | buffered reference, the logic's clock |
 | fb | core | logic | one pulse every N ring cycles, counted by the lock detector and the band search |
-| early, outw | core | logic | PFD flags: ring early, and reference outside the sel window |
+| early, outw | core | logic | PFD flags: ring early, and comparison outside the lock window or without a reference edge at the open gates |
 | vhi, vlo | core | logic | vmon comparators: vctrl above or below its tracking band |
 | ref_lost | refmon | logic | reference stopped, asserted within 16 ns of the last edge |
 | pd, preset | logic | core | bias and pump power-down, loop capacitor preset to vdd/2 |
@@ -96,7 +96,7 @@ After reset the sequencer takes the DLL through the states below, one decision a
 | RESET | pd, preset | enable is set and nsel is valid |
 | BIAS | preset, bias and pump powered | 64 cycles have passed, to SEARCH (or to ACQUIRE with band_override) |
 | SEARCH | preset, injection and pump off | the search ends, to ACQUIRE, or to CAL_FAIL when it ends at code 0 or 63 more than 2 counts from the target |
-| ACQUIRE | restart for one cycle, then inj_en and en | outw has stayed low for LOCKCNT cycles and a 32-cycle gate counted 32 fb pulses, to LOCKED, or CAL_FAIL after 512 cycles |
+| ACQUIRE | restart for one cycle, then inj_en and en | outw has stayed low for LOCKCNT cycles and a 32-cycle gate with outw low throughout counted 32 fb pulses, to LOCKED, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock, drift tracking | outw high for 4 cycles or a gate with another count, to SEARCH, or to HOLD when relock_en is clear, with LOL set |
 | CAL_FAIL | preset | enable is cleared |
 | HOLD | inj_en, en | enable is cleared |
