@@ -12,6 +12,7 @@ import runner  # noqa: E402
 RATIOS = {12: (3.0e9, 0, 0), 16: (4.0e9, 0, 1), 20: (5.0e9, 1, 0)}
 VCTRL = 0.35
 BAND_CODES = (0, 31)
+BAND_CODES_WIRE2X = (0, 15)                       # doubled wire at ss runs below 1 GHz at code 31
 BAND_CYCLES = 4
 PROBE_CYCLES = 9
 RESTART_END = 0.4e-9
@@ -153,10 +154,10 @@ def ring_edges(raw, vdd):
     return rises[rises > launch[0]], launch[0]
 
 
-def band(corner, n, wire=WIRE):
+def band(corner, n, wire=WIRE, codes=BAND_CODES):
     """Coarse code nearest the ring frequency for N, from a free run at two codes."""
     vdd = corner.vdd
-    slow = BAND_CODES[1]
+    slow = codes[1]
     switch = LAUNCH + (BAND_CYCLES + 0.5) / 5.5e9
     sources = [f"vcoarse{bit} coarse{bit} 0 pwl(0 0 {switch:.4e} 0 {switch + 20e-12:.4e} {vdd if (slow >> bit) & 1 else 0})"
                for bit in range(6)]
@@ -169,10 +170,10 @@ def band(corner, n, wire=WIRE):
     fast = np.diff(rises[(rises > LAUNCH + 1e-10) & (rises < switch)])
     settled = rises[rises > switch + 3e-10]
     if len(fast) < 2 or len(settled) < 3:
-        raise CaptureError(f"band_n{n}: the ring ran {len(fast)} and {len(settled) - 1} whole cycles at codes {BAND_CODES}")
+        raise CaptureError(f"band_n{n}: the ring ran {len(fast)} and {len(settled) - 1} whole cycles at codes {codes}")
     periods = (float(np.median(fast)), float(np.median(np.diff(settled))))
     target = 1 / RATIOS[n][0]
-    code = BAND_CODES[0] + (target - periods[0]) / (periods[1] - periods[0]) * (slow - BAND_CODES[0])
+    code = codes[0] + (target - periods[0]) / (periods[1] - periods[0]) * (slow - codes[0])
     code = int(min(63, max(0, round(code))))
     return code, periods
 
@@ -221,12 +222,13 @@ class Injections:
     fb_delay_s: float
 
 
-def analyse(waves, vdd, centre=None):
+def analyse(waves, vdd, centre=None, resolve=True):
     """Offsets, moves and shares of every injection in a capture record.
 
     The first reference edge is the launch. Each later one is an injection, compared with the
     ring's own rising edge nearest to it, which the ring makes whatever the mux does. centre is the
-    injection whose sel edges and fb edge are reported (default: the one nearest zero offset)."""
+    injection whose sel edges and fb edge are reported (default: the one nearest zero offset).
+    Without resolve, steps shorter than T/64 are let through, for a run that only places the next."""
     level = vdd / 2
     time = waves["time"]
     ring = crossings(time, waves["v(ring)"], level, "rise")
@@ -255,7 +257,7 @@ def analyse(waves, vdd, centre=None):
 
     order = np.argsort(offsets)
     steps = np.diff(offsets[order])
-    if np.any(steps < period / 64):
+    if resolve and np.any(steps < period / 64):
         raise CaptureError("two injections lie less than T/64 apart, so their share is not resolved")
     shares = np.diff(moves[order]) / steps
 
@@ -312,8 +314,12 @@ def placed(steps, result):
     return tuple(float(2 * step - value) for step, value in zip(steps, landed))
 
 
-def read(raw, vdd, centre=None):
-    return analyse(read_raw(raw, list(TRACES)), vdd, centre)
+def read(raw, vdd, centre=None, resolve=True):
+    return analyse(read_raw(raw, list(TRACES)), vdd, centre, resolve)
+
+
+def resolved(result):
+    return bool(np.all(np.diff(np.sort(result.offsets)) >= result.period / 64))
 
 
 def measure(corner, n=16, code=None, wire_scale=1.0):
@@ -328,14 +334,15 @@ def measure(corner, n=16, code=None, wire_scale=1.0):
     wire = WIRE * wire_scale
     band_periods = None
     if code is None:
-        code, band_periods = band(corner, n, wire)
+        code, band_periods = band(corner, n, wire, BAND_CODES if wire_scale == 1 else BAND_CODES_WIRE2X)
     period, delay = probe(corner, n, code, wire)
     raw = capture_run(corner, n, code, period, delay, wire=wire)
-    result = read(raw, corner.vdd, centre=STEPS.index(0.0))
+    result = read(raw, corner.vdd, centre=STEPS.index(0.0), resolve=False)
 
-    # Each injection's shift carries into the next, so the steps can land short of the window's ends.
-    # They are then placed once more, each corrected by its own miss in the first run.
-    if not reaches(result):
+    # Each injection's shift carries into the next, so the steps can land short of the window's ends
+    # or closer than T/64 to each other. They are then placed once more, each corrected by its own
+    # miss in the first run.
+    if not reaches(result) or not resolved(result):
         steps = placed(STEPS, result)
         print(f"capture_n{n}: steps landed at {', '.join(f'{value:+.4f}' for value in result.offsets / result.period)} T, "
               f"rerun from {', '.join(f'{value:+.4f}' for value in steps)} T")

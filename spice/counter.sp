@@ -11,7 +11,7 @@ Mck3p ck_pre clk_b vdd vdd pmos_rvt l=20n nfin=8   ; eight clock gates, sharp ed
 Mck3n ck_pre clk_b vss vss nmos_rvt l=20n nfin=8
 
 * Tap delay
-Mtk1p tap_b tap vdd vdd pmos_rvt l=20n nfin=4   ; only gate on tap, P wider for the sel rise
+Mtk1p tap_b tap vdd vdd pmos_rvt l=20n nfin=4
 Mtk1n tap_b tap vss vss nmos_rvt l=20n nfin=4
 Mtk2p tap_c tap_b vdd vdd pmos_rvt l=20n nfin=3
 Mtk2n tap_c tap_b vss vss nmos_rvt l=20n nfin=3
@@ -19,6 +19,12 @@ Mtk3p tap_d tap_c vdd vdd pmos_rvt l=20n nfin=5   ; also drives the select gate
 Mtk3n tap_d tap_c vss vss nmos_rvt l=20n nfin=5
 Mtk4p ck_en tap_d vdd vdd pmos_rvt l=20n nfin=5
 Mtk4n ck_en tap_d vss vss nmos_rvt l=20n nfin=5
+
+* Window opening tap
+* A separate inverter drives only the window's pull-down, so the sel rise does not wait on the
+* tap_b load of the closing chain. Its 8 fins add little to the delay line's first stage.
+Mto1p tap_open tap vdd vdd pmos_rvt l=20n nfin=6   ; skewed P for the sel rise
+Mto1n tap_open tap vss vss nmos_rvt l=20n nfin=2
 
 * Reference
 Mrk1p ref_b ref vdd vdd pmos_rvt l=20n nfin=2
@@ -219,20 +225,27 @@ Men_pk en en_b vdd vdd pmos_rvt l=40n nfin=1
 Men_nk en en_b vss vss nmos_rvt l=40n nfin=1
 
 * SELECT GATE
-* sel = (inj_en AND rst) OR (inj_en AND en AND (tap_b OR tap_d)). tap_b OR tap_d is NOT(tap_c AND ck_en)
-* a gate earlier, so sel rises three gates after tap falls, which lets the mux hand over before a
-* reference T/8 early, and still falls five gates after tap rises. The last gate is a NAND so that a
-* single device lifts sel.
-* inj_en low forces sel low at once, with no ring edge, because a reference stopped low stops tap as
-* well. The logic asserts restart only with inj_en high, so inj_en low takes priority over restart.
-Mwb1n win_b tap_b wb_s1 vss nmos_rvt l=20n nfin=8   ; opens the window
+* sel = (inj_en AND rst) OR (armed AND (tap_open OR tap_d)), with armed = en AND inj_en. tap_open OR
+* tap_d is NOT tap stretched by two gates, so sel rises three gates after tap falls, which lets the
+* mux hand over before a reference T/8 early, and falls five gates after tap rises. The last gate is
+* a NAND so that a single device lifts sel.
+* en and inj_en are merged ahead of the window gate because a three-high pull-down on win_b made sel
+* rise too late at ss and 5 GHz. inj_en low still forces sel low with no ring edge, two gates later,
+* because a reference stopped low stops tap as well. The logic asserts restart only with inj_en high,
+* so inj_en low takes priority over restart.
+Mar1p armed_b en vdd vdd pmos_rvt l=20n nfin=2
+Mar2p armed_b inj_en vdd vdd pmos_rvt l=20n nfin=2
+Mar1n armed_b en ar_s vss nmos_rvt l=20n nfin=2
+Mar2n ar_s inj_en vss vss nmos_rvt l=20n nfin=2
+Mar3p armed armed_b vdd vdd pmos_rvt l=20n nfin=4
+Mar3n armed armed_b vss vss nmos_rvt l=20n nfin=4
+
+Mwb1n win_b tap_open wb_s1 vss nmos_rvt l=20n nfin=12   ; opens the window
 Mwb2n win_b tap_d wb_s1 vss nmos_rvt l=20n nfin=2
-Mwb3n wb_s1 en wb_s2 vss nmos_rvt l=20n nfin=12   ; static during both sel edges
-Mwb4n wb_s2 inj_en vss vss nmos_rvt l=20n nfin=12   ; static
-Mwb1p win_b inj_en vdd vdd pmos_rvt l=20n nfin=2
-Mwb2p win_b en vdd vdd pmos_rvt l=20n nfin=2
-Mwb3p wb_s3 tap_d vdd vdd pmos_rvt l=20n nfin=10   ; closes the window
-Mwb4p win_b tap_b wb_s3 vdd pmos_rvt l=20n nfin=10
+Mwb3n wb_s1 armed vss vss nmos_rvt l=20n nfin=20   ; static during both sel edges
+Mwb1p win_b armed vdd vdd pmos_rvt l=20n nfin=2
+Mwb3p wb_s3 tap_d vdd vdd pmos_rvt l=20n nfin=12   ; closes the window
+Mwb4p win_b tap_b wb_s3 vdd pmos_rvt l=20n nfin=12
 
 * Restart for sel, rst AND inj_en
 Mrsel1p rsel_b rst vdd vdd pmos_rvt l=20n nfin=2
@@ -252,6 +265,7 @@ cw_ck_pre ck_pre vss {wire*cscale}
 cw_tap_b tap_b vss {wire*cscale}
 cw_tap_c tap_c vss {wire*cscale}
 cw_tap_d tap_d vss {wire*cscale}
+cw_tap_open tap_open vss {wire*cscale}
 cw_ck_en ck_en vss {wire*cscale}
 cw_ref_b ref_b vss {wire*cscale}
 cw_ref_d ref_d vss {wire*cscale}
@@ -329,7 +343,9 @@ cw_en_s3 en_s3 vss {wire*cscale}
 cw_en en vss {wire*cscale}
 cw_en_b en_b vss {wire*cscale}
 cw_wb_s1 wb_s1 vss {wire*cscale}
-cw_wb_s2 wb_s2 vss {wire*cscale}
+cw_ar_s ar_s vss {wire*cscale}
+cw_armed_b armed_b vss {wire*cscale}
+cw_armed armed vss {wire*cscale}
 cw_wb_s3 wb_s3 vss {wire*cscale}
 cw_win_b win_b vss {wire*cscale}
 cw_rsel_b rsel_b vss {wire*cscale}
