@@ -53,7 +53,8 @@ def main():
         from model import characterise
         corner = runner.corner()
         folder = corner.folder
-        params = characterise.params(corner, temps=TEMPS)
+        # The ramp runs at N = 16 alone, so it needs no capture curves at other ratios.
+        params = characterise.params(corner, temps=TEMPS, divides=())
     if (params.band_temps_c[0], params.band_temps_c[-1]) != (TEMPS[0], TEMPS[-1]):
         raise BenchError(f"band curves span {params.band_temps_c[0]:g} to {params.band_temps_c[-1]:g} C, "
                          f"the ramp needs {TEMPS[0]:g} to {TEMPS[-1]:g} C")

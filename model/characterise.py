@@ -1111,6 +1111,26 @@ def borrowed(corner, module_name, fields, allow_fallback):
              else float(values[name]) for name in fields}, values.get("run", f"model.{module_name}"))
 
 
+def capture_curves(corner, divides, allow_fallback):
+    """Capture curves at the other divide ratios, keyed by N as text, each with its run.
+
+    The loop model takes the curve of the N it simulates, because the sel edge lands at a different
+    share of the ring period at 3, 4 and 5 GHz."""
+    try:
+        from model import capture
+    except ImportError:
+        if not allow_fallback:
+            raise CharacteriseError("model/capture.py is missing, and fallbacks are not allowed") from None
+        return {}, "FALLBACK, not measured"
+    curves, runs = {}, []
+    for divide in divides:
+        found = capture.measure(corner, divide)
+        curves[str(divide)] = [found["capture_error_t"], found["capture_shift_t"]]
+        runs.append(found["run"])
+        report(f"capture_n{divide}", found["capture"], found["run"])
+    return curves, "; ".join(runs)
+
+
 def vmon_levels(corner):
     """vhi_v and vlo_v from the vmon ramp run, and vmon_step_v as zero.
 
@@ -1129,7 +1149,7 @@ def cpu_seconds():
     return spent.user + spent.system + spent.children_user + spent.children_system
 
 
-def params(corner, temps=None, parts=None, allow_fallback=False):
+def params(corner, temps=None, parts=None, allow_fallback=False, divides=(12, 20)):
     """Every loop parameter at the corner, each printed with the run that gave it, as a validated Params.
 
     parts can hold results already measured (bands, trim, charge, pump, and (values, run) pairs for
@@ -1152,6 +1172,10 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
     drive = parts.get("slew") or timed("slew", lambda: slew(corner))
     capture, capture_run = parts.get("capture") or timed(
         "capture", lambda: borrowed(corner, "capture", CAPTURE_FIELDS, allow_fallback))
+    curves, curves_run = parts.get("capture_curves") or timed(
+        "capture_curves", lambda: capture_curves(corner, divides, allow_fallback))
+    if capture["capture_error_t"]:
+        curves["16"] = [capture["capture_error_t"], capture["capture_shift_t"]]
     # The charge run opens sel where the counter places it.
     pfd = parts.get("charge") or timed("charge", lambda: charge(corner, coarse, vlock, sel_rise_t=capture["sel_rise_t"],
                                                                  sel_fall_t=capture["sel_fall_t"]))
@@ -1164,6 +1188,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                  "outw_window_s": pfd.run, "outw_centre_s": pfd.run, "icp_a": currents.run, "leak_a": currents.run,
                  "c_loop": f"netlist lf {' + '.join(capacitors)} x cscale {corner.params.get('cscale', 1.0):g}"})
     runs.update({name: capture_run for name in CAPTURE_FIELDS})
+    runs["capture_curves"] = "; ".join(run for run in (curves_run, f"N = 16 from {capture_run}") if run)
     runs.update({name: vmon_run for name in VMON_FIELDS})
     if "vmon" not in parts:
         runs["vmon_step_v"] = "not measured, the loop model leaves out the kick on vctrl (vmon bench measures it)"
@@ -1175,7 +1200,7 @@ def params(corner, temps=None, parts=None, allow_fallback=False):
                     slew_time_s=list(drive.time), slew_gate_v=list(drive.gate),
                     pfd_error=list(pfd.error), pfd_charge=list(pfd.charge), c_loop=c_loop, leak_a=currents.leak_a,
                     icp_a=list(currents.icp_a), outw_window_s=pfd.outw_window_s, pin_offset_s=pfd.pin_offset_s,
-                    **capture, **vmon, runs=runs, outw_centre_s=(pfd.outw_low_s + pfd.outw_high_s) / 2)
+                    **capture, **vmon, capture_curves=curves, runs=runs, outw_centre_s=(pfd.outw_low_s + pfd.outw_high_s) / 2)
 
     # FIGURES
     print("trim ratio (" + trims.run + "): " + ", ".join(f"{code}: {ratio:.5f}"

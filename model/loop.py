@@ -320,10 +320,10 @@ class Loop:
         if max_cycles < 1:
             raise ValueError("advance needs at least one cycle")
         max_cycles = min(int(max_cycles), self.cycles_in_range())
-        inputs, pump_scale, curves = self.prepare(controls)
+        inputs, pump_scale, curves, (capture_error, capture_shift) = self.prepare(controls)
         out = np.zeros(OUT_SIZE)
         consumed = run(self.state, inputs, self.settings, pump_scale, curves, self.temps, self.grid,
-                       self.pfd_error, self.pfd_charge, self.capture_error, self.capture_shift, self.profile,
+                       self.pfd_error, self.pfd_charge, capture_error, capture_shift, self.profile,
                        max_cycles, out)
         if consumed < 0:
             raise ValueError(f"more than {MAX_FB} fb edges in one reference period: ring period too short for N")
@@ -344,8 +344,16 @@ class Loop:
             inputs = np.array([controls.pd, controls.preset, controls.en, controls.inj_en, controls.restart,
                                DIVIDE[controls.nsel]], dtype=np.int64)
             pump_scale = self.icp_a[controls.icp] / self.icp_a[ICP_NOMINAL]
-            self.prepared[key] = inputs, pump_scale, band_curves(self.params, controls.coarse, controls.trim)
+            self.prepared[key] = (inputs, pump_scale, band_curves(self.params, controls.coarse, controls.trim),
+                                  self.capture_curve(DIVIDE[controls.nsel]))
         return self.prepared[key]
+
+    def capture_curve(self, divide):
+        """Capture curve measured at this N, or the corner's own curve where none was."""
+        curve = self.params.capture_curves.get(str(divide))
+        if curve is None:
+            return self.capture_error, self.capture_shift
+        return np.asarray(curve[0], dtype=float), np.asarray(curve[1], dtype=float)
 
     def cycles_in_range(self):
         """Cycles left before a temperature ramp leaves the band curves."""

@@ -55,6 +55,7 @@ class Params:
     outw_centre_s: float = 0.0         # PFD input error midway between the two outw thresholds, s
     capture_error_t: list = field(default_factory=list)   # ring-node error at an injection, in ring periods, ascending
     capture_shift_t: list = field(default_factory=list)   # next count's start less the reference edge, in ring periods
+    capture_curves: dict = field(default_factory=dict)    # N as text -> [errors, shifts] at that N, as the two above
 
     # TRIM MOVE
     # Ratio of the period to the period at TRIM_MID along the gate of the unit that turns on next
@@ -140,6 +141,16 @@ class Params:
                 raise ParamsError("capture_shift_t: one shift per error, at least two")
             if not errors[0] < 0 < errors[-1]:
                 raise ParamsError("capture_error_t: must span both signs")
+        for divide, curve in self.capture_curves.items():
+            name = f"capture_curves[{divide}]"
+            if divide not in ("12", "16", "20") or not isinstance(curve, (list, tuple)) or len(curve) != 2:
+                raise ParamsError(f"{name}: N of 12, 16 or 20 with a list of errors and a list of shifts")
+            errors = ascending(f"{name} errors", curve[0])
+            shifts = finite(f"{name} shifts", curve[1])
+            if shifts.shape != errors.shape or errors.size < 2:
+                raise ParamsError(f"{name}: one shift per error, at least two")
+            if not errors[0] < 0 < errors[-1]:
+                raise ParamsError(f"{name}: the errors must span both signs")
         if self.trim_gate_v or self.trim_gate_ratio:
             gates = ascending("trim_gate_v", self.trim_gate_v)
             ratios = finite("trim_gate_ratio", self.trim_gate_ratio)

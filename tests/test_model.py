@@ -549,3 +549,24 @@ def test_missing_injection_fails():
     errors[4] = np.nan
     with pytest.raises(ResponseError):
         settled_response(errors)
+
+
+def test_capture_curve_follows_divide_ratio():
+    curve_20 = [[-0.25, 0.0, 0.25], [0.05, 0.0, -0.05]]
+    params = synthetic.params(capture_curves={"20": curve_20})
+    loop = Loop(params)
+
+    errors, shifts = loop.capture_curve(20)
+    assert errors.tolist() == curve_20[0]
+    assert shifts.tolist() == curve_20[1]
+
+    errors, shifts = loop.capture_curve(12)
+    assert errors.tolist() == loop.capture_error.tolist()
+    assert shifts.tolist() == loop.capture_shift.tolist()
+
+
+@pytest.mark.parametrize("curves", [{"24": [[-0.2, 0.2], [0.0, 0.0]]}, {"20": [[0.1, 0.2], [0.0, 0.0]]},
+                                    {"16": [[-0.2, 0.2], [0.0]]}])
+def test_capture_curves_are_checked(curves):
+    with pytest.raises(ParamsError):
+        synthetic.params(capture_curves=curves)
