@@ -270,8 +270,6 @@ The rows below stand in `signoff/pending` with their best figures.
 
 - The PFD reset pulse (`pfd_reset`) is 34.4 ps at ss and 17.8 ps at ff against 20 to 30 ps. A gate delay moves by 1.9 to 1 between those corners, and the budget allows 1.5 to 1.
 - The PFD's gated nodes (`pfd_gated_skew_loop`) settle 2.84, 1.34 and 3.64 ps apart in lock against 1 ps, because the ring node's rising edge is slow (`doc/failures/ring-edge-rate.md`).
-- The capture share with doubled wire loads (`capture_share_wire2x`) is 0.52 at ss against 0.98.
-- The capture bench holds N = 16 (`capture_n20`). A run at N = 20 gave a worst share of 0.31 at ss (1.02 at tt and ff), and N = 12 gave 1.02 at all three corners.
 - At the ss_fast_passives crossing (`crossings`) the pump misses its mismatch (4.80 %) and overlap (-1.68 ps) rows, and the PFD reset pulse misses at ss_cold and ss_fast_passives.
 - The clean-clone run of 1e45eee took 316 CPU minutes against 200 (`run_time`, `characterise_run_time`).
 - The worst of 30 mismatch seeds misses the injected-cycle limit at tt and ss (`offset_worst`).
