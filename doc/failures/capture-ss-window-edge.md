@@ -37,6 +37,8 @@ Every figure comes from the schematic. The counter figures before the fix are ru
 
 At the ff_slow_passives crossing (0.735 V, -40 C, passives 1.2) the counter deck gave a sel rise of -0.323 T and a fall of 0.193 T at 3 GHz after the fix, against -0.307 and 0.195 T in the crossing table before it. The rise window's early end is then 0.052 T away.
 
+At the same crossing the capture bench gave worst shares of 1.044, 1.046 and 1.052 at N = 12, 16 and 20, with sel rising 0.318 T before the ring edge at 3 GHz.
+
 | Worst share in the window | ss before | ss after | tt after | ff after |
 |---|---|---|---|---|
 | N = 12, 3 GHz | 1.02 | 1.045 | 1.036 | 1.041 |
