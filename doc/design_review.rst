@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22, and a reading of the whole design with its sign-off runs added rows 23 to 33. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,61 @@ The plan was reviewed before any design work by readers who had only the require
      - high
      - Each half of the tracking range must cover the whole drift with margin at every corner and N, with a wider trim of equal units or a stage current that cancels part of the drift. A coarse move in lock must be as hitless as a trim move, or never happen.
      - ``ramp`` bench, drift against each half of the tracking range and the ramp both ways, at every corner: no lock drop, 14 to 19 trim moves and no coarse move, with each half at least 5.1 % of the period wider than the drift. The drift was read at N = 16; the range at 3 and 5 GHz bands comes from the ring runs behind the trim sizing, 4.3 to 8.8 % of margin, and is not yet a bench figure.
+   * - 23
+     - A change of nsel while enabled is ignored. With the loop locked at N = 16, nsel set to 12 or 20 leaves lock asserted at 4 GHz, and no register shows the ratio in force. nsel = 3 while locked sets bad_nsel but does not hold the DLL in reset.
+     - high
+     - A change of nsel while enabled is a mode change. Lock drops, LOL is set, and the logic searches and acquires at the new ratio. nsel = 3 holds RESET whenever it appears, and a register of its own reads the ratio in force.
+     - *Not yet.* Taken with the crossings and mode changes, after acquisition. Planned: logic bench cases 16 to 12 and 16 to 20 in LOCKED and in SEARCH, nsel = 3 in LOCKED and back, and the relock time in the model bench at every corner.
+   * - 24
+     - At ff process, 0.665 V and 125 °C the model and ramp benches stop with "capture must lie in (0, 1.05]", because the capture run measures a share of 1.057 there. No lock from reset, lock time or ramp figure exists at that operating point.
+     - high
+     - A share that the transistors give is data for the model, whose checks reject only what no circuit can give. The model, ramp and loop benches run at the four crossings in ``make crossings``.
+     - *Not yet.* Taken with the crossings and mode changes. Planned: the model and ramp benches at the four crossings, recorded in ``doc/crossings.md``.
+   * - 25
+     - trim_move_error takes the worse of the ramp's own moves (14 to 19 a corner) and 12 model-alone stress moves, but at every corner 7 of the stress moves find no lock voltage in the band table and are left out without notice.
+     - medium
+     - The stress moves are chosen where the loop can be (a trim and temperature with a lock voltage, both directions, both trim ends). A move that cannot be evaluated fails the bench, and the figure says how many moves it covers.
+     - *Not yet.* Open as ``trim_move_cases`` in ``signoff/pending``. Planned: the ramp bench at every corner, printing the count of moves covered.
+   * - 26
+     - At ss sel rises only 0.165 to 0.19 T before the ring edge and the mux's handover takes about 17 ps, so a reference T/8 early lands inside the handover. The worst capture share is 0.31 at N = 20 and 0.52 with doubled wire loads at N = 16, against 0.98.
+     - high
+     - sel rises early enough, or the handover is short enough, that a reference T/8 early is past the handover at every corner, N and wire load. The model takes the capture curve at the N it simulates.
+     - ``capture`` bench at N = 12, 16 and 20 and ``capture2x`` at N = 16 and 20, each a row, at every corner. sel now rises from an inverter of its own on ``tap`` through a two-high window pull-down (at ss and 4 GHz -0.258 T against -0.217 T). In ``signoff sim`` runs of the counter change the worst shares were 1.036 / 1.042 / 1.047 at tt, 1.045 / 1.038 / 1.025 at ss and 1.041 / 1.042 / 1.053 at ff (N = 12 / 16 / 20), and 1.040 / 1.024 at ss with doubled wires (N = 16 / 20). The model takes the capture curve of the N that it simulates. The note on partial capture at the window's early edge holds the figures and the ff crossing with slow passives.
+   * - 27
+     - Lock from reset rests on acquisition from what the band search leaves, up to 2.0 % of frequency at N = 20 at ss and 3.0 % at N = 16 at ss and -40 °C (0.40 to 0.56 T at the first injection), while the only transistor loop run starts from a 29 ps step. In a transistor run at N = 20 at ss with the ring 2 % slow, no reference edge fell inside sel for 44 injections, the ring drifted to 746 ps behind and slipped four cycles, and it was captured only at injection 45. The model predicted a 327 ps peak and capture at injection 22. With the ring 2 % fast the mux stalled it onto the reference at once.
+     - high
+     - The search leaves the ring on its fast side by design, with margin for its resolution and the model's band error. The model takes the late ring's pull and charge a period from the transistors. On a frequency step the model is judged by the capture injection and the injection from which the error stays within 10 ps, and the normalised response stays for the phase step.
+     - In part. The band search now ends with margin checks over four gates toward faster codes, so the ring starts early at every corner and N (``search_fast_side`` row, open at ss for N = 20, where code 0 is only 1.02 % fast), and the model's late pulse starts where the PFD's gates open. *Not yet:* the transistor acquisition run at N = 20 from the search's code and its rows.
+   * - 28
+     - The trim drive is 32 cells of 2.2 MΩ and 1 pF (32 pF and 70 MΩ, fifty times the loop capacitor), although drift tracking moves one unit at a time and waits 4096 cycles between moves.
+     - medium
+     - One slewed drive serves the unit that moves and hands it to a static line when the move ends.
+     - *Not yet.* Taken with the single trim drive, after the mode changes. Planned: the dline and ramp benches' trim figures unchanged or better, and the passives listed in the datasheet.
+   * - 29
+     - At ss process, 0.665 V and -40 °C the loop bench locks (settled 6.9 ps, dj 0.4 ps) and then stops in its model comparison, because the charge characterisation's settling run fails with timestep too small in the reference buffer. The loop bench also refuses any corner that its preset tables do not name.
+     - medium
+     - The characterisation runs mend their own steps as the other benches do. The loop bench takes its code from its band check and its settings from the corner's process.
+     - *Not yet.* Taken with the crossings and mode changes. Planned: the loop bench at the four crossings in ``make crossings``.
+   * - 30
+     - In the late-ring run at ss, outw stays low from 2 to 180 ns, because the PFD counts a reference that is already high when its gates open as an edge at that instant and sees under 28 ps whatever the ring's lag. Every 32-period gate counts exactly 32 fb edges, so the lock rule would be met about 13 periods before the reference is first captured, with the ring about 600 ps behind. This was read from the transistor traces and the lock rule, and the RTL was not run on them.
+     - high
+     - A reference already high when the gates open, or no reference edge inside sel, shows as out of window in the PFD and in the model, and lock needs captured injections.
+     - The PFD has a ``hit`` flag, a NAND arbiter that races the gated reference against a delayed copy of sel, and outw rises when a reference is already high at window opening or none arrives (``pfd`` deck rows ``pfd_outw_inside``, ``pfd_outw_outside`` and ``pfd_late_pull`` at every corner). The lock detector counts a gate only when outw stayed low throughout it. The logic bench's ``late_ring_start`` case holds the ring 2 % slow at N = 20 and lock rose 54 periods after capture. The note on a late ring read as inside the window holds the figures. The transistor acquisition run that prints outw and the fb count per gate is *not yet* built.
+   * - 31
+     - The model's band curve at the search's code is not the whole core's ring. At the code the search picks for N = 20, the ring at vctrl = vdd/2 is 1.23 % fast at ss and 0.93 % slow at tt on the loop bench's tuning ramp, against 2.01 % and 1.31 % fast in the model, so at tt the model and the transistors start acquisition from opposite sides of the window.
+     - medium
+     - The band curves are taken with the loads of the whole core, on enough codes that interpolation adds under a tenth of a band, and the model's period at a code and vctrl is held against a whole-core tuning ramp.
+     - ``band_fit`` row in the ``model`` bench at every corner, the band table against a whole-core tuning ramp that the bench makes itself at its 4 GHz code. The band run now copies the counter's tap load at its own sizes and takes codes 4k and 4k + 3 and the codes near each band's guess. In ``signoff sim`` runs the miss was 0.033, 0.039 and 0.046 band at tt, ss and ff, where the earlier table was 1.13 % fast at tt.
+   * - 32
+     - trim_fast follows ``!tracking``, so a CTRL write that clears track_en while a unit is slewing closes the bypass and the gate jumps to its line. One unit is 1.6 to 2.1 % of the period, 63 to 85 ps at the next injection against 4 ps. A single shared slew drive adds the same step at take-over if its node sits at the far rail when the next unit is connected.
+     - high
+     - A move in progress always finishes on its drive in LOCKED, and a shared drive is set to the unit's present level before it is connected.
+     - *Not yet.* Taken with the crossings and mode changes. Planned: a logic case that clears track_en mid-move, with the injected-cycle error across it in the model.
+   * - 33
+     - A legal change of nsel from 01 to 10 flips both bits, so a reference edge between them reads 11 (held in RESET with bad_nsel, bias down, and no LOL) or 00 (a search at N = 12 that is then dropped). The sequencer reads the pin unsynchronised.
+     - medium
+     - nsel passes two flops and must hold its new value for a few cycles before the logic acts on it, 3 included. Every exit from LOCKED other than a disable sets LOL.
+     - *Not yet.* Taken with the crossings and mode changes. Planned: a logic case with a one-cycle 11 between 01 and 10.
 
 Changes to the plan
 -------------------
