@@ -59,16 +59,8 @@ def lock_figures(records):
             figures[f"cycles_per_ref_n{divide}"] = record["cycles_per_ref"]
         if record.get("final") is not None:
             figures[f"final_code_n{divide}"] = record["final"]
-        if record.get("residual_pct") is None:
-            misses.append(f"N = {divide}: no residual after the search")
-        else:
-            residual = record["residual_pct"]
-            figures[f"residual_pct_n{divide}"] = residual
-            side = "fast" if residual > 0 else "slow"
-            print(f"residual at N = {divide}: ring {abs(residual):.3f} % {side} at code {record.get('final')}")
-        if record.get("first_injections_ps"):
-            print(f"first injections at N = {divide}, ring edge from the reference in ps (negative early): "
-                  + " ".join(f"{value:.1f}" for value in record["first_injections_ps"]))
+        if "residual_pct" in record:
+            figures[f"residual_pct_n{divide}"] = record["residual_pct"]
         captured = record["lock_time_us"] is not None and record.get("slips") == 0
         figures[f"captured_n{divide}"] = int(captured)
         print(f"search at N = {divide}: trials {' '.join(str(code) for code in record.get('trials', []))}, "
@@ -78,9 +70,6 @@ def lock_figures(records):
                  and found[divide].get("held") and found[divide].get("cycles_per_ref") == divide)
     figures["locked_modes"] = locked
     figures["pull_in_modes"] = sum(figures.get(f"captured_n{divide}", 0) for divide in DIVIDES.values())
-    residuals = [figures.get(f"residual_pct_n{divide}") for divide in DIVIDES.values()]
-    if None not in residuals:
-        figures["residual_min_pct"] = min(residuals)
     if times and not misses:
         figures["lock_time_us"] = max(times)
     return figures, misses

@@ -30,13 +30,6 @@ def main():
         state = "passed" if result["passed"] else f"FAILED: {result['message']}"
         print(f"case {result['name']}: {state}")
 
-    for name, record in by_case.items():
-        if name.startswith("search_fast_n"):
-            slower = record["slower_pct"]
-            print(f"search at N = {name.removeprefix('search_fast_n')}: code {record['final']}, ring "
-                  f"{record['residual_pct']:+.3f} % against a margin of {record['margin_pct']:.3f} %, "
-                  + ("no slower code" if slower is None else f"{slower:+.3f} % one code slower"))
-
     flagged = sum(1 for name in UNREACHABLE if by_case.get(name, {}).get("cal_fail") == 1
                   and any(result["name"] == name and result["passed"] for result in found))
     print(f"failures = {len(failures)}")

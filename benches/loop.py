@@ -47,10 +47,8 @@ TREND_INJECTIONS = 5
 TREND_LIMIT = 0.2e-12        # largest change of the injected error or cycle over the ten-cycle run's last 5
 POWER_SUM_TOLERANCE = 0.01   # blocks' power against the whole supply's
 
-# Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The bench presets them to
-# save a ring transient for every trial code. They are the codes nearest the target, while the band
-# search leaves the ring fast by its margin and picks one code lower at N = 16 (12, 3 and 29 in the
-# model bench).
+# Coarse code at each corner, checked by the tuning run against LOCK_RANGE. The logic's band search
+# would pick these, and the bench presets them to save a ring transient for every trial code.
 COARSE = {"tt": 13, "ss": 4, "ff": 30}
 COARSE_WIRE2X = {"tt": 12, "ss": 3, "ff": 28}   # doubled wire on the delay line and mux
 BAND_TRIES = 3
@@ -69,7 +67,7 @@ RATIO_LIMIT = 0.9
 
 # The doubled-wire loop starts at its own lock voltage, so its settling run only carries it past
 # the restart and the ten-cycle run shows whether it has settled.
-WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 6, "ff": 3}
+WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 9, "ff": 3}
 
 CORE_PINS = (
     ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]

@@ -33,7 +33,6 @@ GATE = 32
 SETTLE = 64                     # periods stepped one at a time after every control change
 MAX_ADVANCE = 1 << 22
 LOCK_LIMIT = 2500               # periods from reset release to the lock flag before a case gives up
-ACQUISITION_SHOWN = 12         # injections after the search whose ring-edge offsets a lock run keeps
 DIVIDE = {0: 12, 1: 16, 2: 20}
 HARNESS = ROOT / "tests" / "logic" / "harness.sv"
 FILE_LIST = ROOT / "rtl" / "files.f"
@@ -581,8 +580,6 @@ async def lock_run(dut, settings, params, nsel, temp_c=None, hold=2 * GATE):
         controls = next(c for p, c in cosim.changes if p >= since and c.coarse == final and (c.en or c.inj_en))
         period = ring.period(params, final, controls.trim, params.vdd / 2, temp_c)
         figures["residual_pct"] = 100 * (params.t_ref / (divide * period) - 1)
-    first = [error * 1e12 for period, _, error, _ in cosim.trace if period >= since and math.isfinite(error)]
-    figures["first_injections_ps"] = first[:ACQUISITION_SHOWN]
     figures.update(steps=cosim.steps, advances=cosim.advances, rewinds=cosim.rewinds, overlaps=cosim.overlaps,
                    clamped=cosim.clamped)
     await cosim.close()

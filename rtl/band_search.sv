@@ -1,10 +1,8 @@
-// Coarse band search that leaves the ring on its fast side.
+// Coarse band search by successive approximation on the feedback count.
 module band_search #(
   parameter int SETTLE_CYCLES = 8,
   parameter int GATE_CYCLES   = 32,
   parameter int BAND_COUNTS   = 2,
-  parameter int FINE_GATES    = 4,   // gates summed for each margin check
-  parameter int MARGIN_COUNTS = 3,   // fb pulses above the target over FINE_GATES gates
   parameter int COUNT_BITS    = 8
 ) (
   input  logic                  clk,
@@ -25,26 +23,18 @@ module band_search #(
   localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + 1);
   localparam logic [TIMER_BITS-1:0] SETTLED = TIMER_BITS'(SETTLE_CYCLES);
   localparam logic [COUNT_BITS:0] TARGET = (COUNT_BITS + 1)'(GATE_CYCLES);
-
-  // A gate can hold one pulse more than the ring's true count, so a sum of FINE_TARGET pulses
-  // proves the ring faster than the target by more than MARGIN_COUNTS pulses.
-  localparam int SUM_BITS  = COUNT_BITS + $clog2(FINE_GATES) + 1;
-  localparam int GATE_BITS = $clog2(FINE_GATES + 1);
-  localparam logic [SUM_BITS-1:0]  FINE_TARGET = SUM_BITS'(FINE_GATES * GATE_CYCLES + 1 + MARGIN_COUNTS);
-  localparam logic [SUM_BITS-1:0]  FINE_CENTRE = SUM_BITS'(FINE_GATES * GATE_CYCLES);
-  localparam logic [SUM_BITS-1:0]  FINE_BAND   = SUM_BITS'(FINE_GATES * BAND_COUNTS);
-  localparam logic [GATE_BITS-1:0] LAST_GATE   = GATE_BITS'(FINE_GATES - 1);
+  localparam logic [COUNT_BITS:0] BAND = (COUNT_BITS + 1)'(BAND_COUNTS);
 
   typedef enum logic [2:0] {IDLE, SETTLE, MEASURE, DECIDE, DONE} phase_t;
 
   phase_t                phase;
   logic [TIMER_BITS-1:0] timer;
   logic [2:0]            bit_index;
-  logic                  fine;         // margin checks after the successive approximation
+  logic                  zero_check;   // extra gate at code 0
   logic [5:0]            kept;         // highest code found too fast
-  logic [GATE_BITS-1:0]  gates;
-  logic [SUM_BITS-1:0]   sum;
-  logic [SUM_BITS-1:0]   final_sum;
+  logic [COUNT_BITS-1:0] fast_count;   // count at kept
+  logic [COUNT_BITS-1:0] slow_count;   // count at kept + 1
+  logic                  slow_valid;
 
   // TRIAL RESULT
 
@@ -54,14 +44,22 @@ module band_search #(
   assign too_fast  = {1'b0, gate_count} > TARGET;
   assign kept_next = too_fast ? code : kept;
 
-  // MARGIN CHECK
+  // CHOICE BETWEEN NEIGHBOURS
 
-  logic [SUM_BITS-1:0] sum_next, final_error;
-  logic                margin_met;
+  logic [COUNT_BITS:0] fast_error, slow_error, final_error;
+  logic                take_slow;
+  logic [5:0]          final_code;
 
-  assign sum_next    = sum + SUM_BITS'(gate_count);
-  assign margin_met  = sum_next >= FINE_TARGET;
-  assign final_error = final_sum > FINE_CENTRE ? final_sum - FINE_CENTRE : FINE_CENTRE - final_sum;
+  function automatic logic [COUNT_BITS:0] distance(input logic [COUNT_BITS-1:0] count);
+    distance = {1'b0, count} > TARGET ? {1'b0, count} - TARGET : TARGET - {1'b0, count};
+  endfunction
+
+  // The search ends on whichever of kept and kept + 1 has the count nearer the target, the lower code on a tie.
+  assign fast_error  = distance(fast_count);
+  assign slow_error  = distance(slow_count);
+  assign take_slow   = slow_valid && slow_error < fast_error;
+  assign final_code  = take_slow ? kept + 1'b1 : kept;
+  assign final_error = take_slow ? slow_error : fast_error;
 
   // SEQUENCE
 
@@ -70,11 +68,11 @@ module band_search #(
       phase      <= IDLE;
       timer      <= '0;
       bit_index  <= 3'd5;
-      fine       <= 1'b0;
+      zero_check <= 1'b0;
       kept       <= '0;
-      gates      <= '0;
-      sum        <= '0;
-      final_sum  <= '0;
+      fast_count <= '0;
+      slow_count <= '0;
+      slow_valid <= 1'b0;
       code       <= 6'd32;
       gate_start <= 1'b0;
       finished   <= 1'b0;
@@ -89,56 +87,57 @@ module band_search #(
       end else begin
         case (phase)
           IDLE: begin
-            bit_index <= 3'd5;
-            fine      <= 1'b0;
-            kept      <= '0;
-            code      <= 6'b100000;
-            timer     <= '0;
-            phase     <= SETTLE;
+            bit_index  <= 3'd5;
+            zero_check <= 1'b0;
+            kept       <= '0;
+            fast_count <= '0;
+            slow_count <= '0;
+            slow_valid <= 1'b0;
+            code       <= 6'b100000;
+            timer      <= '0;
+            phase      <= SETTLE;
           end
 
           SETTLE:
             if (timer == SETTLED) begin
               gate_start <= 1'b1;
-              gates      <= '0;
-              sum        <= '0;
               phase      <= MEASURE;
             end else begin
               timer <= timer + 1'b1;
             end
 
           MEASURE:
-            if (gate_done && !fine) begin
+            if (gate_done) begin
               timer <= '0;
-              kept  <= kept_next;
-              phase <= SETTLE;
-
-              // The margin checks start at the highest code found too fast, or at code 0 when none was.
-              if (bit_index != 3'd0) begin
-                bit_index <= bit_index - 1'b1;
-                code      <= kept_next | (6'd1 << (bit_index - 1'b1));
+              if (zero_check) begin
+                fast_count <= gate_count;
+                phase      <= DECIDE;
               end else begin
-                fine <= 1'b1;
-                code <= kept_next;
-              end
-            end else if (gate_done && gates != LAST_GATE) begin
-              gates <= gates + 1'b1;
-              sum   <= sum_next;
-            end else if (gate_done) begin
-              timer <= '0;
+                kept <= kept_next;
+                if (too_fast) fast_count <= gate_count;
+                else begin
+                  slow_count <= gate_count;
+                  slow_valid <= 1'b1;
+                end
 
-              // Only faster codes are tried, because the code above kept counted no more than the target.
-              if (margin_met || code == 6'd0) begin
-                final_sum <= sum_next;
-                phase     <= DECIDE;
-              end else begin
-                code  <= code - 1'b1;
-                phase <= SETTLE;
+                // Code 0 is never a trial, so it is measured on its own when every trial was too slow.
+                if (bit_index != 3'd0) begin
+                  bit_index <= bit_index - 1'b1;
+                  code      <= kept_next | (6'd1 << (bit_index - 1'b1));
+                  phase     <= SETTLE;
+                end else if (kept_next == 6'd0) begin
+                  zero_check <= 1'b1;
+                  code       <= 6'd0;
+                  phase      <= SETTLE;
+                end else begin
+                  phase <= DECIDE;
+                end
               end
             end
 
           DECIDE: begin
-            fail     <= (code == 6'd0 || code == 6'd63) && final_error > FINE_BAND;
+            code     <= final_code;
+            fail     <= (final_code == 6'd0 || final_code == 6'd63) && final_error > BAND;
             finished <= 1'b1;
             phase    <= DONE;
           end

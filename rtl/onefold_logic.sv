@@ -9,9 +9,7 @@ module onefold_logic #(
   parameter int LOSS_CYCLES   = 4,
   parameter int TRACK_HOLD    = 8,
   parameter int TRACK_WAIT    = 4096,
-  parameter int BAND_COUNTS   = 2,
-  parameter int FINE_GATES    = 4,
-  parameter int MARGIN_COUNTS = 3
+  parameter int BAND_COUNTS   = 2
 ) (
   input  logic                         ref_clk,
   input  logic                         reset,
@@ -109,8 +107,7 @@ module onefold_logic #(
   // BAND SEARCH
 
   band_search #(
-    .SETTLE_CYCLES(SETTLE_CYCLES), .GATE_CYCLES(GATE_CYCLES), .BAND_COUNTS(BAND_COUNTS),
-    .FINE_GATES(FINE_GATES), .MARGIN_COUNTS(MARGIN_COUNTS), .COUNT_BITS(COUNT_BITS)
+    .SETTLE_CYCLES(SETTLE_CYCLES), .GATE_CYCLES(GATE_CYCLES), .BAND_COUNTS(BAND_COUNTS), .COUNT_BITS(COUNT_BITS)
   ) u_band_search (
     .clk(ref_clk), .rst, .run(search_run), .load(coarse_load), .load_value(reg_wdata[5:0]),
     .gate_done, .gate_count, .gate_start(search_gate_start),

@@ -74,15 +74,13 @@ def test_synthesis_check_catches_a_latch(tmp_path):
 # BEHAVIOUR
 
 @pytest.mark.parametrize("table, code, fail", [
-    (0, 37, 0),    # one code faster than the nearest
-    (1, 39, 0),    # the lowest code counted fast holds the margin
-    (2, 39, 0),    # the code counted fast lacks the margin, one step faster
+    (0, 38, 0),    # exact hit
+    (1, 40, 0),    # upper neighbour nearer
+    (2, 39, 0),    # lower neighbour nearer
     (3, 0, 1),     # too slow at every code
     (4, 63, 1),    # too fast at every code
-    (5, 0, 0),     # only code 0 fast
-    (6, 63, 0),    # fast by the margin at the top code, inside a band
-    (7, 0, 0),     # code 0 fast without the margin, inside a band
-    (8, 23, 0),    # small steps, several checks
+    (5, 0, 0),     # only code 0 fast, reached by the extra gate
+    (6, 63, 0),    # one count fast at the top code, inside a band
 ])
 def test_band_search(tmp_path, table, code, fail):
     log, figures = run_bench(tmp_path, "search_tb", parameters={"TABLE": table})
@@ -90,7 +88,7 @@ def test_band_search(tmp_path, table, code, fail):
     found = rtl_sim.printed(log, ["search_code", "search_fail", "search_cycles"])
     assert found["search_code"] == code
     assert found["search_fail"] == fail
-    assert found["search_cycles"] < 900
+    assert found["search_cycles"] < 320
 
 
 def test_lock_timing_and_harmonics(tmp_path):

@@ -7,32 +7,27 @@ module search_tb;
   `include "harness.svh"
 
   // Made-up band tables: fb pulses in a 32-cycle gate at each coarse code, falling with the code.
-  // A code holds the margin when four gates sum to at least 132 pulses, a rate of 33 or more.
-  function automatic real gate_rate(input int code);
+  function automatic int gate_count(input int code);
     case (TABLE)
-      0: return 70.25 - code;                    // 33.25 at 37, 32.25 at 38
-      1: return 3.0 * (50 - code) + 1.2;         // 34.2 at 39, 31.2 at 40
-      2: return 3.0 * (50 - code) + 2.5;         // 35.5 at 39, 32.5 at 40 (fast without the margin)
-      3: return 28.0 - code / 8.0;               // too slow at every code
-      4: return 100.0 - code / 2.0;              // too fast at every code
-      5: return code == 0 ? 33.5 : 31.5;         // only code 0 holds the margin
-      6: return 96.5 - code;                     // 33.5 at 63, inside a band
-      7: return code == 0 ? 32.6 : 31.0;         // code 0 fast without the margin
-      default: return 39.925 - 0.3 * code;       // 33.025 at 23, the checks step down from 25 or 26
+      0: return 70 - code;                       // exactly 32 at 38
+      1: return 3 * (50 - code) + 1;             // 34 at 39, 31 at 40
+      2: return 3 * (50 - code);                 // 33 at 39, 30 at 40
+      3: return 28 - code / 8;                   // too slow at every code
+      4: return 100 - code / 2;                  // too fast at every code
+      5: return code == 0 ? 33 : 31;             // only code 0 is fast
+      default: return 96 - code;                 // 33 at 63
     endcase
   endfunction
 
   function automatic int expected_code();
     case (TABLE)
-      0: return 37;
-      1: return 39;
+      0: return 38;
+      1: return 40;
       2: return 39;
       3: return 0;
       4: return 63;
       5: return 0;
-      6: return 63;
-      7: return 0;
-      default: return 23;
+      default: return 63;
     endcase
   endfunction
 
@@ -40,7 +35,7 @@ module search_tb;
     return TABLE == 3 || TABLE == 4;
   endfunction
 
-  always @(coarse) fb_period = 32.0 * PERIOD / gate_rate(coarse);
+  always @(coarse) fb_period = 32.0 * PERIOD / gate_count(coarse);
 
   int search_cycles = 0;
   bit levels_ok = 1'b1;
@@ -48,7 +43,7 @@ module search_tb;
   logic [7:0] status;
 
   initial begin
-    fb_period = 32.0 * PERIOD / gate_rate(32);
+    fb_period = 32.0 * PERIOD / gate_count(32);
     start();
     wait_state(2, 200);
     last_code = coarse;

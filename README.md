@@ -33,7 +33,7 @@ The logic (`rtl/`, SystemVerilog, top `onefold_logic`) runs on ref_clk. Reset is
 |---|---|---|
 | RESET | pd, preset | enabled with a valid nsel |
 | BIAS | preset, pump powered | 64 cycles have passed |
-| SEARCH | preset, injection off | the search ends (successive approximation on coarse, then margin checks toward faster codes), or CAL_FAIL at an end code |
+| SEARCH | preset, injection off | the search ends (successive approximation on coarse, fb counted over 32-cycle gates), or CAL_FAIL at an end code |
 | ACQUIRE | restart, then inj_en and en | outw has stayed low for LOCKCNT cycles and a gate with outw low throughout counted exactly 32 fb edges, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock | outw high for 4 cycles or a gate off count: back to SEARCH (or HOLD without relock), with LOL set |
 
@@ -48,31 +48,6 @@ ref_lost clears lock, inj_en and the pump enable with no clock edge and sets LOL
 | 4 | TRIM | read, write with band_override | trim code, 0 to 32 (mid 16); a larger write is refused |
 | 5 | ICP | read/write | pump current code (1:0), reset 2 |
 | 6 | LOCKCNT | read/write | cycles of outw low needed for lock, reset 32 |
-
-### Band search
-
-The search leaves the ring on its fast side by design. After the search the ring starts with whatever frequency error the chosen band leaves. An early ring reaches its injection before the reference edge, and the mux stalls it onto that edge from the first injection. A late ring sees no reference edge inside sel, drifts and slips cycles before it is captured. The search runs with trim at mid and vctrl preset to vdd/2, in two steps:
-
-- A successive approximation over the six coarse bits finds the slowest code whose fb count over a 32-cycle gate is above 32. Each trial waits 8 cycles before its gate.
-- Margin checks then sum four consecutive gates (128 cycles) at that code and step one code faster at a time until the sum reaches 132 pulses, or code 0 is reached.
-
-A gate can hold one pulse more than the ring's true count, so a sum of 132 proves the ring faster than its target by more than 3 pulses in 128 (2.34 %). The code above the chosen one counted no more than the target, so it runs less than 3.13 % fast, and the search picks the slowest code that holds the margin to within one pulse. The band step adds to that, so the residual lies between 2.34 % and about 3.13 % plus one band step. The margin is the parameter MARGIN_COUNTS (3) of `band_search`, and FINE_GATES (4) sets the gates summed. It covers the error of the model's band table against the whole core's ring, which was about 2.2 % at tt when the whole core's ring at vdd/2 was set beside the model bench's table (schematic), so that a ring the model shows fast is fast on transistors too.
-
-Calibration fails when the search ends at code 0 or 63 with the four-gate sum more than 8 pulses from 128, which is 2 counts a gate. A search with one margin check takes about 400 reference cycles, and each further check adds 137.
-
-We ran the model bench with the RTL at each corner (`signoff sim`, model with the RTL, schematic block runs). The residual is the ring's frequency error at vdd/2 and mid trim at the code the search left, positive for a fast ring.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Residual at N = 12 | +3.90 % (code 21) | +3.28 % (code 9) | +3.78 % (code 45) |
-| Residual at N = 16 | +3.68 % (code 12) | +5.13 % (code 3) | +4.03 % (code 29) |
-| Residual at N = 20 | +5.74 % (code 6) | +2.01 % (code 0) | +4.69 % (code 19) |
-| Reset to lock flag, worst N | 2.13 µs | 2.13 µs | 2.69 µs |
-| Cycle slips before lock | 0 | 0 | 0 |
-
-Every first injection finds the ring early, by 79 to 217 ps over the three corners and three ratios, and the offset falls by 15 to 25 % at each injection with no slip (co-simulation traces of the model bench's parameter sets). At ss and N = 20 the search ends at code 0, the fastest band, which is only 2.01 % fast, so the search_fast_side row stays open there.
-
-Where the band step is large the residual reaches the margin plus one step. In the ramp bench at ss, which searches at -40 °C and N = 16, code 6 would run 3.02 % fast but its four gates counted under 132, and code 5 runs 8.39 % fast (band table at mid trim). The loop locks there at vctrl 0.212 V, below the 0.25 V end of the control window, and drift tracking then moves the trim (ramp bench at ss, model with the RTL, 0 lock drops and 9 trim moves). The same bench locks at 0.286 V at tt and 0.321 V at ff.
 
 ## Loop model
 

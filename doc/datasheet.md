@@ -95,13 +95,13 @@ After reset the sequencer takes the DLL through the states below, one decision a
 |---|---|---|
 | RESET | pd, preset | enable is set and nsel is valid |
 | BIAS | preset, bias and pump powered | 64 cycles have passed, to SEARCH (or to ACQUIRE with band_override) |
-| SEARCH | preset, injection and pump off | the search ends, to ACQUIRE, or to CAL_FAIL when it ends at code 0 or 63 with four gates more than 8 counts from 128 |
+| SEARCH | preset, injection and pump off | the search ends, to ACQUIRE, or to CAL_FAIL when it ends at code 0 or 63 more than 2 counts from the target |
 | ACQUIRE | restart for one cycle, then inj_en and en | outw has stayed low for LOCKCNT cycles and a 32-cycle gate with outw low throughout counted 32 fb pulses, to LOCKED, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock, drift tracking | outw high for 4 cycles or a gate with another count, to SEARCH, or to HOLD when relock_en is clear, with LOL set |
 | CAL_FAIL | preset | enable is cleared |
 | HOLD | inj_en, en | enable is cleared |
 
-The band search is a successive approximation on the coarse code with injection off, followed by margin checks. Each trial waits 8 cycles and counts fb over a 32-cycle gate, and the approximation ends on the slowest code that counts more than 32. The margin checks count four gates at that code and step one code faster until the sum reaches 132, so the ring starts acquisition more than 2.34 % fast and is stalled onto the reference from the first injection. Trim is held at mid (16) during the search. With band_override set the search is skipped and the written COARSE and TRIM codes are used.
+The band search is a successive approximation on the coarse code with injection off. Each trial waits 8 cycles and counts fb over a 32-cycle gate, and the search ends on whichever of the two neighbouring codes gives the count nearer 32. Trim is held at mid (16) during the search. With band_override set the search is skipped and the written COARSE and TRIM codes are used.
 
 Acquisition starts with restart. The counter is held with sel high, the mux holds the ring at the reference level, and the next reference edge launches the ring with the counter at zero. Because the search counts whole fb pulses and lock needs 32 fb pulses in a 32-cycle gate, a harmonic lock at N·T = 2·T_ref is not flagged.
 
