@@ -146,7 +146,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Lock from reset rests on acquisition from what the band search leaves, up to 2.0 % of frequency at N = 20 at ss and 3.0 % at N = 16 at ss and -40 °C (0.40 to 0.56 T at the first injection), while the only transistor loop run starts from a 29 ps step. In a transistor run at N = 20 at ss with the ring 2 % slow, no reference edge fell inside sel for 44 injections, the ring drifted to 746 ps behind and slipped four cycles, and it was captured only at injection 45. The model predicted a 327 ps peak and capture at injection 22. With the ring 2 % fast the mux stalled it onto the reference at once.
      - high
      - The search leaves the ring on its fast side by design, with margin for its resolution and the model's band error. The model takes the late ring's pull and charge a period from the transistors. On a frequency step the model is judged by the capture injection and the injection from which the error stays within 10 ps, and the normalised response stays for the phase step.
-     - In part. The band search now ends with margin checks over four gates toward faster codes, so the ring starts early at every corner and N (``search_fast_side`` row, open at ss for N = 20, where code 0 is only 1.02 % fast), and the model's late pulse starts where the PFD's gates open. *Not yet:* the transistor acquisition run at N = 20 from the search's code and its rows.
+     - In part. The model's late pulse starts where the PFD's gates open. *Not yet:* a search that leaves the ring on its fast side (margin checks over four gates were tried and taken out, see the note on the band search margin checks), and the transistor acquisition run at N = 20 from the search's code with its rows.
    * - 28
      - The trim drive is 32 cells of 2.2 MΩ and 1 pF (32 pF and 70 MΩ, fifty times the loop capacitor), although drift tracking moves one unit at a time and waits 4096 cycles between moves.
      - medium
