@@ -300,12 +300,7 @@ def ring_loads():
                   f"NMcnt{name}1n cnt_{name}_a {node} 0 0 nmos_rvt l=20n nfin={first}",
                   f"NMcnt{name}2p cnt_{name}_b cnt_{name}_a vdd vdd pmos_rvt l=20n nfin={second}",
                   f"NMcnt{name}2n cnt_{name}_b cnt_{name}_a 0 0 nmos_rvt l=20n nfin={second}"]
-    lines += ["* Counter window opening inverter on tap, and the window pull-down it drives",
-              "NMcntopenp cnt_tap_open tap vdd vdd pmos_rvt l=20n nfin=6",
-              "NMcntopenn cnt_tap_open tap 0 0 nmos_rvt l=20n nfin=2",
-              "NMcntwin cnt_win cnt_tap_open 0 0 nmos_rvt l=20n nfin=12",
-              "rcntwin cnt_win vdd 100k"]
-    for node in ("pfd_gring", "pfd_x", "pfd_latch", "cnt_clk_a", "cnt_clk_b", "cnt_tap_a", "cnt_tap_b", "cnt_tap_open", "cnt_win"):
+    for node in ("pfd_gring", "pfd_x", "pfd_latch", "cnt_clk_a", "cnt_clk_b", "cnt_tap_a", "cnt_tap_b"):
         lines.append(f"cw_{node} {node} 0 {{0.15f*cscale}}")
     return lines
 

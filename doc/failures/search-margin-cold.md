@@ -8,4 +8,4 @@ We tried a band search that ends with margin checks toward faster codes, so that
 
 **Fix.** The margin checks were taken out again, so the search ends as before on whichever neighbour's count is nearer the target. Leaving the ring on its fast side stays open in `signoff/pending`. It needs a margin sized to the band table's present error (under a tenth of a band since the table is taken at the whole core's loads, against about 2.2 % when the checks were sized), a residual that the trim can take at every corner, and more reach in the fastest band at ss for N = 20.
 
-The same clean-clone run missed band_fit at every corner (0.27 to 0.41 band), because the counter's new window-opening inverter on tap was not in the band run's copy of the ring's loads. The copy now holds it and the window pull-down that it drives.
+The same clean-clone run missed band_fit at every corner (0.27 to 0.41 band), because the counter's new window-opening inverter on tap was not in the band run's copy of the ring's loads. A copy that holds it and the window pull-down that it drives stalled ngspice at ff in the band pilot (timestep too small on xmux.selb), so the row stays open in `signoff/pending`.
