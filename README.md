@@ -210,7 +210,7 @@ Four slips that a designer could make are planted by `signoff run` in a copy of 
 | lol_clear_any_write | LOL cleared by any write to its register (`rtl/registers.sv`) | logic_bench (logic bench) |
 | flow_no_derate | the derate left out of the flow's constraints (`flow/constraint.sdc`) | flow_derate (flow bench) |
 
-The faults check passed 4 of 4 in the clean-clone run of 1e45eee (956 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
+The faults check passed 4 of 4 in the clean-clone runs of 1e45eee (956 s) and 058d3d8 (1,786 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
 
 ### Release
 
@@ -218,33 +218,31 @@ The faults check passed 4 of 4 in the clean-clone run of 1e45eee (956 s). A coar
 
 ### Bench run time
 
-CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of 1e45eee, on an 8-core machine with up to eight benches side by side. The deck benches print neither, and their logs gave 39,100 points a corner for counter (about 5 CPU minutes at 7.5 ms a point), 2,700 for pfd (1.5 to 2.0 minutes), 4,800 for refbuf (0.4) and 3,300 for outbuf (0.04). Benches that ask ngspice for a run that another bench has already made take it from the simulation cache (see below), so the capture bench simulated nothing of its own.
+CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of 058d3d8, on an 8-core machine with up to eight benches side by side. Every bench makes each run that it reads, as the sign-off judges each bench on its own runs. The deck benches print neither. Their logs gave about 39,100 points a corner for counter (about 5 CPU minutes), 2.0 to 2.7 minutes for pfd, 0.3 to 0.4 for refbuf and 0.05 for outbuf.
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| loop | 26.6 (71,296 points) | 28.8 (67,557) | 27.7 (79,444) | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
-| loop2x | 14.1 (31,623) | 16.0 (34,845) | 17.1 (36,396) | tuning, pre-run, short settling run, ten-cycle run |
-| model | 8.3 (68,788) | 8.1 (74,269) | 8.6 (71,302) | block runs, noise and kick runs, lock from reset at three N |
-| ramp | 4.5 (21,503) | 4.9 (29,361) | 4.1 (15,672) | band runs at two more temperatures, 2 × 20 ms of model with the RTL |
-| dline | 3.7 (51,732) | 4.3 (55,254) | 4.7 (66,985) | |
-| dline2x | 4.2 (52,891) | 4.3 (56,725) | 6.1 (68,182) | |
-| refstop | 3.3 (10,037) | 4.0 (11,797) | 3.4 (8,676) | core with the RTL, reference stopped low |
-| offset | 3.0 (3,009) | 3.2 (3,025) | 4.2 (5,088) | 30 seeds on the timing paths and the pump |
-| capture2x | 2.1 (11,955) | 2.7 (11,948) | 2.4 (11,713) | |
-| capture | 0.01 (0) | 0.01 (0) | 0.01 (0) | every run from the cache |
-| refmon | 1.0 (15,706) | 1.3 (15,706) | 3.1 (35,691) | |
-| pfd_late | 1.3 (16,546) | 1.5 (16,546) | 1.6 (16,546) | |
-| pump_settle | 0.9 (15,065) | 0.6 (15,067) | 0.8 (15,069) | |
-| pump_overlap | 0.7 (8,091) | 0.6 (8,069) | 0.7 (8,119) | |
-| pump | 0.5 (2,586) | 0.4 (2,586) | 1.5 (2,586) | |
-| vmon | 0.2 (11,463) | 0.2 (11,426) | 0.2 (11,550) | |
-| flow | 11.4 | | | once, at no corner |
-| logic | 1.0 | | | once, at no corner |
-| Sum of the command benches | 86.7 | 80.8 | 86.2 | 254 in all |
+| loop | 24.4 (71,454 points) | 27.0 (79,523) | 26.8 (79,557) | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
+| loop2x | 12.5 (31,628) | 13.7 (34,848) | 15.4 (36,362) | tuning, pre-run, short settling run, ten-cycle run |
+| model | 13.9 (120,103) | 16.0 (146,652) | 15.1 (117,226) | block runs, band table on about twenty codes, capture at N = 12, 16 and 20, whole-core tuning ramp, noise and kick runs, lock from reset at three N |
+| ramp | 13.6 (151,233) | 16.3 (191,846) | 13.5 (130,498) | block runs with band tables at three temperatures, 2 × 20 ms of model with the RTL |
+| capture | 8.1 (39,373) | 10.4 (49,137) | 9.3 (39,632) | N = 12, 16 and 20 |
+| capture2x | 5.5 (24,949) | 5.1 (25,440) | 5.5 (24,414) | N = 16 and 20 |
+| offset | 4.3 (3,007) | 4.0 (3,024) | 5.0 (5,079) | 30 seeds on the timing paths and the pump |
+| refstop | 4.4 (10,037) | 4.5 (11,797) | 4.0 (8,676) | core with the RTL, reference stopped low |
+| dline | 3.8 (51,732) | 4.0 (55,254) | 4.6 (66,985) | |
+| dline2x | 3.2 (52,891) | 3.7 (56,725) | 5.8 (68,182) | |
+| pfd_late | 2.2 (16,546) | 2.0 (16,546) | 2.2 (16,553) | |
+| refmon | 1.3 (15,706) | 1.6 (15,706) | 3.0 (31,207) | |
+| pump_overlap | 0.8 (8,091) | 0.7 (8,069) | 0.9 (8,119) | |
+| pump_settle | 0.6 (15,065) | 0.6 (15,067) | 0.7 (15,069) | |
+| vmon | 0.6 (32,320) | 0.5 (32,187) | 0.5 (32,516) | |
+| pump | 0.3 (2,586) | 0.3 (2,586) | 1.1 (2,586) | |
+| flow | 9.8 | | | once, at no corner |
+| logic | 0.9 | | | once, at no corner |
+| Sum of the command benches | 110.1 (flow and logic included) | 110.1 | 113.2 | 333 in all |
 
-The four faults took 37.5 CPU minutes (the model fault 23.6, the flow fault 10.2, the pump fault 2.7, the logic fault 1.0), and the whole `.ci/run` took 316 CPU minutes (user and system time, tests included) and 54 minutes on 8 cores, against 200. The limit stays open in `signoff/pending`. The loop's tuning, settling and ten-cycle runs took about a third fewer points than in the run of 09436de (45,800 against 66,200 at tt), but its CPU minutes fell by little, because a point of the whole core cost 22 ms there and 25 to 27 ms here with the machine fully loaded. The model fault took no runs from the cache, because the start-up file names the copy's own root, which enters the digest.
-
-Every bench makes each run that it reads. The simulation cache that let benches take each other's runs was removed, because the sign-off judges each bench on its own runs.
+The four faults took 56.5 CPU minutes (the model fault 43.7, the flow fault 9.4, the pump fault 2.3, the logic fault 1.1) and all four were caught, and the whole `.ci/run` took 413 CPU minutes (user and system time, tests included) and 78 minutes on 8 cores, against 200; other simulations ran beside it in its last 25 minutes. The limit stays open in `signoff/pending`, and the note on the run-time budget gives the rounds of cuts. That run ended SIGNOFF FAIL on rows that later commits mend or hold open: the band search's margin checks (taken out again, see the note on them) missed trim_move_error at ss and search_fast_side, band_fit missed at every corner (open), and loop2x at ss stopped with its ten-cycle run 0.21 ps from settled (its settling run now takes 9 injections). On the tree after those commits, `signoff sim` runs of the model and ramp benches at tt, ss and ff and of loop2x at ss met every row but band_fit and the stretch row rj_stretch (trim_move_error 1.59, 0.79 and 2.37 ps; loop2x at ss dj 2.31 ps, settled 4.91 ps).
 
 The rows not yet met or built are listed in `signoff/pending`, which CI prints. The design review and the runs that cover it are in `doc/design_review.rst`, and the design failures met on the way are in `doc/failures/`.
 

@@ -39,3 +39,11 @@ The loop benches and the shared block runs were cut in the same round.
 With the loop at one step, its tuning ramp, settling run and ten-cycle run took 45,794 points at tt against 66,232 before, and 47,359 at ff against 75,132. The bench's CPU minutes (25.8 at tt and 28.1 at ff, with the machine loaded by other runs, against 27.0 and 30.3) fell by less, because a point of the whole core costs 22 to 27 ms with the load, and the pre-run (5,146 points at tt) and the model's block runs (20,000 points) are unchanged.
 
 The clean-clone run of 1e45eee took 316 CPU minutes (54 minutes on 8 cores), the same as before the round. The command benches fell from 268 to 254 (ramp 27 to 13, capture 6 to 0, pump_settle 8 to 2, loop2x 52 to 47, loop 87 to 83), while the model bench rose to 25 with its statistics counted and the machine more loaded, and the faults took 37.5. The model fault took nothing from the cache, because the start-up file that signoff writes names the root of the fault's copy, and the digest reads it. The next round must leave that line out of the digest and move the settling runs to the behavioural oscillator and dividers.
+
+**Sixth round.** The simulation cache of the fifth round was taken out, because the sign-off judges each bench on its own runs, so every bench again makes each run that it reads. The parts of the issue on acquisition that landed in the same tree add runs of their own: the model bench measures capture curves at N = 12 and 20 beside N = 16, takes its band table at the whole core's loads on about twenty codes, and runs a whole-core tuning ramp for the band_fit row; the capture bench runs N = 12, 16 and 20 and capture2x N = 16 and 20. The clean-clone run of 058d3d8 took 413 CPU minutes (78 minutes on 8 cores), with the command benches at 333 and the faults at 56.5 (the model fault 43.7).
+
+Two cuts were looked at and left out:
+- The loop's pre-run takes 5,146 points at tt, 2,680 of them in its first 6 ns. The corner source that caps the step during the supply ramp sets a breakpoint every 10 ps, and ngspice restarts with a small step after each, about six points a corner; trtol, chgtol and first-order Gear left the count unchanged (2,676 to 2,681 points in the first 6 ns). Without the corners the run stalls at ff, so the pre-run stays at about 1.5 CPU minutes a corner.
+- The specification's split of the loop run (a behavioural settling run, then ten transistor cycles in lock) does not shorten the transistor runs here. The model_agreement row compares the model with 20 transistor injections after a phase step, so a transistor step response of at least 21 injections stays, and the ten cycles in lock follow it. The loop takes 26 injections at tt, 31 at ss and 21 at ff today, and the split would take 31 at every corner.
+
+The limit stays open. What is left to cut is in the model and ramp benches, which both make every block run of the characterisation (the ramp at three temperatures), and in the two transistor loops, whose injection counts the rows fix.
