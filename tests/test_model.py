@@ -309,14 +309,19 @@ def test_late_ring_is_injected_at_sel_rise():
     assert errors[1] == pytest.approx(100e-12 + rise + 100e-12, rel=1e-9)
 
 
-def test_late_ring_gets_a_window_limited_pulse():
-    params = synthetic.params()
+def first_injection_100ps_late(params):
+    """Ring period, start vctrl and the first injection after restart, for a ring 100 ps late a reference period."""
     period = (T_REF + 100e-12) / 16
     vctrl = vctrl_for(16, period)
     loop = Loop(params, vctrl=vctrl)
     loop.step(controls(restart=True, en=False))
     loop.step(controls(en=False))
-    late = loop.step(controls())
+    return period, vctrl, loop.step(controls())
+
+
+def test_late_ring_gets_a_window_limited_pulse():
+    params = synthetic.params()
+    period, vctrl, late = first_injection_100ps_late(params)
     assert late.outw and not late.early
     assert late.fb_times == pytest.approx((100e-12 + params.sel_rise_t * period + params.fb_delay_s,), abs=1e-18)
     # UP runs from sel rise to the ring edge, not from the reference edge.
@@ -326,12 +331,7 @@ def test_late_ring_gets_a_window_limited_pulse():
 
 def test_late_ring_pulse_starts_when_the_gates_open():
     params = synthetic.params(gate_open_s=10e-12)
-    period = (T_REF + 100e-12) / 16
-    vctrl = vctrl_for(16, period)
-    loop = Loop(params, vctrl=vctrl)
-    loop.step(controls(restart=True, en=False))
-    loop.step(controls(en=False))
-    late = loop.step(controls())
+    period, vctrl, late = first_injection_100ps_late(params)
     width = -params.sel_rise_t * period - params.gate_open_s
     assert late.vctrl - vctrl == pytest.approx(synthetic.GAIN * width / params.c_loop, rel=1e-9)
 
@@ -339,11 +339,7 @@ def test_late_ring_pulse_starts_when_the_gates_open():
 def test_late_ring_with_a_short_pulse_is_out_of_window():
     # sel leads the ring edge by 12.5 ps, so the late ring's pulse is well inside the 30 ps window.
     params = synthetic.params(sel_rise_t=-0.05)
-    period = (T_REF + 100e-12) / 16
-    loop = Loop(params, vctrl=vctrl_for(16, period))
-    loop.step(controls(restart=True, en=False))
-    loop.step(controls(en=False))
-    late = loop.step(controls())
+    period, _, late = first_injection_100ps_late(params)
     assert -params.sel_rise_t * period < params.outw_window_s
     assert late.outw and not late.early
 
