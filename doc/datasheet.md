@@ -113,7 +113,43 @@ An invalid nsel (3) holds the DLL in RESET and sets bad_nsel. Clearing enable re
 
 In LOCKED the lock detector watches outw and the fb count. Lock drops after 4 consecutive cycles with outw high or after a gate that did not count 32, and LOL is set. fb is counted on its own edge and the count is sampled on the falling edge of ref_clk. A locked loop whose fb edge sits on the sampling edge therefore does not drop lock.
 
-ref_lost clears lock, inj_en and en without a clock edge and sets LOL at once. With injection off the ring runs free instead of stalling on a stopped reference. Only the release of ref_lost is synchronised, and the sequencer then relocks from SEARCH (or goes to HOLD). refmon (two RC timers, one for each reference level) asserts ref_lost 9.2, 13.6 and 5.8 ns after the last edge at tt, ss and ff, and releases it within 0.3 ns of the first edge back (refmon bench, schematic). The refstop bench runs the whole core on transistors with the RTL in co-simulation, and with the reference stopped low inj_en, en and lock fall 12 to 13 ps after ref_lost and the ring runs free at about 4 GHz.
+ref_lost clears lock, inj_en and en without a clock edge and sets LOL at once. With injection off the ring runs free instead of stalling on a stopped reference. Only the release of ref_lost is synchronised, and the sequencer then relocks from SEARCH (or goes to HOLD). refmon raises ref_lost with no clock of its own, as described below.
+
+## Reference monitor
+
+refmon (`spice/refmon.sp`) flags a stopped reference with no clock of its own. It holds two RC timers of 600 kΩ and 20 fF, scaled by rscale and cscale. One charges while ref_clk is high and is emptied while it is low, the other does the reverse, so a running reference keeps both near zero. A reference stopped at either level lets one timer reach its inverter's threshold, and a NAND of the two thresholds drives ref_lost. The first edge back empties the timer, and ref_lost falls within 0.3 ns. The timeout follows rscale times cscale, which spans 2.25 to 1 between ss and ff, so it is centred at about 9 ns (tt) to keep 2.4 ns from the 16 ns limit at ss and 3.8 ns above the 2 ns half-period at ff.
+
+In the core, rst is the logic's pd, which is high only in RESET. There the logic has nothing to drop, so the monitor holds ref_lost low and its timers draw no current.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | in | refbuf's logic clock, loaded by a one-fin inverter |
+| rst | in | high holds ref_lost low and cuts both timers off (pd in the core) |
+| ref_lost | out | high from the timeout after the last reference edge until the first edge back |
+
+The `refmon` bench drives the reference through 50 Ω into refbuf with its PFD, mux and logic-clock loads, as the refbuf bench does. One run stops a 30 ps-edged reference high and then low for 16.5 ns each, and a second run drives a 250 MHz triangle wave (2 ns edges) for the false-assertion count. A triangle is the slowest edge a 250 MHz reference with a 50 % duty can have, and it moves the buffer's switching point the furthest, which stretches one half-period, the time a timer runs before it is emptied.
+
+The `refstop` bench runs the whole core on transistors with `onefold_logic` in co-simulation (ngspice's d_cosim on Icarus). A bench wrapper (`benches/refstop_logic.sv`) holds the logic in reset while the supply ramps, then sets it to LOCKED at the end of its restart cycle with the loop bench's codes. The reference launches the ring, injects once and stops low. refmon asserts ref_lost, the logic drops inj_en, en and lock with no clock edge, and the ring must run free. The bridges and the co-simulation default to 1 ns of delay, so each is set to 1 ps, and the logic's outputs have 20 ps edges.
+
+The figures below come from `signoff sim signoff/onefold.toml BENCH --corner C` runs of the `refmon` and `refstop` benches on the schematic, one corner at a time, on the tree that added them. They are not part of the clean-clone run of the results.
+
+| Figure | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| Last edge to ref_lost, stopped high | 9.19 ns | 13.61 ns | 5.80 ns | at most 16 ns | schematic, refmon |
+| Last edge to ref_lost, stopped low | 9.21 ns | 13.64 ns | 5.81 ns | at most 16 ns | schematic, refmon |
+| ref_lost rising at 250 MHz, 2 ns and 30 ps edges | 0 | 0 | 0 | 0 | schematic, refmon |
+| First edge back to ref_lost falling, worse stop | 0.23 ns | 0.26 ns | 0.17 ns | at most 8 ns | schematic, refmon |
+| Monitor supply power, reference running | 0.87 µW | 0.69 µW | 1.13 µW |  | schematic, refmon |
+| Last edge to ref_lost, whole core stopped low | 9.20 ns | 13.62 ns | 5.80 ns | at most 16 ns | schematic with the RTL, refstop |
+| ref_lost to inj_en, en and lock falling | 12.2 ps | 13.2 ps | 12.6 ps |  | schematic with the RTL, refstop |
+| Ring edges in the 2 ns before ref_lost | 0 | 0 | 0 | 0 | schematic with the RTL, refstop |
+| Ring edges in 1.5 ns of free running (6 at 4 GHz) | 6 | 6 | 6 | at least 4 | schematic with the RTL, refstop |
+| Highest sel after inj_en falls, share of vdd | 0.005 | 0.008 | 0.006 | at most 0.1 | schematic with the RTL, refstop |
+| vctrl at the stop and at the end of the run | 0.356 / 0.259 V | 0.345 / 0.187 V | 0.358 / 0.299 V |  | schematic with the RTL, refstop |
+| CPU minutes, refmon / refstop | 1.07 / 3.90 | 1.08 / 3.97 | 2.63 / 3.19 |  | this machine, with other runs beside them |
+| Time points, refmon / refstop | 15704 / 10034 | 15704 / 11794 | 26109 / 8673 |  |  |
+
+At ss the ring is launched at 5.3 ns and injected at 9.3 ns, and the reference stops low at 11.25 ns. At 13.25 ns sel opens the next window, and the mux holds the ring high on the stopped reference. ref_lost rises at 24.87 ns, inj_en falls 13 ps later, sel falls with it, and the ring runs again at about 4 GHz. While the window stays open the PFD holds dn, so vctrl falls until en drops. The run releases the bias's power-down only 1 ns in, so the pump's current is still rising during the stall, and a settled pump at 40 µA would take vctrl to ground in about 6 ns. The relock from SEARCH starts from the preset, so this costs only the relock. The refstop run takes 2.5 ps steps, because at 5 ps it stalls at tt and ff (`doc/failures/refstop-step-stall.md`), and its supply ramps from a tenth of vdd. It costs 3.2 to 4.0 CPU minutes a corner here, with the machine loaded by other runs, against the 2 aimed at. The refmon bench takes about a minute, and 2.6 at ff, where its stop run stalls at 5 ps and reruns at half the step.
 
 ## Drift tracking
 
@@ -189,6 +225,10 @@ No other bench in this tree applies mismatch.
 
 Every figure in the tables of this section comes from one `signoff run signoff/onefold.toml` of commit e97a594 in a clean clone, except the loop and offset rows, which come from the clean-clone run of 1e45eee (the loop at one 2.5 ps step), and where a row names another run. Every other figure shown was the same in that run. The column "From" says whether a figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. Margin is the distance from the figure to the nearer end of the limit at the worst corner, negative where the limit is missed.
 
+The loop rows come from the loop bench, the whole transistor loop at N = 16, in two runs at a 2.5 ps step (100 points a ring cycle). The settling run (loop_settle) is launched by restart with the ring about 29 ps late (30 ps aimed, inside the measured capture curve of the model note), and in the clean-clone run of 1e45eee it ran 16, 21 and 11 injections at tt, ss and ff. At ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (loop_ten) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. Both runs and the tuning ramp take the same step, so the ring's period does not change at the handover. At ff the reference source has a corner every 2.5 ps from 50 ps before each edge to 100 ps after it, because without them the reference buffer stops the run near an edge at this step. The same bench runs the model from the same codes and start vctrl, with parameters from its own block runs at the corner and a quartic fit of its own tuning ramp.
+
+The capture share came from the capture bench of those runs. That bench is gone, and the model bench now prints the capture rows (capture_min and the reach rows at N = 12, 16 and 20) from the capture runs it makes for its own parameters, as soon as those runs finish, so that a later failure in the bench cannot hide them. capture2x is unchanged.
+
 | Figure | tt | ss | ff | Limit | Margin | From |
 |---|---|---|---|---|---|---|
 | Phase error at the first injection | 27.4 ps | 26.3 ps | 28.6 ps | 25 to 50 ps | 1.3 ps (ss) | schematic, loop (loop_settle) |
@@ -238,31 +278,17 @@ The following figures carry no limit of their own.
 | Trim unit step at mid trim, 4 GHz | 1.89 % | 1.58 % | 2.12 % | schematic, dline |
 | Trim range from mid, up and down | 18.5 / 83.0 % | 15.9 / 63.4 % | 20.5 / 100.2 % | schematic, dline |
 
-### Reference monitor, offset and logic flow
+### Loop dynamics
 
-These figures come from `signoff sim` runs of the refmon, refstop, offset and flow benches at each corner on the trees that added them (schematic, or the routed layout for the flow), not from the clean-clone run above.
+This section gives β and the -3 dB bandwidth of the sampled loop at N = 12, 16 and 20 at every corner and crossing (bandwidth bench, model on block runs, see the model note), with the β of the transistor loop at N = 16 (loop bench).
+
+### Offset
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Last edge to ref_lost, stopped high / low | 9.19 / 9.21 ns | 13.61 / 13.64 ns | 5.80 / 5.81 ns | at most 16 ns | schematic, refmon |
-| ref_lost to inj_en, en and lock falling, core with the RTL | 12.2 ps | 13.2 ps | 12.6 ps | | schematic with the RTL, refstop |
 | Injected-cycle error, worst of 30 seeds and the nominal blocks | 5.12 ps | 6.69 ps | 3.90 ps | at most 4 ps | schematic block runs in the model, offset (clean-clone run of 1e45eee) |
 
-| Logic flow figure | slow | fast | Limit |
-|---|---|---|---|
-| Worst setup slack, 4 ns clock, 5 % derate | 0.576 ns | 0.802 ns | at least 0 |
-| Worst hold slack | 0.036 ns | 0.019 ns | at least 0 |
-| Detailed-routing violations | 0 | | 0 |
-| Power at 250 MHz | 0.121 mW | 0.191 mW | |
-| Die area, cell area, cells | 600.7 µm², 212.5 µm², 1851 | | |
-
-The logic flow figures come from the flow bench in the clean-clone run of 1e45eee, which placed the logic at 35 % utilisation with padded cells (see the README section Logic layout).
-
 The offset row is missed at tt and ss. The PFD's two- to four-fin devices spread the injected cycle by 1.8 to 2.3 ps (one sigma), against 0.3 to 0.6 ps for the mux, refbuf and pump. A matched PFD met the row at every corner (3.80, 3.26 and 3.22 ps) but no longer counted a reference already high when its gates open, so it was not taken, and the row stands open (see the note on PFD mismatch).
-
-![Routed logic](plots/logic_layout.png)
-
-The routed-logic picture is drawn from the final layout by `flow/layout_image.tcl`.
 
 ### Open rows
 
@@ -271,7 +297,7 @@ The rows below stand in `signoff/pending` with their best figures.
 - The PFD reset pulse (`pfd_reset`) is 34.4 ps at ss and 17.8 ps at ff against 20 to 30 ps. A gate delay moves by 1.9 to 1 between those corners, and the budget allows 1.5 to 1.
 - The PFD's gated nodes (`pfd_gated_skew_loop`) settle 2.84, 1.34 and 3.64 ps apart in lock against 1 ps, because the ring node's rising edge is slow (`doc/failures/ring-edge-rate.md`).
 - At the ss_fast_passives crossing (`crossings`) the pump misses its mismatch (4.80 %) and overlap (-1.68 ps) rows, and the PFD reset pulse misses at ss_cold and ss_fast_passives.
-- The clean-clone run of 1e45eee took 316 CPU minutes against 200 (`run_time`, `characterise_run_time`).
+- The clean-clone run of 1e45eee took 316 CPU minutes against 200 (`run_time`, `characterise_run_time`, and `doc/run-time.md`).
 - The worst of 30 mismatch seeds misses the injected-cycle limit at tt and ss (`offset_worst`).
 
 ## Power by block
@@ -295,7 +321,30 @@ The power by block comes from the ten-cycle run of the loop bench (`loop_ten`, t
 | Sum of the blocks | 490.7 µW | |
 | Whole supply (power_mw) | 490.7 µW | against 7 mW |
 
-The pump's 264 µA flows whether or not it is charging vctrl. Between pulses the switches steer I_CP into the dump node, and the reference and feed branches, the four OTAs and the dump follower with its 60 µA tail are biased all the time. The output buffer's figure includes the spine load, whose C·V²·f alone is 98 µW at 4 GHz. The trim drive and the loop filter carry no current in lock apart from leakage. The logic is not in this figure, and its power at 250 MHz comes from the flow (see the rows still to come).
+The pump's 264 µA flows whether or not it is charging vctrl. Between pulses the switches steer I_CP into the dump node, and the reference and feed branches, the four OTAs and the dump follower with its 60 µA tail are biased all the time. The output buffer's figure includes the spine load, whose C·V²·f alone is 98 µW at 4 GHz. The trim drive and the loop filter carry no current in lock apart from leakage. The logic is not in this figure, and its power at 250 MHz comes from the flow (see Logic layout).
+
+## Logic layout
+
+`flow/run.sh` takes the logic through the kit's stock ORFS flow on the asap7 platform. Yosys reads the SystemVerilog through slang and maps it at the slow corner, and every repair step after it sees the slow and fast corners, with a hold margin of 20 ps. The flow's own repair after the clock tree is replaced by one that runs once the constraints have been read again with propagated clocks (`flow/post_cts.tcl`). The routed layout is then timed with OpenSTA at each corner alone, on the parasitics that OpenRCX extracted from it.
+
+The constraints (`flow/constraint.sdc`) put ref_clk, fb and ref_lost on clocks of 4 ns with 5 % early and late derates. The register bus and the outputs get 1 ns of the period outside the logic. The Gray-coded fb count is bounded to 1 ns, under the shortest fb period of band search, and reset, the core's level flags and the other crossings to 2 ns, with no hold check on any of them. fb is counted at its in-lock period, and the flow's own report puts the fb counter's highest clock at 1.75 GHz, above the 0.87 GHz that fb reaches in the fastest band at N = 12.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| ref_clk period | 4.0 ns | 4.0 ns | at most 4.0 ns |
+| Derate, early and late | 5 % | 5 % | at least 5 % |
+| Worst setup slack | 0.576 ns | 0.802 ns | at least 0 |
+| Worst hold slack | 0.036 ns | 0.019 ns | at least 0 |
+| Detailed-routing violations | 0 | | 0 |
+| Power at 250 MHz | 0.121 mW | 0.191 mW | |
+| Die area, cell area | 600.7 µm², 212.5 µm² | | |
+| Cells, tap and tie cells included | 1851 | | |
+
+These figures come from the routed layout of the logic in one `signoff sim signoff/onefold.toml flow` of commit 4a99d27, which took 11.4 CPU minutes (7.9 minutes of wall time) with the flow on two cores, on a machine loaded by other runs. The clean-clone run of 1e45eee gave the same slack, violations and power, in 11.4 CPU minutes. The same bench took 13.5 CPU minutes there with the earlier floorplan (45 % utilisation, density 0.65, no padding), against 10.3 in the clean-clone run. The floorplan is sized for 35 % utilisation (42 % after repair) at a placement density of 0.50, and the cells are padded apart by three sites a side in global placement and two in detailed placement, because that cuts pin access to a third. Detailed routing still takes about 6 CPU minutes, because its first two iterations each cost over 2 minutes at any floorplan we tried (`doc/failures/flow-run-time.md`). The power is the flow's own report with its default switching activity, and it counts ref_lost as a running clock. Every one of the 218 flip-flops is DFFASRHQNx1, the kit's only flop with an asynchronous control, so each takes a tie cell on the set or reset that it does not use.
+
+![Routed logic, power nets hidden](plots/logic_layout.png)
+
+The routed-logic picture is drawn from the final layout by `flow/layout_image.tcl`.
 
 ## Doubled wire loads
 
@@ -311,11 +360,11 @@ No analog block is drawn on ASAP7, so the delay line and the mux, the blocks mos
 | vctrl at lock | 0.25 to 0.45 V | 86 / 69 mV | 87 / 63 mV | 88 / 99 mV | loop_ten of loop and loop2x |
 | Worst capture share, ±T/8 | at least 0.98 | 0.065 / 0.063 | 0.008 / -0.464 | 0.060 / 0.063 | capture, capture2x |
 
-The doubled load slows the ring by 3 to 5 % and costs band overlap and top frequency, most at ss, but the delay-line and loop margins all stay positive. The capture share at ss is the exception. A ring late by 0.125 to 0.15 T gets its reference 10 to 17 ps after sel rises, inside the mux's handover, and with the doubled load the share over that step falls to 0.52. The trim step (1.87 to 2.11 %) and trim range up from mid (15.7 to 20.4 %) move by at most 0.2 % of the period.
+The doubled load slows the ring by 3 to 5 % and costs band overlap and top frequency, most at ss, but the delay-line and loop margins all stay positive. The capture share at ss is the exception. A ring late by 0.125 to 0.15 T gets its reference 10 to 17 ps after sel rises, inside the mux's handover, and with the doubled load the share over that step falls to 0.52. The trim step (1.87 to 2.11 %) and trim range up from mid (15.7 to 20.4 %) move by at most 0.2 % of the period. The period's sensitivity to vctrl is 0.803 / 0.795, 0.689 / 0.675 and 0.848 / 0.844 per volt at tt, ss and ff with the nominal and doubled load (dline and dline2x, clean-clone run of 1e45eee).
 
 ## Crossings
 
-The corners move process, supply, temperature and passives together. Each block's shortest bench was also run once, outside CI, at four crossings of those ranges (`make crossings`, `doc/crossings.md`): ss_cold, ff_hot_low, ss_fast_passives and ff_slow_passives. The loop, model and ramp benches were not run there. The crossing figures below are schematic, from the runs recorded in `doc/crossings.md`, and the corner figures from the clean-clone run. The constant-gm bias sets I_CP by 1/R and by temperature. The two crossings with low passives at 125 °C raise I_CP to 66 to 68 µA and the two with high passives at -40 °C lower it to 25 µA.
+The corners move process, supply, temperature and passives together. Each block's shortest bench was also run once, outside CI, at four crossings of those ranges (`make crossings`, `doc/crossings.md`): ss_cold, ff_hot_low, ss_fast_passives and ff_slow_passives. The loop, model and ramp benches were not run there. `make crossings` also runs the bandwidth bench at the four crossings, and builds its table from the sign-off's own verdicts (the spec table and the values of each `signoff sim` run). The crossing figures below are schematic, from the runs recorded in `doc/crossings.md`, and the corner figures from the clean-clone run. The constant-gm bias sets I_CP by 1/R and by temperature. The two crossings with low passives at 125 °C raise I_CP to 66 to 68 µA and the two with high passives at -40 °C lower it to 25 µA.
 
 | Margin | Limit | Worst corner | Worst crossing |
 |---|---|---|---|
@@ -337,6 +386,27 @@ The corners move process, supply, temperature and passives together. Each block'
 
 Only the pump at ss_fast_passives moves well past its worst corner. I_CP rises to 68 µA there while the drop across its drain reference stays near its ss value, so the up stack runs out of headroom at high vctrl. The PFD reset pulse misses at ss_cold and ss_fast_passives for the same reason as at ss. Both stand in `signoff/pending`, and the pump's sizing study is in `doc/failures/pump-fast-passives.md`. The pump's drift after settling (0.194 % against 0.2 % at ff_slow_passives) is met with little margin.
 
+The pfd_late and delay-line benches stalled at three crossings. They now rerun a stalled run at a smaller step (or, for pfd_late's switching run, from the settled node voltages) and meet their rows there.
+
+## Planted faults
+
+Four slips that a designer could make are planted by `signoff run` in a copy of the project, each as a patch in `tests/faults/` that says so in its first lines, and each must make a row fail that passes without it.
+
+| Fault | Slip | Row that fails |
+|---|---|---|
+| loop_capacitor_prefix | loop capacitor written 0.64n for 0.64p (`spice/lf.sp`) | loop_bandwidth_typical (bandwidth bench) |
+| sink_leg_fins | one sink leg of the pump with 200 fins for 400 (`spice/pump.sp`) | pump_mismatch (pump bench) |
+| lol_clear_any_write | LOL cleared by any write to its register (`rtl/registers.sv`) | logic_bench (logic bench) |
+| flow_no_derate | the derate left out of the flow's constraints (`flow/constraint.sdc`) | flow_derate (flow bench) |
+
+The model fault is aimed at the N = 16 bandwidth row at tt, so the faults stage reruns only the bandwidth bench at tt for it. Its β comes from the model's own step response on parameters that the bandwidth bench builds with the model bench's code, so the fault still moves a model row. Before, the fault was aimed at modes_lock and reran the whole model bench at three corners. With that aim the faults check passed 4 of 4 in the clean-clone runs of 1e45eee (956 s) and 058d3d8 (1,786 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
+
+The planted fault `tests/faults/flow_no_derate.patch` leaves the derate out of the constraints. Applied to a copy of the tree and run by hand, the flow bench printed derate_pct = 0 and missed the flow_derate row, while every slack row was still met. A `signoff sim` of the flow bench on a copy of the `flowtime` tree with the fault applied gave the same (9.5 CPU minutes).
+
+## Release
+
+`signoff run --release` refuses `--only` and runs every check. A whole release run of a148e25 (before refmon and the offset bench were merged) was made at low priority beside a clean-clone run. It ended SIGNOFF FAIL on its spec check, with the open rows pfd_gated_skew_loop and capture_share_wire2x printed as failures. The counter deck at ff and the pfd deck at tt timed out, because the run beside it left them no CPU, so their rows (pfd_reset among them) gave no value. Its faults check passed 4 of 4. No release can be cut while rows stand open in `signoff/pending`.
+
 ## Random jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The random jitter is therefore an estimate and is labelled so. The model bench makes it at every corner from five runs.
@@ -356,3 +426,16 @@ The lock plot shows the transistor loop's phase error from restart at tt beside 
 ![Lock from restart at tt, transistors and model](plots/lock_tt.png)
 
 ![Coarse bands at tt](plots/tuning_tt.png)
+
+## Source tree
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file, and `onefold_core.sp`, which wires them |
+| `rtl/` | the control logic, one module a file, and `files.f` |
+| `flow/` | the ORFS configuration, constraints and run script of the logic, and the scripts for its corner timing and picture |
+| `model/` | the loop model, its parameter table and the block characterisation |
+| `benches/` | ngspice decks and the scripts of the command benches, with `runner.py` (the one ngspice runner) and `measure.py` for raw files; `behavioural/` holds the development loop of B-sources and XSPICE |
+| `tests/` | pytest cases, the logic testbenches in `logic/`, and the decks and parameter sets they read in `cases/` |
+| `signoff/` | `onefold.toml`, the copy of the locked limits, and `pending` |
+| `doc/` | this datasheet, the model and run-time notes, the design review, the crossings, failure notes and plots |

@@ -2,6 +2,8 @@
 
 The model follows the loop one reference period at a time. It keeps the time of the next counted ring edge (the Nth edge, which the sel window frames) and vctrl, and turns every counted edge into one injection by the rules below. Every parameter comes from a `Params` table measured at one corner. `model/ring.py` holds the ring period and `model/loop.py` the loop.
 
+The benches build that table from block runs that each makes itself at the corner, and print every parameter with its run. In the model, ramp and logic benches cocotb drives the RTL (on Icarus, and on Verilator for the 20 ms ramp) and steps the model between the logic's events, so lock time, lock at every N and the ramp include the real logic.
+
 ## Ring period
 
 The period T(coarse, trim, vctrl, temperature) is read from the band table:
@@ -72,6 +74,8 @@ We take e as the error at the ring node, that is the ring node crossing minus th
 
 The shift s(e) comes from the capture run, which moves the reference across the ring edge and reads where the injected edge lands (`capture_error_t` and `capture_shift_t`, both in ring periods). It is zero at zero error and piecewise linear between the measured errors, with the end segments extended. A share of one gives s = 0, and a table without the curve takes s = (1 − capture)·e. In the capture bench's runs at tt, ss and ff (the whole run of the README) the share is 1.33 to 1.42 for a ring late by 13 to 30 ps and 2.0 to 2.1 from 30 to 35 ps late at tt and ff, but 0.99 there at ss, against 1.04 to 1.09 for a ring early. A late ring's reference edge arrives soon after sel rises, while the mux is still handing over, and the injected edge comes out early; at ss, where sel rises only 0.19 T before the ring edge, a ring late by more than about T/8 starts to be captured only in part. That is why the first injection from a large start error pulls the ring further than the later ones.
 
+The model bench makes the capture runs at N = 12, 16 and 20 for its own parameters and prints the capture rows from them (capture_min and the reach rows at each N) as soon as they finish, so a later failure in the bench cannot hide them. The separate capture bench that made them before is gone. capture2x stays a bench of its own with doubled wire loads.
+
 In the late case the mux follows the high reference. In the stalled case the mux holds the ring at the low reference, and because tap sits after the mux, sel cannot fall either, so the ring waits for the next rising edge. A passed edge leaves the error to add up as in a free-running ring. With the default handover of zero no edge passes, so an early ring beyond the window is always stalled. The next counted edge comes N·T after the start of the count, with T taken at the vctrl left by this injection.
 
 An fb edge that falls before the reference edge of the period that produced it (a passed early edge, or a partial capture of an early ring) is reported at that reference edge, because the previous period has already been handed out.
@@ -99,6 +103,22 @@ With inj_en low the ring runs at T and the count wraps every N periods. Every wr
 The loop bench gives the model the tuning curve of its own transistor ramp as a quartic fit on an 11-point vctrl grid. A quadratic fit left up to 0.2 ps a cycle between fit and curve inside the ramp (3 ps over a count of 16), enough to make the model's ring drift differently from the transistors' at the same vctrl; the quartic leaves about 5 fs rms.
 
 The comparison holds only where the capture curve describes the first injections. The loop bench starts the ring 29 ps late (0.116 T). From the earlier start of 36 ps (0.146 T) the transistor ring is pulled well past the reference at the first injection and then drifts back more slowly than the model predicts, and the normalised gap was 29, 22 and 49 % at tt, ss and ff, even with the quartic fit and a capture curve measured out to 0.15 T (offline, on the loop runs of the clean-clone run of dbc7906). The model's static shift against error, read two ring cycles after each injection, does not follow that deep overshoot, so the model is not relied on for a ring late by more than about T/8 at an injection.
+
+## Loop gain and bandwidth
+
+Because the injection resets the phase every reference period, the loop is first order, and a vctrl error decays by (1 − β) a period. β is N times the ring's period slope against vctrl, times the charge slope at the pin offset, over the loop capacitance.
+
+The bandwidth bench (`benches/bandwidth.py`) makes only the short block runs that these three terms read, at the corner:
+
+- the charge run, PFD and pump charge against input error near lock
+- the vctrl step per charge, which gives the capacitance as the loop sees it
+- the ring's period against vctrl at the coarse code of each N, from which the steepest slope over vmon's tracking band is taken
+
+It builds the model's parameters from them with the model bench's own code, runs the model's step response at N = 12, 16 and 20, takes β from that response and holds it against the product above. The bandwidth is the exact -3 dB point of the sampled loop, whose closed-loop transfer is β/(z − 1 + β) with z = exp(j2πf/f_ref):
+
+cos(2πf/f_ref) = (1 + (1 − β)² − 2β²)/(2(1 − β)).
+
+The continuous-time shortcut β·f_ref/2π reads low once β is large, so it is not used. The rows are loop_bandwidth (the largest of the three N at most 25 MHz at every corner) and loop_bandwidth_typical (N = 16 at tt, 4 to 12 MHz). The bench runs at the corners in CI and at the four crossings in `make crossings`, where the pump current and the loop capacitor move with the passives. The loop bench prints the β that its transistor settling run shows at N = 16 (beta_transistor) beside the model's (beta_model).
 
 ## Random jitter estimate
 
