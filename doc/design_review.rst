@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22, and a reading of the whole design with its sign-off runs added rows 23 to 33. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22, and a reading of the whole design with its sign-off runs added rows 23 to 33. A later reading of the design with its newer runs added rows 34 to 40. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by readers who had only the require
      - CI time was undercounted (about 300 CPU minutes against 240).
      - medium
      - The ramp is its own bench, the model-row fault aims at a short bench, and every bench is timed once at tt with the totals recorded.
-     - Each bench's CPU minutes at each corner from one whole ``signoff run``, in the README.
+     - Each bench's CPU minutes at each corner from one whole ``signoff run``, in the run-time note (``doc/run-time.md``).
    * - 11
      - A drift-tracking step of 0.25 % moves the next injected edge by 10 ps at 4 GHz, and at ss (8 % correction a cycle) about a dozen injected cycles exceed the 4 ps jitter limit. The loop run keeps its codes fixed, so the dj row does not see it.
      - high
@@ -91,7 +91,7 @@ The plan was reviewed before any design work by readers who had only the require
      - The run-time budget could not hold. The block benches took 24 CPU minutes a corner and the loop 35, and a 1 µs ring transient across a slewed trim move would add over 30 a corner while it cannot resolve a change of a few femtoseconds a cycle. The total came to about 345 CPU minutes, 170 minutes on a 2-core machine against 120.
      - high
      - The trim move is checked quasi-statically (the drive's slew alone, the period at points along it), the block benches are trimmed, the loop is split (row 19), and the table is rebuilt from measured times.
-     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the README. The whole run of the README, with the doubled-wire benches and the random-jitter runs, took 305 CPU minutes against 200 (332 before the capture run was cut to one run), and the limit stays open.
+     - Each bench's CPU minutes at each corner, from one whole ``signoff run``, in the run-time note (``doc/run-time.md``). The clean-clone run of e97a594, with the doubled-wire benches and the random-jitter runs, took 305 CPU minutes against 200 (332 before the capture run was cut to one run), and the limit stays open.
    * - 17
      - Binary trim units cannot be slewed. At a carry up to 16 fins slew off while others slew on, and the stage loses several units in the middle of a one-unit move, which the loop lags by 3 to 8 ps at ss.
      - high
@@ -177,6 +177,41 @@ The plan was reviewed before any design work by readers who had only the require
      - medium
      - nsel passes two flops and must hold its new value for a few cycles before the logic acts on it, 3 included. Every exit from LOCKED other than a disable sets LOL.
      - *Not yet.* Taken with the crossings and mode changes. Planned: a logic case with a one-cycle 11 between 01 and 10.
+   * - 34
+     - With mismatch the injected cycle misses its 4 ps limit. The worst of 30 seeds is 5.12, 6.76 and 4.85 ps at tt, ss and ff (offset bench, ``signoff sim`` runs, schematic block runs in the model). The PFD's two- to four-fin devices spread it by 1.8 to 2.4 ps (one sigma), against 0.3 to 0.6 ps for the mux, refbuf and pump, so about one part in a few would miss the row on silicon.
+     - high
+     - A matched PFD. Its inputs are buffered so that only the first device sees the ring's slow edge, its gates, latches and reset logic are widened, and its hit arbiter is sized for mismatch.
+     - *Not yet.* Taken with the matched PFD. Planned: the offset bench at every corner with 30 seeds, reading the hit flag on every seed.
+   * - 35
+     - The matched PFD that met the offset row (3.80, 3.26 and 3.22 ps at tt, ss and ff) no longer counts a reference that is already high when its gates open. With the ring 59.7 ps late the model bench's charge run gave -2.97 fC, a dn pulse of a whole window, where the PFD in the tree gives +2.29 fC, so a late ring would be pushed later still (see the note on PFD mismatch).
+     - high
+     - The matched PFD counts a reference that is high at the opening, with the clear and the sel delay retimed together, and outw still rises through the hit flag. Its larger inputs load the ring node and ref_pfd, so ref_inj gets an identical dummy load, because a load ratio of 2 on a 5 ps edge would skew refbuf by about 1.6 ps. The bands, the sel windows and the capture are then checked again. The hit arbiter's seeded check first finds each seed's decision point, because a reference placed 7 to 14 ps from it cannot flip the arbiter.
+     - *Not yet.* Taken with the matched PFD. Planned: the model bench's charge run with one sign on each side, ``pfd_late_pull`` and ``pfd_outw_outside`` at every corner, and the ``loop`` bench.
+   * - 36
+     - The loop's deterministic jitter rose from 0.85, 1.03 and 1.83 ps in the clean-clone run of 1e45eee to 1.44, 1.26 and 2.58 ps in the run of 4dbeacf at tt, ss and ff, and the settled error by up to 0.7 ps. No row failed, and the README still gave the earlier figures. In between, the hit flag loaded the PFD's gated nodes and the counter took its window-opening inverter on tap.
+     - medium
+     - Every change to a block on the injected cycle's paths is held to the plan's offset budget, and the README and datasheet give the figures of the final clean-clone run.
+     - *Not yet.* Taken with the matched PFD. Planned: the ``loop`` bench's dj and injected-cycle figures at every corner, with the cause of the rise in a failure note.
+   * - 37
+     - The specification gives the loop bandwidth as about 8 MHz and under a tenth of the reference, and no row held it. The model's β at N = 16 (0.17, 0.24 and 0.42 at ss, tt and ff) puts the -3 dB point of the sampled loop near 7, 11 and 22 MHz, close to 25 MHz at ff, and β moves with the band that each N locks on. The pump current follows 1/R² and the loop capacitor follows cscale, so at ss with fast passives β may reach about 0.57 (36 MHz), and over the crossings of the passives it spans more than 4 to 1. The shortcut β·f_ref/2π would read 22.8 MHz there and pass.
+     - high
+     - Two rows on the exact -3 dB point of the sampled loop: the largest bandwidth over N = 12, 16 and 20 at most 25 MHz at every corner, and N = 16 at tt within 4 to 12 MHz. β comes from the model's own step response at each N's code, with the steepest period slope over vmon's band, and is held against the formula. The crossings are run too, and a spread of β that breaks the limit there is a design fault, to be fixed (for example with a pump current that follows the passives) or listed.
+     - The ``bandwidth`` bench (``loop_bandwidth``, ``loop_bandwidth_typical``) at every corner, and at the four crossings in ``make crossings``. The ``loop`` bench prints the β that its transistor settling run shows beside the model's (``beta_transistor``, ``beta_model``). The figures go in the datasheet's section on loop dynamics.
+   * - 38
+     - The faults stage took 17.6 of the 45.6 minutes of a clean-clone run, because the fault that must move a model row reran the whole model bench at three corners. The capture and ramp benches repeated the model bench's capture and block runs.
+     - medium
+     - The model fault is aimed at the bandwidth row at tt. Its β comes from the model's own step response on parameters built with the model bench's code, so the fault still moves a model row. The model bench prints the capture rows from the capture runs it already makes, as soon as they finish, so that a later failure in the bench cannot hide them, and the capture bench is gone. The ramp rows stay in the ramp bench, because the locked rows ``temperature_ramp`` and ``ramp_band_moves`` read figures of a bench named ramp, and that bench still repeats the model bench's block runs at the corner's own temperature.
+     - The faults stage reruns only the ``bandwidth`` bench at tt for the model fault, and the ``model`` bench prints ``capture_min`` and the reach rows at N = 12, 16 and 20. The faults stage's time and each bench's CPU minutes and time points from one clean-clone run go in the run-time note, which has not yet timed this layout.
+   * - 39
+     - The search ends on whichever code counts nearest the target with vctrl preset at vdd/2, so the ring can start on either side, and the room to pull in is only the half of the window on one side, 82.5 mV at 0.665 V or 5 to 6.6 % of frequency. A search that adds margin toward fast codes overshoots it where the fast bands are wide. At ss and -40 °C it took code 5, 8.39 % fast, and the loop locked at 0.212 V, below the window (clean-clone run of 058d3d8, see the note on the band search margin checks). The model bench's own residuals show that the slow side is common, -1.18 % at N = 16 at tt and -2.29 % at ss.
+     - high
+     - vctrl is preset near the fast end of the window (about 0.6 vdd) for the search and for acquisition, and the search takes the slowest code that its count proves fast there. Every start is then early, where the mux stalls the ring onto the reference, and the loop pulls in across the whole window. A row holds vctrl at lock inside the window at every N and corner.
+     - *Not yet.* Taken with acquisition. Planned: the model from reset at every N and corner, printing the residual's sign and vctrl at lock, and the transistor acquisition run from that preset.
+   * - 40
+     - In transistor runs at N = 20 made outside the benches, a ring 1 % slow at tt starts 0.2 T late. The mux cuts its edge in flight to a 0.33 V runt, and for 23 windows sel then opens in the ring's low phase, so no ring edge falls inside it and each window stretches a cycle to 306 to 321 ps. Twelve reference periods hold other than 20 cycles, the error swings to -252 ps, and the lock rule is met at period 97. The model captures at once (a 246 ps gap), because its capture curve is measured over ±0.14 T and extended beyond. At ss, rings 2.0 and 2.5 % slow go 16 and 24 injections uncaptured with peaks of 209 and 405 ps, while the model follows within 2 to 3 injections. The hit flag keeps outw high on every uncaptured window, so the lock rule is met 40 to 72 periods after capture. At ss the search's code 0 is 0.74 % slow on the core's own tuning ramp against 1.02 % fast in the band table.
+     - high
+     - Every acquisition starts early (row 39), and the band table follows the core (``band_fit``), so the start has the right sign. A start outside the measured capture range is outside the model, which counts it and fails instead of extending the curve. The datasheet states the fabric clock before lock, with cycles of other than N periods while outw is high.
+     - *Not yet.* Taken with acquisition. Planned: the transistor acquisition run at N = 20 from both signs, printing uncaptured windows, slipped periods, the lock-rule period and the model's figures, in CI at ss and as a make target at every corner.
 
 Changes to the plan
 -------------------
