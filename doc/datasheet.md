@@ -360,7 +360,7 @@ No analog block is drawn on ASAP7, so the delay line and the mux, the blocks mos
 | vctrl at lock | 0.25 to 0.45 V | 86 / 69 mV | 87 / 63 mV | 88 / 99 mV | loop_ten of loop and loop2x |
 | Worst capture share, ±T/8 | at least 0.98 | 0.065 / 0.063 | 0.008 / -0.464 | 0.060 / 0.063 | capture, capture2x |
 
-The doubled load slows the ring by 3 to 5 % and costs band overlap and top frequency, most at ss, but the delay-line and loop margins all stay positive. The capture share at ss is the exception. A ring late by 0.125 to 0.15 T gets its reference 10 to 17 ps after sel rises, inside the mux's handover, and with the doubled load the share over that step falls to 0.52. The trim step (1.87 to 2.11 %) and trim range up from mid (15.7 to 20.4 %) move by at most 0.2 % of the period. The period's sensitivity to vctrl is 0.803 / 0.795, 0.689 / 0.675 and 0.848 / 0.844 per volt at tt, ss and ff with the nominal and doubled load (dline and dline2x, clean-clone run of 1e45eee).
+The doubled load slows the ring by 3 to 5 % and costs band overlap and top frequency, most at ss, but the delay-line and loop margins all stay positive. The capture share at ss is the exception. A ring late by 0.125 to 0.15 T gets its reference 10 to 17 ps after sel rises, inside the mux's handover, and with the doubled load the share over that step falls to 0.52. The trim step (1.87 to 2.11 %) and trim range up from mid (15.7 to 20.4 %) move by at most 0.2 % of the period. The period's sensitivity to vctrl is 0.803 / 0.795, 0.689 / 0.675 and 0.848 / 0.844 per volt at tt, ss and ff with the nominal and doubled load (dline and dline2x, clean-clone run of 1e45eee). In that run, with the loops at one 2.5 ps step, the ten-cycle runs of loop and loop2x gave a deterministic jitter of 0.85 / 0.23, 1.03 / 1.58 and 1.83 / 1.48 ps, a settled error of 6.52 / 6.26, 5.80 / 5.66 and 6.30 / 6.12 ps and vctrl at lock of 0.365 / 0.382, 0.364 / 0.388 and 0.363 / 0.352 V.
 
 ## Crossings
 
