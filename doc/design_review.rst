@@ -116,7 +116,7 @@ The plan was reviewed before any design work by readers who had only the require
      - Started with the ring 37 ps late at ss, sel rose only 5 ps before the reference edge and the error then added up as a free-running ring's does (37, 57, 71, 80, 85 ps). At tt the first correction was 1 ps against about 9 ps expected, and at ff the error went 37, 13, 13 ps. The settled rows passed while the capture that the loop relies on did not hold.
      - high
      - A reference edge anywhere within ±T/8 of the ring edge must replace it completely at every corner and N. The model takes the measured capture.
-     - ``capture`` bench, share of a reference move that reaches the injected edge across the window, at every corner. The worst share in the window is 1.045, 0.988 and 1.040 at tt, ss and ff, and 1.043, 0.516 and 1.043 with doubled wire loads (``capture2x``, open at ss in ``signoff/pending``), in the whole run of the README. A late ring is pulled past the reference (share 1.3 to 2.1), and the model follows the measured curve (see the note on the first injection).
+     - The capture rows, share of a reference move that reaches the injected edge across the window, at every corner, printed by the ``model`` bench from its own capture runs (by the ``capture`` bench before). The worst share in the window is 1.045, 0.988 and 1.040 at tt, ss and ff, and 1.043, 0.516 and 1.043 with doubled wire loads (``capture2x``, open at ss in ``signoff/pending``), in the whole run of the README. A late ring is pulled past the reference (share 1.3 to 2.1), and the model follows the measured curve (see the note on the first injection).
    * - 22
      - At the ss process 4 GHz needs coarse code 9 at −40 °C and code 6 at 125 °C, about 16 % of the period, while the trim spans 8.7 % in all. A part locked at one end runs out of trim and vctrl part way through the ramp, and a coarse move then shifts the next injected edge by about 200 ps.
      - high
@@ -141,7 +141,7 @@ The plan was reviewed before any design work by readers who had only the require
      - At ss sel rises only 0.165 to 0.19 T before the ring edge and the mux's handover takes about 17 ps, so a reference T/8 early lands inside the handover. The worst capture share is 0.31 at N = 20 and 0.52 with doubled wire loads at N = 16, against 0.98.
      - high
      - sel rises early enough, or the handover is short enough, that a reference T/8 early is past the handover at every corner, N and wire load. The model takes the capture curve at the N it simulates.
-     - ``capture`` bench at N = 12, 16 and 20 and ``capture2x`` at N = 16 and 20, each a row, at every corner. sel now rises from an inverter of its own on ``tap`` through a two-high window pull-down (at ss and 4 GHz -0.258 T against -0.217 T). In ``signoff sim`` runs of the counter change the worst shares were 1.036 / 1.042 / 1.047 at tt, 1.045 / 1.038 / 1.025 at ss and 1.041 / 1.042 / 1.053 at ff (N = 12 / 16 / 20), and 1.040 / 1.024 at ss with doubled wires (N = 16 / 20). The model takes the capture curve of the N that it simulates. The note on partial capture at the window's early edge holds the figures and the ff crossing with slow passives.
+     - The capture rows at N = 12, 16 and 20, printed by the ``model`` bench (by the ``capture`` bench before), and ``capture2x`` at N = 16 and 20, each a row, at every corner. sel now rises from an inverter of its own on ``tap`` through a two-high window pull-down (at ss and 4 GHz -0.258 T against -0.217 T). In ``signoff sim`` runs of the counter change the worst shares were 1.036 / 1.042 / 1.047 at tt, 1.045 / 1.038 / 1.025 at ss and 1.041 / 1.042 / 1.053 at ff (N = 12 / 16 / 20), and 1.040 / 1.024 at ss with doubled wires (N = 16 / 20). The model takes the capture curve of the N that it simulates. The note on partial capture at the window's early edge holds the figures and the ff crossing with slow passives.
    * - 27
      - Lock from reset rests on acquisition from what the band search leaves, up to 2.0 % of frequency at N = 20 at ss and 3.0 % at N = 16 at ss and -40 °C (0.40 to 0.56 T at the first injection), while the only transistor loop run starts from a 29 ps step. In a transistor run at N = 20 at ss with the ring 2 % slow, no reference edge fell inside sel for 44 injections, the ring drifted to 746 ps behind and slipped four cycles, and it was captured only at injection 45. The model predicted a 327 ps peak and capture at injection 22. With the ring 2 % fast the mux stalled it onto the reference at once.
      - high

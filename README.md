@@ -44,8 +44,8 @@ Every figure below comes from one `signoff run signoff/onefold.toml` of commit 1
 | Random jitter by source: ring, reference path, pump and bias, output buffer | 0.79 / 0.21 / 0.13 / 0.042 ps | 1.10 / 0.40 / 0.09 / 0.064 ps | 0.57 / 0.12 / 0.17 / 0.029 ps | | model, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
 | Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.75 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
-| Loop bandwidth at N = 16, -3 dB of the sampled loop | TBD, see the bandwidth bench | TBD | TBD | 4 to 12 MHz (tt) | model on block runs, bandwidth bench |
-| Loop bandwidth, largest of N = 12, 16 and 20 | TBD, see the bandwidth bench | TBD | TBD | at most 25 MHz | model on block runs, bandwidth bench |
+| Loop bandwidth (-3 dB), N = 16 | TBD, see the bandwidth bench | TBD | TBD | 4 to 12 MHz (tt) | model, bandwidth bench |
+| Loop bandwidth (-3 dB), largest over N | TBD, see the bandwidth bench | TBD | TBD | at most 25 MHz | model, bandwidth bench |
 | Lock drops over the 20 ms ramp, -40 to 125 °C and back | 0 | 0 | 0 | 0 | model with the RTL, ramp bench |
 | Trim moves made by drift tracking in that ramp | 19 | 14 | 18 | at least 1 | model with the RTL, ramp bench |
 | Ring drift at fixed codes over the ramp | 18.3 % | 14.6 % | 20.7 % | within each half of the tracking range | model, ramp bench |
@@ -86,7 +86,7 @@ Other targets:
 
 - `make sim BENCH=pump CORNER=ss` runs one bench at one corner.
 - `make signoff` runs the whole sign-off.
-- `make crossings` runs the block benches and the bandwidth bench at the four crossings of the corners, outside CI, and writes the table in [doc/crossings.md](doc/crossings.md) from the sign-off's own verdicts.
+- `make crossings` runs the block benches and the bandwidth bench at the four crossings, outside CI, and writes [doc/crossings.md](doc/crossings.md) from the sign-off's own verdicts.
 - `make plots` redraws `doc/plots/` from the runs left under `build/`.
 - `make flow` takes the logic through the ORFS flow into `build/flow` and redraws its picture.
 
