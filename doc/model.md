@@ -114,11 +114,11 @@ The bandwidth bench (`benches/bandwidth.py`) makes only the short block runs tha
 - the vctrl step per charge, which gives the capacitance as the loop sees it
 - the ring's period against vctrl at the coarse code of each N, from which the steepest slope over vmon's tracking band is taken
 
-It builds the model's parameters from them with the model bench's own code, runs the model's step response at N = 12, 16 and 20, takes β from that response and holds it against the product above. The bandwidth is the exact -3 dB point of the sampled loop, whose closed-loop transfer is β/(z − 1 + β) with z = exp(j2πf/f_ref):
+It builds the model's parameters from them with the model bench's own code, runs the model's step response at N = 12, 16 and 20, and takes β from that response. The bandwidth is the exact -3 dB point of the sampled loop, whose closed-loop transfer is β/(z − 1 + β) with z = exp(j2πf/f_ref):
 
 cos(2πf/f_ref) = (1 + (1 − β)² − 2β²)/(2(1 − β)).
 
-The continuous-time shortcut β·f_ref/2π reads low once β is large, so it is not used. The rows are loop_bandwidth (the largest of the three N at most 25 MHz at every corner) and loop_bandwidth_typical (N = 16 at tt, 4 to 12 MHz). The bench runs at the corners in CI and at the four crossings in `make crossings`, where the pump current and the loop capacitor move with the passives. The loop bench prints the β that its transistor settling run shows at N = 16 (beta_transistor) beside the model's (beta_model).
+The continuous-time shortcut β·f_ref/2π reads low once β is large, so it is not used. The row loop_bandwidth reads the largest bandwidth of the three N, and loop_bandwidth_typical the one at N = 16. The bench runs at the corners in CI and at the four crossings in `make crossings`, where the pump current and the loop capacitor move with the passives. The loop bench prints the β that its transistor settling run shows at N = 16 (beta_transistor) beside the model's (beta_model).
 
 ## Random jitter estimate
 
