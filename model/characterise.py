@@ -737,9 +737,9 @@ def static_sources(vdd):
     return {"ring": "0", "sel": "0", "ref": "0", "vdd": f"pwl(0 0 2n {vdd})"}
 
 
-def settle_deck(corner, coarse, vctrl, temp):
+def settle_deck(corner, coarse, vctrl, temp, circuit=charge_circuit):
     lines = header(corner, "pfd and pump settling", temp)
-    lines += charge_circuit(corner, coarse, vctrl, static_sources(corner.vdd))
+    lines += circuit(corner, coarse, vctrl, static_sources(corner.vdd))
     # The supply ramp stalls at ff unless the step stays short, so a source with a corner every
     # SETTLE_RAMP_STEP holds it there and the quiet rest of the run strides. Gear damps the ringing
     # that long trapezoidal steps leave on stiff nodes.
@@ -751,12 +751,12 @@ def settle_deck(corner, coarse, vctrl, temp):
     return "\n".join(lines) + "\n"
 
 
-def settled_state(corner, coarse, vctrl, temp, name):
+def settled_state(corner, coarse, vctrl, temp, name, circuit=charge_circuit):
     """Every node voltage at the end of a quiet settling run, as .ic lines.
 
     The charge runs hold every node at this state while ngspice finds the operating point, and then
     let go. A plain operating point leaves the PFD latches undecided and, at ff, does not converge."""
-    raw = run_spice(corner.folder, name, settle_deck(corner, coarse, vctrl, temp))
+    raw = run_spice(corner.folder, name, settle_deck(corner, coarse, vctrl, temp, circuit))
     names = [trace for trace in measure.trace_names(raw)
              if trace.lower().startswith("v(") and "#" not in trace and trace.lower()[2:-1] not in SOURCED]
     if not names:
@@ -765,10 +765,11 @@ def settled_state(corner, coarse, vctrl, temp, name):
     return [f".ic {trace}={waves[trace][-1]:.6g}" for trace in names]
 
 
-def charge_deck(corner, coarse, vctrl, temp, plan, delays, state, step=CHARGE_STEP):
+def charge_deck(corner, coarse, vctrl, temp, plan, delays, state, step=CHARGE_STEP, circuit=charge_circuit,
+                traces=CHARGE_TRACES):
     lines = header(corner, "pfd and pump charge against error", temp)
-    lines += charge_circuit(corner, coarse, vctrl, charge_sources(corner.vdd, plan, delays))
-    lines += ["", *state, ".options method=trap", ".save " + " ".join(CHARGE_TRACES),
+    lines += circuit(corner, coarse, vctrl, charge_sources(corner.vdd, plan, delays))
+    lines += ["", *state, ".options method=trap", ".save " + " ".join(traces),
               f".tran {step:g} {plan.stop:.6g} 0 {step:g}", ".end"]
     return "\n".join(lines) + "\n"
 
