@@ -100,6 +100,48 @@ The loop bench gives the model the tuning curve of its own transistor ramp as a 
 
 The comparison holds only where the capture curve describes the first injections. The loop bench starts the ring 29 ps late (0.116 T). From the earlier start of 36 ps (0.146 T) the transistor ring is pulled well past the reference at the first injection and then drifts back more slowly than the model predicts, and the normalised gap was 29, 22 and 49 % at tt, ss and ff, even with the quartic fit and a capture curve measured out to 0.15 T (offline, on the loop runs of the clean-clone run of dbc7906). The model's static shift against error, read two ring cycles after each injection, does not follow that deep overshoot, so the model is not relied on for a ring late by more than about T/8 at an injection.
 
+## Loop bandwidth
+
+Near lock the loop is first order and sampled. Every injection resets the ring's phase to the reference, so the error e(k) of one injection sets the charge added to vctrl, and vctrl sets the next error:
+
+e(k+1) − e_s = (1 − β)·(e(k) − e_s),  β = N·|dT/dvctrl|·(dQ/de)/C
+
+Here T is the ring period, Q the net charge of PFD and pump per injection, C the capacitance on vctrl and e_s the settled error. The closed loop β·z⁻¹/(1 − (1 − β)·z⁻¹) falls to −3 dB at
+
+f_3dB = (f_ref/2π)·acos[(1 + (1 − β)² − 2β²)/(2(1 − β))],
+
+which gives 8.9, 22.2 and 28.8 MHz at β = 0.2, 0.42 and 0.5. Above β = 0.83 the loop is still above −3 dB at f_ref/2 and has no such frequency, and the bench fails. `model/bandwidth.py` holds these equations.
+
+### The bandwidth bench
+
+The `bandwidth` bench (`benches/bandwidth.py`) reads each term from short block runs at the corner, all schematic:
+
+- `vmon_ramp` gives the thresholds vlo and vhi. Drift tracking can hold vctrl anywhere between them, so the bench takes the steepest slope of the period over that band.
+- `pilot` guesses a coarse code for each N, and `codes` runs that code and two either side at the middle of the band. The lock code is the one whose period there is nearest T_ref/N, which puts its lock voltage nearest the middle. `sweep` runs each lock code at seven vctrl points from vlo to vhi, and a cubic fit gives the steepest dT/dvctrl. Both runs carry the whole core's loads on the ring, as the band runs do.
+- `charge` is the model bench's charge circuit at the N = 16 lock code and voltage, with errors of −16 to 4 ps at the PFD pins in steps of 4 ps. dQ/de is the slope of the segment that holds the zero crossing, and the same curve serves N = 12 and 20. The errors are run in rising order, so each injection follows a nearby error, as in the loop's own step response. The memory of the last injection (about 3 % of its charge) then weighs on the slope as it does in the loop.
+- `step` repeats the charge run with vctrl free, so that the loop filter, the pump's own output, vmon and the delay line's fine devices take the charge. C is the slope of the line through each injection's vctrl step against the held run's charge at the same error. The intercept takes the step common to every period (kicks and leakage).
+
+The model then gives β from its own response. For each N it takes a parameter set with the sweep's curve, the charge curve and C, and a capture share of one, because the equation assumes a full reset. The band curve is moved by a constant so that the lock falls at the steepest vctrl, which changes no slope. The first injection is placed up to 2 ps from the lock error, inside the charge segment around it, and β is one less the steady ratio of successive errors about the settled error over 30 injections. The bench fails if it differs from the formula by more than 5 %.
+
+### Results
+
+We ran `signoff sim signoff/onefold.toml bandwidth` at each corner on commit e48a5ad (schematic block runs, combined in the model).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vlo to vhi | 0.290 to 0.410 V | 0.276 to 0.388 V | 0.305 to 0.432 V |
+| Lock codes at N = 12 / 16 / 20 | 22 / 13 / 7 | 10 / 4 / 0 | 47 / 30 / 20 |
+| Steepest slope at N = 12 / 16 / 20 | 300 / 215 / 160 ps/V | 280 / 190 / 128 ps/V | 314 / 225 / 170 ps/V |
+| dQ/de at the zero crossing | 0.0568 fC/ps | 0.0553 fC/ps | 0.0564 fC/ps |
+| C from the step run (lf netlist) | 0.648 (0.640) pF | 0.778 (0.768) pF | 0.518 (0.512) pF |
+| β at N = 12 / 16 / 20 | 0.316 / 0.303 / 0.280 | 0.239 / 0.216 / 0.182 | 0.410 / 0.392 / 0.371 |
+| Bandwidth at N = 12 / 16 / 20 | 15.3 / 14.5 / 13.2 MHz | 10.9 / 9.8 / 8.0 MHz | 21.5 / 20.2 / 18.8 MHz |
+| CPU minutes, time points | 2.32, 42 708 | 2.00, 41 683 | 2.56, 49 359 |
+
+The model's β and the formula's agree within 0.03 % at every corner and N. The largest bandwidth is at N = 12, whose ring has the steepest slope, and stays under 25 MHz at ff. At N = 16 and tt it is 14.5 MHz, above the 4 to 12 MHz of the typical row (see the note on the typical loop bandwidth). The loads beyond the lf netlist add 1.1 to 1.3 % to C, of which the pump's own output takes 0.7 to 1.0 %.
+
+β follows I_CP/C. The constant-gm bias sets I_CP by temperature over R, and the corners spread C by ±20 %, so β grows by a factor of 1.8 from ss to ff at N = 16. These β are larger than the random jitter estimate's at tt (0.24), which takes the slope at the 4 GHz lock voltage from the band table, the mixed-order charge curve and the netlist C.
+
 ## Random jitter estimate
 
 ngspice has no periodic noise analysis and its devices make no noise in a transient, so the random jitter is estimated from the impulse sensitivity of the ring and from `.noise` runs at frozen bias points (`model/jitter.py`). The model bench makes the runs at every corner, at the band that `band_near` picks for 4 GHz with trim mid and vctrl at the free-running lock point. The figure is the rms time error of the fabric clock's rising edges, integrated over 100 kHz to 125 MHz offset. It is a model figure and is labelled as such in the bench output.
