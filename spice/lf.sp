@@ -1,7 +1,7 @@
 .subckt lf vdd vss vctrl preset wire=0.15f
 
 * LOOP CAPACITOR
-cloop vctrl vss {0.64p*cscale}
+cloop vctrl vss {0.85p*cscale}
 
 * PRESET CONTROL
 Mpinv preset_b preset vdd vdd pmos_rvt l=20n nfin=1

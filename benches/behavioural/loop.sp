@@ -2,7 +2,7 @@ behavioural onefold loop at N = 16
 * Development deck only: every block is a B-source or XSPICE stand-in, to settle the loop's polarity,
 * the sel window and the loop gain before transistors are drawn. Run with `ngspice -b loop.sp`.
 
-.param vdd=0.7 tref=4n n=16 icp=40u cloop=0.64p
+.param vdd=0.7 tref=4n n=16 icp=40u cloop=0.85p
 .param cstage=1f g0=26.4u ks=0.8 vstart=0.339
 .options method=trap
 

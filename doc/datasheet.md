@@ -394,7 +394,7 @@ Four slips that a designer could make are planted by `signoff run` in a copy of 
 
 | Fault | Slip | Row that fails |
 |---|---|---|
-| loop_capacitor_prefix | loop capacitor written 0.64n for 0.64p (`spice/lf.sp`) | loop_bandwidth_typical (bandwidth bench) |
+| loop_capacitor_prefix | loop capacitor written 0.85n for 0.85p (`spice/lf.sp`) | loop_bandwidth_typical (bandwidth bench) |
 | sink_leg_fins | one sink leg of the pump with 200 fins for 400 (`spice/pump.sp`) | pump_mismatch (pump bench) |
 | lol_clear_any_write | LOL cleared by any write to its register (`rtl/registers.sv`) | logic_bench (logic bench) |
 | flow_no_derate | the derate left out of the flow's constraints (`flow/constraint.sdc`) | flow_derate (flow bench) |
