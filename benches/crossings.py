@@ -1,12 +1,12 @@
 import argparse
-import json
-import math
+import csv
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +15,8 @@ WORK = Path("build/crossings")
 REPORT = Path("doc/crossings.md")
 BEGIN = "<!-- crossings table -->"
 END = "<!-- end of crossings table -->"
+RUNS_CAPTION = "CPU minutes of each run and the commit it ran at, with the exit code of `signoff sim` when it is not 0:"
+FAILURES_CAPTION = "Runs that failed:"
 
 # CROSSINGS
 # A crossing keeps its process corner's other parameters and moves supply, temperature and passives.
@@ -25,11 +27,11 @@ CROSSINGS = {
     "ff_slow_passives": {"process": "ff", "vdd": 0.735, "temp": -40, "passives": 1.2},
 }
 
-BENCHES = ["pump", "pump_settle", "pump_overlap", "refbuf", "pfd", "pfd_late", "outbuf", "counter", "vmon",
-           "capture", "dline"]
+BENCHES = ["pump", "pump_settle", "pump_overlap", "refbuf", "pfd", "pfd_late", "outbuf", "counter", "vmon", "dline",
+           "bandwidth"]
 
-# Longest first, so that three at a time finish close together
-RUN_ORDER = ["dline", "counter", "pump_settle", "capture", "pfd", "pfd_late", "pump", "pump_overlap", "vmon",
+# Longest first, so that the last two runs finish close together
+RUN_ORDER = ["dline", "counter", "pump_settle", "pfd_late", "pfd", "pump", "pump_overlap", "vmon", "bandwidth",
              "refbuf", "outbuf"]
 
 
@@ -69,143 +71,119 @@ def crossing_config(config, crossings=CROSSINGS):
     return "\n".join(lines)
 
 
-def rows_of(config, bench):
-    """Rows judged on this bench's figures. Rows held at named corners alone are not crossing rows."""
-    found = []
+def row_labels(config, bench):
+    """Names of the bench's rows under the label that signoff's table gives them (the row's about text)."""
+    labels = {}
     for row in config["spec"]:
-        source, _, figure = row.get("figure", "").partition(".")
-        if source == bench and "corners" not in row:
-            found.append({"name": row["name"], "figure": figure, "min": row.get("min"), "max": row.get("max"),
-                          "unit": row.get("unit", ""), "stretch": bool(row.get("stretch", False))})
-    return found
+        if row.get("figure", "").partition(".")[0] == bench:
+            labels.setdefault(row.get("about", row["name"]), []).append(row["name"])
+    return labels
 
 
-# FIGURES AND JUDGING
+# SIGNOFF'S TABLES
 
-def printed_figures(text):
-    """Every 'name = number' line of a bench log, as {name: [values]}.
+def split_line(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())
+    return [cell.strip().replace("\\|", "|") for cell in cells[1:-1]]
 
-    A measure that failed, or a value that is not one finite number, is kept as None so that its
-    rows fail. A log with no figure at all is an error."""
-    figures = {}
-    for line in text.splitlines():
-        found = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
-        if not found:
+
+def read_table(path):
+    """The rows of signoff's table.md, each as a dict keyed by the table's header."""
+    lines = [line for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise CrossingError(f"{path} holds no table")
+    header = split_line(lines[0])
+    if "Row" not in header or "Status" not in header:
+        raise CrossingError(f"{path} has no Row and Status columns")
+    rows = []
+    for line in lines[2:]:
+        cells = split_line(line)
+        if len(cells) != len(header):
+            raise CrossingError(f"{path}: a line of {len(cells)} cells under {len(header)} columns")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def read_values(path):
+    """Every value of values.csv, as {row: [values]}."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "value"} <= set(reader.fieldnames):
+                raise CrossingError(f"{path} has no row and value columns")
+            values = {}
+            for entry in reader:
+                values.setdefault(entry["row"], []).append(entry["value"])
+            return values
+    except OSError as error:
+        raise CrossingError(f"{path}: {error.strerror}") from None
+
+
+def read_run(folder, labels):
+    """Every row that signoff judged in a run folder, as {name: {limit, value, status}}, and what is wrong there."""
+    spec = Path(folder) / "spec"
+    if not (spec / "table.md").is_file():
+        return {}, ["signoff left no table"]
+    try:
+        table = read_table(spec / "table.md")
+        values = read_values(spec / "values.csv")
+    except CrossingError as error:
+        return {}, [str(error)]
+
+    rows, problems = {}, []
+    unused = {label: list(names) for label, names in labels.items()}
+    for entry in table:
+        if not unused.get(entry["Row"]):
+            problems.append(f"the table's row '{entry['Row']}' is no row of the bench")
             continue
-        try:
-            number = float(found.group(2).rstrip(","))
-        except ValueError:
-            if found.group(2).lower() != "failed":
-                continue
-            number = None
-        if number is not None and not math.isfinite(number):
-            number = None
-        figures.setdefault(found.group(1).lower(), []).append(number)
-    if not figures:
-        raise CrossingError("the bench printed no figures")
-    return figures
+        name = unused[entry["Row"]].pop(0)
+        limit = " ".join(text for text in (entry.get("Limit", ""), entry.get("Unit", "")) if text)
+        rows[name] = {"limit": limit, "value": entry.get("Worst", ""), "status": entry["Status"]}
+        if not entry["Status"]:
+            problems.append(f"{name} has no verdict")
 
-
-def margin(value, low=None, high=None):
-    """Distance inside the limits, negative outside."""
-    inside = []
-    if low is not None:
-        inside.append(value - low)
-    if high is not None:
-        inside.append(high - value)
-    if not inside:
-        raise CrossingError("a row with neither min nor max")
-    return min(inside)
-
-
-def judge(values, row):
-    """The worst of the printed values against the row, as (value, 'met' or 'missed').
-
-    A figure that was not printed, or printed as no number, is missing, which fails."""
-    if not values or any(value is None for value in values):
-        return None, "missing"
-    worst = min(values, key=lambda value: margin(value, row["min"], row["max"]))
-    return worst, "met" if margin(worst, row["min"], row["max"]) >= 0 else "missed"
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row["unit"] else ""
-    if row["min"] is not None and row["max"] is not None:
-        if row["min"] == row["max"]:
-            return f"{row['min']:g}{unit}"
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if row["min"] is not None:
-        return f"≥ {row['min']:g}{unit}"
-    return f"≤ {row['max']:g}{unit}"
-
-
-def failure_line(text):
-    """The line of a run's output that says why it failed, or its last line."""
-    for line in text.splitlines():
-        if re.search(r"bench failed|SIGNOFF ERROR|error|cannot run|no value|aborted|convergence", line, re.I):
-            return line.strip()[:300]
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1][:300] if lines else "no output"
-
-
-def bench_log(bench, crossing):
-    """The log that the bench itself wrote: the command's output, or the deck's ngspice log."""
-    folder = WORK / "runs" / bench / crossing / "spec" / bench / crossing
-    for name in ("command.log", "run.log"):
-        if (ROOT / folder / name).is_file():
-            return folder / name
-    return None
-
-
-def log_reason(text):
-    """Why a bench failed, from its own log, or ''."""
-    found = re.search(r"^.*(bench failed|error|aborted|too small|no convergence).*$", text, re.M | re.I)
-    return found.group(0).strip()[:300] if found else ""
-
-
-def outcome(bench, crossing, output, log_text, code, cpu_min, rows):
-    """A run's record: its state, figures, CPU minutes and each row's verdict.
-
-    OUTPUT is what signoff sim printed and LOG_TEXT the bench's own log (None if there is none)."""
-    record = {"bench": bench, "crossing": crossing, "code": code, "cpu_min": round(cpu_min, 3),
-              "figures": {}, "rows": {}, "state": "ran", "reason": ""}
-    figures = {}
-    if log_text is None:
-        record["state"], record["reason"] = "failed", f"no bench log; {failure_line(output)}"
-    else:
-        try:
-            figures = printed_figures(log_text)
-        except CrossingError as error:
-            record["state"], record["reason"] = "failed", str(error)
-    if record["state"] == "ran" and re.search(r"SIGNOFF ERROR|ngspice failed|exited with|not measured", output):
-        record["state"], record["reason"] = "failed", failure_line(output)
-    record["figures"] = figures
-    for row in rows:
-        value, verdict = judge(figures.get(row["figure"].lower()), row)
-        record["rows"][row["name"]] = {"value": value, "verdict": verdict, "stretch": row["stretch"]}
-
-    # signoff sim exits 1 when a row is missed, so only an exit that no missed row explains is a failure
-    missed = any(row["verdict"] != "met" and not row["stretch"] for row in record["rows"].values())
-    if code != 0 and record["state"] == "ran" and not missed:
-        record["state"], record["reason"] = "failed", f"exit code {code} with every row met"
-    if record["state"] != "ran":
-        record["reason"] = log_reason(log_text or "") or f"{record['reason']}; {failure_line(output)}"
-    return record
+    for name, found in values.items():
+        if name not in rows:
+            rows[name] = {"limit": "", "value": ", ".join(found), "status": ""}
+            problems.append(f"{name} has a value but no verdict")
+    if not rows:
+        problems.append("signoff judged no row")
+    return rows, problems
 
 
 # RUNS
 
-def judged(bench, crossing, log, code, cpu_min, rows):
-    own = bench_log(bench, crossing)
-    own_text = (ROOT / own).read_text(errors="replace") if own else None
-    return outcome(bench, crossing, (ROOT / log).read_text(errors="replace"), own_text, code, cpu_min, rows)
+def tree():
+    """The commit the circuits come from, marked when the cells, model, benches or configuration differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "model", "benches", "signoff",
+                                  ":!benches/crossings.py"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown tree"
+    return commit + (" with local changes" if changed else "")
 
 
-def run_one(config_path, bench, crossing, rows):
+def first_line(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[0][:300] if lines else "no output"
+
+
+def last_line(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1][:300] if lines else "no output"
+
+
+def run_one(config_path, bench, crossing, labels):
     """One signoff sim on one core. Its CPU time, ngspice included, comes from wait4 on the process."""
     out = WORK / "runs" / bench / crossing
+    log = ROOT / WORK / "logs" / f"{bench}.{crossing}.out"
     command = ["signoff", "sim", str(config_path), bench, "--corner", crossing, "-j", "1", "--out", str(out)]
-    log = WORK / "logs" / f"{bench}.{crossing}.out"
+
+    # signoff empties the folder only once it has read the configuration, so an old table could outlive an error
+    shutil.rmtree(ROOT / out, ignore_errors=True)
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         try:
@@ -214,141 +192,165 @@ def run_one(config_path, bench, crossing, rows):
             raise CrossingError("signoff is not on PATH") from None
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    record = judged(bench, crossing, log, process.returncode, (usage.ru_utime + usage.ru_stime) / 60, rows)
-    record["log"] = log.as_posix()
-    record["tree"] = tree()
-    result = ROOT / WORK / "results" / f"{bench}.{crossing}.json"
-    result.parent.mkdir(parents=True, exist_ok=True)
-    result.write_text(json.dumps(record, indent=1))
-    print(f"{bench} at {crossing}: {record['state']}, {record['cpu_min']:.2f} CPU min"
-          + "".join(f", {name} {row['verdict']}" for name, row in record["rows"].items() if row["verdict"] != "met"),
-          flush=True)
+
+    rows, problems = read_run(ROOT / out, labels)
+    output = log.read_text(errors="replace")
+    if not (ROOT / out / "spec" / "table.md").is_file():
+        problems = [f"signoff left no table ({last_line(output)})"]
+    record = {"bench": bench, "crossing": crossing, "commit": tree(), "code": process.returncode,
+              "cpu_min": (usage.ru_utime + usage.ru_stime) / 60, "rows": rows, "problems": problems}
+    if process.returncode and any(not row["value"] for row in rows.values()):
+        record["problems"] = problems + [f"signoff: {first_line(output)}"]
     return record
 
 
-def load_results(config, benches, crossings):
-    """Every recorded run, judged again from its saved output, so that the table follows the rows."""
-    records = {}
-    for bench in benches:
-        for crossing in crossings:
-            path = ROOT / WORK / "results" / f"{bench}.{crossing}.json"
-            if not path.is_file():
-                continue
-            saved = json.loads(path.read_text())
-            log = ROOT / saved["log"]
-            if not log.is_file():
-                raise CrossingError(f"{log} is gone, so {bench} at {crossing} must be run again")
-            record = judged(bench, crossing, saved["log"], saved["code"], saved["cpu_min"], rows_of(config, bench))
-            records[bench, crossing] = record | {"log": saved["log"], "tree": saved.get("tree", "an unrecorded tree")}
-    return records
+def failed(record):
+    return record["code"] != 0 or bool(record["problems"])
 
 
 # REPORT
 
-def cell(record, name):
-    if record is None:
-        return "not run"
-    if name not in record["rows"]:
-        return "missing"
-    row = record["rows"][name]
-    if row["value"] is None:
-        return "**missing**" if record["state"] == "ran" else "**failed**"
-    text = f"{row['value']:.4g}"
-    return text if row["verdict"] == "met" else f"**{text} missed**"
+def escape(text):
+    return text.replace("|", "\\|")
 
 
-def table(config, records, benches, crossings, description):
-    lines = [description, "",
-             "| Bench | Row | Limit | " + " | ".join(crossings) + " |",
-             "|---|---|---|" + "---|" * len(crossings)]
+def cell_text(row):
+    status = row["status"] or "no verdict"
+    return f"{row['value']}, {status}" if row["value"] else status
+
+
+def run_text(record):
+    text = f"{record['cpu_min']:.2f}, {record['commit']}"
+    return text + (f", exit {record['code']}" if record["code"] else "")
+
+
+def parse_report(text):
+    """The rows, runs and failures of the table block, as render() writes them."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise CrossingError(f"{REPORT} must hold the table markers once each")
+    block = text[text.index(BEGIN) + len(BEGIN):text.index(END)]
+    crossings = list(CROSSINGS)
+    report = {"rows": {}, "runs": {}, "failures": {}}
+    columns = None
+    for line in block.splitlines():
+        line = line.strip()
+        if not line or line in (RUNS_CAPTION, FAILURES_CAPTION) or line.startswith("|---"):
+            continue
+        if line.startswith("- "):
+            found = re.fullmatch(r"- (\S+) at (\S+): (.+)", line)
+            if not found:
+                raise CrossingError(f"{REPORT}: unreadable failure line: {line}")
+            report["failures"][found.group(1), found.group(2)] = found.group(3)
+            continue
+        if not line.startswith("|"):
+            raise CrossingError(f"{REPORT}: unreadable line in the table block: {line}")
+        cells = split_line(line)
+        if cells[0] == "Bench":
+            columns = cells
+            if columns[1:] not in (["Row", "Limit"] + crossings, crossings):
+                raise CrossingError(f"{REPORT}: a table with the columns {', '.join(columns)}")
+            continue
+        if columns is None or len(cells) != len(columns):
+            raise CrossingError(f"{REPORT}: a line outside its table: {line}")
+        entry = dict(zip(columns, cells))
+        if "Row" in columns:
+            report["rows"][entry["Bench"], entry["Row"]] = {
+                "limit": entry["Limit"], "cells": {crossing: entry[crossing] for crossing in crossings if entry[crossing]}}
+        elif entry["Bench"] != "Sum":
+            for crossing in crossings:
+                if entry[crossing] != "not run":
+                    report["runs"][entry["Bench"], crossing] = entry[crossing]
+    return report
+
+
+def merge(report, record):
+    """Put one run into the report, in place of whatever the bench's earlier run at that crossing left."""
+    bench, crossing = record["bench"], record["crossing"]
+    for (row_bench, _), row in report["rows"].items():
+        if row_bench == bench:
+            row["cells"].pop(crossing, None)
+            if not record["rows"]:
+                row["cells"][crossing] = "no table"
+    for name, row in record["rows"].items():
+        entry = report["rows"].setdefault((bench, name), {"limit": "", "cells": {}})
+        entry["limit"] = row["limit"] or entry["limit"]
+        entry["cells"][crossing] = cell_text(row)
+    report["rows"] = {key: row for key, row in report["rows"].items() if row["cells"]}
+
+    report["runs"][bench, crossing] = run_text(record)
+    report["failures"].pop((bench, crossing), None)
+    if record["problems"]:
+        report["failures"][bench, crossing] = "; ".join(record["problems"])
+
+
+def render(report):
+    crossings = list(CROSSINGS)
+    named = [bench for bench, _ in [*report["rows"], *report["runs"], *report["failures"]]]
+    benches = [bench for bench in BENCHES if bench in named] + sorted(set(named) - set(BENCHES))
+
+    lines = ["| Bench | Row | Limit | " + " | ".join(crossings) + " |", "|---|---|---|" + "---|" * len(crossings)]
     for bench in benches:
-        for row in rows_of(config, bench):
-            name = row["name"] + (" (stretch)" if row["stretch"] else "")
-            cells = [cell(records.get((bench, crossing)), row["name"]) for crossing in crossings]
-            lines.append(f"| {bench} | {name} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        for (row_bench, name), row in report["rows"].items():
+            if row_bench == bench:
+                cells = [escape(row["cells"].get(crossing, "")) for crossing in crossings]
+                lines.append(f"| {bench} | {name} | {escape(row['limit'])} | " + " | ".join(cells) + " |")
 
-    lines += ["", "| Bench | " + " | ".join(crossings) + " |", "|---|" + "---|" * len(crossings)]
+    lines += ["", RUNS_CAPTION, "", "| Bench | " + " | ".join(crossings) + " |", "|---|" + "---|" * len(crossings)]
     totals = dict.fromkeys(crossings, 0.0)
     for bench in benches:
-        cells = []
-        for crossing in crossings:
-            record = records.get((bench, crossing))
-            if record is None:
-                cells.append("not run")
-                continue
-            totals[crossing] += record["cpu_min"]
-            cells.append(f"{record['cpu_min']:.2f}" + ("" if record["state"] == "ran" else " (failed)"))
-        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+        cells = [report["runs"].get((bench, crossing), "not run") for crossing in crossings]
+        for crossing, text in zip(crossings, cells):
+            minutes = re.match(r"\d+\.\d+", text)
+            totals[crossing] += float(minutes.group(0)) if minutes else 0.0
+        lines.append(f"| {bench} | " + " | ".join(escape(text) for text in cells) + " |")
     lines.append("| Sum | " + " | ".join(f"{totals[crossing]:.1f}" for crossing in crossings) + " |")
 
-    failed = [record for record in records.values() if record["state"] != "ran"]
-    if failed:
-        lines += ["", "Runs that failed:", ""]
-        lines += [f"- {record['bench']} at {record['crossing']}: {record['reason']}" for record in failed]
+    if report["failures"]:
+        lines += ["", FAILURES_CAPTION, ""]
+        lines += [f"- {bench} at {crossing}: {reason}" for (bench, crossing), reason in sorted(
+            report["failures"].items(), key=lambda item: (benches.index(item[0][0]), crossings.index(item[0][1])))]
     return "\n".join(lines)
 
 
-def tree():
-    """The commit the circuits come from, marked when spice/, model/ or a bench differs from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "model", "benches",
-                                  ":!benches/crossings.py"], cwd=ROOT, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown tree"
-    return f"commit {commit}" + (" with local changes" if changed else "")
-
-
-def describe(records):
-    trees = sorted({record.get("tree", "an unrecorded tree") for record in records.values()}) or ["no tree"]
-    return (f"Schematic runs of {', '.join(trees)}, one `signoff sim` on one core for each bench and crossing, "
-            "from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.")
-
-
-def write_report(text, path=REPORT):
-    path = ROOT / path
-    block = f"{BEGIN}\n{text}\n{END}"
-    if path.is_file():
-        old = path.read_text()
-        if BEGIN in old and END in old:
-            start, stop = old.index(BEGIN), old.index(END) + len(END)
-            path.write_text(old[:start] + block + old[stop:])
-            return
-        raise CrossingError(f"{path} lacks the table markers")
-    path.write_text(f"# Crossings\n\n{block}\n")
+def write_report(report, path):
+    old = path.read_text()
+    start, stop = old.index(BEGIN) + len(BEGIN), old.index(END)
+    path.write_text(old[:start] + "\n" + render(report) + "\n" + old[stop:])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
-    parser.add_argument("--parallel", type=int, default=3)
-    parser.add_argument("--report-only", action="store_true")
+    parser.add_argument("--parallel", type=int, default=2)
     args = parser.parse_args(argv)
     benches = args.bench or BENCHES
     crossings = args.crossing or list(CROSSINGS)
     config = read_config()
 
-    if not args.report_only:
-        config_path = WORK / "crossings.toml"
-        (ROOT / WORK).mkdir(parents=True, exist_ok=True)
-        (ROOT / config_path).write_text(crossing_config(config))
-        jobs = [(bench, crossing) for bench in RUN_ORDER if bench in benches for crossing in crossings]
-        with ThreadPoolExecutor(max_workers=args.parallel) as pool:
-            done = list(pool.map(lambda job: run_one(config_path, *job, rows_of(config, job[0])), jobs))
-    else:
-        done = []
+    # Read the doc before running anything, so that a broken table block costs no simulation
+    report_path = ROOT / REPORT
+    report = parse_report(report_path.read_text())
 
-    # The table always covers every bench and crossing, so a run left out shows as not run.
-    records = load_results(config, BENCHES, list(CROSSINGS))
-    write_report(table(config, records, BENCHES, list(CROSSINGS), describe(records)))
-    failed = [record for record in records.values()
-              if record["state"] != "ran" or any(row["verdict"] != "met" and not row["stretch"]
-                                                   for row in record["rows"].values())]
-    print(f"{len(done)} runs now, {len(records)} recorded, {len(failed)} with a failure or a missed row")
-    return 1 if failed or len(records) < len(BENCHES) * len(CROSSINGS) else 0
+    config_path = WORK / "crossings.toml"
+    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    (ROOT / config_path).write_text(crossing_config(config))
+    jobs = [(bench, crossing) for bench in RUN_ORDER if bench in benches for crossing in crossings]
+    records = []
+    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        futures = [pool.submit(run_one, config_path, bench, crossing, row_labels(config, bench))
+                   for bench, crossing in jobs]
+        for future in as_completed(futures):
+            record = future.result()
+            records.append(record)
+            merge(report, record)
+            write_report(report, report_path)
+            print(f"{record['bench']} at {record['crossing']}: exit {record['code']}, {record['cpu_min']:.2f} CPU min"
+                  + "".join(f"; {problem}" for problem in record["problems"]), flush=True)
+
+    bad = [record for record in records if failed(record)]
+    print(f"{len(records)} runs, {len(bad)} with signoff's exit not 0 or a table that could not be read")
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":

@@ -22,12 +22,10 @@ The script reads the figures from each bench's own log and judges them against t
 ## Results
 
 <!-- crossings table -->
-Schematic runs of commit a6e37f6, commit d07347b, commit eab53c3, one `signoff sim` on one core for each bench and crossing, from `make crossings`. CPU minutes are those of the signoff process and every ngspice run it waited for.
-
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|---|---|
 | pump | pump_mismatch | ≤ 2 % | 1.431 | 1.5 | **4.796 missed** | 1.843 |
-| pump | pump_mismatch_stretch (stretch) | ≤ 1 % | **1.431 missed** | **1.5 missed** | **4.796 missed** | **1.843 missed** |
+| pump | pump_mismatch_stretch | ≤ 1 % | **1.431 missed** (stretch) | **1.5 missed** (stretch) | **4.796 missed** (stretch) | **1.843 missed** (stretch) |
 | pump | pump_samples | ≥ 30 | 30 | 30 | 30 | 30 |
 | pump | pump_leakage | ≤ 5 nA | 0.0333 | 0.3787 | 0.4958 | 0.0656 |
 | pump_settle | pump_settling | ≤ 200 ns | 94.8 | 70.28 | 73.08 | 67.02 |
@@ -58,28 +56,26 @@ Schematic runs of commit a6e37f6, commit d07347b, commit eab53c3, one `signoff s
 | vmon | vmon_vlo_threshold | 0.25 to 0.45 V | 0.2755 | 0.2755 | 0.274 | 0.3048 |
 | vmon | vmon_threshold_order | ≥ 0 mV | 114.1 | 113.9 | 115.4 | 125.8 |
 | vmon | vmon_step | ≤ 0.1 mV | 0.000255 | 0.000534 | 0.000425 | 0.000316 |
-| capture | capture_share | ≥ 0.98 | 1.03 | 1.057 | 1.04 | 1.047 |
-| capture | capture_reach_early | ≤ -0.125 T | -0.141 | -0.1338 | -0.1436 | -0.1372 |
-| capture | capture_reach_late | ≥ 0.125 T | 0.1455 | 0.1428 | 0.1417 | 0.1404 |
 | dline | band_overlap | ≥ 20 % | 54.11 | 44.04 | 54.4 | 42.84 |
 | dline | reach_low | ≤ 3 GHz | 0.9106 | 1.614 | 1.064 | 1.686 |
 | dline | reach_high | ≥ 5 GHz | 6.308 | 7.585 | 5.599 | 10.1 |
 | dline | trim_step | ≤ 0.25 % | 0.0032 | 0.00544 | 0.0051 | 0.00363 |
 
+CPU minutes of each run and the commit it ran at, with the exit code of `signoff sim` when it is not 0:
+
 | Bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| pump | 1.58 | 0.39 | 0.41 | 1.28 |
-| pump_settle | 4.72 | 5.51 | 5.19 | 5.02 |
-| pump_overlap | 0.90 | 1.08 | 0.97 | 1.14 |
-| refbuf | 0.37 | 0.45 | 0.37 | 0.30 |
-| pfd | 1.86 | 1.84 | 1.54 | 1.80 |
-| pfd_late | 1.96 | 1.87 | 1.93 | 4.15 |
-| outbuf | 0.09 | 0.08 | 0.08 | 0.05 |
-| counter | 5.67 | 6.13 | 6.16 | 6.61 |
-| vmon | 0.68 | 0.73 | 0.84 | 0.67 |
-| capture | 3.99 | 2.02 | 2.01 | 1.98 |
-| dline | 6.50 | 6.56 | 3.47 | 7.77 |
-| Sum | 28.3 | 26.7 | 23.0 | 30.8 |
+| pump | 1.58, a6e37f6 | 0.39, a6e37f6 | 0.41, a6e37f6 | 1.28, a6e37f6 |
+| pump_settle | 4.72, a6e37f6 | 5.51, a6e37f6 | 5.19, a6e37f6 | 5.02, a6e37f6 |
+| pump_overlap | 0.90, a6e37f6 | 1.08, a6e37f6 | 0.97, a6e37f6 | 1.14, a6e37f6 |
+| refbuf | 0.37, a6e37f6 | 0.45, a6e37f6 | 0.37, a6e37f6 | 0.30, a6e37f6 |
+| pfd | 1.86, a6e37f6 | 1.84, a6e37f6 | 1.54, a6e37f6 | 1.80, a6e37f6 |
+| pfd_late | 1.96, d07347b | 1.87, a6e37f6 | 1.93, a6e37f6 | 4.15, d07347b |
+| outbuf | 0.09, a6e37f6 | 0.08, a6e37f6 | 0.08, a6e37f6 | 0.05, a6e37f6 |
+| counter | 5.67, a6e37f6 | 6.13, a6e37f6 | 6.16, a6e37f6 | 6.61, a6e37f6 |
+| vmon | 0.68, a6e37f6 | 0.73, a6e37f6 | 0.84, a6e37f6 | 0.67, a6e37f6 |
+| dline | 6.50, d07347b | 6.56, a6e37f6 | 3.47, a6e37f6 | 7.77, d07347b |
+| Sum | 24.3 | 24.6 | 21.0 | 28.8 |
 <!-- end of crossings table -->
 
 ## Failures
