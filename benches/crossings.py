@@ -286,7 +286,7 @@ def merge(report, record):
 def render(report):
     crossings = list(CROSSINGS)
     named = [bench for bench, _ in [*report["rows"], *report["runs"], *report["failures"]]]
-    benches = [bench for bench in BENCHES if bench in named] + sorted(set(named) - set(BENCHES))
+    benches = BENCHES + sorted(set(named) - set(BENCHES))
 
     lines = ["| Bench | Row | Limit | " + " | ".join(crossings) + " |", "|---|---|---|" + "---|" * len(crossings)]
     for bench in benches:

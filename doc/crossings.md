@@ -32,12 +32,12 @@ The script reads the figures from each bench's own log and judges them against t
 | pump_settle | pump_drift | ≤ 0.2 % | 0.001 | 0.0009 | 0.0003 | 0.1944 |
 | pump_overlap | pump_overlap_275 | -1 to 1 ps | 0.0208 | 0.4061 | 0.6382 | 0.4954 |
 | pump_overlap | pump_overlap_390 | -1 to 1 ps | -0.2885 | -0.5953 | **-1.676 missed** | 0.1173 |
-| refbuf | refbuf_skew | -0.5 to 0.5 ps | 0.00281 | -0.0005303 | 0.0005827 | 0.0003978 |
+| refbuf | refbuf_skew | at least -0.5, at most 0.5 ps | 0.0033472, met on the schematic | -0.00051598, met on the schematic | 0.00076408, met on the schematic | 0.00063502, met on the schematic |
 | pfd | pfd_gate_skew | -0.5 to 0.5 ps | 8.42e-05 | 2.376e-05 | 7.446e-05 | 7.466e-05 |
 | pfd | pfd_reset | 20 to 30 ps | **32.18 missed** | 23.15 | **31.63 missed** | 20.09 |
 | pfd_late | pfd_late_charge | ≤ 1 | 0.8138 | 0.7216 | 0.8094 | 0.8183 |
 | pfd_late | pfd_late_sign | -1 | -1 | -1 | -1 | -1 |
-| outbuf | outbuf_edge | ≤ 20 ps | 14.15 | 11.65 | 18.2 | 8.086 |
+| outbuf | outbuf_edge | at most 20 ps | 14.15, met on the schematic | 11.645, met on the schematic | 18.199, met on the schematic | 8.0862, met on the schematic |
 | counter | sel_rise_window | -0.375 to -0.125 T | -0.2434 | -0.263 | -0.2206 | -0.2887 |
 | counter | sel_fall_window | 0.125 to 0.375 T | 0.2736 | 0.2484 | 0.2928 | 0.2192 |
 | counter | sel_rise_window_n16_3g0 | -0.375 to -0.125 T | -0.2729 | -0.2871 | -0.256 | -0.3065 |
@@ -68,14 +68,15 @@ CPU minutes of each run and the commit it ran at, with the exit code of `signoff
 | pump | 1.58, a6e37f6 | 0.39, a6e37f6 | 0.41, a6e37f6 | 1.28, a6e37f6 |
 | pump_settle | 4.72, a6e37f6 | 5.51, a6e37f6 | 5.19, a6e37f6 | 5.02, a6e37f6 |
 | pump_overlap | 0.90, a6e37f6 | 1.08, a6e37f6 | 0.97, a6e37f6 | 1.14, a6e37f6 |
-| refbuf | 0.37, a6e37f6 | 0.45, a6e37f6 | 0.37, a6e37f6 | 0.30, a6e37f6 |
+| refbuf | 0.23, e2158ad | 0.23, e2158ad | 0.22, e2158ad | 0.22, e2158ad |
 | pfd | 1.86, a6e37f6 | 1.84, a6e37f6 | 1.54, a6e37f6 | 1.80, a6e37f6 |
 | pfd_late | 1.96, d07347b | 1.87, a6e37f6 | 1.93, a6e37f6 | 4.15, d07347b |
-| outbuf | 0.09, a6e37f6 | 0.08, a6e37f6 | 0.08, a6e37f6 | 0.05, a6e37f6 |
+| outbuf | 0.04, e2158ad | 0.05, e2158ad | 0.04, e2158ad | 0.04, e2158ad |
 | counter | 5.67, a6e37f6 | 6.13, a6e37f6 | 6.16, a6e37f6 | 6.61, a6e37f6 |
 | vmon | 0.68, a6e37f6 | 0.73, a6e37f6 | 0.84, a6e37f6 | 0.67, a6e37f6 |
 | dline | 6.50, d07347b | 6.56, a6e37f6 | 3.47, a6e37f6 | 7.77, d07347b |
-| Sum | 24.3 | 24.6 | 21.0 | 28.8 |
+| bandwidth | not run | not run | not run | not run |
+| Sum | 24.1 | 24.4 | 20.8 | 28.7 |
 <!-- end of crossings table -->
 
 ## Failures
