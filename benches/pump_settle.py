@@ -19,6 +19,9 @@ RUNS = ("up", "dn", "ramp")
 # of a 20 ps trap run at every corner. The ramp deck has no pd edge to start that ringing, and on Gear
 # at 200 ps it stalled in the supply ramp at ff.
 DECKS = {"release": (("up", "dn"), "gear", 200e-12), "ramp": (("ramp",), "trap", 100e-12)}
+# A release deck that stalls is run again at 100 ps. At ss, 0.665 V and -40 C it stalled in the supply
+# ramp at 200 ps, and 100 ps came within 0.04 ns of a 50 ps run there.
+STALLED_STEP = 100e-12
 PROBES = ("vgn", "gupcas", "gfeedcas", "gdncas", "gdnrefcas", "dump", "vgt")
 BIAS_PROBES = ("ibn_cp", "vbota", "vbn", "vbp")
 
@@ -146,7 +149,13 @@ def main():
     runs = {}
     points = 0
     for name, (members, method, step) in DECKS.items():
-        runner.run(work, name, deck(corner, drivers, name, members, method, step), raw=False)
+        try:
+            runner.run(work, name, deck(corner, drivers, name, members, method, step), raw=False)
+        except runner.SpiceError as error:
+            if step <= STALLED_STEP or not runner.stalled(error):
+                raise
+            print(f"{name} stalled at the {step * 1e12:g} ps step; run again at {STALLED_STEP * 1e12:g} ps")
+            runner.run(work, name, deck(corner, drivers, name, members, method, STALLED_STEP), raw=False)
         vectors = [vector for run in members for vector in [f"i(vhold_{run})", *probes(run)]]
         traces = read_transient(work / f"{name}.raw", vectors)
         points += len(traces["time"])
