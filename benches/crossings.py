@@ -17,6 +17,7 @@ BEGIN = "<!-- crossings table -->"
 END = "<!-- end of crossings table -->"
 RUNS_CAPTION = "CPU minutes of each run and the commit it ran at, with the exit code of `signoff sim` when it is not 0:"
 FAILURES_CAPTION = "Runs that failed:"
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Status")  # of signoff's table.md
 
 # CROSSINGS
 # A crossing keeps its process corner's other parameters and moves supply, temperature and passives.
@@ -93,8 +94,9 @@ def read_table(path):
     if len(lines) < 2:
         raise CrossingError(f"{path} holds no table")
     header = split_line(lines[0])
-    if "Row" not in header or "Status" not in header:
-        raise CrossingError(f"{path} has no Row and Status columns")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise CrossingError(f"{path} has no {', '.join(missing)} column")
     rows = []
     for line in lines[2:]:
         cells = split_line(line)
@@ -137,8 +139,8 @@ def read_run(folder, labels):
             problems.append(f"the table's row '{entry['Row']}' is no row of the bench")
             continue
         name = unused[entry["Row"]].pop(0)
-        limit = " ".join(text for text in (entry.get("Limit", ""), entry.get("Unit", "")) if text)
-        rows[name] = {"limit": limit, "value": entry.get("Worst", ""), "status": entry["Status"]}
+        limit = " ".join(text for text in (entry["Limit"], entry["Unit"]) if text)
+        rows[name] = {"limit": limit, "value": entry["Worst"], "status": entry["Status"]}
         if not entry["Status"]:
             problems.append(f"{name} has no verdict")
 
@@ -182,8 +184,9 @@ def run_one(config_path, bench, crossing, labels):
     log = ROOT / WORK / "logs" / f"{bench}.{crossing}.out"
     command = ["signoff", "sim", str(config_path), bench, "--corner", crossing, "-j", "1", "--out", str(out)]
 
-    # signoff empties the folder only once it has read the configuration, so an old table could outlive an error
+    # An old table must not outlive a run that stops before writing its own
     shutil.rmtree(ROOT / out, ignore_errors=True)
+    commit = tree()
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         try:
@@ -197,7 +200,7 @@ def run_one(config_path, bench, crossing, labels):
     output = log.read_text(errors="replace")
     if not (ROOT / out / "spec" / "table.md").is_file():
         problems = [f"signoff left no table ({last_line(output)})"]
-    record = {"bench": bench, "crossing": crossing, "commit": tree(), "code": process.returncode,
+    record = {"bench": bench, "crossing": crossing, "commit": commit, "code": process.returncode,
               "cpu_min": (usage.ru_utime + usage.ru_stime) / 60, "rows": rows, "problems": problems}
     if process.returncode and any(not row["value"] for row in rows.values()):
         record["problems"] = problems + [f"signoff: {first_line(output)}"]
