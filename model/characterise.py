@@ -737,14 +737,14 @@ def static_sources(vdd):
     return {"ring": "0", "sel": "0", "ref": "0", "vdd": f"pwl(0 0 2n {vdd})"}
 
 
-def settle_deck(corner, coarse, vctrl, temp, circuit=charge_circuit):
+def settle_deck(corner, coarse, vctrl, temp, circuit=charge_circuit, ramp_end=SETTLE_RAMP_END):
     lines = header(corner, "pfd and pump settling", temp)
     lines += circuit(corner, coarse, vctrl, static_sources(corner.vdd))
     # The supply ramp stalls at ff unless the step stays short, so a source with a corner every
     # SETTLE_RAMP_STEP holds it there and the quiet rest of the run strides. Gear damps the ringing
     # that long trapezoidal steps leave on stiff nodes.
     corners = " ".join(f"{round(index * SETTLE_RAMP_STEP * 1e12)}p 0"
-                       for index in range(int(round(SETTLE_RAMP_END / SETTLE_RAMP_STEP)) + 1))
+                       for index in range(int(round(ramp_end / SETTLE_RAMP_STEP)) + 1))
     lines += ["", f"vstep step 0 pwl({corners})", "rstep step 0 1k", ".options method=gear", ".save all",
               f".tran {SETTLE_RAMP_STEP:g} {SETTLE_TIME:g} {SETTLE_TIME - 2 * SETTLE_STEP:g} {SETTLE_STEP:g} uic",
               ".end"]
@@ -756,7 +756,15 @@ def settled_state(corner, coarse, vctrl, temp, name, circuit=charge_circuit):
 
     The charge runs hold every node at this state while ngspice finds the operating point, and then
     let go. A plain operating point leaves the PFD latches undecided and, at ff, does not converge."""
-    raw = run_spice(corner.folder, name, settle_deck(corner, coarse, vctrl, temp, circuit))
+    # At ff with slow passives the reference driver still stalls just after the short steps end at
+    # 3 ns, so a stalled run is made again with them held twice as long.
+    try:
+        raw = run_spice(corner.folder, name, settle_deck(corner, coarse, vctrl, temp, circuit))
+    except runner.SpiceError as error:
+        if not runner.stalled(error):
+            raise
+        print(f"{name}: stalled after the supply ramp, rerun with short steps to {2 * SETTLE_RAMP_END * 1e9:g} ns")
+        raw = run_spice(corner.folder, name, settle_deck(corner, coarse, vctrl, temp, circuit, 2 * SETTLE_RAMP_END))
     names = [trace for trace in measure.trace_names(raw)
              if trace.lower().startswith("v(") and "#" not in trace and trace.lower()[2:-1] not in SOURCED]
     if not names:

@@ -19,11 +19,13 @@ The constant-gm bias sets I_CP by 1/R of an ideal resistor and by temperature, s
 
 The script judges nothing itself. `signoff sim` judges every row of the bench at the crossing and leaves `spec/table.md` and `spec/values.csv` in the run's folder, and the table below copies each row's limit, worst value and status from those two files. A run fails when `signoff sim` exits non-zero, when it leaves no table, or when a row has no status or a value has no row in the table. The script rewrites the tables after each run, lists every failed run under them, and exits non-zero when any run it made has failed.
 
-The capture bench is not on the list, because its rows are moving to the model bench, which is not run at the crossings. The bandwidth bench is on the list but is not yet in the tree, so it has not been run.
+The capture bench is not on the list, because its rows are now printed by the model bench, which is not run at the crossings.
+
+`signoff sim` judges every row of a bench, including rows held at tt alone. loop_bandwidth_typical is such a row, so its misses at ff_hot_low and ss_fast_passives are shown as the sign-off printed them and gate nothing. They make the bandwidth runs there exit 1.
 
 ## Results
 
-These are schematic runs, one `signoff sim` on one core for each bench and crossing. CPU minutes are those of the signoff process and every ngspice run it waited for. Every bench of the list except bandwidth was run again at commits e2158ad, 86783c3 and 153ac16 with the sign-off's tables, so no cell of the earlier table is left. That table, of commits a6e37f6, eab53c3 and d07347b, was judged by the script's own judge before the sign-off's tables were used. For pump, pump_overlap, vmon and dline its figures are the same as these.
+These are schematic runs, one `signoff sim` on one core for each bench and crossing. CPU minutes are those of the signoff process and every ngspice run it waited for. Every bench of the list except bandwidth was run again at commits e2158ad, 86783c3 and 153ac16, before the loop capacitor went from 0.64 to 0.85 pF, and the bandwidth bench at 76124a4 with that change (ff_slow_passives with the settling run's stall retry, committed after it) with the sign-off's tables, so no cell of the earlier table is left. That table, of commits a6e37f6, eab53c3 and d07347b, was judged by the script's own judge before the sign-off's tables were used. For pump, pump_overlap, vmon and dline its figures are the same as these.
 
 <!-- crossings table -->
 | Bench | Row | Limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
@@ -67,6 +69,8 @@ These are schematic runs, one `signoff sim` on one core for each bench and cross
 | dline | reach_low | at most 3 GHz | 0.9106, met on the schematic | 1.6136, met on the schematic | 1.0641, met on the schematic | 1.6862, met on the schematic |
 | dline | reach_high | at least 5 GHz | 6.3075, met on the schematic | 7.5847, met on the schematic | 5.5993, met on the schematic | 10.097, met on the schematic |
 | dline | trim_step | at most 0.25 % | 0.00322, met on the schematic | 0.00545, met on the schematic | 0.00512, met on the schematic | 0.00364, met on the schematic |
+| bandwidth | loop_bandwidth | at most 25 MHz | 5.384, met on the schematic | 23.173, met on the schematic | 23.016, met on the schematic | 5.33, met on the schematic |
+| bandwidth | loop_bandwidth_typical | at least 4, at most 12 MHz | 4.947, met on the schematic | 20.627, missed on the schematic | 21.679, missed on the schematic | 5.129, met on the schematic |
 
 CPU minutes of each run and the commit it ran at, with the exit code of `signoff sim` when it is not 0:
 
@@ -82,8 +86,8 @@ CPU minutes of each run and the commit it ran at, with the exit code of `signoff
 | counter | 2.60, 86783c3 | 2.41, 86783c3 | 2.51, 86783c3 | 2.76, 86783c3 |
 | vmon | 0.35, 86783c3 | 0.35, 86783c3 | 0.32, 86783c3 | 0.35, 86783c3 |
 | dline | 3.21, 86783c3 | 3.74, 86783c3 | 2.31, 86783c3 | 3.51, 86783c3 |
-| bandwidth | not run | not run | not run | not run |
-| Sum | 11.0 | 10.5 | 9.1 | 11.1 |
+| bandwidth | 2.56, 76124a4 | 2.51, 76124a4, exit 1 | 1.91, 76124a4, exit 1 | 2.73, 76124a4 with local changes |
+| Sum | 13.6 | 13.0 | 11.1 | 13.8 |
 <!-- end of crossings table -->
 
 ## Failures
