@@ -54,14 +54,14 @@ COARSE_WIRE2X = {"tt": 12, "ss": 3, "ff": 28}   # doubled wire on the delay line
 BAND_TRIES = 3
 
 # Injections of the settling run at each corner. The settling run and the ten-cycle run must give
-# the model comparison 21 injections. Near lock tt and ff leave about 0.6 of the error an injection,
-# so the ten-cycle run takes up the last few tenths of a picosecond in its first injections.
-SETTLING_INJECTIONS = {"tt": 16, "ss": 21, "ff": 11}
+# the model comparison 21 injections. Near lock ff leaves about 0.75 of the error an injection, so
+# the ten-cycle run takes up the last tenths of a picosecond in its first injections.
+SETTLING_INJECTIONS = {"tt": 21, "ss": 21, "ff": 16}
 
-# At ss the error near lock falls by a steady ratio an injection (about 0.8), so the settling run
-# stops after the 21 injections the comparison needs and hands over vctrl moved by the change still
-# to come. At tt the last steps are not geometric, and ff settles within its 11.
-EXTRAPOLATED = {"ss"}
+# At tt and ss the error near lock falls by a steady ratio an injection (about 0.85), so the settling
+# run stops after the 21 injections the comparison needs and hands over vctrl moved by the change
+# still to come. Without it tt would need about 30 injections to settle within the trend limit.
+EXTRAPOLATED = {"tt", "ss"}
 EXTRAPOLATION_STEPS = 4
 RATIO_LIMIT = 0.9
 
