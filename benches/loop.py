@@ -65,6 +65,13 @@ EXTRAPOLATED = {"ss"}
 EXTRAPOLATION_STEPS = 4
 RATIO_LIMIT = 0.9
 
+# The loop's beta is fitted over the injections after the restart injection, up to the first that
+# comes within BETA_SPREADS of the settled error's spread (or BETA_FLOOR, as the model settles to
+# round-off), so the settled noise does not set the ratio.
+BETA_SPREADS = 4
+BETA_FLOOR = 0.05e-12
+BETA_POINTS = 4
+
 # The doubled-wire loop starts at its own lock voltage, so its settling run only carries it past
 # the restart and the ten-cycle run shows whether it has settled.
 WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 9, "ff": 3}
@@ -556,6 +563,28 @@ def lock_extrapolation(errors, vctrl_step):
     return vctrl_step * ratio / (1 - ratio), ratio
 
 
+def settling_beta(errors, settled):
+    """1 less the error's ratio from one injection to the next about the settled error.
+
+    errors is the run from the restart injection on, settled the errors of the settled window."""
+    errors, settled = np.asarray(errors, dtype=float), np.asarray(settled, dtype=float)
+    if len(settled) < 2 or not np.all(np.isfinite(settled)):
+        raise BenchError(f"no settled error from {len(settled)} settled injections")
+    centre = float(np.mean(settled))
+    bound = max(BETA_SPREADS * float(np.max(np.abs(settled - centre))), BETA_FLOOR)
+    deviations = errors[1:] - centre
+    outside = np.isfinite(deviations) & (np.abs(deviations) > bound)
+    count = int(np.argmin(outside)) if not np.all(outside) else len(outside)
+    if count < BETA_POINTS:
+        raise BenchError(f"{count} injections after the first lie more than {bound * 1e12:.3f} ps from the "
+                         f"settled error, where {BETA_POINTS} are needed to fit beta")
+    used = deviations[:count]
+    ratio = float(np.sum(used[1:] * used[:-1]) / np.sum(used[:-1] ** 2))
+    if not -1 < ratio < 1:
+        raise BenchError(f"the error ratio {ratio:.2f} an injection does not settle")
+    return 1 - ratio, count
+
+
 def handover_step(settling_errors, ten_errors):
     """Change of error across the handover, against the settling run's own last step."""
     return ten_errors[0] - settling_errors[-1], settling_errors[-1] - settling_errors[-2]
@@ -735,6 +764,15 @@ def loop_bench(setup):
     report({"cycles_per_ref": worst["cycles_per_ref"]}, "loop_settle and loop_ten (the one further from N)")
     failures = handover_check(settling_errors, ten_errors, injected)
 
+    # BETA
+    # The settling run's errors settle toward the ten-cycle run's settled error.
+    try:
+        beta, count = settling_beta(settling_errors, ten_errors[-SETTLED_WINDOWS:])
+    except BenchError as error:
+        failures.append(f"beta_transistor: {error}")
+    else:
+        report({"beta_transistor": beta}, f"loop_settle, injections 2 to {count + 1}, about loop_ten's settled error")
+
     # MODEL
     # The ten-cycle run continues the settling run, so the two make one sequence for the comparison.
     # Where vctrl is extrapolated, the settling run alone covers the compared injections.
@@ -750,6 +788,13 @@ def loop_bench(setup):
         model = model_errors(params, coarse, vctrl0, max(len(sequence), MODEL_INJECTIONS))
         columns["model_error_ps"] = model[:len(sequence)]
         report(comparison(sequence, model), f"loop_settle and loop_ten (schematic) against the model at {setup.name}")
+        try:
+            beta, count = settling_beta(model, model[-SETTLED_WINDOWS:])
+        except BenchError as error:
+            failures.append(f"beta_model: {error}")
+        else:
+            report({"beta_model": beta}, f"the model at {setup.name}, injections 2 to {count + 1}, about its own "
+                                         f"settled error")
 
     write_injections(setup.folder / "injections.csv", columns)
     return failures

@@ -301,6 +301,42 @@ def test_lock_extrapolation_with_a_missing_injection_fails():
         loop.lock_extrapolation(errors, 0.1e-3)
 
 
+@pytest.mark.parametrize("ratio", [0.8, 0.4, -0.3])
+def test_beta_of_a_geometric_loop(ratio):
+    settled = -6e-12 + 0.01e-12 * np.array([1, -1, 1, -1, 1, -1, 1, -1])
+    errors = -6e-12 + 30e-12 * ratio ** np.arange(16)
+    beta, count = loop.settling_beta(errors, settled)
+    assert beta == pytest.approx(1 - ratio, rel=1e-9)
+    assert count == np.count_nonzero(np.abs(errors[1:] + 6e-12) > 0.05e-12)
+
+
+def test_beta_stops_at_the_settled_noise():
+    """Noise of 0.2 ps about the settled error would pull the ratio off if the tail were fitted."""
+    settled = -6e-12 + 0.2e-12 * np.array([1, -1, 1, -1, 1, -1, 1, -1])
+    errors = -6e-12 + 30e-12 * 0.6 ** np.arange(16)
+    errors[8:] = settled
+    beta, count = loop.settling_beta(errors, settled)
+    assert beta == pytest.approx(0.4, rel=1e-9)
+    assert count == 7
+
+
+@pytest.mark.parametrize("errors", [
+    -6e-12 + 30e-12 * 0.8 ** np.arange(4),        # too short
+    np.full(16, -6e-12),                          # already settled
+    -6e-12 + 0.1e-12 * 0.8 ** np.arange(16),      # inside the settled spread
+    -6e-12 + 1e-12 * 1.1 ** np.arange(16),        # growing
+])
+def test_beta_refuses_other_sequences(errors):
+    settled = -6e-12 + 0.01e-12 * np.array([1, -1, 1, -1, 1, -1, 1, -1])
+    with pytest.raises(loop.BenchError):
+        loop.settling_beta(errors, settled)
+
+
+def test_beta_without_a_settled_window_fails():
+    with pytest.raises(loop.BenchError, match="no settled error"):
+        loop.settling_beta(-6e-12 + 30e-12 * 0.8 ** np.arange(16), [np.nan] * 8)
+
+
 def test_handover_step_in_both_orders():
     settling = np.array([9e-12, 7e-12, 6e-12])
     assert loop.handover_step(settling, np.array([5.5e-12])) == pytest.approx((-0.5e-12, -1e-12))
