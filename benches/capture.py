@@ -22,29 +22,11 @@ def main():
     code = None if wire_scale == 1 else COARSE_WIRE2X.get(corner.name)
     if wire_scale != 1 and code is None:
         raise capture.CaptureError(f"no doubled-wire coarse code for corner {corner.name}")
-    # The N = 16 figures keep their plain names, the other ratios carry their N.
     ratios = (12, 16, 20) if wire_scale == 1 else (16, 20)
     for n in ratios:
-        suffix = "" if n == 16 else f"_n{n}"
         result = capture.measure(corner, n, code=code if n == 16 else None, wire_scale=wire_scale)
-        report(result, suffix)
+        capture.report(result)
 
-
-def report(result, suffix):
-    for offset, move in zip(result["offsets_s"], result["moves_s"]):
-        print(f"reference {offset * 1e12:+.1f} ps from the ring edge: injected edge {move * 1e12:.2f} ps after it")
-    ordered = sorted(result["offsets_s"])
-    for start, stop, share in zip(ordered, ordered[1:], result["shares"]):
-        print(f"step {start * 1e12:+.1f} to {stop * 1e12:+.1f} ps: share {share:.3f}")
-    print(f"capture_min{suffix} = {result['capture_min']:.4f}")
-    print(f"capture_max{suffix} = {result['capture_max']:.4f}")
-    print(f"capture_reach_early_t{suffix} = {result['reach_early_t']:.4f}")
-    print(f"capture_reach_late_t{suffix} = {result['reach_late_t']:.4f}")
-    print(f"sel_rise_t{suffix} = {result['sel_rise_t']:.4f}")
-    print(f"sel_fall_t{suffix} = {result['sel_fall_t']:.4f}")
-    print(f"fb_delay_ps{suffix} = {result['fb_delay_s'] * 1e12:.2f}")
-    print(f"ring_ghz{suffix} = {result['ring_hz'] * 1e-9:.4f}")
-    print(f"run{suffix}: {result['run']}")
 
 if __name__ == "__main__":
     try:

@@ -147,7 +147,7 @@ def main():
         from model import characterise
         corner = runner.corner()
         folder, corner_name = corner.folder, corner.name
-        params = characterise.params(corner)
+        params = characterise.params(corner, capture_rows=True)
     params.save(folder / "params.json")
     show_params(params)
     if arguments.write_params:

@@ -351,6 +351,7 @@ def measure(corner, n=16, code=None, wire_scale=1.0):
     shares = window_shares(result)
     errors, shifts = shift_curve(result)
     return {
+        "n": n,
         "capture": float(np.min(shares)),
         "sel_rise_t": result.sel_rise_t,
         "sel_fall_t": result.sel_fall_t,
@@ -371,3 +372,25 @@ def measure(corner, n=16, code=None, wire_scale=1.0):
         "capture_error_t": errors,
         "capture_shift_t": shifts,
     }
+
+
+# FIGURES
+
+def report(result):
+    """The capture rows of one measure() result, plain at N = 16 and with their N at the other ratios."""
+    suffix = "" if result["n"] == 16 else f"_n{result['n']}"
+    for offset, move in zip(result["offsets_s"], result["moves_s"]):
+        print(f"reference {offset * 1e12:+.1f} ps from the ring edge: injected edge {move * 1e12:.2f} ps after it")
+    ordered = sorted(result["offsets_s"])
+    for start, stop, share in zip(ordered, ordered[1:], result["shares"]):
+        print(f"step {start * 1e12:+.1f} to {stop * 1e12:+.1f} ps: share {share:.3f}")
+    print(f"capture_min{suffix} = {result['capture_min']:.4f}")
+    print(f"capture_max{suffix} = {result['capture_max']:.4f}")
+    print(f"capture_reach_early_t{suffix} = {result['reach_early_t']:.4f}")
+    print(f"capture_reach_late_t{suffix} = {result['reach_late_t']:.4f}")
+    print(f"sel_rise_t{suffix} = {result['sel_rise_t']:.4f}")
+    print(f"sel_fall_t{suffix} = {result['sel_fall_t']:.4f}")
+    print(f"fb_delay_ps{suffix} = {result['fb_delay_s'] * 1e12:.2f}")
+    print(f"ring_ghz{suffix} = {result['ring_hz'] * 1e-9:.4f}")
+    # Flushed, so that a later failure or time-out of the caller leaves the rows in its log.
+    print(f"run{suffix}: {result['run']}", flush=True)

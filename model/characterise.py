@@ -1152,8 +1152,10 @@ CAPTURE_FIELDS = ("capture", "sel_rise_t", "sel_fall_t", "fb_delay_s", "capture_
 VMON_FIELDS = ("vhi_v", "vlo_v", "vmon_step_v")
 
 
-def borrowed(corner, module_name, fields, allow_fallback):
-    """Fields measured by another model module, or the labelled fallback where that is allowed."""
+def borrowed(corner, module_name, fields, allow_fallback, rows=False):
+    """Fields measured by another model module, or the labelled fallback where that is allowed.
+
+    With rows the module's own report() prints its figures as soon as the measurement ends."""
     try:
         module = __import__(f"model.{module_name}", fromlist=["measure"])
         measure_part = getattr(module, "measure")
@@ -1163,6 +1165,8 @@ def borrowed(corner, module_name, fields, allow_fallback):
                                     "are not allowed") from None
         return {name: FALLBACK[name] for name in fields}, "FALLBACK, not measured"
     values = measure_part(corner)
+    if rows:
+        module.report(values)
     missing = [name for name in fields if name not in values]
     if missing:
         raise CharacteriseError(f"model/{module_name}.py gave no {', '.join(missing)}")
@@ -1170,7 +1174,7 @@ def borrowed(corner, module_name, fields, allow_fallback):
              else float(values[name]) for name in fields}, values.get("run", f"model.{module_name}"))
 
 
-def capture_curves(corner, divides, allow_fallback):
+def capture_curves(corner, divides, allow_fallback, rows=False):
     """Capture curves at the other divide ratios, keyed by N as text, each with its run.
 
     The loop model takes the curve of the N it simulates, because the sel edge lands at a different
@@ -1184,6 +1188,8 @@ def capture_curves(corner, divides, allow_fallback):
     curves, runs = {}, []
     for divide in divides:
         found = capture.measure(corner, divide)
+        if rows:
+            capture.report(found)
         curves[str(divide)] = [found["capture_error_t"], found["capture_shift_t"]]
         runs.append(found["run"])
         report(f"capture_n{divide}", found["capture"], found["run"])
@@ -1208,11 +1214,12 @@ def cpu_seconds():
     return spent.user + spent.system + spent.children_user + spent.children_system
 
 
-def params(corner, temps=None, parts=None, allow_fallback=False, divides=(12, 20)):
+def params(corner, temps=None, parts=None, allow_fallback=False, divides=(12, 20), capture_rows=False):
     """Every loop parameter at the corner, each printed with the run that gave it, as a validated Params.
 
     parts can hold results already measured (bands, trim, charge, pump, and (values, run) pairs for
-    capture and vmon), which are then not rerun."""
+    capture and vmon), which are then not rerun. capture_rows prints the capture bench's rows of
+    each ratio as its capture run ends."""
     parts = dict(parts or {})
     temps = sorted({float(temp) for temp in (temps if temps is not None else [corner.temp])})
     runs, spent = {}, {}
@@ -1223,18 +1230,20 @@ def params(corner, temps=None, parts=None, allow_fallback=False, divides=(12, 20
         spent[name] = cpu_seconds() - started
         return result
 
+    # The capture runs come first and need nothing from the others, so a later failure leaves their rows.
+    capture, capture_run = parts.get("capture") or timed(
+        "capture", lambda: borrowed(corner, "capture", CAPTURE_FIELDS, allow_fallback, capture_rows))
+    curves, curves_run = parts.get("capture_curves") or timed(
+        "capture_curves", lambda: capture_curves(corner, divides, allow_fallback, capture_rows))
+    if capture["capture_error_t"]:
+        curves["16"] = [capture["capture_error_t"], capture["capture_shift_t"]]
+
     ring = parts.get("bands") or timed("bands", lambda: bands(corner, temps))
     coarse, vlock = band_near(ring, corner.temp)
     print(f"band near 4 GHz at {corner.temp:g} C: coarse {coarse}, free-running lock at vctrl {vlock:.4f} V")
     trims = parts.get("trim") or timed("trim", lambda: trim(corner, coarse, vlock, period_guess=RING_TARGET))
     band_miss = check_band_miss(ring, corner.temp, trims)
     drive = parts.get("slew") or timed("slew", lambda: slew(corner))
-    capture, capture_run = parts.get("capture") or timed(
-        "capture", lambda: borrowed(corner, "capture", CAPTURE_FIELDS, allow_fallback))
-    curves, curves_run = parts.get("capture_curves") or timed(
-        "capture_curves", lambda: capture_curves(corner, divides, allow_fallback))
-    if capture["capture_error_t"]:
-        curves["16"] = [capture["capture_error_t"], capture["capture_shift_t"]]
     # The charge run opens sel where the counter places it.
     pfd = parts.get("charge") or timed("charge", lambda: charge(corner, coarse, vlock, sel_rise_t=capture["sel_rise_t"],
                                                                  sel_fall_t=capture["sel_fall_t"]))
@@ -1279,7 +1288,11 @@ def params(corner, temps=None, parts=None, allow_fallback=False, divides=(12, 20
                ("band_miss_pct", band_miss * 100, trims.run),
                ("coarse_4g", coarse, runs["band_period"]), ("vctrl_4g_v", vlock, runs["band_period"])]
     figures += [(f"icp_a_{code}", value, currents.run) for code, value in zip(ICP_CODES, currents.icp_a)]
-    figures += [(name, getattr(result, name), runs[name]) for name in CAPTURE_FIELDS + VMON_FIELDS]
+    # The capture rows print sel_rise_t and sel_fall_t from the same run at four decimals, and a
+    # name printed twice must read the same, so they are left out here.
+    printed = {"sel_rise_t", "sel_fall_t"} if capture_rows else set()
+    figures += [(name, getattr(result, name), runs[name]) for name in CAPTURE_FIELDS + VMON_FIELDS
+                if name not in printed]
     for name, value, run in figures:
         report(name, value, run)
     for name, seconds in spent.items():

@@ -239,3 +239,31 @@ def test_steps_that_miss_the_window_end_are_placed_again():
 def test_placement_needs_one_injection_a_step():
     with pytest.raises(capture.CaptureError, match="5 injections for 6 steps"):
         capture.placed(capture.STEPS, landed([0.14, 0.07, 0.01, -0.05, -0.12]))
+
+
+# FIGURES
+
+def measured(n):
+    return {"n": n, "offsets_s": [-35e-12, 0.0, 35e-12], "moves_s": [215e-12, 250e-12, 286e-12],
+            "shares": [1.0, 1.02], "capture_min": 1.0, "capture_max": 1.02, "reach_early_t": -0.14,
+            "reach_late_t": 0.14, "sel_rise_t": -0.26312, "sel_fall_t": 0.24988, "fb_delay_s": 101.234e-12,
+            "ring_hz": 4.0012e9, "run": f"capture_n{n} at tt, schematic"}
+
+
+@pytest.mark.parametrize("n, suffix", [(16, ""), (12, "_n12"), (20, "_n20")])
+def test_rows_carry_their_ratio(n, suffix, capsys):
+    capture.report(measured(n))
+    lines = capsys.readouterr().out.splitlines()
+    assert f"capture_min{suffix} = 1.0000" in lines
+    assert f"sel_rise_t{suffix} = -0.2631" in lines
+    assert f"fb_delay_ps{suffix} = 101.23" in lines
+    assert f"ring_ghz{suffix} = 4.0012" in lines
+    assert f"run{suffix}: capture_n{n} at tt, schematic" in lines
+    assert "step -35.0 to +0.0 ps: share 1.000" in lines
+
+
+def test_rows_of_a_result_without_its_ratio_fail():
+    result = measured(16)
+    del result["n"]
+    with pytest.raises(KeyError):
+        capture.report(result)
