@@ -67,7 +67,9 @@ RATIO_LIMIT = 0.9
 
 # The loop's beta is fitted over the injections after the restart injection, up to the first that
 # comes within BETA_SPREADS of the settled error's spread (or BETA_FLOOR, as the model settles to
-# round-off), so the settled noise does not set the ratio.
+# round-off), so the settled noise does not set the ratio. The ratio is the median of the successive
+# ratios there, because the first regular injection still overshoots through the capture curve (a
+# ratio of 1.04 at tt, against 0.77 after it) and a least-squares fit would be set by its large error.
 BETA_SPREADS = 4
 BETA_FLOOR = 0.05e-12
 BETA_POINTS = 4
@@ -579,7 +581,7 @@ def settling_beta(errors, settled):
         raise BenchError(f"{count} injections after the first lie more than {bound * 1e12:.3f} ps from the "
                          f"settled error, where {BETA_POINTS} are needed to fit beta")
     used = deviations[:count]
-    ratio = float(np.sum(used[1:] * used[:-1]) / np.sum(used[:-1] ** 2))
+    ratio = float(np.median(used[1:] / used[:-1]))
     if not -1 < ratio < 1:
         raise BenchError(f"the error ratio {ratio:.2f} an injection does not settle")
     return 1 - ratio, count

@@ -320,6 +320,15 @@ def test_beta_stops_at_the_settled_noise():
     assert count == 7
 
 
+def test_beta_is_not_set_by_the_first_pull():
+    """The first regular injection overshoots, as it does through the capture curve at tt."""
+    settled = np.full(8, -6e-12)
+    errors = -6e-12 + 30e-12 * 0.75 ** np.arange(16)
+    errors[2] = errors[1] * 1.04
+    beta, _ = loop.settling_beta(errors, settled)
+    assert beta == pytest.approx(0.25, rel=1e-9)
+
+
 @pytest.mark.parametrize("errors", [
     -6e-12 + 30e-12 * 0.8 ** np.arange(4),        # too short
     np.full(16, -6e-12),                          # already settled
