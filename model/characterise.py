@@ -1165,11 +1165,11 @@ def borrowed(corner, module_name, fields, allow_fallback, rows=False):
                                     "are not allowed") from None
         return {name: FALLBACK[name] for name in fields}, "FALLBACK, not measured"
     values = measure_part(corner)
-    if rows:
-        module.report(values)
     missing = [name for name in fields if name not in values]
     if missing:
         raise CharacteriseError(f"model/{module_name}.py gave no {', '.join(missing)}")
+    if rows:
+        module.report(values)
     return ({name: [float(item) for item in values[name]] if isinstance(values[name], (list, tuple))
              else float(values[name]) for name in fields}, values.get("run", f"model.{module_name}"))
 

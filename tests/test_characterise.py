@@ -536,6 +536,41 @@ def test_vmon_levels_take_the_thresholds_and_no_kick(monkeypatch):
     assert run == "vmon_ramp"
 
 
+# CAPTURE FOR THE MODEL
+
+def measured_capture(n):
+    return {"n": n, "capture": 1.04, "sel_rise_t": -0.28, "sel_fall_t": 0.21, "fb_delay_s": 233e-12,
+            "capture_error_t": [-0.14, 0.0, 0.14], "capture_shift_t": [0.01, 0.0, -0.05], "run": f"capture_n{n}"}
+
+
+@pytest.fixture
+def shown(monkeypatch):
+    from model import capture
+
+    rows = []
+    monkeypatch.setattr(capture, "measure", lambda corner, n=16: measured_capture(n))
+    monkeypatch.setattr(capture, "report", lambda result: rows.append(result["n"]))
+    return rows
+
+
+@pytest.mark.parametrize("rows, expected", [(True, [16, 12, 20]), (False, [])])
+def test_capture_rows_only_where_asked(shown, rows, expected):
+    corner = SimpleNamespace(name="tt")
+    values, run = characterise.borrowed(corner, "capture", characterise.CAPTURE_FIELDS, False, rows)
+    curves, _ = characterise.capture_curves(corner, (12, 20), False, rows)
+    assert shown == expected
+    assert values["capture"] == 1.04 and run == "capture_n16"
+    assert curves["20"] == [[-0.14, 0.0, 0.14], [0.01, 0.0, -0.05]]
+
+
+def test_capture_without_a_field_fails(monkeypatch, shown):
+    from model import capture
+
+    monkeypatch.setattr(capture, "measure", lambda corner, n=16: {"n": n, "capture": 1.04, "run": "capture_n16"})
+    with pytest.raises(CharacteriseError, match="gave no sel_rise_t"):
+        characterise.borrowed(SimpleNamespace(name="tt"), "capture", characterise.CAPTURE_FIELDS, False, True)
+
+
 def test_stage_codes_follow_unit_order():
     assert characterise.stage_codes(16) == [4, 4, 4, 4]
     assert characterise.stage_codes(17) == [5, 4, 4, 4]
