@@ -75,8 +75,9 @@ BETA_FLOOR = 0.05e-12
 BETA_POINTS = 4
 
 # The doubled-wire loop starts at its own lock voltage, so its settling run only carries it past
-# the restart and the ten-cycle run shows whether it has settled.
-WIRE_SETTLING_INJECTIONS = {"tt": 4, "ss": 9, "ff": 3}
+# the restart and the ten-cycle run shows whether it has settled. The last picosecond of the restart
+# decays by 0.8 to 0.9 an injection with 0.85 pF, so the counts leave the trend about half its limit.
+WIRE_SETTLING_INJECTIONS = {"tt": 8, "ss": 13, "ff": 8}
 
 CORE_PINS = (
     ["vdd", "0", "ref_in", "nsel1", "nsel0", "restart", "inj_en", "en", "preset", "pd", "icp1", "icp0"]

@@ -280,7 +280,28 @@ The following figures carry no limit of their own.
 
 ### Loop dynamics
 
-This section gives β and the -3 dB bandwidth of the sampled loop at N = 12, 16 and 20 at every corner and crossing (bandwidth bench, model on block runs, see the model note), with the β of the transistor loop at N = 16 (loop bench).
+The injection resets the phase every reference period, so the loop is first order and sampled. A phase error decays by (1 − β) an injection, with β = N·|dT/dvctrl|·(dQ/de)/C, and the -3 dB bandwidth is the frequency at which β/(z − 1 + β) falls to 1/√2. The bandwidth bench takes each term from short block runs at the corner and β from the model's own step response at the steepest period slope inside vmon's tracking band (model on schematic block runs, see the model note). The loop capacitor is 0.85 pF.
+
+| N | tt | ss | ff |
+|---|---|---|---|
+| 12 (3.0 GHz) | β 0.239, 10.9 MHz | β 0.181, 7.9 MHz | β 0.310, 14.9 MHz |
+| 16 (4.0 GHz) | β 0.228, 10.4 MHz | β 0.163, 7.1 MHz | β 0.295, 14.1 MHz |
+| 20 (5.0 GHz) | β 0.211, 9.5 MHz | β 0.137, 5.9 MHz | β 0.280, 13.2 MHz |
+
+The limits are at most 25 MHz for the largest over N at every corner and 4 to 12 MHz at N = 16 and tt, so the margins are 10.1 MHz (ff) and 1.6 MHz (tt). These come from `signoff sim` of the bandwidth bench on c5f669d.
+
+β follows I_CP/C. The constant-gm bias sets I_CP by temperature over R, while C follows cscale, so fast passives raise I_CP and lower C at once, and β rises with both. At the crossings (`make crossings`, the same bench) the largest bandwidth over N is:
+
+| Crossing | N = 12 / 16 / 20 | Largest |
+|---|---|---|
+| ss_cold | 5.4 / 4.9 / 4.5 MHz | 5.4 MHz |
+| ff_hot_low | 23.2 / 20.6 / 18.3 MHz | 23.2 MHz |
+| ss_fast_passives | 23.0 / 21.7 / 18.0 MHz | 23.0 MHz |
+| ff_slow_passives | 5.3 / 5.1 / 4.7 MHz | 5.3 MHz |
+
+Every crossing is inside 25 MHz, but the spread over the specification's ranges is 4.5 to 23.2 MHz. A pump current drawn from a reference that follows C would narrow it and is not built.
+
+The transistor loop at N = 16 shows its own β in the loop bench's settling run (beta_transistor, the median ratio of successive errors about the settled error), beside the model's from the same start (beta_model): TRANSISTOR_BETA.
 
 ### Offset
 

@@ -129,7 +129,7 @@ The model then gives β from its own response. For each N it takes a parameter s
 
 ### Results
 
-We ran `signoff sim signoff/onefold.toml bandwidth` at each corner on commit e48a5ad (schematic block runs, combined in the model).
+We ran `signoff sim signoff/onefold.toml bandwidth` at each corner on commit c5f669d, with the loop capacitor at 0.85 pF (schematic block runs, combined in the model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,14 +137,14 @@ We ran `signoff sim signoff/onefold.toml bandwidth` at each corner on commit e48
 | Lock codes at N = 12 / 16 / 20 | 22 / 13 / 7 | 10 / 4 / 0 | 47 / 30 / 20 |
 | Steepest slope at N = 12 / 16 / 20 | 300 / 215 / 160 ps/V | 280 / 190 / 128 ps/V | 314 / 225 / 170 ps/V |
 | dQ/de at the zero crossing | 0.0568 fC/ps | 0.0553 fC/ps | 0.0564 fC/ps |
-| C from the step run (lf netlist) | 0.648 (0.640) pF | 0.778 (0.768) pF | 0.518 (0.512) pF |
-| β at N = 12 / 16 / 20 | 0.316 / 0.303 / 0.280 | 0.239 / 0.216 / 0.182 | 0.410 / 0.392 / 0.371 |
-| Bandwidth at N = 12 / 16 / 20 | 15.3 / 14.5 / 13.2 MHz | 10.9 / 9.8 / 8.0 MHz | 21.5 / 20.2 / 18.8 MHz |
-| CPU minutes, time points | 2.32, 42 708 | 2.00, 41 683 | 2.56, 49 359 |
+| C from the step run | 0.858 pF | 1.030 pF | 0.686 pF |
+| β at N = 12 / 16 / 20 | 0.239 / 0.228 / 0.211 | 0.181 / 0.163 / 0.137 | 0.310 / 0.295 / 0.280 |
+| Bandwidth at N = 12 / 16 / 20 | 10.9 / 10.4 / 9.5 MHz | 7.9 / 7.1 / 5.9 MHz | 14.9 / 14.1 / 13.2 MHz |
+| CPU minutes, time points | 2.12, 42 708 | 2.06, 41 682 | 3.05, 49 354 |
 
-The model's β and the formula's agree within 0.03 % at every corner and N. The largest bandwidth is at N = 12, whose ring has the steepest slope, and stays under 25 MHz at ff. At N = 16 and tt it is 14.5 MHz, above the 4 to 12 MHz of the typical row (see the note on the typical loop bandwidth). The loads beyond the lf netlist add 1.1 to 1.3 % to C, of which the pump's own output takes 0.7 to 1.0 %.
+The model's β and the formula's agree within 0.03 % at every corner and N. The largest bandwidth is at N = 12, whose ring has the steepest slope. The loads beyond the lf netlist add 1.1 to 1.3 % to C, of which the pump's own output takes 0.7 to 1.0 %. With the earlier 0.64 pF capacitor the bench gave 14.5 MHz at N = 16 and tt, above the typical row (see the note on the typical loop bandwidth).
 
-β follows I_CP/C. The constant-gm bias sets I_CP by temperature over R, and the corners spread C by ±20 %, so β grows by a factor of 1.8 from ss to ff at N = 16. These β are larger than the random jitter estimate's at tt (0.24), which takes the slope at the 4 GHz lock voltage from the band table, the mixed-order charge curve and the netlist C.
+β follows I_CP/C. The constant-gm bias sets I_CP by temperature over R, and the corners spread C by ±20 %, so β grows by a factor of 1.8 from ss to ff at N = 16. These β are larger than the one the random jitter estimate takes, because that estimate uses the slope at the 4 GHz lock voltage rather than the steepest over the band.
 
 ## Random jitter estimate
 
@@ -169,7 +169,7 @@ Every `.noise` run uses the sparse solver, since KLU fails in `.noise`, and a se
 | pump and bias | vctrl error times the period slope, accumulated over p cycles | first-order loop, v(m+1) = (1 − β)·v(m) + q(m)/C |
 | output buffer | its own timing error | added to every edge |
 
-β is N times the period slope against vctrl (band table) times the charge slope at the pin offset (charge curve) over the loop capacitance. It is 0.17 at ss, 0.24 at tt and 0.42 at ff. Because the cleared and held transfers are periodic in N, their time-averaged spectra are summed over the N harmonic transfers, so the noise that the injection folds into the band is kept. Sources are independent and add in power.
+β is N times the period slope against vctrl (band table) times the charge slope at the pin offset (charge curve) over the loop capacitance. It was 0.17 at ss, 0.24 at tt and 0.42 at ff with the earlier 0.64 pF loop capacitor, and the 0.85 pF capacitor scales it by 0.75. Because the cleared and held transfers are periodic in N, their time-averaged spectra are summed over the N harmonic transfers, so the noise that the injection folds into the band is kept. Sources are independent and add in power.
 
 ### Results
 
