@@ -301,7 +301,15 @@ The limits are at most 25 MHz for the largest over N at every corner and 4 to 12
 
 Every crossing is inside 25 MHz, but the spread over the specification's ranges is 4.5 to 23.2 MHz. A pump current drawn from a reference that follows C would narrow it and is not built.
 
-The transistor loop at N = 16 shows its own β in the loop bench's settling run (beta_transistor, the median ratio of successive errors about the settled error), beside the model's from the same start (beta_model): TRANSISTOR_BETA.
+The transistor loop at N = 16 shows its own β in the loop bench's settling run (beta_transistor, the median ratio of successive errors about the settled error), beside the model's from the same start (beta_model). `signoff sim` of the loop bench on 4dd3294 at tt and ss and on the same tree at ff gave:
+
+| Corner | beta_transistor | beta_model |
+|---|---|---|
+| tt | 0.151 | 0.184 |
+| ss | 0.131 | 0.142 |
+| ff | 0.257 | 0.271 |
+
+Both sit below the bandwidth bench's β at N = 16, because the loop settles at its own vctrl and not at the steepest slope of the tracking band, and the transistor loop's β is the lower of the two by 5 to 18 %. The bandwidth row is held on the steepest slope, so the transistor loop's own bandwidth lies inside the figures above.
 
 ### Offset
 
