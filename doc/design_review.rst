@@ -196,12 +196,12 @@ The plan was reviewed before any design work by readers who had only the require
      - The specification gives the loop bandwidth as about 8 MHz and under a tenth of the reference, and no row held it. The model's β at N = 16 (0.17, 0.24 and 0.42 at ss, tt and ff) puts the -3 dB point of the sampled loop near 7, 11 and 22 MHz, close to 25 MHz at ff, and β moves with the band that each N locks on. The pump current follows 1/R² and the loop capacitor follows cscale, so at ss with fast passives β may reach about 0.57 (36 MHz), and over the crossings of the passives it spans more than 4 to 1. The shortcut β·f_ref/2π would read 22.8 MHz there and pass.
      - high
      - Two rows on the exact -3 dB point of the sampled loop: the largest bandwidth over N = 12, 16 and 20 at most 25 MHz at every corner, and N = 16 at tt within 4 to 12 MHz. β comes from the model's own step response at each N's code, with the steepest period slope over vmon's band, and is held against the formula. The crossings are run too, and a spread of β that breaks the limit there is a design fault, to be fixed (for example with a pump current that follows the passives) or listed.
-     - The ``bandwidth`` bench (``loop_bandwidth``, ``loop_bandwidth_typical``) at every corner, and at the four crossings in ``make crossings``. The ``loop`` bench prints the β that its transistor settling run shows beside the model's (``beta_transistor``, ``beta_model``). The figures go in the datasheet's section on loop dynamics.
+     - The ``bandwidth`` bench (``loop_bandwidth``, ``loop_bandwidth_typical``) at every corner, met in the clean-clone run of b70a26e (largest 10.9, 7.9 and 14.9 MHz at tt, ss and ff; 10.4 MHz at N = 16 and tt), and at the four crossings in ``make crossings``. The ``loop`` bench prints the β that its transistor settling run shows beside the model's (``beta_transistor``, ``beta_model``). The figures go in the datasheet's section on loop dynamics.
    * - 38
      - The faults stage took 17.6 of the 45.6 minutes of a clean-clone run, because the fault that must move a model row reran the whole model bench at three corners. The capture and ramp benches repeated the model bench's capture and block runs.
      - medium
      - The model fault is aimed at the bandwidth row at tt. Its β comes from the model's own step response on parameters built with the model bench's code, so the fault still moves a model row. The model bench prints the capture rows from the capture runs it already makes, as soon as they finish, so that a later failure in the bench cannot hide them, and the capture bench is gone. The ramp rows stay in the ramp bench, because the locked rows ``temperature_ramp`` and ``ramp_band_moves`` read figures of a bench named ramp, and that bench still repeats the model bench's block runs at the corner's own temperature.
-     - The faults stage reruns only the ``bandwidth`` bench at tt for the model fault, and the ``model`` bench prints ``capture_min`` and the reach rows at N = 12, 16 and 20. The faults stage's time and each bench's CPU minutes and time points from one clean-clone run go in the run-time note, which has not yet timed this layout.
+     - The faults stage reruns only the ``bandwidth`` bench at tt for the model fault, and the ``model`` bench prints ``capture_min`` and the reach rows at N = 12, 16 and 20. In the clean-clone run of b70a26e the faults stage took 287 s (11.6 CPU minutes, 4 of 4 caught) and the whole run 293.5 CPU minutes and 42.6 minutes on 8 cores, against 200 CPU minutes (``run_time`` open); the run-time note gives each bench's CPU minutes and time points at each corner.
    * - 39
      - The search ends on whichever code counts nearest the target with vctrl preset at vdd/2, so the ring can start on either side, and the room to pull in is only the half of the window on one side, 82.5 mV at 0.665 V or 5 to 6.6 % of frequency. A search that adds margin toward fast codes overshoots it where the fast bands are wide. At ss and -40 °C it took code 5, 8.39 % fast, and the loop locked at 0.212 V, below the window (clean-clone run of 058d3d8, see the note on the band search margin checks). The model bench's own residuals show that the slow side is common, -1.18 % at N = 16 at tt and -2.29 % at ss.
      - high

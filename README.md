@@ -27,51 +27,53 @@ The [datasheet](doc/datasheet.md) gives the ports, registers, every result with 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/onefold.toml` of commit 1e45eee in a clean clone (`.ci/run`, 647 tests passed, SIGNOFF OPEN), apart from the loop bandwidth rows. "From" says whether a figure comes from the schematic (SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. The capture share came from that run's capture bench, whose rows the model bench now prints.
+Every figure below comes from one `signoff run signoff/onefold.toml` of commit b70a26e in a clean clone (`.ci/run`, 716 tests passed, SIGNOFF OPEN with only the rows of `signoff/pending` missed, faults 4 of 4 caught). "From" says whether a figure comes from the schematic (SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. The datasheet adds the figures that carry no limit.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Phase error at the first injection | 27.4 ps | 26.3 ps | 28.6 ps | 25 to 50 ps | schematic, loop_settle |
-| Largest error, last 8 injections | 6.52 ps | 5.80 ps | 6.30 ps | at most 10 ps | schematic, loop_ten |
+| Phase error at the first injection | 27.3 ps | 26.4 ps | 28.8 ps | 25 to 50 ps | schematic, loop_settle |
+| Largest error, last 8 injections | 7.13 ps | 5.37 ps | 6.99 ps | at most 10 ps | schematic, loop_ten |
 | Fabric cycles per reference period | 16 | 16 | 16 | 16 | schematic, both runs |
-| vctrl in lock | 0.365 V | 0.364 V | 0.363 V | 0.25 to 0.45 V | schematic, loop_ten |
-| Deterministic jitter of the injected cycle | 0.85 ps | 1.03 ps | 1.83 ps | at most 4 ps | schematic, loop_ten |
-| Injected-cycle error, worst of 30 mismatch seeds and the nominal blocks | 5.12 ps | 6.69 ps | 3.90 ps | at most 4 ps | schematic block runs combined in the model, offset |
-| Supply power at 4 GHz | 0.49 mW | 0.44 mW | 0.59 mW | at most 7 mW (tt) | schematic, loop_ten |
-| Duty cycle at the spine (stretch) | 50.6 % | 51.6 % | 49.8 % | 45 to 55 % | schematic, loop_ten |
-| Model against transistors, normalised step response, 20 injections | 4.3 % | 5.5 % | 4.5 % | at most 20 % | loop bench, model and schematic |
-| Random jitter, 100 kHz to 125 MHz (estimate) | 0.83 ps | 1.17 ps | 0.61 ps | at most 5 ps (stretch 1 ps) | model from .noise and impulse sensitivity, model bench |
-| Random jitter by source: ring, reference path, pump and bias, output buffer | 0.79 / 0.21 / 0.13 / 0.042 ps | 1.10 / 0.40 / 0.09 / 0.064 ps | 0.57 / 0.12 / 0.17 / 0.029 ps | | model, model bench |
+| vctrl in lock | 0.379 V | 0.388 V | 0.373 V | 0.25 to 0.45 V | schematic, loop_ten |
+| Deterministic jitter of the injected cycle | 1.64 ps | 1.33 ps | 2.55 ps | at most 4 ps | schematic, loop_ten |
+| Injected-cycle error, worst of 30 mismatch seeds and the nominal blocks | 5.67 ps | 6.76 ps | 4.85 ps | at most 4 ps | schematic block runs combined in the model, offset |
+| Supply power at 4 GHz | 0.49 mW | 0.44 mW | 0.60 mW | at most 7 mW (tt) | schematic, loop_ten |
+| Duty cycle at the spine (stretch) | 50.4 % | 51.3 % | 49.6 % | 45 to 55 % | schematic, loop_ten |
+| Model against transistors, normalised step response, 20 injections | 5.7 % | 3.9 % | 4.9 % | at most 20 % | loop bench, model and schematic |
+| Loop bandwidth (-3 dB), N = 16 | 10.4 MHz | 7.1 MHz | 14.1 MHz | 4 to 12 MHz (tt) | model on schematic block runs, bandwidth |
+| Loop bandwidth (-3 dB), largest over N = 12, 16, 20 | 10.9 MHz | 7.9 MHz | 14.9 MHz | at most 25 MHz | model on schematic block runs, bandwidth |
+| β of the transistor loop at N = 16, beside the model's | 0.151 / 0.184 | 0.131 / 0.142 | 0.257 / 0.271 | | schematic and model, loop_settle |
+| Random jitter, 100 kHz to 125 MHz (estimate) | 0.81 ps | 1.16 ps | 0.60 ps | at most 5 ps (stretch 1 ps) | model from .noise and impulse sensitivity, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
 | Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.75 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
-| Loop bandwidth (-3 dB), N = 16 | TBD, see the bandwidth bench | TBD | TBD | 4 to 12 MHz (tt) | model, bandwidth bench |
-| Loop bandwidth (-3 dB), largest over N | TBD, see the bandwidth bench | TBD | TBD | at most 25 MHz | model, bandwidth bench |
+| Band table against the whole core's tuning ramp | 0.30 band | 0.27 band | 0.41 band | at most 0.1 band | schematic band run and whole-core ramp, model bench |
+| Share of a reference move reaching the injected edge, ±T/8, N = 12 / 16 / 20 | 1.036 / 1.042 / 1.047 | 1.045 / 1.038 / 1.025 | 1.041 / 1.042 / 1.053 | at least 0.98 | schematic capture runs, model bench |
 | Lock drops over the 20 ms ramp, -40 to 125 °C and back | 0 | 0 | 0 | 0 | model with the RTL, ramp bench |
-| Trim moves made by drift tracking in that ramp | 19 | 14 | 18 | at least 1 | model with the RTL, ramp bench |
-| Ring drift at fixed codes over the ramp | 18.3 % | 14.6 % | 20.7 % | within each half of the tracking range | model, ramp bench |
-| Each half of the tracking range, up and down (%) | 23.6 / 88.3 | 21.0 / 71.1 | 25.8 / 108.9 |  | model, ramp bench |
-| Smaller half less the drift | 5.3 % | 6.4 % | 5.1 % | at least 0 | model, ramp bench |
-| Injected-cycle error across a trim move, worst | 1.83 ps | 0.94 ps | 2.73 ps | at most 4 ps | model with the RTL and the model alone, ramp bench |
-| Logic bench cases failed, of 12 | 0 |  |  | 0 | RTL with the model, logic bench (tt parameters) |
+| Trim moves made by drift tracking in that ramp | 19 | 17 | 18 | at least 1 | model with the RTL, ramp bench |
+| Ring drift at fixed codes over the ramp | 18.0 % | 14.9 % | 20.6 % | within each half of the tracking range | model, ramp bench |
+| Smaller half less the drift | 5.1 % | 5.5 % | 4.4 % | at least 0 | model, ramp bench |
+| Injected-cycle error across a trim move, worst | 1.99 ps | 1.01 ps | 3.10 ps | at most 4 ps | model with the RTL and the model alone, ramp bench |
+| Logic bench cases failed, of 13 | 0 |  |  | 0 | RTL with the model, logic bench (tt parameters) |
 | Outputs unknown after reset | 0 |  |  | 0 | RTL, logic bench |
-| Share of a reference move reaching the injected edge, ±T/8 | 1.045 | 0.988 | 1.040 | at least 0.98 | schematic, capture |
-| vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.432 / 0.305 V | 0.25 to 0.45 V | schematic, vmon |
+| vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.431 / 0.305 V | 0.25 to 0.45 V | schematic, vmon |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | schematic, pump |
-| Adjacent band overlap | 51.9 % | 43.0 % | 49.5 % | at least 20 % | schematic, dline |
+| Adjacent band overlap | 51.9 % | 43.0 % | 49.6 % | at least 20 % | schematic, dline |
 | Lowest band frequency | 1.31 GHz | 0.80 GHz | 2.19 GHz | at most 3.0 GHz | schematic, dline |
 | Highest band frequency | 7.48 GHz | 5.38 GHz | 10.44 GHz | at least 5.0 GHz | schematic, dline |
-| Trim unit step at mid trim, 4 GHz | 1.89 % | 1.58 % | 2.12 % |  | schematic, dline |
-| Trim range from mid, up and down (%) | 18.5 / 83.0 | 15.9 / 63.4 | 20.5 / 100.2 |  | schematic, dline |
-| Slewed move, 10 to 90 % of the period change, unit turned off | 483 periods | 802 periods | 288 periods | at least 250 reference periods | schematic, dline (drive run and gate sweep) |
+| Slewed move, 10 to 90 % of the period change, unit turned off | 482 periods | 799 periods | 289 periods | at least 250 reference periods | schematic, dline (drive run and gate sweep) |
 | Largest period change in one reference period during a move | 0.0043 % | 0.0023 % | 0.0081 % | at most 0.25 % | schematic, dline |
-| sel rise from the ring edge, N = 16, 4 GHz | -0.263 T | -0.217 T | -0.290 T | -0.375 to -0.125 T | schematic, counter |
-| sel fall from the ring edge, N = 16, 4 GHz | 0.249 T | 0.300 T | 0.216 T | 0.125 to 0.375 T | schematic, counter |
+| sel rise from the ring edge, N = 16, 4 GHz | -0.293 T | -0.258 T | -0.313 T | -0.375 to -0.125 T | schematic, counter |
+| sel fall from the ring edge, N = 16, 4 GHz | 0.247 T | 0.298 T | 0.214 T | 0.125 to 0.375 T | schematic, counter |
 | Reference buffer skew | 0.001 ps | 0.001 ps | 0.002 ps | within 0.5 ps | schematic, refbuf |
-| PFD reset pulse | 25.5 ps | 34.4 ps | 17.8 ps | 20 to 30 ps | schematic, pfd |
-| Late reference charge, share of a window | 0.74 | 0.85 | 0.67 | at most 1 | schematic, pfd_late |
+| PFD reset pulse | 25.3 ps | 34.5 ps | 17.8 ps | 20 to 30 ps | schematic, pfd |
+| PFD gated nodes apart in lock | 3.31 ps | 0.66 ps | 3.84 ps | at most 1 ps | schematic, loop_ten |
+| Late reference charge, share of a window | 0.73 | 0.84 | 0.75 | at most 1 | schematic, pfd_late |
 | Pump overlap offset at 0.275 V | 0.16 ps | 0.65 ps | 0.13 ps | within 1 ps | schematic, pump_overlap |
 | Pump settling after power-down | 68 ns | 74 ns | 62 ns | at most 200 ns | schematic, pump_settle |
 | Output edge at 50 fF | 11.9 ps | 18.2 ps | 8.1 ps | at most 20 ps | schematic, outbuf |
+| ref_lost after the last reference edge, stopped high / low | 9.2 / 9.2 ns | 13.6 / 13.6 ns | 5.8 / 5.8 ns | at most 16 ns | schematic, refmon |
+
+The whole run took 293.5 CPU minutes and 42.6 minutes on 8 cores, against a budget of 200 CPU minutes; the [run-time note](doc/run-time.md) gives it bench by bench.
 
 Rows not yet met or built stand in `signoff/pending`, which CI prints.
 

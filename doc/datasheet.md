@@ -105,7 +105,7 @@ The band search is a successive approximation on the coarse code with injection 
 
 Acquisition starts with restart. The counter is held with sel high, the mux holds the ring at the reference level, and the next reference edge launches the ring with the counter at zero. Because the search counts whole fb pulses and lock needs 32 fb pulses in a 32-cycle gate, a harmonic lock at N·T = 2·T_ref is not flagged.
 
-The model with the RTL locks all three divide ratios from reset at every corner, in at most 1.57, 1.75 and 1.57 µs at tt, ss and ff against 4 µs (model bench, clean-clone run of e97a594).
+The model with the RTL locks all three divide ratios from reset at every corner, in at most 1.57, 1.75 and 1.57 µs at tt, ss and ff against 4 µs (model bench, clean-clone run of b70a26e).
 
 An invalid nsel (3) holds the DLL in RESET and sets bad_nsel. Clearing enable returns it to RESET from any state, which is the only way out of CAL_FAIL and HOLD.
 
@@ -153,15 +153,15 @@ At ss the ring is launched at 5.3 ns and injected at 9.3 ns, and the reference s
 
 ## Drift tracking
 
-Once locked, the ring period drifts with temperature by up to 20.7 % at fixed codes over -40 to 125 °C (ramp bench, model, ff). The figures of this section come from the clean-clone run of e97a594. The loop takes up the first part in vctrl, and drift tracking moves the trim before vctrl leaves its window.
+Once locked, the ring period drifts with temperature by up to 20.6 % at fixed codes over -40 to 125 °C (ramp bench, model, ff). The figures of this section come from the clean-clone run of b70a26e. The loop takes up the first part in vctrl, and drift tracking moves the trim before vctrl leaves its window.
 
 - vmon compares vctrl with two thresholds on each ref_clk cycle (vhi at 0.410 V and vlo at 0.290 V at tt, vmon bench, schematic).
 - After vhi or vlo has held for 8 cycles, one more trim unit is turned on (vhi) or off (vlo).
 - Tracking then waits 4096 cycles before the next move, and track_limit is set at code 0 or 32.
 
-The trim is 32 equal units of starving current, eight a stage, driven as thermometer lines. A move turns one unit on or off and does not pass through a binary carry. Each unit's gate is slewed by its own cell in `trimdrv` (2.2 MΩ and 1 pF). A move that turns a unit off takes 483, 802 and 288 reference periods from 10 to 90 % at tt, ss and ff, and the period changes by at most 0.0081 % in one reference period (dline bench, schematic). The loop follows the move with an injected-cycle error of 1.83, 0.94 and 2.73 ps (ramp bench, model). Outside drift tracking, trim_fast closes a bypass across the slew cells, and reset, band search and acquisition see each trim setting at once.
+The trim is 32 equal units of starving current, eight a stage, driven as thermometer lines. A move turns one unit on or off and does not pass through a binary carry. Each unit's gate is slewed by its own cell in `trimdrv` (2.2 MΩ and 1 pF). A move that turns a unit off takes 482, 799 and 289 reference periods from 10 to 90 % at tt, ss and ff, and the period changes by at most 0.0081 % in one reference period (dline bench, schematic). The loop follows the move with an injected-cycle error of 1.99, 1.01 and 3.10 ps (ramp bench, model). Outside drift tracking, trim_fast closes a bypass across the slew cells, and reset, band search and acquisition see each trim setting at once.
 
-Over the 20 ms ramp from -40 to 125 °C and back, the model with the RTL (ramp bench) makes 14 to 19 trim moves and lock does not drop at any corner. Each half of the trim range covers the ring's drift with 5.1 % of the period to spare at the worst corner (ff).
+Over the 20 ms ramp from -40 to 125 °C and back, the model with the RTL (ramp bench) makes 17 to 19 trim moves and lock does not drop at any corner. Each half of the trim range covers the ring's drift with 4.4 % of the period to spare at the worst corner (ff).
 
 ## Charge pump
 
@@ -223,58 +223,62 @@ No other bench in this tree applies mismatch.
 
 ## Results
 
-Every figure in the tables of this section comes from one `signoff run signoff/onefold.toml` of commit e97a594 in a clean clone, except the loop and offset rows, which come from the clean-clone run of 1e45eee (the loop at one 2.5 ps step), and where a row names another run. Every other figure shown was the same in that run. The column "From" says whether a figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. Margin is the distance from the figure to the nearer end of the limit at the worst corner, negative where the limit is missed.
+Every figure in the tables of this section comes from one `signoff run signoff/onefold.toml` of commit b70a26e in a clean clone (`.ci/run`, SIGNOFF OPEN, every missed row listed in `signoff/pending`), except where a row names another run. The column "From" says whether a figure comes from the schematic (hand-written SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. Margin is the distance from the figure to the nearer end of the limit at the worst corner, negative where the limit is missed.
 
-The loop rows come from the loop bench, the whole transistor loop at N = 16, in two runs at a 2.5 ps step (100 points a ring cycle). The settling run (loop_settle) is launched by restart with the ring about 29 ps late (30 ps aimed, inside the measured capture curve of the model note), and in the clean-clone run of 1e45eee it ran 16, 21 and 11 injections at tt, ss and ff. At ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (loop_ten) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures. Both runs and the tuning ramp take the same step, so the ring's period does not change at the handover. At ff the reference source has a corner every 2.5 ps from 50 ps before each edge to 100 ps after it, because without them the reference buffer stops the run near an edge at this step. The same bench runs the model from the same codes and start vctrl, with parameters from its own block runs at the corner and a quartic fit of its own tuning ramp.
+The loop rows come from the loop bench, the whole transistor loop at N = 16, in two runs at a 2.5 ps step (100 points a ring cycle). The settling run (loop_settle) is launched by restart with the ring about 29 ps late (30 ps aimed, inside the measured capture curve of the model note), and it runs 21, 21 and 16 injections at tt, ss and ff. At tt and ss it hands over vctrl moved by the change still to come, from the steady ratio of its last errors. The ten-cycle run (loop_ten) continues from its node voltages for ten reference periods and gives the lock, jitter, duty and power figures; its last five injections drift by at most 0.2 ps. Both runs and the tuning ramp take the same step, so the ring's period does not change at the handover. At ff the reference source has a corner every 2.5 ps from 50 ps before each edge to 100 ps after it, because without them the reference buffer stops the run near an edge at this step. The same bench runs the model from the same codes and start vctrl, with parameters from its own block runs at the corner and a quartic fit of its own tuning ramp.
 
-The capture share came from the capture bench of those runs. That bench is gone, and the model bench now prints the capture rows (capture_min and the reach rows at N = 12, 16 and 20) from the capture runs it makes for its own parameters, as soon as those runs finish, so that a later failure in the bench cannot hide them. capture2x is unchanged.
+The capture rows come from the capture runs that the model bench makes for its own parameters at N = 12, 16 and 20. It prints them as soon as those runs finish, so that a later failure in the bench cannot hide them. The capture bench that made them before is gone.
 
 | Figure | tt | ss | ff | Limit | Margin | From |
 |---|---|---|---|---|---|---|
-| Phase error at the first injection | 27.4 ps | 26.3 ps | 28.6 ps | 25 to 50 ps | 1.3 ps (ss) | schematic, loop (loop_settle) |
-| Largest error, last 8 injections | 6.52 ps | 5.80 ps | 6.30 ps | at most 10 ps | 3.48 ps (tt) | schematic, loop (loop_ten) |
+| Phase error at the first injection | 27.3 ps | 26.4 ps | 28.8 ps | 25 to 50 ps | 1.4 ps (ss) | schematic, loop (loop_settle) |
+| Largest error, last 8 injections | 7.13 ps | 5.37 ps | 6.99 ps | at most 10 ps | 2.87 ps (tt) | schematic, loop (loop_ten) |
 | Fabric cycles per reference period | 16 | 16 | 16 | 16 | met | schematic, loop (both runs) |
-| vctrl in lock | 0.365 V | 0.364 V | 0.363 V | 0.25 to 0.45 V | 85 mV (tt) | schematic, loop (loop_ten) |
-| Deterministic jitter of the injected cycle | 0.85 ps | 1.03 ps | 1.83 ps | at most 4 ps | 2.17 ps (ff) | schematic, loop (loop_ten) |
-| PFD gated-node skew in lock | 3.05 ps | 1.37 ps | 3.56 ps | at most 1 ps | -2.56 ps (ff) | schematic, loop (loop_ten) |
-| Supply power at 4 GHz | 0.49 mW | 0.44 mW | 0.59 mW | at most 7 mW (tt) | 6.51 mW (tt) | schematic, loop (loop_ten) |
-| Duty cycle at the spine (stretch) | 50.6 % | 51.6 % | 49.8 % | 45 to 55 % | 3.4 % (ss) | schematic, loop (loop_ten) |
-| Model against transistors, normalised step response, 20 injections | 4.3 % | 5.5 % | 4.5 % | at most 20 % | 14.5 % (ss) | model and schematic, loop |
-| Random jitter, 100 kHz to 125 MHz (estimate) | 0.83 ps | 1.17 ps | 0.61 ps | at most 5 ps (stretch 1 ps) | 3.83 ps (ss) | model, model bench |
+| vctrl in lock | 0.379 V | 0.388 V | 0.373 V | 0.25 to 0.45 V | 62 mV (ss) | schematic, loop (loop_ten) |
+| Deterministic jitter of the injected cycle | 1.64 ps | 1.33 ps | 2.55 ps | at most 4 ps | 1.45 ps (ff) | schematic, loop (loop_ten) |
+| PFD gated-node skew in lock | 3.31 ps | 0.66 ps | 3.84 ps | at most 1 ps | -2.84 ps (ff) | schematic, loop (loop_ten) |
+| Supply power at 4 GHz | 0.49 mW | 0.44 mW | 0.60 mW | at most 7 mW (tt) | 6.51 mW (tt) | schematic, loop (loop_ten) |
+| Duty cycle at the spine (stretch) | 50.4 % | 51.3 % | 49.6 % | 45 to 55 % | 3.7 % (ss) | schematic, loop (loop_ten) |
+| Model against transistors, normalised step response, 20 injections | 5.7 % | 3.9 % | 4.9 % | at most 20 % | 14.3 % (tt) | model and schematic, loop |
+| Loop bandwidth (-3 dB), N = 16 | 10.4 MHz | 7.1 MHz | 14.1 MHz | 4 to 12 MHz (tt) | 1.6 MHz (tt) | model on schematic block runs, bandwidth |
+| Loop bandwidth (-3 dB), largest over N = 12, 16, 20 | 10.9 MHz | 7.9 MHz | 14.9 MHz | at most 25 MHz | 10.1 MHz (ff) | model on schematic block runs, bandwidth |
+| Random jitter, 100 kHz to 125 MHz (estimate) | 0.81 ps | 1.16 ps | 0.60 ps | at most 5 ps (stretch 1 ps) | 3.84 ps (ss) | model, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | met | model with the RTL, model bench |
 | Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.75 µs | 1.57 µs | at most 4 µs | 2.25 µs (ss) | model with the RTL, model bench |
+| Band table against the whole core's tuning ramp | 0.30 band | 0.27 band | 0.41 band | at most 0.1 band | -0.31 band (ff) | schematic band run and whole-core ramp, model bench |
+| Share of a reference move reaching the injected edge, ±T/8, worst of N = 12, 16, 20 | 1.036 | 1.025 | 1.041 | at least 0.98 | 0.045 (ss, N = 20) | schematic capture runs, model bench |
+| Capture steps' reach, early / late end, worst of N | -0.138 / 0.141 T | -0.146 / 0.141 T | -0.138 / 0.141 T | at most -0.125 / at least 0.125 T | 0.013 T (tt, early) | schematic capture runs, model bench |
 | Lock drops over the 20 ms ramp, -40 to 125 °C and back | 0 | 0 | 0 | 0 | met | model with the RTL, ramp |
-| Trim moves made by drift tracking in that ramp | 19 | 14 | 18 | at least 1 | 13 (ss) | model with the RTL, ramp |
-| Smaller half of the trim range less the ring drift | 5.3 % | 6.4 % | 5.1 % | at least 0 | 5.1 % (ff) | model, ramp |
-| Injected-cycle error across a trim move, worst | 1.83 ps | 0.94 ps | 2.73 ps | at most 4 ps | 1.27 ps (ff) | model with the RTL and the model alone, ramp |
-| Logic bench cases failed, of 12 | 0 | | | 0 | met | RTL with the model, logic (tt parameters) |
+| Trim moves made by drift tracking in that ramp | 19 | 17 | 18 | at least 1 | 16 (ss) | model with the RTL, ramp |
+| Smaller half of the trim range less the ring drift | 5.1 % | 5.5 % | 4.4 % | at least 0 | 4.4 % (ff) | model, ramp |
+| Injected-cycle error across a trim move, worst | 1.99 ps | 1.01 ps | 3.10 ps | at most 4 ps | 0.90 ps (ff) | model with the RTL and the model alone, ramp |
+| Logic bench cases failed, of 13 | 0 | | | 0 | met | RTL with the model, logic (tt parameters) |
 | Outputs unknown after reset | 0 | | | 0 | met | RTL, logic |
-| Share of a reference move reaching the injected edge, ±T/8 | 1.045 | 0.988 | 1.040 | at least 0.98 | 0.008 (ss) | schematic, capture |
-| vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.432 / 0.305 V | 0.25 to 0.45 V | 18 mV (ff, vhi) | schematic, vmon |
+| vmon thresholds, vhi and vlo | 0.410 / 0.290 V | 0.388 / 0.275 V | 0.431 / 0.305 V | 0.25 to 0.45 V | 19 mV (ff, vhi) | schematic, vmon |
 | Pump mismatch, 30 seeds, 0.25 to 0.45 V | 1.10 % | 1.61 % | 1.52 % | at most 2 % (stretch 1 %) | 0.39 % (ss) | schematic, pump |
-| Adjacent band overlap | 51.9 % | 43.0 % | 49.5 % | at least 20 % | 23.0 % (ss) | schematic, dline |
+| Adjacent band overlap | 51.9 % | 43.0 % | 49.6 % | at least 20 % | 23.0 % (ss) | schematic, dline |
 | Lowest band frequency | 1.31 GHz | 0.80 GHz | 2.19 GHz | at most 3.0 GHz | 0.81 GHz (ff) | schematic, dline |
 | Highest band frequency | 7.48 GHz | 5.38 GHz | 10.44 GHz | at least 5.0 GHz | 0.38 GHz (ss) | schematic, dline |
-| Slewed move, 10 to 90 % of the period change | 483 periods | 802 periods | 288 periods | at least 250 reference periods | 38 periods (ff) | schematic, dline |
+| Slewed move, 10 to 90 % of the period change | 482 periods | 799 periods | 289 periods | at least 250 reference periods | 39 periods (ff) | schematic, dline |
 | Largest period change in one reference period during a move | 0.0043 % | 0.0023 % | 0.0081 % | at most 0.25 % | 0.242 % (ff) | schematic, dline |
-| sel rise from the ring edge, N = 16, 4 GHz | -0.263 T | -0.217 T | -0.290 T | -0.375 to -0.125 T | 0.085 T (ff) | schematic, counter |
-| sel fall from the ring edge, N = 16, 4 GHz | 0.249 T | 0.300 T | 0.216 T | 0.125 to 0.375 T | 0.075 T (ss) | schematic, counter |
+| sel rise from the ring edge, N = 16, 4 GHz | -0.293 T | -0.258 T | -0.313 T | -0.375 to -0.125 T | 0.062 T (ff) | schematic, counter |
+| sel fall from the ring edge, N = 16, 4 GHz | 0.247 T | 0.298 T | 0.214 T | 0.125 to 0.375 T | 0.077 T (ss) | schematic, counter |
 | Reference buffer skew | 0.001 ps | 0.001 ps | 0.002 ps | within 0.5 ps | 0.498 ps (ff) | schematic, refbuf |
-| PFD reset pulse | 25.5 ps | 34.4 ps | 17.8 ps | 20 to 30 ps | -4.4 ps (ss) | schematic, pfd |
-| Late reference charge, share of a window | 0.74 | 0.85 | 0.67 | at most 1 | 0.15 (ss) | schematic, pfd_late |
+| PFD reset pulse | 25.3 ps | 34.5 ps | 17.8 ps | 20 to 30 ps | -4.5 ps (ss) | schematic, pfd |
+| Late reference charge, share of a window | 0.73 | 0.84 | 0.75 | at most 1 | 0.16 (ss) | schematic, pfd_late |
 | Pump overlap offset at 0.275 V | 0.16 ps | 0.65 ps | 0.13 ps | within 1 ps | 0.35 ps (ss) | schematic, pump_overlap |
 | Pump settling after power-down | 68 ns | 74 ns | 62 ns | at most 200 ns | 126 ns (ss) | schematic, pump_settle |
 | Output edge at 50 fF | 11.9 ps | 18.2 ps | 8.1 ps | at most 20 ps | 1.8 ps (ss) | schematic, outbuf |
 
-The random jitter meets its stretch goal at tt and ff but not at ss (1.17 ps), and the pump mismatch misses its 1 % stretch goal at all three corners. Stretch rows gate nothing.
+The random jitter meets its stretch goal at tt and ff but not at ss (1.16 ps), and the pump mismatch misses its 1 % stretch goal at all three corners. Stretch rows gate nothing.
 
 The following figures carry no limit of their own.
 
 | Figure | tt | ss | ff | From |
 |---|---|---|---|---|
-| Random jitter by source: ring, reference path, pump and bias, output buffer (estimate) | 0.79 / 0.21 / 0.13 / 0.042 ps | 1.10 / 0.40 / 0.09 / 0.064 ps | 0.57 / 0.12 / 0.17 / 0.029 ps | model, model bench |
-| Ring drift at fixed codes over the ramp | 18.3 % | 14.6 % | 20.7 % | model, ramp |
-| Each half of the trim range in the ramp, up and down | 23.6 / 88.3 % | 21.0 / 71.1 % | 25.8 / 108.9 % | model, ramp |
+| Random jitter by source: ring, reference path, pump and bias, output buffer (estimate) | 0.77 / 0.21 / 0.11 / 0.042 ps | 1.08 / 0.40 / 0.08 / 0.064 ps | 0.56 / 0.12 / 0.15 / 0.028 ps | model, model bench |
+| Ring drift at fixed codes over the ramp | 18.0 % | 14.9 % | 20.6 % | model, ramp |
+| Each half of the trim range in the ramp, up and down | 23.0 / 81.6 % | 20.4 / 63.2 % | 25.1 / 98.7 % | model, ramp |
 | Trim unit step at mid trim, 4 GHz | 1.89 % | 1.58 % | 2.12 % | schematic, dline |
 | Trim range from mid, up and down | 18.5 / 83.0 % | 15.9 / 63.4 % | 20.5 / 100.2 % | schematic, dline |
 
@@ -288,7 +292,7 @@ The injection resets the phase every reference period, so the loop is first orde
 | 16 (4.0 GHz) | β 0.228, 10.4 MHz | β 0.163, 7.1 MHz | β 0.295, 14.1 MHz |
 | 20 (5.0 GHz) | β 0.211, 9.5 MHz | β 0.137, 5.9 MHz | β 0.280, 13.2 MHz |
 
-The limits are at most 25 MHz for the largest over N at every corner and 4 to 12 MHz at N = 16 and tt, so the margins are 10.1 MHz (ff) and 1.6 MHz (tt). These come from `signoff sim` of the bandwidth bench on c5f669d.
+The limits are at most 25 MHz for the largest over N at every corner and 4 to 12 MHz at N = 16 and tt, so the margins are 10.1 MHz (ff) and 1.6 MHz (tt). These come from the bandwidth bench in the clean-clone run of b70a26e, and `signoff sim` of the same bench on c5f669d gave the same figures.
 
 β follows I_CP/C. The constant-gm bias sets I_CP by temperature over R, while C follows cscale, so fast passives raise I_CP and lower C at once, and β rises with both. At the crossings (`make crossings`, the same bench) the largest bandwidth over N is:
 
@@ -301,7 +305,7 @@ The limits are at most 25 MHz for the largest over N at every corner and 4 to 12
 
 Every crossing is inside 25 MHz, but the spread over the specification's ranges is 4.5 to 23.2 MHz. A pump current drawn from a reference that follows C would narrow it and is not built.
 
-The transistor loop at N = 16 shows its own β in the loop bench's settling run (beta_transistor, the median ratio of successive errors about the settled error), beside the model's from the same start (beta_model). `signoff sim` of the loop bench on 4dd3294 at tt and ss and on the same tree at ff gave:
+The transistor loop at N = 16 shows its own β in the loop bench's settling run (beta_transistor, the median ratio of successive errors about the settled error), beside the model's from the same start (beta_model). The clean-clone run of b70a26e gave:
 
 | Corner | beta_transistor | beta_model |
 |---|---|---|
@@ -315,40 +319,41 @@ Both sit below the bandwidth bench's β at N = 16, because the loop settles at i
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
-| Injected-cycle error, worst of 30 seeds and the nominal blocks | 5.12 ps | 6.69 ps | 3.90 ps | at most 4 ps | schematic block runs in the model, offset (clean-clone run of 1e45eee) |
+| Injected-cycle error, worst of 30 seeds and the nominal blocks | 5.67 ps | 6.76 ps | 4.85 ps | at most 4 ps | schematic block runs in the model, offset (clean-clone run of b70a26e) |
 
-The offset row is missed at tt and ss. The PFD's two- to four-fin devices spread the injected cycle by 1.8 to 2.3 ps (one sigma), against 0.3 to 0.6 ps for the mux, refbuf and pump. A matched PFD met the row at every corner (3.80, 3.26 and 3.22 ps) but no longer counted a reference already high when its gates open, so it was not taken, and the row stands open (see the note on PFD mismatch).
+The offset row is missed at every corner. The PFD's two- to four-fin devices spread the injected cycle by 1.8 to 2.3 ps (one sigma), against 0.3 to 0.6 ps for the mux, refbuf and pump. A matched PFD met the row at every corner (3.80, 3.26 and 3.22 ps) but no longer counted a reference already high when its gates open, so it was not taken, and the row stands open (see the note on PFD mismatch).
 
 ### Open rows
 
 The rows below stand in `signoff/pending` with their best figures.
 
-- The PFD reset pulse (`pfd_reset`) is 34.4 ps at ss and 17.8 ps at ff against 20 to 30 ps. A gate delay moves by 1.9 to 1 between those corners, and the budget allows 1.5 to 1.
-- The PFD's gated nodes (`pfd_gated_skew_loop`) settle 2.84, 1.34 and 3.64 ps apart in lock against 1 ps, because the ring node's rising edge is slow (`doc/failures/ring-edge-rate.md`).
+- The PFD reset pulse (`pfd_reset`) is 34.5 ps at ss and 17.8 ps at ff against 20 to 30 ps. A gate delay moves by 1.9 to 1 between those corners, and the budget allows 1.5 to 1.
+- The PFD's gated nodes (`pfd_gated_skew_loop`) settle 3.31, 0.66 and 3.84 ps apart in lock at tt, ss and ff against 1 ps (clean-clone run of b70a26e), because the ring node's rising edge is slow (`doc/failures/ring-edge-rate.md`).
 - At the ss_fast_passives crossing (`crossings`) the pump misses its mismatch (4.80 %) and overlap (-1.68 ps) rows, and the PFD reset pulse misses at ss_cold and ss_fast_passives.
-- The clean-clone run of 1e45eee took 316 CPU minutes against 200 (`run_time`, `characterise_run_time`, and `doc/run-time.md`).
-- The worst of 30 mismatch seeds misses the injected-cycle limit at tt and ss (`offset_worst`).
+- The clean-clone run of b70a26e took 293.5 CPU minutes against 200 (`run_time`, `characterise_run_time`, and `doc/run-time.md`).
+- The band table misses the whole core's tuning ramp by 0.27 to 0.41 band against 0.1 (`band_fit`).
+- The worst of 30 mismatch seeds misses the injected-cycle limit at every corner (`offset_worst`).
 
 ## Power by block
 
-The power by block comes from the ten-cycle run of the loop bench (`loop_ten`, ten reference periods in lock at 4 GHz, N = 16, 2.5 ps step), averaged over its last eight reference periods. In that run each instance of the core is fed from the bench's supply through a 0 V source of its own, in a copy of the core written beside the deck, and the product netlist is unchanged. The bench checks that the blocks add up to the whole supply's power within 1 %. The figures come from the loop bench at tt in the clean-clone run of 1e45eee (schematic).
+The power by block comes from the ten-cycle run of the loop bench (`loop_ten`, ten reference periods in lock at 4 GHz, N = 16, 2.5 ps step), averaged over its last eight reference periods. In that run each instance of the core is fed from the bench's supply through a 0 V source of its own, in a copy of the core written beside the deck, and the product netlist is unchanged. The bench checks that the blocks add up to the whole supply's power within 1 %. The figures come from the loop bench at tt in the clean-clone run of b70a26e (schematic).
 
 | Block | Power | Share |
 |---|---|---|
-| pump | 184.6 µW | 37.6 % |
-| outbuf, with the 50 fF spine | 156.6 µW | 31.9 % |
-| dline | 75.3 µW | 15.3 % |
-| counter | 23.1 µW | 4.7 % |
-| bias | 17.0 µW | 3.5 % |
-| mux | 13.1 µW | 2.7 % |
-| vmon | 11.6 µW | 2.4 % |
-| pfd | 5.0 µW | 1.0 % |
+| pump | 184.9 µW | 37.4 % |
+| outbuf, with the 50 fF spine | 156.6 µW | 31.7 % |
+| dline | 76.2 µW | 15.4 % |
+| counter | 24.5 µW | 5.0 % |
+| bias | 17.0 µW | 3.4 % |
+| mux | 13.1 µW | 2.6 % |
+| vmon | 11.7 µW | 2.4 % |
+| pfd | 5.6 µW | 1.1 % |
 | refbuf | 3.5 µW | 0.7 % |
 | refmon | 0.9 µW | 0.2 % |
 | trimdrv | below 1 nW | |
 | lf | below 1 nW | |
-| Sum of the blocks | 490.7 µW | |
-| Whole supply (power_mw) | 490.7 µW | against 7 mW |
+| Sum of the blocks | 494.1 µW | |
+| Whole supply (power_mw) | 494.1 µW | against 7 mW |
 
 The pump's 264 µA flows whether or not it is charging vctrl. Between pulses the switches steer I_CP into the dump node, and the reference and feed branches, the four OTAs and the dump follower with its 60 µA tail are biased all the time. The output buffer's figure includes the spine load, whose C·V²·f alone is 98 µW at 4 GHz. The trim drive and the loop filter carry no current in lock apart from leakage. The logic is not in this figure, and its power at 250 MHz comes from the flow (see Logic layout).
 
@@ -428,7 +433,7 @@ Four slips that a designer could make are planted by `signoff run` in a copy of 
 | lol_clear_any_write | LOL cleared by any write to its register (`rtl/registers.sv`) | logic_bench (logic bench) |
 | flow_no_derate | the derate left out of the flow's constraints (`flow/constraint.sdc`) | flow_derate (flow bench) |
 
-The model fault is aimed at the N = 16 bandwidth row at tt, so the faults stage reruns only the bandwidth bench at tt for it. Its β comes from the model's own step response on parameters that the bandwidth bench builds with the model bench's code, so the fault still moves a model row. Before, the fault was aimed at modes_lock and reran the whole model bench at three corners. With that aim the faults check passed 4 of 4 in the clean-clone runs of 1e45eee (956 s) and 058d3d8 (1,786 s). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
+The model fault is aimed at the N = 16 bandwidth row at tt, so the faults stage reruns only the bandwidth bench at tt for it. Its β comes from the model's own step response on parameters that the bandwidth bench builds with the model bench's code, so the fault still moves a model row. Before, the fault was aimed at modes_lock and reran the whole model bench at three corners. With that aim the faults check passed 4 of 4 in the clean-clone runs of 1e45eee (956 s) and 058d3d8 (1,786 s). Aimed at the bandwidth row, it passed 4 of 4 in the clean-clone run of b70a26e in 287 s, with 11.6 CPU minutes in the four faults' benches (the flow fault 6.8, the model fault 2.3, the pump fault 1.8, the logic fault 0.8). A coarse-bank capacitor of the wrong weight was tried as the model fault first, but the model then sampled the bands at four codes and did not see it (see `doc/model.md`), so the delay-line bench's overlap row is its only guard.
 
 The planted fault `tests/faults/flow_no_derate.patch` leaves the derate out of the constraints. Applied to a copy of the tree and run by hand, the flow bench printed derate_pct = 0 and missed the flow_derate row, while every slack row was still met. A `signoff sim` of the flow bench on a copy of the `flowtime` tree with the fault applied gave the same (9.5 CPU minutes).
 
@@ -444,7 +449,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 - `.noise` at the ten crossing instants of a clean cycle, with the stage nodes held, gives the ring's device noise. The reference path, the output buffer, and the pump and bias get `.noise` at their own switching points.
 - The model passes each source through the DLL's transfer. Ring noise is cleared at each injection, the reference path's error is held for N edges, the pump's noise goes through the first-order loop, and the buffer's noise adds to each edge. It integrates from 100 kHz to 125 MHz.
 
-The ring dominates (0.79 ps of 0.83 ps at tt, model bench, clean-clone run of e97a594) because its error builds up over 16 cycles between injections. `doc/model.md` gives the equations and what the estimate leaves out.
+The ring dominates (0.77 ps of 0.81 ps at tt, model bench, clean-clone run of b70a26e) because its error builds up over 16 cycles between injections. `doc/model.md` gives the equations and what the estimate leaves out.
 
 ![Phase noise by source at tt (estimate)](plots/phase_noise_tt.png)
 

@@ -4,31 +4,46 @@ A whole `signoff run` of the tree, faults and tests included, must take at most 
 
 ## Bench by bench
 
-CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of 058d3d8, on an 8-core machine with up to eight benches side by side. Every bench makes each run that it reads, as the sign-off judges each bench on its own runs. The deck benches print neither. Their logs gave about 39,100 points a corner for counter (about 5 CPU minutes), 2.0 to 2.7 minutes for pfd, 0.3 to 0.4 for refbuf and 0.05 for outbuf.
+CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of b70a26e (`.ci/run` with an empty HOME, 8 cores, up to eight benches side by side, nothing else running). Every bench makes each run that it reads, as the sign-off judges each bench on its own runs. The deck benches print neither; their ngspice logs give the analysis time and the data rows.
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| loop | 24.4 (71,454 points) | 27.0 (79,523) | 26.8 (79,557) | tuning, pre-run, settling run, ten-cycle run, block runs for the model |
-| loop2x | 12.5 (31,628) | 13.7 (34,848) | 15.4 (36,362) | tuning, pre-run, short settling run, ten-cycle run |
-| model | 13.9 (120,103) | 16.0 (146,652) | 15.1 (117,226) | block runs, band table on about twenty codes, capture at N = 12, 16 and 20, whole-core tuning ramp, noise and kick runs, lock from reset at three N |
-| ramp | 13.6 (151,233) | 16.3 (191,846) | 13.5 (130,498) | block runs with band tables at three temperatures, 2 × 20 ms of model with the RTL |
-| capture | 8.1 (39,373) | 10.4 (49,137) | 9.3 (39,632) | N = 12, 16 and 20 |
-| capture2x | 5.5 (24,949) | 5.1 (25,440) | 5.5 (24,414) | N = 16 and 20 |
-| offset | 4.3 (3,007) | 4.0 (3,024) | 5.0 (5,079) | 30 seeds on the timing paths and the pump |
-| refstop | 4.4 (10,037) | 4.5 (11,797) | 4.0 (8,676) | core with the RTL, reference stopped low |
-| dline | 3.8 (51,732) | 4.0 (55,254) | 4.6 (66,985) | |
-| dline2x | 3.2 (52,891) | 3.7 (56,725) | 5.8 (68,182) | |
-| pfd_late | 2.2 (16,546) | 2.0 (16,546) | 2.2 (16,553) | |
-| refmon | 1.3 (15,706) | 1.6 (15,706) | 3.0 (31,207) | |
-| pump_overlap | 0.8 (8,091) | 0.7 (8,069) | 0.9 (8,119) | |
-| pump_settle | 0.6 (15,065) | 0.6 (15,067) | 0.7 (15,069) | |
-| vmon | 0.6 (32,320) | 0.5 (32,187) | 0.5 (32,516) | |
-| pump | 0.3 (2,586) | 0.3 (2,586) | 1.1 (2,586) | |
-| flow | 9.8 | | | once, at no corner |
-| logic | 0.9 | | | once, at no corner |
-| Sum of the command benches | 110.1 (flow and logic included) | 110.1 | 113.2 | 333 in all |
+| loop | 24.4 (79,527 points) | 24.0 (79,523) | 25.7 (89,653) | tuning, pre-run, settling run of 21, 21 and 16 injections, ten-cycle run, block runs for the model |
+| loop2x | 12.0 (38,058) | 14.6 (46,132) | 15.0 (46,483) | tuning, pre-run, settling run of 8, 13 and 8 injections, ten-cycle run |
+| model | 12.0 (120,103) | 13.6 (146,652) | 12.9 (117,226) | block runs, band table on about twenty codes, capture at N = 12, 16 and 20, whole-core tuning ramp, noise and kick runs, lock from reset at three N |
+| ramp | 11.7 (151,233) | 13.4 (191,846) | 11.6 (130,498) | block runs with band tables at three temperatures, 2 × 20 ms of model with the RTL |
+| bandwidth | 2.7 (42,708) | 2.7 (41,682) | 3.7 (49,354) | charge and vctrl-step runs, period slope at the code of each N, model step response at three N |
+| capture2x | 3.2 (24,949) | 3.1 (25,440) | 3.2 (24,414) | N = 16 and 20 |
+| dline | 2.9 (51,732) | 2.9 (55,254) | 4.0 (66,985) | |
+| dline2x | 2.9 (52,891) | 3.1 (56,725) | 3.4 (68,182) | |
+| refstop | 2.9 (10,037) | 3.3 (11,797) | 2.8 (8,676) | core with the RTL, reference stopped low |
+| offset | 2.5 (3,007) | 2.5 (3,024) | 3.2 (5,079) | 30 seeds on the timing paths and the pump |
+| refmon | 0.9 (15,706) | 0.9 (15,706) | 1.8 (31,207) | |
+| pfd_late | 1.0 (16,546) | 1.0 (16,546) | 1.1 (16,553) | |
+| pump_overlap | 0.4 (8,091) | 0.4 (8,069) | 0.5 (8,119) | |
+| pump_settle | 0.4 (15,065) | 0.4 (15,067) | 0.4 (15,069) | |
+| vmon | 0.3 (32,320) | 0.3 (32,187) | 0.4 (32,516) | |
+| pump | 0.3 (2,586) | 0.2 (2,586) | 0.9 (2,586) | |
+| flow | 7.0 | | | once, at no corner |
+| logic | 0.7 | | | once, at no corner |
+| Command benches | 88.4 (flow and logic included) | 86.3 | 90.5 | 265.2 in all |
+| counter (deck) | about 3.3 (39,144 data rows) | about 3.2 (39,144) | about 3.2 (39,146) | wall time of its one ngspice run, from the files' times |
+| pfd (deck) | 1.6 (2,708 rows) | 1.5 (2,708) | 1.6 (2,708) | ngspice's analysis time |
+| refbuf, outbuf (decks) | 0.25 | 0.25 | 0.25 | ngspice's analysis time |
 
-The four faults took 56.5 CPU minutes (the model fault 43.7, the flow fault 9.4, the pump fault 2.3, the logic fault 1.1) and all four were caught, and the whole `.ci/run` took 413 CPU minutes (user and system time, tests included) and 78 minutes on 8 cores, against 200; other simulations ran beside it in its last 25 minutes. The limit stays open, and the rounds of cuts are recorded below. That run ended SIGNOFF FAIL on rows that later commits mend or hold open: the band search's margin checks (taken out again, see the note on them) missed trim_move_error at ss and search_fast_side, band_fit missed at every corner (open), and loop2x at ss stopped with its ten-cycle run 0.21 ps from settled (its settling run now takes 9 injections). On the tree after those commits, `signoff sim` runs of the model and ramp benches at tt, ss and ff and of loop2x at ss met every row but band_fit and the stretch row rj_stretch (trim_move_error 1.59, 0.79 and 2.37 ps; loop2x at ss dj 2.31 ps, settled 4.91 ps).
+The four faults took 287 s of wall time and 11.6 CPU minutes in their benches (the flow fault 6.8, the model fault's bandwidth bench at tt 2.3, the pump fault 1.8 over three corners, the logic fault 0.8), and all four were caught. The spec stage took 2,199 s of wall time. The whole `.ci/run` (apt and pip, 716 tests, sign-off) took 293.5 CPU minutes (user 291.0, system 2.5) and 42.6 minutes on 8 cores, and ended SIGNOFF OPEN with exit 0: the spec check met 98 of 102 items, and the four it missed (pfd_reset, pfd_gated_skew_loop, band_fit, offset_worst) are rows of `signoff/pending`.
+
+Against the run of 058d3d8 (413 CPU minutes, 78 minutes, with other simulations beside it in its last 25 minutes) the faults fell from 56.5 to 11.6 CPU minutes and the capture bench's 27.8 are gone, while the bandwidth bench added 9.0 and the loop's settling runs grew with the 0.85 pF capacitor (79,527 points at tt against 71,454). A CPU minute also moved with the load: the loop bench at tt took 24.4 CPU minutes here and 20.3 in a `signoff sim` of the same bench with three others beside it.
+
+### What sets the floor
+
+The budget is 200 CPU minutes on the slower of the machines seen, and a CPU minute differs about two times between machines, so the run misses it by at least 93.5 CPU minutes, and on a 2-core machine it would take about 147 minutes of wall time against CI's 120. The run splits as follows:
+
+- The two transistor loops take 115.7 CPU minutes (loop 74.1, loop2x 41.5), 39 % of the whole. Their length is set by the rows: model_agreement compares 20 transistor injections after the 29 ps phase step, the settling run must end with the ten-cycle run's last five injections within 0.2 ps, and the ten-cycle run is ten reference periods in lock. A point of the whole core costs 18 to 24 ms, over 90 % of it in device evaluation, at the 2.5 ps step that the jitter rows need (fifth round). With the 0.85 pF capacitor the loop's β is lower (0.15 at tt on transistors), so the settling runs take 21, 21 and 16 injections.
+- The model and ramp benches take 75.3 (38.5 and 36.8). About half of the ramp's, some 18 CPU minutes, repeats the model bench's block runs at the corner's own temperature (`characterise_run_time`).
+- The block benches, the bandwidth bench, capture2x, refstop, offset, flow, logic and the decks take about 89 (74.2 in command benches, about 15 in decks), and the tests and faults about 13.
+
+With the loops fixed by their rows, the budget cannot be met by cutting the other benches alone if this machine is the faster kind, because the two loops would then take about 230 CPU minutes on the slower one. If it is the slower kind, everything else would have to fall from 178 to 84 CPU minutes, which needs the ramp's repeated block runs gone and about half of the rest. The specification's split of the loop run (a behavioural settling run, then ten transistor cycles in lock) does not help while model_agreement reads 20 transistor injections after a phase step (sixth round). The limit stays open in `signoff/pending` as `run_time`, with this run as its best figure.
 
 ## Rounds of cuts
 
@@ -92,9 +107,10 @@ The limit stays open. What is left to cut is in the model and ramp benches, whic
 
 ### Seventh round
 
-The benches were changed after the clean-clone run of 058d3d8 to make each run once where a row allows it. The new layout has not yet been timed in a clean-clone run.
-
+The benches were changed after the clean-clone run of 058d3d8 to make each run once where a row allows it. 
 - The capture bench is gone. The model bench already makes the capture runs at N = 12, 16 and 20 for its own parameters, and it now prints the capture rows from them as soon as those runs finish, so that a later failure in the bench cannot hide them. The capture bench took 8.1, 10.4 and 9.3 CPU minutes in the run of 058d3d8. capture2x is unchanged.
 - The bandwidth bench is new. It makes only the short block runs that the loop gain reads (charge against error near lock, the vctrl step per charge and the ring's period slope at the code of each N) and the model's step response at three N.
 - The model fault (loop_capacitor_prefix) is aimed at the bandwidth row at N = 16 and tt, so the faults stage reruns only the bandwidth bench at tt for it. Aimed at modes_lock, it reran the whole model bench at three corners and took 43.7 of the faults' 56.5 CPU minutes in the run of 058d3d8.
 - The ramp bench stays, because the locked rows temperature_ramp and ramp_band_moves read figures of a bench named ramp. It still repeats the model bench's block runs at the corner's own temperature before its other two temperatures.
+
+The clean-clone run of b70a26e timed this layout: 293.5 CPU minutes against 413 for 058d3d8, with the faults stage at 11.6 CPU minutes (287 s) against 56.5 (see Bench by bench above).
