@@ -14,7 +14,7 @@ from measure import MeasureError  # noqa: E402
 
 T_REF = 4e-9
 FIRST_EDGE = 2e-9                 # reference source delay, rising edges at FIRST_EDGE + k*T_REF
-C_LOOP = 0.85e-12
+C_LOOP = 0.85e-12                 # the loop capacitor of spice/lf.sp, without its wire load
 UPPER_RATIO = 0.586               # divider taps in the vmon cell
 LOWER_RATIO = 0.414
 
@@ -205,7 +205,7 @@ def bench_circuit(vdd, stop):
         "",
         "* MONITOR",
         "xdut vdd 0 vctrl ref_clk vhi vlo vmon",
-        "cloop vctrl 0 {0.85p*cscale}",
+        f"cloop vctrl 0 {{{C_LOOP:g}*cscale}}",
         "* Each output drives one input of the logic, a 1-fin gate behind 1 fF of routing",
         "chi vhi 0 1.2f",
         "clo vlo 0 1.2f",

@@ -1,6 +1,8 @@
 .subckt lf vdd vss vctrl preset wire=0.15f
 
 * LOOP CAPACITOR
+* 0.85 pF puts beta at N = 16 near 0.23 at tt (10.4 MHz, inside 4 to 12 MHz) and the widest N at ff
+* at 14.9 MHz, under 25; 0.64 pF gave 14.5 MHz at tt (note on the typical loop bandwidth).
 cloop vctrl vss {0.85p*cscale}
 
 * PRESET CONTROL
