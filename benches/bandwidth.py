@@ -252,7 +252,8 @@ def step_response(params, divide, code, vctrl0):
     fixed = {"pd": False, "preset": False, "inj_en": True, "nsel": NSEL[divide], "icp": ICP, "coarse": code,
              "trim": TRIM_MID}
     model.step(Controls(en=False, restart=True, **fixed))
-    model.step(Controls(en=False, restart=False, **fixed))
+    for _ in range(2):     # hold and launch
+        model.step(Controls(en=False, restart=False, **fixed))
     return np.array([model.step(Controls(en=True, restart=False, **fixed)).error_s for _ in range(INJECTIONS)])
 
 

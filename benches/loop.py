@@ -644,14 +644,16 @@ def model_params(setup, coarse, curve, parts):
 def model_errors(params, coarse, vctrl0, injections):
     """Errors of the model launched by restart from vctrl0, with the pump enabled after the launch.
 
-    The model's ring starts at the reference edge after the restart cycle, and that launch is no injection."""
+    The model's ring is launched by the second reference edge after the restart edge, as the counter
+    launches it, and that launch is no injection."""
     from model.loop import Controls, Loop
 
     model = Loop(params, temp_c=params.temp_c, vctrl=vctrl0)
     fixed = {"pd": False, "preset": False, "inj_en": True, "nsel": NSEL, "icp": ICP, "coarse": coarse,
              "trim": trim_sum(trim_mid())}
     model.step(Controls(en=False, restart=True, **fixed))
-    model.step(Controls(en=False, restart=False, **fixed))
+    for _ in range(2):     # hold and launch
+        model.step(Controls(en=False, restart=False, **fixed))
     return np.array([model.step(Controls(en=True, restart=False, **fixed)).error_s for _ in range(injections)])
 
 

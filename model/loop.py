@@ -58,6 +58,7 @@ PD, PRESET, EN, INJ_EN, RESTART, DIVIDER = range(6)
  I_NOMINAL, HANDOVER, OUTW_CENTRE, GATE_OPEN) = range(17)
 
 CAPTURED, PASSED, LATE, STALLED = range(4)
+HOLDING, LAUNCHING = 1.0, 2.0            # HELD after restart, and from restart low to the launch
 
 
 # INJECTION RULES
@@ -134,12 +135,28 @@ def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error,
     pumping = controls[EN] != 0 and controls[PD] == 0 and controls[PRESET] == 0
     error = np.nan
 
-    # restart and launch
+    # restart, hold and launch
+    # The counter keeps the ring held until the reference falls after restart drops, so the launch is
+    # the reference edge after that. A held ring follows the inverted reference through the open mux,
+    # and its rising edge, half a ring period after the reference falls, starts a DN pulse that the
+    # next reference edge ends, if the pump is on.
+    held = state[HELD]
     if controls[RESTART] != 0:
-        state[HELD] = 1.0
-    elif state[HELD] != 0:
+        state[HELD] = HOLDING
+    elif held == HOLDING:
+        state[HELD] = LAUNCHING
+    elif held == LAUNCHING:
         state[HELD] = 0.0
         state[EDGE] = divide * period_at(curves, temps, grid, reach, temp_c, vctrl)
+    if held != 0 and state[HELD] != 0 and controls[INJ_EN] != 0:
+        ring_period = period_at(curves, temps, grid, reach, temp_c, vctrl)
+        pulse = (t_ref + ring_period) / 2 - t_ref
+        pfd_input = pulse - settings[SHIFT]
+        if pumping:
+            q = charge(pfd_input, STALLED, pfd_error, pfd_charge, settings)
+            vctrl = min(max(vctrl + pump_scale * q / settings[C_LOOP], 0.0), settings[VDD])
+            state[EARLY] = 1.0
+            state[OUTW] = 1.0
 
     # injection
     if state[HELD] == 0 and controls[INJ_EN] != 0:

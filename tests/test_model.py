@@ -30,8 +30,14 @@ def vctrl_for(code, period):
     return 0.35 - (period / synthetic.code_period(code) - 1) / synthetic.SENSITIVITY
 
 
+def hold(loop, setting):
+    """Restart and the counter's hold cycle with the pump off, as the sequencer runs them."""
+    loop.step(replace(setting, restart=True, en=False))
+    return loop.step(replace(setting, en=False))
+
+
 def injection_errors(loop, setting, count):
-    loop.step(replace(setting, restart=True))
+    hold(loop, setting)
     errors = []
     for _ in range(count * 3):
         error = loop.step(setting).error_s
@@ -253,6 +259,8 @@ def test_restart_launches_the_count_from_the_reference_edge():
     params = synthetic.params()
     loop = Loop(params, vctrl=0.35)
     assert loop.step(controls(restart=True, en=False)).fb_times == ()
+    # The counter holds the ring until the reference falls, so the launch is one edge later.
+    assert loop.step(controls(en=False, inj_en=False)).fb_times == ()
     launch = loop.step(controls(en=False, inj_en=False))
     period = synthetic.linear_period(16, 0.35, 25.0)
     assert launch.fb_times == ()
@@ -261,13 +269,31 @@ def test_restart_launches_the_count_from_the_reference_edge():
                                                                                  abs=1e-18)
 
 
+
+@pytest.mark.parametrize("en", [False, True])
+def test_held_ring_pumps_dn_until_the_launch(en):
+    # The held ring node rises half a ring period after the reference falls, and the launch edge ends DN.
+    params = synthetic.params()
+    loop = Loop(params, vctrl=0.35)
+    restart = loop.step(controls(restart=True, en=en))
+    held = loop.step(controls(en=en))
+    launch = loop.step(controls(en=en))
+    period = synthetic.linear_period(16, 0.35, 25.0)
+    assert restart.vctrl == 0.35
+    drop = 40e-6 * (T_REF / 2 - period / 2) / params.c_loop if en else 0.0
+    assert 0.35 - held.vctrl == pytest.approx(drop, rel=1e-9, abs=1e-15)
+    assert (held.early, held.outw) == (en, en)
+    assert launch.vctrl == held.vctrl
+    assert held.fb_times == launch.fb_times == ()
+
+
 # SEL WINDOW
 
 def test_ring_in_the_reference_low_half_stalls():
     params = synthetic.params()
     vctrl = vctrl_for(0, 3e-9 / 16)
     loop = Loop(params, vctrl=vctrl)
-    loop.step(controls(coarse=0, restart=True, en=False))
+    assert hold(loop, controls(coarse=0)).fb_times == ()
     assert loop.step(controls(coarse=0, en=False)).fb_times == ()
 
     stalled = loop.step(controls(coarse=0))
@@ -282,7 +308,7 @@ def test_slow_ring_stalls_every_other_period():
     # N T of 7.5 ns puts every counted edge 0.5 ns before a reference edge, so every vote reads early.
     params = synthetic.params()
     loop = Loop(params, vctrl=vctrl_for(46, 7.5e-9 / 20))
-    loop.step(controls(nsel=2, coarse=46, restart=True, en=False))
+    hold(loop, controls(nsel=2, coarse=46))
     cycles = [loop.step(controls(nsel=2, coarse=46, en=False)) for _ in range(13)]
     injected = [cycle for cycle in cycles if not math.isnan(cycle.error_s)]
     assert len(injected) == 6
@@ -294,7 +320,7 @@ def test_slow_ring_stalls_every_other_period():
 def test_free_ring_passes_the_reference_low_half():
     params = synthetic.params()
     loop = Loop(params, vctrl=vctrl_for(0, 3e-9 / 16))
-    loop.step(controls(coarse=0, restart=True, en=False))
+    hold(loop, controls(coarse=0))
     launch = loop.step(controls(coarse=0, en=False, inj_en=False))
     assert launch.fb_times == pytest.approx((3e-9 + params.fb_delay_s,), abs=1e-18)
 
@@ -314,8 +340,8 @@ def first_injection_100ps_late(params):
     period = (T_REF + 100e-12) / 16
     vctrl = vctrl_for(16, period)
     loop = Loop(params, vctrl=vctrl)
-    loop.step(controls(restart=True, en=False))
-    loop.step(controls(en=False))
+    hold(loop, controls())
+    loop.step(controls())
     return period, vctrl, loop.step(controls())
 
 
@@ -350,8 +376,8 @@ def test_reference_before_the_gates_open_is_out_of_window():
     period = (T_REF + 20e-12) / 16
     vctrl = vctrl_for(16, period)
     loop = Loop(params, vctrl=vctrl)
-    loop.step(controls(restart=True, en=False))
-    loop.step(controls(en=False))
+    hold(loop, controls())
+    loop.step(controls())
     cycle = loop.step(controls())
     assert cycle.error_s == pytest.approx(20e-12, rel=1e-9)
     assert cycle.outw and not cycle.early
@@ -385,7 +411,7 @@ def test_late_ring_is_injected_at_the_handover():
 def test_early_ring_in_window_is_captured():
     params = synthetic.params()
     loop = Loop(params, vctrl=vctrl_for(16, (T_REF - 20e-12) / 16))
-    loop.step(controls(restart=True, en=False))
+    hold(loop, controls(en=False))
     loop.step(controls(en=False))
     cycle = loop.step(controls(en=False))
     assert cycle.error_s == pytest.approx(-20e-12, rel=1e-9)
@@ -435,6 +461,7 @@ def schedule():
     """Reset, restart, acquisition, a trim move and a fast temperature ramp."""
     phases = [(controls(preset=True, en=False, inj_en=False, coarse=17), 20),
               (controls(preset=True, en=False, restart=True, coarse=17), 1),
+              (controls(en=False, coarse=17), 1),
               (controls(coarse=17), 1500),
               (controls(coarse=17, trim=33), 2500)]
     return phases
@@ -500,7 +527,7 @@ def test_advance_stops_at_the_first_differing_cycle():
     params = synthetic.params(leak_a=10e-9)
     loop = Loop(params, vctrl=vctrl_for(16, (T_REF - 2e-12) / 16))
     setting = controls(pd=True)
-    loop.step(replace(setting, restart=True))
+    hold(loop, setting)
     loop.step(setting)
     change = first_change(loop, setting, 100000)
     assert change > 100
@@ -539,7 +566,7 @@ def test_realistic_case_locks_at_every_divider():
     params = Params.load(CASES / "model_params.json")
     for nsel, code in CODE_FOR.items():
         loop = Loop(params, vctrl=0.35)
-        loop.step(controls(nsel=nsel, coarse=code, restart=True))
+        hold(loop, controls(nsel=nsel, coarse=code))
         cycles = [loop.step(controls(nsel=nsel, coarse=code)) for _ in range(200)]
         assert all(len(cycle.fb_times) == 1 for cycle in cycles[1:])
         assert not any(cycle.outw for cycle in cycles[-32:])

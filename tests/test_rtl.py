@@ -93,7 +93,7 @@ def test_band_search(tmp_path, table, code, fail):
 
 def test_lock_timing_and_harmonics(tmp_path):
     log, figures = run_bench(tmp_path, "lock_tb")
-    assert figures == {"cases": 20, "failures": 0}, log
+    assert figures == {"cases": 21, "failures": 0}, log
 
 
 def test_gray_sampler_at_the_reference_edge(tmp_path):

@@ -10,13 +10,21 @@ module lock_tb;
   longint mark, seen;
   logic [7:0] value;
   int restarts = 0;
+  int since_restart = -1;
   bit restart_ok = 1'b1;
+  bit launch_ok = 1'b1;
 
+  // The counter holds the ring through the cycle after restart and the next edge launches it, so en
+  // must stay low through that hold and rise with the launch.
   always @(posedge ref_clk) begin
     #200;
     if (restart) begin
       restarts++;
+      since_restart = 0;
       if (inj_en !== 1'b1 || en !== 1'b0 || preset !== 1'b0) restart_ok = 1'b0;
+    end else if (since_restart == 0 || since_restart == 1) begin
+      since_restart++;
+      if (inj_en !== 1'b1 || en !== (since_restart == 2)) launch_ok = 1'b0;
     end
   end
 
@@ -53,6 +61,7 @@ module lock_tb;
     wait_state(3, 200);
     cycles(3);
     check(restarts == 1 && restart_ok, "one restart cycle with inj_en high, en low, preset released");
+    check(launch_ok, "en low through the counter's hold cycle and high from the launch edge");
     check(inj_en && en && !preset && !pd, "injection and pump on after the restart");
 
     cycles(100);
