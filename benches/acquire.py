@@ -37,7 +37,10 @@ BRIDGE_EDGE = 20e-12        # rise and fall of the logic's outputs
 BEFORE = 20e-12             # vctrl is read this long before each edge
 PFD_CLEAR = 0.1e-9          # from sel falling to the PFD latches cleared
 
-# Coarse code that the logic's band search leaves at N = 16 in the model bench at each corner.
+# Coarse code that a search by fb count leaves at N = 16 on the core's own tuning, with vctrl preset.
+# At tt code 12 runs 1 % fast there, and code 13 locks at 0.379 V in the loop bench, so
+# it starts about 2 % slow. At ss code 3 runs 2.6 % fast and code 4 locks at 0.388 V. The model
+# bench's search picks 13, 4 and 30 from the band table, which misses this tuning by about 0.3 band.
 COARSE = {"tt": 12, "ss": 3, "ff": 30}
 
 LOGIC_IN = ["ref_clk", "fb", "early", "outw", "vhi", "vlo", "ref_lost"]

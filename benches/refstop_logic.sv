@@ -39,7 +39,8 @@ module refstop_logic #(
 
   // Reset holds the core as at power-up while the supply ramps. At its release the sequencer, band
   // code and reset synchroniser are set as the acquisition would have left them, with restart still
-  // high until the next reference edge and the pump enabled on that edge.
+  // high until the next reference edge. LOCKED would raise en on that edge, so en is held low until
+  // the edge after it, which launches the ring, as the sequencer raises it in ACQUIRE.
   initial begin
     reset = 1'b1;
     #(RELEASE) reset = 1'b0;
@@ -51,8 +52,10 @@ module refstop_logic #(
     dut.u_sequencer.preset = 1'b0;
     dut.u_sequencer.restart = 1'b1;
     dut.u_sequencer.inj_en = 1'b1;
-    dut.u_sequencer.en = 1'b0;
     dut.u_sequencer.lock = 1'b1;
+    force dut.u_sequencer.en = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    release dut.u_sequencer.en;
   end
 
 endmodule

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22, and a reading of the whole design with its sign-off runs added rows 23 to 33. A later reading of the design with its newer runs added rows 34 to 40. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it at the worst corner. A second reading of the plan added five cases (rows 11 to 15). After the first loop locked on transistors, one more reading of the updated plan and the loop's own runs added rows 16 to 22, and a reading of the whole design with its sign-off runs added rows 23 to 33. A later reading of the design with its newer runs added rows 34 to 40, and a transistor run through the sequencer's own entry into acquisition added row 41. Each row gives the failing case, its severity, the fix, and the run that covers it. A run marked *not yet* does not exist in the project, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,11 @@ The plan was reviewed before any design work by readers who had only the require
      - high
      - Every acquisition starts early (row 39), and the band table follows the core (``band_fit``), so the start has the right sign. A start outside the measured capture range is outside the model, which counts it and fails instead of extending the curve. The datasheet states the fabric clock before lock, with cycles of other than N periods while outw is high.
      - *Not yet.* Taken with acquisition. Planned: the transistor acquisition run at N = 20 from both signs, printing uncaptured windows, slipped periods, the lock-rule period and the model's figures, in CI at ss and as a make target at every corner.
+   * - 41
+     - en rose a cycle before the ring's launch, so DN ran through the counter's hold and no corner locked from reset.
+     - high
+     - en rises at the launch, and the model holds the ring likewise.
+     - ``acquire`` and ``model`` benches, every corner.
 
 Changes to the plan
 -------------------

@@ -55,8 +55,8 @@ module sequencer #(
   localparam logic [TIMER_BITS-1:0] BIAS_LAST    = TIMER_BITS'(BIAS_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] ACQUIRE_LAST = TIMER_BITS'(ACQUIRE_LIMIT - 1);
 
-  // Restart cycle plus the two synchroniser stages on outw.
-  localparam logic [TIMER_BITS-1:0] WATCH_FROM = TIMER_BITS'(3);
+  // Restart and hold cycles plus the two synchroniser stages on outw.
+  localparam logic [TIMER_BITS-1:0] WATCH_FROM = TIMER_BITS'(4);
 
   state_t                state, next;
   logic [TIMER_BITS-1:0] timer;
@@ -123,7 +123,9 @@ module sequencer #(
       preset  <= next == RESET || next == BIAS || next == SEARCH || next == CAL_FAIL;
       restart <= next == ACQUIRE && state != ACQUIRE;
       inj_en  <= next == ACQUIRE || next == LOCKED || next == HOLD;
-      en      <= next == LOCKED || next == HOLD || (next == ACQUIRE && state == ACQUIRE);
+      // The counter holds the ring until the reference falls after restart, and the PFD's gates stay
+      // open meanwhile, so en waits for the launch edge, two cycles after restart rises.
+      en      <= next == LOCKED || next == HOLD || (next == ACQUIRE && state == ACQUIRE && timer != '0);
       lock    <= next == LOCKED;
 
       if (state == RESET) nsel_core <= nsel;

@@ -96,16 +96,18 @@ After reset the sequencer takes the DLL through the states below, one decision a
 | RESET | pd, preset | enable is set and nsel is valid |
 | BIAS | preset, bias and pump powered | 64 cycles have passed, to SEARCH (or to ACQUIRE with band_override) |
 | SEARCH | preset, injection and pump off | the search ends, to ACQUIRE, or to CAL_FAIL when it ends at code 0 or 63 more than 2 counts from the target |
-| ACQUIRE | restart for one cycle, then inj_en and en | outw has stayed low for LOCKCNT cycles and a 32-cycle gate with outw low throughout counted 32 fb pulses, to LOCKED, or CAL_FAIL after 512 cycles |
+| ACQUIRE | restart for one cycle with inj_en, then en from the launch edge two cycles after restart rose | outw has stayed low for LOCKCNT cycles and a 32-cycle gate with outw low throughout counted 32 fb pulses, to LOCKED, or CAL_FAIL after 512 cycles |
 | LOCKED | inj_en, en, lock, drift tracking | outw high for 4 cycles or a gate with another count, to SEARCH, or to HOLD when relock_en is clear, with LOL set |
 | CAL_FAIL | preset | enable is cleared |
 | HOLD | inj_en, en | enable is cleared |
 
 The band search is a successive approximation on the coarse code with injection off. Each trial waits 8 cycles and counts fb over a 32-cycle gate, and the search ends on whichever of the two neighbouring codes gives the count nearer 32. Trim is held at mid (16) during the search. With band_override set the search is skipped and the written COARSE and TRIM codes are used.
 
-Acquisition starts with restart. The counter is held with sel high, the mux holds the ring at the reference level, and the next reference edge launches the ring with the counter at zero. Because the search counts whole fb pulses and lock needs 32 fb pulses in a 32-cycle gate, a harmonic lock at N·T = 2·T_ref is not flagged.
+Acquisition starts with restart. The counter is held with sel high and the mux holds the ring at the reference level. The counter's latch keeps the hold until the reference falls after restart drops, and the reference rising edge after that launches the ring with the counter at zero. The PFD's gates are open through the hold, and the held ring node rises soon after the reference falls, so en must stay low until the launch edge. Because the search counts whole fb pulses and lock needs 32 fb pulses in a 32-cycle gate, a harmonic lock at N·T = 2·T_ref is not flagged.
 
 The model with the RTL locks all three divide ratios from reset at every corner, in at most 1.57, 1.75 and 1.57 µs at tt, ss and ff against 4 µs (model bench, clean-clone run of b70a26e).
+
+The `acquire` bench runs the whole core on transistors at N = 16 with `onefold_logic` in co-simulation, through the sequencer's own entry into ACQUIRE. A bench wrapper (`benches/acquire_logic.sv`) starts the logic in SEARCH as the band search ends, on the code that a count search leaves on the core's own tuning (12, 3 and 30 at tt, ss and ff), with the bias settled by the loop bench's pre-run. The sequencer then raises restart and inj_en, drops preset and raises en by itself, and the run goes on for four injections after the launch. Its rows hold the vctrl step from the SEARCH-to-ACQUIRE edge to the first injection within ±5 mV, and require every one of the four injections to capture the reference edge.
 
 An invalid nsel (3) holds the DLL in RESET and sets bad_nsel. Clearing enable returns it to RESET from any state, which is the only way out of CAL_FAIL and HOLD.
 

@@ -90,7 +90,7 @@ The flags come from the PFD's own input, which is the pulse of the table above m
 
 ## Free run, restart and fb
 
-With inj_en low the ring runs at T and the count wraps every N periods. Every wrap gives an fb edge `fb_delay_s` after the edge that started the count, so in lock fb rises `fb_delay_s` after the reference edge, moved by s(e). restart holds the ring for its period, and the next reference rising edge launches it with the count at zero. The first injection then comes in the period after the launch, so the launch period reports no error.
+With inj_en low the ring runs at T and the count wraps every N periods. Every wrap gives an fb edge `fb_delay_s` after the edge that started the count, so in lock fb rises `fb_delay_s` after the reference edge, moved by s(e). restart holds the ring, and the counter keeps holding it until the reference falls after restart drops, so the reference rising edge after that launches it with the count at zero. That launch is the second reference edge after the restart edge. The first injection then comes in the period after the launch, so the launch period reports no error. While the ring is held, its node follows the inverted reference through the open mux. If en is high in a held period, the node's rising edge, half a ring period after the reference falls, sets DN and the next reference edge ends it. That pulse is charged at the pump current like a stalled ring's, and it sets early and outw.
 
 ## Fast path
 
