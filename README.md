@@ -27,7 +27,7 @@ The [datasheet](doc/datasheet.md) gives the ports, registers, every result with 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/onefold.toml` of commit b70a26e in a clean clone (`.ci/run`, 716 tests passed, SIGNOFF OPEN with only the rows of `signoff/pending` missed, faults 4 of 4 caught). "From" says whether a figure comes from the schematic (SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. The datasheet adds the figures that carry no limit.
+Every figure below comes from one `signoff run signoff/onefold.toml` of commit 0eefdc7 in a clean clone (`.ci/run`, 747 tests passed, SIGNOFF OPEN with only the rows of `signoff/pending` missed, faults 4 of 4 caught). "From" says whether a figure comes from the schematic (SPICE on the ASAP7 models in ngspice) or from the model, and which bench made it. No figure comes from an extracted layout. The datasheet adds the figures that carry no limit.
 
 | Figure | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -46,6 +46,8 @@ Every figure below comes from one `signoff run signoff/onefold.toml` of commit b
 | Random jitter, 100 kHz to 125 MHz (estimate) | 0.81 ps | 1.16 ps | 0.60 ps | at most 5 ps (stretch 1 ps) | model from .noise and impulse sensitivity, model bench |
 | Divide ratios locked from reset, band search included | 3 of 3 | 3 of 3 | 3 of 3 | 3 | model with the RTL, model bench |
 | Reset to lock flag, worst of N = 12, 16, 20 | 1.57 µs | 1.75 µs | 1.57 µs | at most 4 µs | model with the RTL, model bench |
+| vctrl step from the entry into ACQUIRE to the first injection, N = 16 | 0.02 mV | 0.01 mV | 0.01 mV | within ±5 mV | schematic with the RTL, acquire |
+| Injections not captured, first four after the launch | 0 | 0 | 0 | 0 | schematic with the RTL, acquire |
 | Band table against the whole core's tuning ramp | 0.30 band | 0.27 band | 0.41 band | at most 0.1 band | schematic band run and whole-core ramp, model bench |
 | Share of a reference move reaching the injected edge, ±T/8, N = 12 / 16 / 20 | 1.036 / 1.042 / 1.047 | 1.045 / 1.038 / 1.025 | 1.041 / 1.042 / 1.053 | at least 0.98 | schematic capture runs, model bench |
 | Lock drops over the 20 ms ramp, -40 to 125 °C and back | 0 | 0 | 0 | 0 | model with the RTL, ramp bench |
@@ -73,7 +75,7 @@ Every figure below comes from one `signoff run signoff/onefold.toml` of commit b
 | Output edge at 50 fF | 11.9 ps | 18.2 ps | 8.1 ps | at most 20 ps | schematic, outbuf |
 | ref_lost after the last reference edge, stopped high / low | 9.2 / 9.2 ns | 13.6 / 13.6 ns | 5.8 / 5.8 ns | at most 16 ns | schematic, refmon |
 
-The whole run took 293.5 CPU minutes and 42.6 minutes on 8 cores, against a budget of 200 CPU minutes; the [run-time note](doc/run-time.md) gives it bench by bench.
+The whole run took 465 CPU minutes and 67.9 minutes on 8 cores, against a budget of 200 CPU minutes. The same tree's benches took as many time points as in the run of b70a26e (293.5 CPU minutes on another machine) but about 1.3 to 1.5 times the CPU time a point; the [run-time note](doc/run-time.md) gives it bench by bench.
 
 Rows not yet met or built stand in `signoff/pending`, which CI prints.
 

@@ -105,9 +105,9 @@ The band search is a successive approximation on the coarse code with injection 
 
 Acquisition starts with restart. The counter is held with sel high and the mux holds the ring at the reference level. The counter's latch keeps the hold until the reference falls after restart drops, and the reference rising edge after that launches the ring with the counter at zero. The PFD's gates are open through the hold, and the held ring node rises soon after the reference falls, so en must stay low until the launch edge. Because the search counts whole fb pulses and lock needs 32 fb pulses in a 32-cycle gate, a harmonic lock at N·T = 2·T_ref is not flagged.
 
-The model with the RTL locks all three divide ratios from reset at every corner, in at most 1.57, 1.75 and 1.57 µs at tt, ss and ff against 4 µs (model bench, clean-clone run of b70a26e).
+The model with the RTL locks all three divide ratios from reset at every corner, in at most 1.57, 1.75 and 1.57 µs at tt, ss and ff against 4 µs (model bench, clean-clone run of 0eefdc7).
 
-The `acquire` bench runs the whole core on transistors at N = 16 with `onefold_logic` in co-simulation, through the sequencer's own entry into ACQUIRE. A bench wrapper (`benches/acquire_logic.sv`) starts the logic in SEARCH as the band search ends, on the code that a count search leaves on the core's own tuning (12, 3 and 30 at tt, ss and ff), with the bias settled by the loop bench's pre-run. The sequencer then raises restart and inj_en, drops preset and raises en by itself, and the run goes on for four injections after the launch. Its rows hold the vctrl step from the SEARCH-to-ACQUIRE edge to the first injection within ±5 mV, and require every one of the four injections to capture the reference edge.
+The `acquire` bench runs the whole core on transistors at N = 16 with `onefold_logic` in co-simulation, through the sequencer's own entry into ACQUIRE. A bench wrapper (`benches/acquire_logic.sv`) starts the logic in SEARCH as the band search ends, on the code that a count search leaves on the core's own tuning (12, 3 and 30 at tt, ss and ff), with the bias settled by the loop bench's pre-run. The sequencer then raises restart and inj_en, drops preset and raises en by itself, and the run goes on for four injections after the launch. Its rows hold the vctrl step from the SEARCH-to-ACQUIRE edge to the first injection within ±5 mV, and require every one of the four injections to capture the reference edge. In the clean-clone run of 0eefdc7 the step was 0.025, 0.007 and 0.013 mV at tt, ss and ff, en rose with the launch, and all four injections captured. The ring started 43 and 117 ps early at tt and ss and 17 ps late at ff, and the error fell to -28.6, -81.4 and 2.2 ps by the fourth injection.
 
 An invalid nsel (3) holds the DLL in RESET and sets bad_nsel. Clearing enable returns it to RESET from any state, which is the only way out of CAL_FAIL and HOLD.
 
@@ -151,7 +151,7 @@ The figures below come from `signoff sim signoff/onefold.toml BENCH --corner C` 
 | CPU minutes, refmon / refstop | 1.07 / 3.90 | 1.08 / 3.97 | 2.63 / 3.19 |  | this machine, with other runs beside them |
 | Time points, refmon / refstop | 15704 / 10034 | 15704 / 11794 | 26109 / 8673 |  |  |
 
-At ss the ring is launched at 5.3 ns and injected at 9.3 ns, and the reference stops low at 11.25 ns. At 13.25 ns sel opens the next window, and the mux holds the ring high on the stopped reference. ref_lost rises at 24.87 ns, inj_en falls 13 ps later, sel falls with it, and the ring runs again at about 4 GHz. While the window stays open the PFD holds dn, so vctrl falls until en drops. The run releases the bias's power-down only 1 ns in, so the pump's current is still rising during the stall, and a settled pump at 40 µA would take vctrl to ground in about 6 ns. The relock from SEARCH starts from the preset, so this costs only the relock. The refstop run takes 2.5 ps steps, because at 5 ps it stalls at tt and ff (`doc/failures/refstop-step-stall.md`), and its supply ramps from a tenth of vdd. It costs 3.2 to 4.0 CPU minutes a corner here, with the machine loaded by other runs, against the 2 aimed at. The refmon bench takes about a minute, and 2.6 at ff, where its stop run stalls at 5 ps and reruns at half the step.
+At ss the ring is launched at 5.3 ns and injected at 9.3 ns, and the reference stops low at 11.25 ns. At 13.25 ns sel opens the next window, and the mux holds the ring high on the stopped reference. ref_lost rises at 24.87 ns, inj_en falls 13 ps later, sel falls with it, and the ring runs again at about 4 GHz. While the window stays open the PFD holds dn, so vctrl falls until en drops. The run releases the bias's power-down only 1 ns in, so the pump's current is still rising during the stall, and a settled pump at 40 µA would take vctrl to ground in about 6 ns. The relock from SEARCH starts from the preset, so this costs only the relock. The refstop run takes 2.5 ps steps, because at 5 ps it stalls at tt and ff (`doc/failures/refstop-step-stall.md`), and its supply ramps from a tenth of vdd. It cost 5.1, 4.9 and 10.4 CPU minutes at tt, ss and ff in the clean-clone run of 0eefdc7, against the 2 aimed at, because at ff the run stalls at 2.5 ps after the stop and reruns at 1.25 ps. The refmon bench takes about a minute, and 2.6 at ff, where its stop run stalls at 5 ps and reruns at half the step.
 
 ## Drift tracking
 
@@ -332,7 +332,7 @@ The rows below stand in `signoff/pending` with their best figures.
 - The PFD reset pulse (`pfd_reset`) is 34.5 ps at ss and 17.8 ps at ff against 20 to 30 ps. A gate delay moves by 1.9 to 1 between those corners, and the budget allows 1.5 to 1.
 - The PFD's gated nodes (`pfd_gated_skew_loop`) settle 3.31, 0.66 and 3.84 ps apart in lock at tt, ss and ff against 1 ps (clean-clone run of b70a26e), because the ring node's rising edge is slow (`doc/failures/ring-edge-rate.md`).
 - At the ss_fast_passives crossing (`crossings`) the pump misses its mismatch (4.80 %) and overlap (-1.68 ps) rows, and the PFD reset pulse misses at ss_cold and ss_fast_passives.
-- The clean-clone run of b70a26e took 293.5 CPU minutes against 200 (`run_time`, `characterise_run_time`, and `doc/run-time.md`).
+- The clean-clone run of 0eefdc7 took 465 CPU minutes against 200 (`run_time`, `characterise_run_time`, and `doc/run-time.md`).
 - The band table misses the whole core's tuning ramp by 0.27 to 0.41 band against 0.1 (`band_fit`).
 - The worst of 30 mismatch seeds misses the injected-cycle limit at every corner (`offset_worst`).
 

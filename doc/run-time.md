@@ -4,46 +4,47 @@ A whole `signoff run` of the tree, faults and tests included, must take at most 
 
 ## Bench by bench
 
-CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of b70a26e (`.ci/run` with an empty HOME, 8 cores, up to eight benches side by side, nothing else running). Every bench makes each run that it reads, as the sign-off judges each bench on its own runs. The deck benches print neither; their ngspice logs give the analysis time and the data rows.
+CPU minutes (bench_cpu_min, the script and every ngspice, Icarus, Verilator and OpenROAD run it waited for) and transient points (sim_time_points, every point ngspice took) of each command bench at each corner in the clean-clone run of 0eefdc7 (`.ci/run` with an empty HOME, 8 cores, up to eight benches side by side, nothing else running). Every bench makes each run that it reads, as the sign-off judges each bench on its own runs. The deck benches print neither; their ngspice logs give the analysis time and the data rows.
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| loop | 24.4 (79,527 points) | 24.0 (79,523) | 25.7 (89,653) | tuning, pre-run, settling run of 21, 21 and 16 injections, ten-cycle run, block runs for the model |
-| loop2x | 12.0 (38,058) | 14.6 (46,132) | 15.0 (46,483) | tuning, pre-run, settling run of 8, 13 and 8 injections, ten-cycle run |
-| model | 12.0 (120,103) | 13.6 (146,652) | 12.9 (117,226) | block runs, band table on about twenty codes, capture at N = 12, 16 and 20, whole-core tuning ramp, noise and kick runs, lock from reset at three N |
-| ramp | 11.7 (151,233) | 13.4 (191,846) | 11.6 (130,498) | block runs with band tables at three temperatures, 2 × 20 ms of model with the RTL |
-| bandwidth | 2.7 (42,708) | 2.7 (41,682) | 3.7 (49,354) | charge and vctrl-step runs, period slope at the code of each N, model step response at three N |
-| capture2x | 3.2 (24,949) | 3.1 (25,440) | 3.2 (24,414) | N = 16 and 20 |
-| dline | 2.9 (51,732) | 2.9 (55,254) | 4.0 (66,985) | |
-| dline2x | 2.9 (52,891) | 3.1 (56,725) | 3.4 (68,182) | |
-| refstop | 2.9 (10,037) | 3.3 (11,797) | 2.8 (8,676) | core with the RTL, reference stopped low |
-| offset | 2.5 (3,007) | 2.5 (3,024) | 3.2 (5,079) | 30 seeds on the timing paths and the pump |
-| refmon | 0.9 (15,706) | 0.9 (15,706) | 1.8 (31,207) | |
-| pfd_late | 1.0 (16,546) | 1.0 (16,546) | 1.1 (16,553) | |
-| pump_overlap | 0.4 (8,091) | 0.4 (8,069) | 0.5 (8,119) | |
-| pump_settle | 0.4 (15,065) | 0.4 (15,067) | 0.4 (15,069) | |
-| vmon | 0.3 (32,320) | 0.3 (32,187) | 0.4 (32,516) | |
-| pump | 0.3 (2,586) | 0.2 (2,586) | 0.9 (2,586) | |
-| flow | 7.0 | | | once, at no corner |
-| logic | 0.7 | | | once, at no corner |
-| Command benches | 88.4 (flow and logic included) | 86.3 | 90.5 | 265.2 in all |
-| counter (deck) | about 3.3 (39,144 data rows) | about 3.2 (39,144) | about 3.2 (39,146) | wall time of its one ngspice run, from the files' times |
-| pfd (deck) | 1.6 (2,708 rows) | 1.5 (2,708) | 1.6 (2,708) | ngspice's analysis time |
-| refbuf, outbuf (decks) | 0.25 | 0.25 | 0.25 | ngspice's analysis time |
+| loop | 31.6 (79,527 points) | 31.9 (79,523) | 33.9 (89,653) | tuning, pre-run, settling run of 21, 21 and 16 injections, ten-cycle run, block runs for the model |
+| loop2x | 18.9 (38,058) | 23.0 (46,132) | 23.3 (46,483) | tuning, pre-run, settling run of 8, 13 and 8 injections, ten-cycle run |
+| model | 15.6 (120,103) | 20.4 (146,652) | 18.4 (117,226) | block runs, band table on about twenty codes, capture at N = 12, 16 and 20, whole-core tuning ramp, noise and kick runs, lock from reset at three N |
+| ramp | 16.4 (151,233) | 18.3 (191,846) | 15.7 (130,498) | block runs with band tables at three temperatures, 2 × 20 ms of model with the RTL |
+| acquire | 8.6 (17,716) | 7.2 (17,701) | 9.3 (20,975) | pre-run, core with the RTL from the end of the search to four injections after the launch |
+| bandwidth | 3.6 (42,708) | 3.9 (41,682) | 5.9 (49,354) | charge and vctrl-step runs, period slope at the code of each N, model step response at three N |
+| capture2x | 6.2 (24,949) | 5.6 (25,440) | 5.5 (24,414) | N = 16 and 20 |
+| dline | 4.6 (51,732) | 4.3 (55,254) | 5.1 (66,985) | |
+| dline2x | 5.4 (52,891) | 4.5 (56,725) | 5.1 (68,182) | |
+| refstop | 5.1 (10,041) | 4.9 (11,805) | 10.4 (23,313) | core with the RTL, reference stopped low; at ff the run stalls at 2.5 ps and reruns at 1.25 ps |
+| offset | 3.7 (3,007) | 3.8 (3,024) | 5.4 (5,079) | 30 seeds on the timing paths and the pump |
+| refmon | 1.6 (15,706) | 1.5 (15,706) | 3.8 (31,207) | |
+| pfd_late | 1.7 (16,546) | 1.8 (16,546) | 2.5 (16,553) | |
+| pump_overlap | 0.7 (8,091) | 1.0 (8,069) | 1.1 (8,119) | |
+| pump_settle | 0.9 (15,065) | 0.9 (15,067) | 0.8 (15,069) | |
+| vmon | 0.5 (32,320) | 0.6 (32,187) | 0.8 (32,516) | |
+| pump | 0.4 (2,586) | 0.3 (2,586) | 1.4 (2,586) | |
+| flow | 12.0 | | | once, at no corner |
+| logic | 1.2 | | | once, at no corner |
+| Command benches | 138.8 (flow and logic included) | 133.9 | 148.3 | 421.0 in all |
+| pfd (deck) | 2.2 (2,708 rows) | 2.0 (2,708) | 2.8 (2,708) | ngspice's analysis time |
+| refbuf, outbuf (decks) | about 0.5 | about 0.5 | about 0.5 | ngspice's analysis time |
 
-The four faults took 287 s of wall time and 11.6 CPU minutes in their benches (the flow fault 6.8, the model fault's bandwidth bench at tt 2.3, the pump fault 1.8 over three corners, the logic fault 0.8), and all four were caught. The spec stage took 2,199 s of wall time. The whole `.ci/run` (apt and pip, 716 tests, sign-off) took 293.5 CPU minutes (user 291.0, system 2.5) and 42.6 minutes on 8 cores, and ended SIGNOFF OPEN with exit 0: the spec check met 98 of 102 items, and the four it missed (pfd_reset, pfd_gated_skew_loop, band_fit, offset_worst) are rows of `signoff/pending`.
+The counter deck's log gives no analysis time in this run. The four faults took 450 s of wall time and 17.5 CPU minutes in their benches (the flow fault 10.8, the model fault's bandwidth bench at tt 3.1, the pump fault 2.6 over three corners, the logic fault 1.1), and all four were caught. The spec stage took 3,535 s of wall time. The whole `.ci/run` (apt and pip, 747 tests, sign-off) took 465.1 CPU minutes (user 461.1, system 4.0) and 67.9 minutes on 8 cores, and ended SIGNOFF OPEN with exit 0: the spec check met 101 of 105 items, and the four it missed (pfd_reset, pfd_gated_skew_loop, band_fit, offset_worst) are rows of `signoff/pending`.
 
-Against the run of 058d3d8 (413 CPU minutes, 78 minutes, with other simulations beside it in its last 25 minutes) the faults fell from 56.5 to 11.6 CPU minutes and the capture bench's 27.8 are gone, while the bandwidth bench added 9.0 and the loop's settling runs grew with the 0.85 pF capacitor (79,527 points at tt against 71,454). A CPU minute also moved with the load: the loop bench at tt took 24.4 CPU minutes here and 20.3 in a `signoff sim` of the same bench with three others beside it.
+Every bench but acquire and refstop took the same time points as in the clean-clone run of b70a26e (293.5 CPU minutes, 42.6 minutes on 8 cores), so the rise is the machine's: a point cost about 1.3 to 1.5 times as much here (loop 97.4 CPU minutes against 74.1 for the same 248,703 points). The acquire bench is new and added 25.0 CPU minutes. refstop at ff went from 8,676 to 23,313 points, because since en is held low until the launch its run stalls at 2.5 ps 2 ns after the stop, for a cause not recorded, and reruns at 1.25 ps (refstop 20.4 CPU minutes against 8.9).
 
 ### What sets the floor
 
-The budget is 200 CPU minutes on the slower of the machines seen, and a CPU minute differs about two times between machines, so the run misses it by at least 93.5 CPU minutes, and on a 2-core machine it would take about 147 minutes of wall time against CI's 120. The run splits as follows:
+The budget is 200 CPU minutes on the slower of the machines seen. The run of 0eefdc7 took 465 CPU minutes here, where a point cost 1.3 to 1.5 times as much as in the run of b70a26e, and 67.9 minutes of wall time on 8 cores, so on a 2-core machine it would take about 230 minutes against CI's 120. The run splits as follows:
 
-- The two transistor loops take 115.7 CPU minutes (loop 74.1, loop2x 41.5), 39 % of the whole. Their length is set by the rows: model_agreement compares 20 transistor injections after the 29 ps phase step, the settling run must end with the ten-cycle run's last five injections within 0.2 ps, and the ten-cycle run is ten reference periods in lock. A point of the whole core costs 18 to 24 ms, over 90 % of it in device evaluation, at the 2.5 ps step that the jitter rows need (fifth round). With the 0.85 pF capacitor the loop's β is lower (0.15 at tt on transistors), so the settling runs take 21, 21 and 16 injections.
-- The model and ramp benches take 75.3 (38.5 and 36.8). About half of the ramp's, some 18 CPU minutes, repeats the model bench's block runs at the corner's own temperature (`characterise_run_time`).
-- The block benches, the bandwidth bench, capture2x, refstop, offset, flow, logic and the decks take about 89 (74.2 in command benches, about 15 in decks), and the tests and faults about 13.
+- The two transistor loops take 162.5 CPU minutes (loop 97.4, loop2x 65.1), 35 % of the whole. Their length is set by the rows: model_agreement compares 20 transistor injections after the 29 ps phase step, the settling run must end with the ten-cycle run's last five injections within 0.2 ps, and the ten-cycle run is ten reference periods in lock. A point of the whole core costs 18 to 24 ms on the faster machine and about a third more here, over 90 % of it in device evaluation, at the 2.5 ps step that the jitter rows need (fifth round). With the 0.85 pF capacitor the loop's β is lower (0.15 at tt on transistors), so the settling runs take 21, 21 and 16 injections.
+- The model and ramp benches take 104.8 (54.4 and 50.4). About half of the ramp's repeats the model bench's block runs at the corner's own temperature (`characterise_run_time`).
+- The two benches of the core with the RTL take 45.4 (acquire 25.0, refstop 20.4).
+- The block benches, the bandwidth bench, capture2x, offset, flow, logic and the decks take about 132 (108.3 in command benches, and about 24 in decks, the whole run less what the benches, faults and tests printed), and the tests and faults about 20.
 
-With the loops fixed by their rows, the budget cannot be met by cutting the other benches alone if this machine is the faster kind, because the two loops would then take about 230 CPU minutes on the slower one. If it is the slower kind, everything else would have to fall from 178 to 84 CPU minutes, which needs the ramp's repeated block runs gone and about half of the rest. The specification's split of the loop run (a behavioural settling run, then ten transistor cycles in lock) does not help while model_agreement reads 20 transistor injections after a phase step (sixth round). The limit stays open in `signoff/pending` as `run_time`, with this run as its best figure.
+The two loops alone take 162.5 CPU minutes on this machine, so every other bench would have to fit in 37.5. The specification's split of the loop run (a behavioural settling run, then ten transistor cycles in lock) does not help while model_agreement reads 20 transistor injections after a phase step (sixth round). The limit stays open in `signoff/pending` as `run_time`, with this run as its best figure.
 
 ## Rounds of cuts
 

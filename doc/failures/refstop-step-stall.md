@@ -6,4 +6,6 @@ The reference-stop run of the whole core with the logic in co-simulation stopped
 
 **Fix.** The run takes 2.5 ps at every corner, and reruns at 1.25 ps if it stalls. At 100 points a ring cycle it costs 2.7 to 4.0 CPU minutes a corner here, depending on the load on the machine, against the 2 minutes aimed at.
 
+Since the pump is enabled only from the launch edge, the run at ff also stalls at 2.5 ps at 13.18 ns, 2 ns after the reference stops, with the window held open on the stopped reference. It reruns at 1.25 ps and meets its rows, at 10.4 CPU minutes against about 3 (clean-clone run of 0eefdc7).
+
 At ff a ramp from zero also left the first steps singular (the reference buffer's MOS capacitors, with every terminal at zero) and stalled just after the reset release even at 2.5 ps, so the supply now ramps from a tenth of vdd.
