@@ -33,7 +33,6 @@ END_MARGIN = 2.5e-9
 # near an injection window, with the pump enabled from k1 or from the launch, and at ff within its
 # first nanosecond, also with a corner every 2.5 ps around each reference rising edge.
 STEP = 2.5e-12
-BRIDGE_EDGE = 20e-12        # rise and fall of the logic's outputs
 BEFORE = 20e-12             # vctrl is read this long before each edge
 PFD_CLEAR = 0.1e-9          # from sel falling to the PFD latches cleared
 
@@ -43,10 +42,7 @@ PFD_CLEAR = 0.1e-9          # from sel falling to the PFD latches cleared
 # bench's search picks 13, 4 and 30 from the band table, which misses this tuning by about 0.3 band.
 COARSE = {"tt": 12, "ss": 3, "ff": 30}
 
-LOGIC_IN = ["ref_clk", "fb", "early", "outw", "vhi", "vlo", "ref_lost"]
-LOGIC_OUT = (["pd", "preset", "en", "inj_en", "restart", "lock", "lol", "trim_fast", "nsel1", "nsel0", "icp1", "icp0"]
-             + [f"coarse{bit}" for bit in reversed(range(6))]
-             + [f"trim{bit}" for bit in reversed(range(32))])
+LOGIC_IN, LOGIC_OUT = rtl_sim.LOGIC_IN, rtl_sim.LOGIC_OUT
 TRACES = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(preset)", "v(restart)", "v(inj_en)", "v(en)", "v(xcore.sel)",
           "v(xcore.ring)", "v(vctrl)", "v(xcore.up)", "v(xcore.dn)"]
 
@@ -97,8 +93,6 @@ def start_state(state, vdd):
 def deck(setup, image, state, step):
     vdd = setup.vdd
     _, _, end = schedule()
-    digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
-    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUT)
     lines = [
         "onefold acquisition from the sequencer",
         *setup.includes(),
@@ -117,14 +111,7 @@ def deck(setup, image, state, step):
         "cref ref_in 0 20f",
         "",
         "* LOGIC",
-        # The bridges and the co-simulation default to 1 ns of delay, so each is set to 1 ps, and the
-        # outputs get 20 ps edges.
-        f"abridge_in [{' '.join(LOGIC_IN)}] [{digital_in}] to_logic",
-        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        f"alogic [{digital_in}] [{digital_out}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12',
-        f"abridge_out [{digital_out}] [{' '.join(LOGIC_OUT)}] from_logic",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
+        *rtl_sim.cosim_lines(vdd, image),
         "",
         "* START",
         # The operating point holds every node at the pre-run's settled state and then lets go. The

@@ -26,7 +26,6 @@ RISES = 3                   # the second launches the ring and the third injects
 STEP = 2.5e-12
 EDGE_STEP = 5e-12           # corner spacing along each reference edge
 EDGE_HOLD = 50e-12
-BRIDGE_EDGE = 20e-12        # rise and fall of the logic's outputs
 FREE_SKIP = 0.3e-9          # from inj_en falling to the counted free-running window
 FREE_WINDOW = 1.5e-9
 
@@ -37,10 +36,7 @@ LOCK_VCTRL = {"tt": 0.364, "ss": 0.363, "ff": 0.362}
 # the corner (refmon bench) with a nanosecond to spare.
 WAIT = {"tt": 10.3e-9, "ss": 14.7e-9, "ff": 6.9e-9}
 
-LOGIC_IN = ["ref_clk", "fb", "early", "outw", "vhi", "vlo", "ref_lost"]
-LOGIC_OUT = (["pd", "preset", "en", "inj_en", "restart", "lock", "lol", "trim_fast", "nsel1", "nsel0", "icp1", "icp0"]
-             + [f"coarse{bit}" for bit in reversed(range(6))]
-             + [f"trim{bit}" for bit in reversed(range(32))])
+LOGIC_IN, LOGIC_OUT = rtl_sim.LOGIC_IN, rtl_sim.LOGIC_OUT
 TRACES = ["v(ref_clk)", "v(ref_lost)", "v(inj_en)", "v(en)", "v(lock)", "v(lol)", "v(clk)", "v(xcore.sel)",
           "v(xcore.ring)", "v(vctrl)"]
 
@@ -72,8 +68,6 @@ def deck(setup, image, step):
     vdd = setup.vdd
     ref, stop = reference(vdd, min(EDGE_STEP, step))
     end = stop + WAIT[setup.name] + FREE_SKIP + FREE_WINDOW
-    digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
-    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUT)
     lines = [
         "onefold reference stop",
         *setup.includes(),
@@ -94,14 +88,7 @@ def deck(setup, image, step):
         "cref ref_in 0 20f",
         "",
         "* LOGIC",
-        # The bridges and the co-simulation default to 1 ns of delay, so each is set to 1 ps, and the
-        # outputs get 20 ps edges.
-        f"abridge_in [{' '.join(LOGIC_IN)}] [{digital_in}] to_logic",
-        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
-        f"alogic [{digital_in}] [{digital_out}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12',
-        f"abridge_out [{digital_out}] [{' '.join(LOGIC_OUT)}] from_logic",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
+        *rtl_sim.cosim_lines(vdd, image),
         "",
         "* START",
         # The run starts from zero with uic, as the loop bench's pre-run does, with the logic in reset

@@ -11,6 +11,31 @@ RESET_TB = ROOT / "tests" / "logic" / "reset_tb.sv"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
+# CO-SIMULATION IN NGSPICE
+
+# Pins of the bench wrappers around onefold_logic, in the order of their vectors
+LOGIC_IN = ["ref_clk", "fb", "early", "outw", "vhi", "vlo", "ref_lost"]
+LOGIC_OUT = (["pd", "preset", "en", "inj_en", "restart", "lock", "lol", "trim_fast", "nsel1", "nsel0", "icp1", "icp0"]
+             + [f"coarse{bit}" for bit in reversed(range(6))]
+             + [f"trim{bit}" for bit in reversed(range(32))])
+BRIDGE_EDGE = 20e-12        # rise and fall of the logic's outputs
+
+
+def cosim_lines(vdd, image):
+    """The logic's Icarus image between the deck's nets LOGIC_IN and LOGIC_OUT, as deck lines."""
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_IN)
+    digital_out = " ".join(f"d_{name}" for name in LOGIC_OUT)
+    return [
+        # The bridges and the co-simulation default to 1 ns of delay, so each is set to 1 ps, and the
+        # outputs get 20 ps edges.
+        f"abridge_in [{' '.join(LOGIC_IN)}] [{digital_in}] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12",
+        f"alogic [{digital_in}] [{digital_out}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=1e-12',
+        f"abridge_out [{digital_out}] [{' '.join(LOGIC_OUT)}] from_logic",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
+    ]
+
 class RtlError(Exception):
     pass
 
