@@ -251,10 +251,9 @@ def step_response(params, divide, code, vctrl0):
     model = Loop(params, temp_c=params.temp_c, vctrl=vctrl0)
     fixed = {"pd": False, "preset": False, "inj_en": True, "nsel": NSEL[divide], "icp": ICP, "coarse": code,
              "trim": TRIM_MID}
-    model.step(Controls(en=False, restart=True, **fixed))
-    for _ in range(2):     # hold and launch
-        model.step(Controls(en=False, restart=False, **fixed))
-    return np.array([model.step(Controls(en=True, restart=False, **fixed)).error_s for _ in range(INJECTIONS)])
+    injecting = Controls(en=True, restart=False, **fixed)
+    model.launch(injecting)
+    return np.array([model.step(injecting).error_s for _ in range(INJECTIONS)])
 
 
 def phase_step(offset, segment):

@@ -651,10 +651,9 @@ def model_errors(params, coarse, vctrl0, injections):
     model = Loop(params, temp_c=params.temp_c, vctrl=vctrl0)
     fixed = {"pd": False, "preset": False, "inj_en": True, "nsel": NSEL, "icp": ICP, "coarse": coarse,
              "trim": trim_sum(trim_mid())}
-    model.step(Controls(en=False, restart=True, **fixed))
-    for _ in range(2):     # hold and launch
-        model.step(Controls(en=False, restart=False, **fixed))
-    return np.array([model.step(Controls(en=True, restart=False, **fixed)).error_s for _ in range(injections)])
+    injecting = Controls(en=True, restart=False, **fixed)
+    model.launch(injecting)
+    return np.array([model.step(injecting).error_s for _ in range(injections)])
 
 
 def comparison(transistor, model):

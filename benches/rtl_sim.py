@@ -36,6 +36,7 @@ def cosim_lines(vdd, image):
         f".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
     ]
 
+
 class RtlError(Exception):
     pass
 

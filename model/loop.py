@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from numba import njit
@@ -148,15 +148,13 @@ def cycle(state, controls, settings, pump_scale, curves, temps, grid, pfd_error,
     elif held == LAUNCHING:
         state[HELD] = 0.0
         state[EDGE] = divide * period_at(curves, temps, grid, reach, temp_c, vctrl)
-    if held != 0 and state[HELD] != 0 and controls[INJ_EN] != 0:
+    if held != 0 and state[HELD] != 0 and controls[INJ_EN] != 0 and pumping:
         ring_period = period_at(curves, temps, grid, reach, temp_c, vctrl)
-        pulse = (t_ref + ring_period) / 2 - t_ref
-        pfd_input = pulse - settings[SHIFT]
-        if pumping:
-            q = charge(pfd_input, STALLED, pfd_error, pfd_charge, settings)
-            vctrl = min(max(vctrl + pump_scale * q / settings[C_LOOP], 0.0), settings[VDD])
-            state[EARLY] = 1.0
-            state[OUTW] = 1.0
+        pfd_input = (t_ref + ring_period) / 2 - t_ref - settings[SHIFT]
+        q = charge(pfd_input, STALLED, pfd_error, pfd_charge, settings)
+        vctrl = min(max(vctrl + pump_scale * q / settings[C_LOOP], 0.0), settings[VDD])
+        state[EARLY] = 1.0
+        state[OUTW] = 1.0
 
     # injection
     if state[HELD] == 0 and controls[INJ_EN] != 0:
@@ -339,6 +337,14 @@ class Loop:
 
     def step(self, controls):
         return self.advance(controls, 1)[1]
+
+    def launch(self, controls):
+        """restart, the counter's hold cycle and the launch, with the pump off, as the sequencer runs
+        them. Returns the launch cycle, which has no injection."""
+        settings = replace(controls, en=False, restart=False)
+        self.step(replace(settings, restart=True))
+        self.step(settings)
+        return self.step(settings)
 
     def advance(self, controls, max_cycles):
         """Cycles consumed and the last of them, whose flags and fb edges stand for all of them."""

@@ -108,10 +108,8 @@ def move_error(params, slew, coarse, old, new, temp_c, divide=16, nsel=1, icp=2)
         return None
     loop = Loop(params, temp_c=temp_c, vctrl=vctrl)
     fixed = dict(pd=False, preset=False, inj_en=True, nsel=nsel, icp=icp, coarse=coarse, trim_fast=False)
-    loop.step(Controls(en=False, restart=True, trim=old, **fixed))
-    for _ in range(2):     # hold and launch
-        loop.step(Controls(en=False, restart=False, trim=old, **fixed))
     held = Controls(en=True, restart=False, trim=old, **fixed)
+    loop.launch(held)
     for _ in range(SETTLE_PERIODS):
         baseline = loop.step(held).error_s
 
